@@ -1,0 +1,88 @@
+# ---------------------------------------------------------------------------
+# helpers.py  Raw files, ngspice and command-line runs for tests
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+# ---------------------------------------------------------------------------
+# Raw files
+# ---------------------------------------------------------------------------
+
+def raw_text(vectors: dict, plotname: str = "Test Plot") -> str:
+    names = list(vectors)
+    columns = [np.asarray(vectors[name]) for name in names]
+    is_complex = any(np.iscomplexobj(column) for column in columns)
+    points = len(columns[0])
+
+    def number(value):
+        if is_complex:
+            value = complex(value)
+            return f"{value.real:.15e},{value.imag:.15e}"
+        return f"{float(value):.15e}"
+
+    lines = [
+        "Title: * lenkor test data",
+        "Date: Thu Jan  1 00:00:00  1970",
+        f"Plotname: {plotname}",
+        f"Flags: {'complex' if is_complex else 'real'}",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {points}",
+        "Variables:",
+    ]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{number(columns[0][point])}")
+        lines += [f"\t{number(column[point])}" for column in columns[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def write_raw(path, vectors: dict, plotname: str = "Test Plot") -> Path:
+    path = Path(path)
+    path.write_text(raw_text(vectors, plotname))
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def run_ngspice(folder, deck_name="run.sp"):
+    # A missing simulator must fail the test, never skip it.
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result
+
+
+def run_measure(bench, folder=None, signoff_dir=None, environment=None):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    env.update(environment or {})
+    if signoff_dir is not None:
+        env["SIGNOFF_DIR"] = str(signoff_dir)
+    command = [sys.executable, "-m", "lenkor.measure", bench]
+    if folder is not None:
+        command += ["--dir", str(folder)]
+    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+
+
+def parse_figures(stdout: str) -> dict:
+    figures = {}
+    for line in stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"stray output line {line!r}"
+        figures[match[1]] = float(match[2])
+    return figures
