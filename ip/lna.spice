@@ -12,8 +12,7 @@
 .include lna_bias.spice
 .include lna_cas_bias.spice
 
-.subckt lna vdd vss iref rfin rfout
-.param lg=15n ls=0.25n ld=3n
+.subckt lna vdd vss iref rfin rfout lg=10.8n ls=0.4n ld=2.9n
 .param rg_finger={sw_rp1*2.5/(12*0.15) + (sw_rcp1/2 + sw_rp1*0.2/0.15)/2}
 .param rg_est={rg_finger/128}
 

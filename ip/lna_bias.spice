@@ -7,13 +7,14 @@
 
 .subckt lna_bias vdd iref vcas vg vss
 
-* mirror reference, L 1 um for output resistance and matching
-XMref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror reference, 2 fingers of 5/1: L 1 um for output resistance, wide
+* enough that iref sits well above ground at 1.62 V
+XMref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* mirror output, 17 units of the reference: 340 uA into the replica
-XMout vb iref vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=1 nf=17
-+ ad=9.86 as=10.44 pd=73.0 ps=77.6
+* mirror output, 17 times the reference: 340 uA into the replica
+XMout vb iref vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=1 nf=34
++ ad=24.65 as=26.1 pd=179.86 ps=190.44
 
 * replica of the stack, 8 pairs
 xrep1 vb vss vcas vb vss lna_pair
@@ -26,7 +27,8 @@ xrep7 vb vss vcas vb vss lna_pair
 xrep8 vb vss vcas vb vss lna_pair
 
 * replica gate decoupling, 2 pF keeps mirror noise off the feed
-XCvb vb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCvb1 vb vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCvb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * gate feed, 15 kohm: its noise current stays small against the source
 XRfeed vb vg vss sky130_fd_pr__res_high_po w=0.69 l=31

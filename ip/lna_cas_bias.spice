@@ -12,7 +12,9 @@ XRtop vdd  vcas vss sky130_fd_pr__res_high_po w=1.41 l=24.9
 XRmid vcas nlow vss sky130_fd_pr__res_high_po w=1.41 l=24.9
 XRbot nlow vss  vss sky130_fd_pr__res_high_po w=1.41 l=24.9
 
-* decoupling, 4.5 pF holds the cascode gate near ground in band
-XCdec vcas vss sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5
+* decoupling, 4.5 pF holds the cascode gate at ground in band
+XCdec1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCdec2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCdec3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 
 .ends lna_cas_bias

@@ -15,18 +15,31 @@ xstack vg src vcas drn vss lna_stack
 xbias vdd iref vcas vg vss lna_bias
 xcas  vdd vcas vss lna_cas_bias
 
-* input DC block, 3 pF in series with the gate resonance
-XCblk rfi vg sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+* Magic's MIM generator draws units of 30 x 30 um at most, so the larger
+* capacitors are written as parallel units.
 
-* output match, tapped capacitor to 50 ohm
+* input DC block, 3 pF: small against Cgs in the input resonance
+XCblk1 rfi vg sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCblk2 rfi vg sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+
+* output match, 1.8 pF and 0.92 pF tap the tank down to 50 ohm
 XCser drn rfo sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCsh  rfo vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCsh  rfo vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 
-* supply bypass, 20 pF behind a damping resistor for the bond-wire resonance
-XCbyp1 vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCbyp2 vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCbyp3 vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCbyp4 vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* supply bypass, 20 pF
+XCbyp1  vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp2  vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp3  vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp4  vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp5  vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp6  vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp7  vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp8  vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp9  vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp10 vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp11 vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* bypass damping, about 4 ohm against the bond-wire resonance near 1.1 GHz
 XRdamp nbyp vss vss sky130_fd_pr__res_high_po w=40 l=0.5
 
 * wire loads

@@ -578,11 +578,9 @@ def parse_netlist(lines) -> Netlist:
                 if "=" in token or token == "params:":
                     break
                 ports.append(token)
+            # A later definition of the same name is read and dropped, as ngspice does.
             cell = Subcircuit(tokens[1], ports, where=where)
-            if cell.name in subcircuits:
-                raise MeasureError(f"{where}: subcircuit {cell.name} is defined twice "
-                                   f"(first at {subcircuits[cell.name].where})")
-            subcircuits[cell.name] = cell
+            subcircuits.setdefault(cell.name, cell)
             open_cells.append(cell)
             continue
         if word == ".ends":

@@ -1,0 +1,35 @@
+Lenkor noise testbench
+* ---------------------------------------------------------------------------
+* noise.spice  Noise figure and cascode noise share in band
+* ---------------------------------------------------------------------------
+* Both port resistors are noiseless, so the figure counts the source at
+* 290 K whatever the corner's temperature (F = 1 + inoise^2 / 4kT0R).
+
+.include ../ip/lna.spice
+
+* supply through the bond wire
+Vdd   vsup 0 {vdd}
+Lbond vsup vbond 1n
+Rbond vbond vdd 0.2
+
+* reference sink
+Iref iref 0 20u
+Rref iref 0 10meg
+
+* ports and pads
+Vs    emf   0 dc 0 ac 1
+Rs    emf   rfin 50 noisy=0
+Rl    rfout 0    50 noisy=0
+Cpin  rfin  0 100f
+Cpout rfout 0 100f
+
+xdut vdd 0 iref rfin rfout lna
+
+.control
+set filetype=ascii
+noise v(rfout) Vs lin 9 2.40e9 2.48e9 1
+setplot noise1
+write noise.raw all
+.endc
+
+.end

@@ -1,0 +1,31 @@
+Lenkor sp testbench
+* ---------------------------------------------------------------------------
+* sp.spice  S-parameters and stability, 0.1 to 10 GHz
+* ---------------------------------------------------------------------------
+
+.include ../ip/lna.spice
+
+* supply through the bond wire
+Vdd   vsup 0 {vdd}
+Lbond vsup vbond 1n
+Rbond vbond vdd 0.2
+
+* reference sink
+Iref iref 0 20u
+Rref iref 0 10meg
+
+* ports and pads
+V1    rfin  0 dc 0 ac 1 portnum 1 z0 50
+V2    rfout 0 dc 0 ac 0 portnum 2 z0 50
+Cpin  rfin  0 100f
+Cpout rfout 0 100f
+
+xdut vdd 0 iref rfin rfout lna
+
+.control
+set filetype=ascii
+sp lin 991 0.1e9 10e9
+write sp.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
+.endc
+
+.end

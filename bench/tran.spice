@@ -1,0 +1,39 @@
+Lenkor tran testbench
+* ---------------------------------------------------------------------------
+* tran.spice  Gain of a -40 dBm tone from power-up
+* ---------------------------------------------------------------------------
+
+.include ../ip/lna.spice
+
+* supply ramp through the bond wire
+Vdd   vsup 0 pwl(0 0 10n {vdd})
+Lbond vsup vbond 1n
+Rbond vbond vdd 0.2
+
+* reference sink, ramped once the supply is up
+* A sink that starts with the supply would pull iref far below ground
+* through the 10 Mohm before the mirror can conduct.
+Iref iref 0 pwl(0 0 10n 0 20n 20u)
+Rref iref 0 10meg
+
+* -40 dBm available, 6.325 mV peak EMF, from 600 ns
+Vs    emf   0 sin(0 6.325m 2.44g 600n)
+Rs    emf   rfin 50
+Rl    rfout 0    50
+Cpin  rfin  0 100f
+Cpout rfout 0 100f
+
+xdut vdd 0 iref rfin rfout lna
+
+.save v(xdut.xcore.vg) v(xdut.xcore.vcas) v(rfout) v(emf)
+
+.control
+set filetype=ascii
+tran 10p 640n 0 10p
+let vg   = v(xdut.xcore.vg)
+let vcas = v(xdut.xcore.vcas)
+let out  = v(rfout)
+write tran.raw vg vcas out emf
+.endc
+
+.end
