@@ -23,6 +23,7 @@ Cpout rfout 0 100f
 xdut vdd 0 iref rfin rfout lna
 
 .save v(xdut.xcore.vg) v(xdut.xcore.vcas) v(vsup) i(Vdd)
+.save v(xdut.xcore.xstack.x1.x) v(xdut.xcore.xbias.xrep1.x) v(xdut.src)
 
 .control
 set filetype=ascii
@@ -31,6 +32,11 @@ let vg   = v(xdut.xcore.vg)
 let vcas = v(xdut.xcore.vcas)
 let isup = -i(Vdd)
 write power.raw vg vcas vsup isup
+
+* drain-source voltage of M1 and of the replica's M3
+let vds_m1 = v(xdut.xcore.xstack.x1.x) - v(xdut.src)
+meas tran vds_stack_v   find vds_m1 at=600n
+meas tran vds_replica_v find v(xdut.xcore.xbias.xrep1.x) at=600n
 .endc
 
 .end

@@ -1,0 +1,121 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Design review findings and what covers them
+.. ---------------------------------------------------------------------------
+
+Lenkor Design Review
+====================
+
+1 Findings
+----------
+
+The plan was reviewed against the specification, the kit's model files and
+the sign-off tool's manual before any circuit was designed. Every finding is
+listed below with its failing case, its severity, the fix now in the design
+and the test or run that covers it. Tests are the pytest cases under
+``tests/``. Runs are benches of ``signoff run signoff/lenkor.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A 20 uA cascode divider with 4 pF settles in about 100 ns, so at
+       ss_cold vcas is 0.66 V when the tone starts and the gain row
+       measures a starved stack.
+     - Serious
+     - The divider draws 100 uA (4 kohm at vcas with 4.5 pF), the gate feed
+       is 15 kohm, and the tone starts after a 600 ns wait. The ``tran`` and
+       ``power`` benches print the drift of vg and vcas from 550 to 600 ns
+       and give no gain or power above 1 mV.
+     - Runs ``tran`` and ``power`` at every corner. Tests
+       ``test_tran_drift_withholds_gain`` and
+       ``test_power_drift_withholds_power``.
+   * - DR2
+     - A source resistor given an instance temperature makes noise at that
+       temperature offset by the nominal one, so NF reads 0.2 dB high at tt
+       and a 6 dB pad reads 6.10 dB.
+     - Serious
+     - Both port resistors are noiseless and F = 1 + inoise^2 / (4 k 290 K
+       50 ohm).
+     - Test ``test_pad_noise_figure``: a 6 dB pad held at 290 K reads
+       6.00 dB at 27 C and the pad at 105 C reads 6.89 dB. Run ``noise``.
+   * - DR3
+     - A signed model error of -0.6 dB passes a 0.3 dB maximum.
+     - Serious
+     - The model bench prints the absolute difference and the signed one
+       under another name.
+     - Not covered yet. The model and its row come with the small-signal
+       model, and row ``model_nf`` is pending.
+   * - DR4
+     - Extraction renumbers devices and splits M2 into 128 fingers, so a
+       bench that names M2's noise vector voids every noise row.
+     - Serious
+     - The ``noise`` bench's post script reads the run's own netlist, sums
+       every device with its gate on vcas and a diffusion on drn, and fails
+       unless their widths add up to 320 um.
+     - Tests ``test_schematic_selection``, ``test_extracted_selection``,
+       ``test_wrong_cascode_width_fails``, ``test_share_on_schematic_run``
+       and ``test_share_on_extracted_run``. Run ``noise``.
+   * - DR5
+     - A stack written as one M1 and one M2 has a single cascode net, while
+       the layout has one island per pair, so LVS fails.
+     - Serious
+     - ``lna_stack`` is 128 written-out instances of a one-finger pair, each
+       with its own island, whose area is entered once on M1's drain.
+     - Test ``test_stack_is_128_written_out_pairs`` and
+       ``test_pair_island_joins_one_finger_each_and_carries_its_area_once``.
+       LVS comes with the drawn core.
+   * - DR6
+     - A diode-connected replica sits at VDS = VGS while M1 sits near
+       0.3 V, which moves the stack current by tens of percent at ss_cold
+       and ff_cold.
+     - Serious
+     - The replica is 8 pairs of the stack, M4's gates on vcas and M3's
+       gate tied to M4's drain.
+     - Run ``power`` prints M1's and the replica's drain-source voltage
+       (``vds_stack_v``, ``vds_replica_v``) at every corner.
+   * - DR7
+     - Leaving Rg_est, Rfeed and the pads out of the model puts it 0.2 dB
+       off at tt and 0.58 dB off at ss_hot.
+     - Serious
+     - The model takes every element of the input and bias network from the
+       simulated netlist and reads the single-device noise generators apart.
+     - Not covered yet. It comes with the small-signal model.
+   * - DR8
+     - An extraction that drops the islands' area still shows about 110 fF
+       at the cascode node, so a 30 fF threshold passes a broken netlist.
+     - Serious
+     - The budget is 180 fF at tt and 225 fF at ss_cold, and the netlist
+       text must give every island its area within 10%.
+     - Not covered yet. It comes with the drawn core and the model.
+   * - DR9
+     - 64 fingers of 5 um give a gate resistance of 3.2 ohm at tt and
+       4.4 ohm at res high.
+     - Minor
+     - 128 fingers of 2.5 um contacted at both ends. ``Rg_est`` in ``lna``
+       is written from the kit's ``sw_rp1`` and ``sw_rcp1`` (1.06 ohm at
+       tt).
+     - Run ``noise`` at every corner, with the res corner of each.
+   * - DR10
+     - Mirror and replica noise reaches M1's gate through Rfeed and adds
+       about 0.045 to F - 1.
+     - Minor
+     - Cvb of 2.1 pF at vb.
+     - Run ``noise``.
+   * - DR11
+     - 1 Mohm across the 20 uA sink adds about 1 uA to every bias current.
+     - Minor
+     - Every bench puts 10 Mohm across the sink.
+     - Runs ``sp``, ``noise``, ``tran``, ``power`` and ``p1db``.
+   * - DR12
+     - The replica draws 0.3375 mA, not 0.32 mA, and Lg + Ls must also
+       resonate the Miller part of Cgd.
+     - Minor
+     - The budget was corrected. The coils were set by simulation (Lg
+       10.8 nH, Ls 0.4 nH).
+     - Runs ``power`` and ``sp``.
