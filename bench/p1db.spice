@@ -21,6 +21,9 @@ Rref iref 0 10meg
 .param t5={600n+5*step} t6={600n+6*step} t7={600n+7*step} t8={600n+8*step}
 .param t9={600n+9*step} t10={600n+10*step}
 
+* peak EMF of an available power in dBm
+.func pdbm(p) {sqrt(8*50*1m*pwr(10, p/10))}
+
 * Steps fall on zero crossings of the tone, so the EMF stays continuous.
 Vlevel level 0 pwl(0 0 600n 0 {600n+edge} {pdbm(p0)}
 + {t1} {pdbm(p0)} {t1+edge} {pdbm(p1)} {t2} {pdbm(p1)} {t2+edge} {pdbm(p2)}
@@ -28,7 +31,6 @@ Vlevel level 0 pwl(0 0 600n 0 {600n+edge} {pdbm(p0)}
 + {t5} {pdbm(p4)} {t5+edge} {pdbm(p5)} {t6} {pdbm(p5)} {t6+edge} {pdbm(p6)}
 + {t7} {pdbm(p6)} {t7+edge} {pdbm(p7)} {t8} {pdbm(p7)} {t8+edge} {pdbm(p8)}
 + {t9} {pdbm(p8)} {t9+edge} {pdbm(p9)} {t10} {pdbm(p9)} {t10+edge} {pdbm(p10)})
-.func pdbm(p) {sqrt(8*50*1m*pwr(10, p/10))}
 Bemf  emf   0 v = v(level) * sin(2*pi*f0*(time - 600n))
 Rs    emf   rfin 50
 Rl    rfout 0    50

@@ -5,7 +5,7 @@
 * fingers on vcas, so its input fingers sit at the drain voltage of the
 * stack's input fingers. The replica's gate is taken from M4's drain.
 
-.subckt lna_bias vdd iref vcas vg vss
+.subckt lna_bias vdd iref vcas vg vss cwnet=0
 
 * mirror reference, 2 fingers of 5/1: L 1 um for output resistance, wide
 * enough that iref sits well above ground at 1.62 V
@@ -32,5 +32,8 @@ XCvb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * gate feed, 15 kohm: its noise current stays small against the source
 XRfeed vb vg vss sky130_fd_pr__res_high_po w=0.69 l=31
+
+* wire load, estimated in lna_core
+Cwvb vb vss {cwnet}
 
 .ends lna_bias

@@ -3,7 +3,8 @@
 * ---------------------------------------------------------------------------
 * Wire loads stand in for the layout until the core is drawn. They are
 * estimated at 0.1 fF/um: 200 um for the stack's gate, source, drain and
-* cascode buses, 50 um for every other net.
+* cascode buses, 50 um for every other net. The bias blocks take the same
+* estimate for their inner nets. The stack's islands have no wire.
 
 .subckt lna_core vdd vss iref rfi src drn rfo
 .param cwbus=20f cwnet=5f
@@ -12,8 +13,8 @@
 xstack vg src vcas drn vss lna_stack
 
 * bias
-xbias vdd iref vcas vg vss lna_bias
-xcas  vdd vcas vss lna_cas_bias
+xbias vdd iref vcas vg vss lna_bias cwnet={cwnet}
+xcas  vdd vcas vss lna_cas_bias cwnet={cwnet}
 
 * Magic's MIM generator draws units of 30 x 30 um at most, so the larger
 * capacitors are written as parallel units.
@@ -51,5 +52,6 @@ Cwrfi  rfi  vss {cwnet}
 Cwrfo  rfo  vss {cwnet}
 Cwvdd  vdd  vss {cwnet}
 Cwiref iref vss {cwnet}
+Cwnbyp nbyp vss {cwnet}
 
 .ends lna_core
