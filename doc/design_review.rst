@@ -98,8 +98,8 @@ and the test or run that covers it. Tests are the pytest cases under
        4.4 ohm at res high.
      - Minor
      - 128 fingers of 2.5 um contacted at both ends. ``Rg_est`` in ``lna``
-       is written from the kit's ``sw_rp1`` and ``sw_rcp1`` (1.06 ohm at
-       tt).
+       is written from the kit's ``sw_rp1`` and ``sw_rcp1``. The
+       expression gives 1.06 ohm with the kit's nominal values.
      - Run ``noise`` at every corner, with the res corner of each.
    * - DR10
      - Mirror and replica noise reaches M1's gate through Rfeed and adds

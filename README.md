@@ -44,23 +44,24 @@ coils and the gate-resistance estimate sit one level above it.
 
 ## 2 Results
 
-The figures below come from one run of `signoff run signoff/lenkor.toml` on
-the schematic of `lna_core`, with estimated wire loads and no layout. The
-core is not drawn yet, so no figure comes from an extracted layout. Each
-figure is given at tt (1.8 V, 27 C) and at the worst of the four corners
-tt, ss_hot, ss_cold and ff_cold.
+The figures below come from one run of `make check`, which runs
+`signoff run signoff/lenkor.toml`, in a clean clone. They are simulated on the
+schematic of `lna_core` with estimated wire loads. The core is not drawn yet,
+so no figure comes from an extracted layout. Each figure is given at tt
+(1.8 V, 27 C) and at the worst of the four corners tt, ss_hot, ss_cold and
+ff_cold.
 
-| Figure                         | Bench | tt     | Worst corner      | Specification  | Unit |
-|--------------------------------|-------|--------|-------------------|----------------|------|
-| Noise figure, band maximum     | noise | 1.77   | 2.31 (ss_hot)     | 3.0 tt, 4.0    | dB   |
-| Cascode noise share, 2.48 GHz  | noise | 5.7    | 8.1 (ss_hot)      | 10             | %    |
-| S21, band minimum              | sp    | 17.10  | 16.12 (ss_hot)    | 12             | dB   |
-| S11, band maximum              | sp    | -19.6  | -17.0 (ss_cold)   | -8 (-10)       | dB   |
-| Rollett K, 0.1 to 10 GHz       | sp    | 3.73   | 2.79 (ff_cold)    | above 1        |      |
-| abs(Delta), 0.1 to 10 GHz      | sp    | 0.994  | 0.995 (ss_hot)    | below 1        |      |
-| Transducer gain, -40 dBm tone  | tran  | 17.18  | 16.24 (ss_hot)    | 12             | dB   |
-| Supply power, 20 mismatch samples | power | 10.08 to 11.22 | tt only | 12          | mW   |
-| Input P1dB, 2.44 GHz           | p1db  | -12.9  | tt only           | -22 (stretch)  | dBm  |
+| Figure                            | Bench | tt             | Worst corner    | Specification | Unit |
+|-----------------------------------|-------|----------------|-----------------|---------------|------|
+| Noise figure, band maximum        | noise | 1.77           | 2.31 (ss_hot)   | 3.0 tt, 4.0   | dB   |
+| Cascode noise share, 2.48 GHz     | noise | 5.7            | 8.1 (ss_hot)    | 10            | %    |
+| S21, band minimum                 | sp    | 17.10          | 16.12 (ss_hot)  | 12            | dB   |
+| S11, band maximum                 | sp    | -19.6          | -17.0 (ss_cold) | -8 (-10)      | dB   |
+| Rollett K, 0.1 to 10 GHz          | sp    | 3.74           | 2.79 (ff_cold)  | above 1       |      |
+| abs(Delta), 0.1 to 10 GHz         | sp    | 0.994          | 0.995 (ss_hot)  | below 1       |      |
+| Transducer gain, -40 dBm tone     | tran  | 17.18          | 16.23 (ss_hot)  | 12            | dB   |
+| Supply power, 20 mismatch samples | power | 10.08 to 11.22 | tt only         | 12            | mW   |
+| Input P1dB, 2.44 GHz              | p1db  | -12.9          | tt only         | -22 (stretch) | dBm  |
 
 The small-signal model, the drawn core and its extraction are not built yet.
 They stand in `signoff/pending` with the planted faults and the crossings of
