@@ -30,16 +30,17 @@ Fix
 2 Reference mirror short of headroom
 ------------------------------------
 
-The first mirror reference was one pfet_01v8 finger of 4/1 um. At 20 uA it
-needed a source-gate voltage of 1.37 V, which left 0.43 V across the
-reference sink at 1.8 V. At 1.62 V and the slow corner the supply is lower
-and the threshold higher, so the sink would be left with too little.
+The first mirror reference was one pfet_01v8 finger of 4/1 um. An operating
+point of the ``sp`` bench's deck at tt showed that it needed a source-gate
+voltage of 1.37 V at 20 uA, which left 0.43 V across the reference sink at
+1.8 V. At 1.62 V and the slow corner the supply is lower and the threshold
+higher, so the sink would be left with too little.
 
 Cause
-   The pfet_01v8 threshold is near 1.0 V at this length, and the 4 um
-   finger ran at an overdrive of 0.34 V.
+   The pfet_01v8 threshold is near 1.0 V at this length, and the narrow
+   devices ran at a saturation voltage of 0.34 V.
 
 Fix
    The reference is two fingers of 5/1 um and the output 34 such fingers,
-   which keeps the 1:17 ratio. The source-gate voltage is 1.23 V at tt,
-   and the output's saturation voltage fell from 0.34 V to 0.22 V.
+   which keeps the 1:17 ratio. The same operating point gives a source-gate
+   voltage of 1.23 V and a saturation voltage of 0.22 V at the output.

@@ -163,6 +163,22 @@ def test_core_must_be_instantiated_once(tmp_path):
         cascode_devices(read_netlist(folder / "run.sp"))
 
 
+# Sign-off decks carry a second copy of the core's child cells after cells.spice,
+# and ngspice keeps the first definition of a name.
+def test_later_definition_is_ignored(tmp_path):
+    folder = copy_case(tmp_path, "schematic")
+    run = folder / "run.sp"
+    text = run.read_text()
+    copy = """.subckt lna_pair g1 s1 vcas d2 vss
+XM1 x g1 s1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+XM2 d2 vcas x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+.ends lna_pair
+"""
+    run.write_text(text.replace(".include cells.spice\n", ".include cells.spice\n" + copy))
+    devices = cascode_devices(read_netlist(run))
+    assert sum(device.width_um for device in devices) == pytest.approx(320.0)
+
+
 def test_unknown_kit_cell_fails(tmp_path):
     folder = copy_case(tmp_path, "schematic")
     edit_cells(folder, "XM2 d2 vcas x vss sky130_fd_pr__nfet_01v8", "XM2 d2 vcas x vss nokit_nfet_01v8")
