@@ -6,26 +6,65 @@ PYTHON  ?= python3
 CONFIG  := signoff/lenkor.toml
 BENCHES := sp noise tran power
 
-.PHONY: all check deps test signoff p1db
+CROSSINGS_CONFIG := crossings/lenkor_crossings.toml
+CROSSINGS_RUNS   := build/crossings
+
+.PHONY: all check deps layout extract picture test signoff p1db crossings
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # amplifier at typical, nominal sample
-all: deps
+all: deps layout
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # compression sweep at typical
-p1db: deps
+p1db: deps layout
 	signoff sim $(CONFIG) p1db --corner tt
+
+# shortest benches once at each crossing of the ranges, outside CI
+crossings: deps layout
+	@mkdir -p $(CROSSINGS_RUNS)
+	@for corner in $$($(PYTHON) -m lenkor.crossings --list); do \
+	    command="signoff sim -j 2 --out $(CROSSINGS_RUNS)/$$corner $(CROSSINGS_CONFIG) sp noise bias --corner $$corner"; \
+	    echo "\$$ $$command" > $(CROSSINGS_RUNS)/$$corner.log; \
+	    $$command >> $(CROSSINGS_RUNS)/$$corner.log 2>&1; \
+	    cat $(CROSSINGS_RUNS)/$$corner.log; \
+	done
+	$(PYTHON) -m lenkor.crossings $(CROSSINGS_RUNS)
+
+# drawn core, GDS into build/layout
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl layout/diffusion_labels.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p build/layout
+	@rm -f build/layout/lna_core_raw.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
+	klayout -b -r layout/diffusion_labels.py -rd source=build/layout/lna_core_raw.gds -rd target=$@
+
+# LVS match and the extracted netlist the tests read
+extract: layout
+	signoff extract signoff/lna_core.toml lna_core
+
+# picture of the drawn core for the documents
+picture: layout
+	klayout -b -r layout/picture.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps
+test: deps extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
-	signoff run $(CONFIG)
+# every configuration in signoff/, whole
+signoff: deps layout
+	@status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # what CI runs
 check: test signoff

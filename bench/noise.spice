@@ -5,7 +5,7 @@ Lenkor noise testbench
 * Both port resistors are noiseless, so the figure counts the source at
 * 290 K whatever the corner's temperature (F = 1 + inoise^2 / 4kT0R).
 
-.include ../ip/lna.spice
+.include amplifier.spice
 
 * supply through the bond wire
 Vdd   vsup 0 {vdd}
@@ -23,9 +23,8 @@ Rl    rfout 0    50 noisy=0
 Cpin  rfin  0 100f
 Cpout rfout 0 100f
 
-xdut vdd 0 iref rfin rfout lna
-
 .control
+set num_threads=1
 set filetype=ascii
 noise v(rfout) Vs lin 9 2.40e9 2.48e9 1
 setplot noise1

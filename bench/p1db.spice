@@ -3,7 +3,7 @@ Lenkor p1db testbench
 * p1db.spice  Input compression point, tone stepped in level
 * ---------------------------------------------------------------------------
 
-.include ../ip/lna.spice
+.include amplifier.spice
 
 * supply ramp through the bond wire
 Vdd   vsup 0 pwl(0 0 10n {vdd})
@@ -37,11 +37,10 @@ Rl    rfout 0    50
 Cpin  rfin  0 100f
 Cpout rfout 0 100f
 
-xdut vdd 0 iref rfin rfout lna
-
 .save v(rfout) v(emf)
 
 .control
+set num_threads=1
 set filetype=ascii
 tran 10p 1051n 0 10p
 let out = v(rfout)

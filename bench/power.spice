@@ -1,9 +1,9 @@
 Lenkor power testbench
 * ---------------------------------------------------------------------------
-* power.spice  Supply power after power-up, no tone
+* power.spice  Supply power and bias after power-up, no tone
 * ---------------------------------------------------------------------------
 
-.include ../ip/lna.spice
+.include amplifier.spice
 
 * supply ramp through the bond wire
 Vdd   vsup 0 pwl(0 0 10n {vdd})
@@ -20,23 +20,20 @@ Rl    rfout 0 50
 Cpin  rfin  0 100f
 Cpout rfout 0 100f
 
-xdut vdd 0 iref rfin rfout lna
-
-.save v(xdut.xcore.vg) v(xdut.xcore.vcas) v(vsup) i(Vdd)
-.save v(xdut.xcore.xstack.x1.x) v(xdut.xcore.xbias.xrep1.x) v(xdut.src)
+.save v(xcore.vg) v(xcore.vcas) v(vsup) i(Vdd) v(iref)
+.save v(xcore.xstack.x1.x) v(xcore.xbias.xrep1.x) v(src)
 
 .control
+set num_threads=1
 set filetype=ascii
 tran 100p 600n 0 1n
-let vg   = v(xdut.xcore.vg)
-let vcas = v(xdut.xcore.vcas)
-let isup = -i(Vdd)
-write power.raw vg vcas vsup isup
-
-* drain-source voltage of M1 and of the replica's M3
-let vds_m1 = v(xdut.xcore.xstack.x1.x) - v(xdut.src)
-meas tran vds_stack_v   find vds_m1 at=600n
-meas tran vds_replica_v find v(xdut.xcore.xbias.xrep1.x) at=600n
+let vg          = v(xcore.vg)
+let vcas        = v(xcore.vcas)
+let isup        = -i(Vdd)
+let vds_stack   = v(xcore.xstack.x1.x) - v(src)
+let vds_replica = v(xcore.xbias.xrep1.x)
+let viref       = v(iref)
+write power.raw vg vcas vsup isup vds_stack vds_replica viref
 .endc
 
 .end

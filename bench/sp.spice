@@ -3,7 +3,7 @@ Lenkor sp testbench
 * sp.spice  S-parameters and stability, 0.1 to 10 GHz
 * ---------------------------------------------------------------------------
 
-.include ../ip/lna.spice
+.include amplifier.spice
 
 * supply through the bond wire
 Vdd   vsup 0 {vdd}
@@ -20,9 +20,8 @@ V2    rfout 0 dc 0 ac 0 portnum 2 z0 50
 Cpin  rfin  0 100f
 Cpout rfout 0 100f
 
-xdut vdd 0 iref rfin rfout lna
-
 .control
+set num_threads=1
 set filetype=ascii
 sp lin 991 0.1e9 10e9
 write sp.raw frequency s_1_1 s_1_2 s_2_1 s_2_2

@@ -3,7 +3,7 @@ Lenkor tran testbench
 * tran.spice  Gain of a -40 dBm tone from power-up
 * ---------------------------------------------------------------------------
 
-.include ../ip/lna.spice
+.include amplifier.spice
 
 * supply ramp through the bond wire
 Vdd   vsup 0 pwl(0 0 10n {vdd})
@@ -23,15 +23,14 @@ Rl    rfout 0    50
 Cpin  rfin  0 100f
 Cpout rfout 0 100f
 
-xdut vdd 0 iref rfin rfout lna
-
-.save v(xdut.xcore.vg) v(xdut.xcore.vcas) v(rfout) v(emf)
+.save v(xcore.vg) v(xcore.vcas) v(rfout) v(emf)
 
 .control
+set num_threads=1
 set filetype=ascii
 tran 10p 640n 0 10p
-let vg   = v(xdut.xcore.vg)
-let vcas = v(xdut.xcore.vcas)
+let vg   = v(xcore.vg)
+let vcas = v(xcore.vcas)
 let out  = v(rfout)
 write tran.raw vg vcas out emf
 .endc

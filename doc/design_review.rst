@@ -12,7 +12,8 @@ The plan was reviewed against the specification, the kit's model files and
 the sign-off tool's manual before any circuit was designed. Every finding is
 listed below with its failing case, its severity, the fix now in the design
 and the test or run that covers it. Tests are the pytest cases under
-``tests/``. Runs are benches of ``signoff run signoff/lenkor.toml``.
+``tests/``. Runs are benches of ``signoff run signoff/lenkor.toml``, and
+checks are those of ``signoff run signoff/lna_core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +70,7 @@ and the test or run that covers it. Tests are the pytest cases under
        with its own island, whose area is entered once on M1's drain.
      - Test ``test_stack_is_128_written_out_pairs`` and
        ``test_pair_island_joins_one_finger_each_and_carries_its_area_once``.
-       LVS comes with the drawn core.
+       Check ``lvs`` of ``signoff/lna_core.toml`` matches the drawn core.
    * - DR6
      - A diode-connected replica sits at VDS = VGS while M1 sits near
        0.3 V, which moves the stack current by tens of percent at ss_cold
@@ -77,8 +78,10 @@ and the test or run that covers it. Tests are the pytest cases under
      - Serious
      - The replica is 8 pairs of the stack, M4's gates on vcas and M3's
        gate tied to M4's drain.
-     - Run ``power`` prints M1's and the replica's drain-source voltage
-       (``vds_stack_v``, ``vds_replica_v``) at every corner.
+     - Run ``bias`` prints M1's and the replica's drain-source voltage
+       (``vds_stack_v``, ``vds_replica_v``) at every corner, and row
+       ``vds_stack`` holds M1's at 0.25 V or more. The ``power`` bench runs
+       at tt alone, because its row has mismatch samples.
    * - DR7
      - Leaving Rg_est, Rfeed and the pads out of the model puts it 0.2 dB
        off at tt and 0.58 dB off at ss_hot.
@@ -92,7 +95,12 @@ and the test or run that covers it. Tests are the pytest cases under
      - Serious
      - The budget is 180 fF at tt and 225 fF at ss_cold, and the netlist
        text must give every island its area within 10%.
-     - Not covered yet. It comes with the drawn core and the model.
+     - Run ``cascode_node`` prints the node's capacitance per pair for the
+       run's netlist and for the schematic, and fails unless all 136 islands
+       carry their area and outer perimeter. Tests
+       ``test_extracted_islands_carry_their_geometry`` and
+       ``test_extracted_island_without_area_fails``. The model's use of the
+       islands comes with the small-signal model.
    * - DR9
      - 64 fingers of 5 um give a gate resistance of 3.2 ohm at tt and
        4.4 ohm at res high.
@@ -119,3 +127,63 @@ and the test or run that covers it. Tests are the pytest cases under
      - The budget was corrected. The coils were set by simulation (Lg
        10.8 nH, Ls 0.4 nH).
      - Runs ``power`` and ``sp``.
+   * - DR13
+     - With vcas at 2/3 VDD, M1's drain-source voltage is 0.20 V at
+       ss_cold, under the plan's 0.25 V, and the cascode share rises to
+       8.1% at ss_hot.
+     - Serious
+     - The divider is four equal res_high_po units with vcas one unit below
+       VDD, so vcas sits at 3/4 VDD.
+     - Run ``bias`` at every corner and row ``vds_stack`` (at least
+       0.25 V). Test ``test_divider_is_four_equal_units``.
+   * - DR14
+     - The reference device needs 1.33 V of source-gate voltage at ss_cold,
+       so 0.29 V is left at iref for the user's sink.
+     - Serious
+     - The mirror runs at half the current density (4 and 68 fingers of
+       5/1 um, still 1:17). pfet_01v8_lvt was tried and rejected, because
+       it moved the stack current by 3.5 to 38%.
+     - Run ``bias`` at every corner and row ``iref_compliance`` (at least
+       0.3 V). ``make crossings`` prints iref at the five crossings.
+   * - DR15
+     - A poly contact head on every finger breaks the 0.21 um poly
+       spacing at both finger pitches.
+     - Serious
+     - At each end a poly bar joins the two G1 fingers across each source
+       strip and the two G2 fingers across each drain strip, with two
+       contacts a bar. ``Rg_est`` follows this geometry.
+     - Checks ``drc`` and ``lvs`` of ``signoff/lna_core.toml``. Run
+       ``noise``.
+   * - DR16
+     - Magic splits each island between its two devices, so a check that
+       reads M1's drain alone fails a good extraction.
+     - Serious
+     - Every island check sums area and perimeter over the island net's
+       terminals.
+     - Run ``cascode_node``. Tests ``test_small_extraction_passes``,
+       ``test_small_extraction_without_geometry_fails`` and
+       ``test_extracted_islands_carry_their_geometry``.
+   * - DR17
+     - Probes below ``lna_core`` name no node in an extracted run when
+       the deck instantiates ``lna``.
+     - Serious
+     - Every bench instantiates ``lna_core`` at its top level through
+       ``bench/amplifier.spice``, and the layout labels ``xbias/vb``,
+       ``xstack/x1/x`` and ``xbias/xrep1/x``.
+     - Runs ``bias``, ``power``, ``tran`` and ``cascode_node`` on the
+       extracted core. Test ``test_bench_surroundings_repeat_the_amplifier``.
+   * - DR18
+     - Cblk's bottom plates on vg add about 32 fF to the gate and move
+       the input match.
+     - Minor
+     - Every MIM's bottom plate is on its lower-impedance node (Cblk on
+       rfi), and the coils were set again on the extracted core.
+     - Runs ``sp`` and ``noise`` on the extracted core.
+   * - DR19
+     - The bypass damping resistor of w = 40 um cannot be drawn as one
+       res_high_po and is 14.5 ohm, not 4 ohm.
+     - Minor
+     - 14 parallel units of 5.73 x 0.51 um. The kit's model gives 101.6 ohm
+       a unit at tt, so 7.3 ohm, near the 7 ohm of 1 nH against 20 pF.
+     - Run ``sp`` (K from 0.1 to 10 GHz). Test
+       ``test_damping_is_parallel_units_of_a_kit_width``.

@@ -5,16 +5,16 @@
 * fingers on vcas, so its input fingers sit at the drain voltage of the
 * stack's input fingers. The replica's gate is taken from M4's drain.
 
-.subckt lna_bias vdd iref vcas vg vss cwnet=0
+.subckt lna_bias vdd iref vcas vg vss
 
-* mirror reference, 2 fingers of 5/1: L 1 um for output resistance, wide
-* enough that iref sits well above ground at 1.62 V
-XMref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
+* mirror reference, 4 fingers of 5/1: L 1 um for output resistance, and
+* a low current density so that iref keeps 0.3 V at 1.62 V and -40 C
+XMref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * mirror output, 17 times the reference: 340 uA into the replica
-XMout vb iref vdd vdd sky130_fd_pr__pfet_01v8 w=170 l=1 nf=34
-+ ad=24.65 as=26.1 pd=179.86 ps=190.44
+XMout vb iref vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=1 nf=68
++ ad=49.3 as=50.75 pd=359.7 ps=370.3
 
 * replica of the stack, 8 pairs
 xrep1 vb vss vcas vb vss lna_pair
@@ -32,8 +32,5 @@ XCvb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * gate feed, 15 kohm: its noise current stays small against the source
 XRfeed vb vg vss sky130_fd_pr__res_high_po w=0.69 l=31
-
-* wire load, estimated in lna_core
-Cwvb vb vss {cwnet}
 
 .ends lna_bias

@@ -1,23 +1,21 @@
 * ---------------------------------------------------------------------------
-* lna_cas_bias.spice  Cascode gate divider at two thirds of VDD
+* lna_cas_bias.spice  Cascode gate divider at three quarters of VDD
 * ---------------------------------------------------------------------------
-* Three equal res_high_po units, so the ratio holds over the res corners.
-* 18 kohm in all draws 100 uA at 1.8 V and gives 4 kohm at vcas, which
-* with Cdec settles in about 20 ns from power-up.
+* Four equal res_high_po units, so the ratio holds over the res corners.
+* 18 kohm in all draws 100 uA at 1.8 V and gives 3.4 kohm at vcas, a time
+* constant of about 15 ns with Cdec.
 
-.subckt lna_cas_bias vdd vcas vss cwnet=0
+.subckt lna_cas_bias vdd vcas vss
 
-* divider units, 6 kohm each
-XRtop vdd  vcas vss sky130_fd_pr__res_high_po w=1.41 l=24.9
-XRmid vcas nlow vss sky130_fd_pr__res_high_po w=1.41 l=24.9
-XRbot nlow vss  vss sky130_fd_pr__res_high_po w=1.41 l=24.9
+* divider units, 4.5 kohm each
+XRtop  vdd   vcas  vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRmid1 vcas  nlow1 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRmid2 nlow1 nlow2 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRbot  nlow2 vss   vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 
 * decoupling, 4.5 pF holds the cascode gate at ground in band
 XCdec1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCdec2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCdec3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
-
-* wire load, estimated in lna_core
-Cwnlow nlow vss {cwnet}
 
 .ends lna_cas_bias

@@ -38,6 +38,8 @@ DRIFT_LIMIT_MV    = 1.0
 COMPRESSION_DB    = 1.0
 TIME_TOLERANCE    = 1e-13                # s
 
+BIAS_VOLTAGES     = {"vds_stack": "vds_stack_v", "vds_replica": "vds_replica_v", "viref": "iref_v"}
+
 CORE_CELL         = "lna_core"
 CASCODE_GATE      = "vcas"
 CASCODE_DRAIN     = "drn"
@@ -45,7 +47,6 @@ CASCODE_WIDTH_UM  = 320.0
 WIDTH_TOLERANCE   = 0.005
 KIT_TRANSISTOR    = re.compile(r"sky130_fd_pr__[np]fet\w*")
 KIT_PREFIX        = "sky130_"
-DEFAULT_PDK_ROOT  = "/opt/pdk"
 
 
 class MeasureError(Exception):
@@ -622,10 +623,18 @@ def parse_netlist(lines) -> Netlist:
     return Netlist(top, subcircuits, global_nets)
 
 
+def kit_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set, so the kit's model files cannot be told "
+                           "from the project's netlist")
+    return Path(root)
+
+
 def read_netlist(path: str | Path, pdk_root: str | Path | None = None) -> Netlist:
     """Parse a deck. Includes under the PDK root (the kit models) are skipped."""
     if pdk_root is None:
-        pdk_root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
+        pdk_root = kit_root()
     path = Path(path)
     return parse_netlist(_netlist_lines(path, Path(pdk_root), (), True))
 
@@ -832,6 +841,20 @@ def power_figures(plot: Plot) -> dict[str, float]:
     return figures
 
 
+def bias_figures(plot: Plot) -> dict[str, float]:
+    time = time_axis(plot)
+    vg, vcas = plot.real("vg"), plot.real("vcas")
+
+    start, stop = SETTLE_WINDOW
+    require_span(time, start, stop, "bias")
+    figures = settle_drifts(time, vg, vcas)
+    require_settled(figures, "every bias voltage")
+
+    for name, figure in BIAS_VOLTAGES.items():
+        figures[figure] = float(np.interp(stop, time, plot.real(name)))
+    return figures
+
+
 def p1db_figures(plot: Plot) -> dict[str, float]:
     time = time_axis(plot)
     out, emf = plot.real("out"), plot.real("emf")
@@ -882,6 +905,10 @@ def measure_power(folder: Path) -> dict[str, float]:
     return power_figures(read_plot(Path(folder) / "power.raw", ["time", "vg", "vcas", "vsup", "isup"]))
 
 
+def measure_bias(folder: Path) -> dict[str, float]:
+    return bias_figures(read_plot(Path(folder) / "power.raw", ["time", "vg", "vcas", *BIAS_VOLTAGES]))
+
+
 def measure_p1db(folder: Path) -> dict[str, float]:
     return p1db_figures(read_plot(Path(folder) / "p1db.raw", ["time", "out", "emf"]))
 
@@ -891,6 +918,7 @@ BENCHES = {
     "noise": measure_noise,
     "tran":  measure_tran,
     "power": measure_power,
+    "bias":  measure_bias,
     "p1db":  measure_p1db,
 }
 

@@ -2,6 +2,7 @@
 # test_blocks.py  Block netlists against the architecture
 # ---------------------------------------------------------------------------
 
+
 import pytest
 
 from helpers import ROOT
@@ -38,12 +39,47 @@ def test_pair_island_joins_one_finger_each_and_carries_its_area_once():
     assert float(second.params["as"]) == 0
 
 
-def test_core_holds_kit_devices_and_wire_loads_only():
+def test_core_holds_kit_devices_only():
+    # an ideal element fails LVS against the drawn core
     for element in elements(CORE_BLOCKS):
-        if element.name.startswith("x"):
-            assert element.cell in KIT_DEVICES | CORE_BLOCKS, element.where
-        else:
-            assert element.name.startswith("cw"), element.where
+        assert element.name.startswith("x"), element.where
+        assert element.cell in KIT_DEVICES | CORE_BLOCKS, element.where
+
+
+def test_input_block_bottom_plate_on_rfi():
+    blocks = [element for element in NETLIST.subcircuits["lna_core"].elements
+              if element.name.startswith("xcblk")]
+    assert len(blocks) == 2
+    assert all(element.nodes == ["vg", "rfi"] for element in blocks)
+
+
+def test_divider_is_four_equal_units():
+    units = [element for element in NETLIST.subcircuits["lna_cas_bias"].elements
+             if element.cell == "sky130_fd_pr__res_high_po"]
+    assert [element.nodes[:2] for element in units] == [["vdd", "vcas"], ["vcas", "nlow1"],
+                                                        ["nlow1", "nlow2"], ["nlow2", "vss"]]
+    assert {(element.params["w"], element.params["l"]) for element in units} == {("1.41", "18.6")}
+
+
+def test_damping_is_parallel_units_of_a_kit_width():
+    units = [element for element in NETLIST.subcircuits["lna_core"].elements
+             if element.name.startswith("xrdamp")]
+    assert len(units) == 14
+    assert len({element.params["l"] for element in units}) == 1
+    for element in units:
+        assert element.nodes == ["nbyp", "vss", "vss"]
+        assert element.params["w"] == "5.73"
+
+
+def test_bench_surroundings_repeat_the_amplifier():
+    inside = {element.name: element for element in NETLIST.subcircuits["lna"].elements}
+    bench = read_netlist(ROOT / "bench" / "amplifier.spice")
+    for element in bench.top:
+        twin = inside.pop(element.name)
+        assert [node if node != "vss" else "0" for node in twin.nodes] == element.nodes, element.where
+        assert twin.cell == element.cell
+        assert twin.params == element.params
+    assert inside == {}
 
 
 def test_every_transistor_gives_junction_geometry():

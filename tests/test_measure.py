@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from helpers import parse_figures, raw_text, run_measure, run_ngspice, write_raw
-from lenkor.measure import (F0, MeasureError, measure_p1db, measure_power, measure_sp,
+from lenkor.measure import (F0, MeasureError, measure_bias, measure_p1db, measure_power, measure_sp,
                             measure_tran, parse_raw, read_plot, rollett_k, sp_figures)
 
 SP_GRID = np.linspace(0.1e9, 10e9, 991)
@@ -260,6 +260,47 @@ def test_power_run_too_short(tmp_path):
     write_raw(tmp_path / "power.raw", {name: values[keep] for name, values in run.items()})
     with pytest.raises(MeasureError, match="needs"):
         measure_power(tmp_path)
+
+
+def bias_run(end=600e-9, vg_ramp_mv=0.0):
+    """Bias voltages that still move slowly, so the reading time shows, and a run past 600 ns."""
+    time = np.unique(np.concatenate((np.arange(0, 550e-9, 5e-9), np.arange(550e-9, end + 1e-12, 1e-9))))
+    slope = (time - 600e-9) / 1e-6
+    vg = 0.85 + vg_ramp_mv * 1e-3 * np.clip((time - 550e-9) / 50e-9, 0, 1)
+    return {"time": time, "vg": vg, "vcas": np.full(time.size, 1.35),
+            "vds_stack": 0.31 + 0.01 * slope, "vds_replica": 0.28 - 0.02 * slope,
+            "viref": 0.36 + 0.05 * slope}
+
+
+@pytest.mark.parametrize("end", [600e-9, 640e-9])
+def test_bias_reads_at_end_of_wait(tmp_path, end):
+    write_raw(tmp_path / "power.raw", bias_run(end), "Transient Analysis")
+    figures = measure_bias(tmp_path)
+    assert figures["vds_stack_v"] == pytest.approx(0.31, abs=1e-9)
+    assert figures["vds_replica_v"] == pytest.approx(0.28, abs=1e-9)
+    assert figures["iref_v"] == pytest.approx(0.36, abs=1e-9)
+    assert figures["vg_drift_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bias_drift_withholds_voltages(tmp_path):
+    write_raw(tmp_path / "power.raw", bias_run(vg_ramp_mv=1.2), "Transient Analysis")
+    result = run_measure("bias", tmp_path)
+    assert result.returncode != 0
+    assert set(parse_figures(result.stdout)) == {"vg_drift_mv", "vcas_drift_mv"}
+    assert "vg_drift_mv = 1.2" in result.stderr
+
+
+def test_bias_needs_every_voltage(tmp_path):
+    run = bias_run()
+    del run["viref"]
+    write_raw(tmp_path / "power.raw", run, "Transient Analysis")
+    with pytest.raises(MeasureError, match="viref"):
+        measure_bias(tmp_path)
+
+
+def test_bias_missing_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure_bias(tmp_path)
 
 
 def compression_run(drops_db, first_dbm=-40.0, step_db=2.0, gain_db=15.0):

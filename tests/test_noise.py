@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import os
 import re
 import shutil
 
@@ -13,8 +14,13 @@ from helpers import CASES, parse_figures, run_measure, run_ngspice
 from lenkor.measure import (MeasureError, cascode_devices, measure_noise, noise_figures,
                             read_netlist, read_plot, width_um)
 
+KIT_ROOT   = os.environ.get("PDK_ROOT")
+assert KIT_ROOT, "PDK_ROOT is not set, so the kit's install folder is unknown"
+
+# The case decks hold a marker for the kit's folder, written out in each copy.
 STUB_KIT   = CASES / "stub_kit"
-KIT_LIB    = ".lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt"
+KIT_MARK   = ".lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt"
+KIT_LIB    = KIT_MARK.replace("$PDK_ROOT", KIT_ROOT)
 NFET_NOISE = re.compile(r"m\.xdut\.xcore\.xstack\.x(\d+)\.xm2\.msky130_fd_pr__nfet_01v8")
 
 # exact 6 dB matched pi pad in 50 ohm
@@ -88,6 +94,10 @@ def extracted_cascodes(cells_text):
 def copy_case(tmp_path, form):
     folder = tmp_path / form
     shutil.copytree(CASES / form, folder)
+    run = folder / "run.sp"
+    text = run.read_text()
+    assert KIT_MARK in text
+    run.write_text(text.replace(KIT_MARK, KIT_LIB))
     return folder
 
 
@@ -98,15 +108,15 @@ def edit_cells(folder, old, new, count=1):
     cells.write_text(text.replace(old, new, count))
 
 
-def test_schematic_selection():
-    devices = cascode_devices(read_netlist(CASES / "schematic" / "run.sp"))
+def test_schematic_selection(tmp_path):
+    devices = cascode_devices(read_netlist(copy_case(tmp_path, "schematic") / "run.sp"))
     expected = {f"m.xdut.xcore.xstack.x{index}.xm2.msky130_fd_pr__nfet_01v8" for index in range(128)}
     assert {device.noise_name for device in devices} == expected
     assert sum(device.width_um for device in devices) == pytest.approx(320.0)
 
 
-def test_extracted_selection():
-    devices = cascode_devices(read_netlist(CASES / "extracted" / "run.sp"))
+def test_extracted_selection(tmp_path):
+    devices = cascode_devices(read_netlist(copy_case(tmp_path, "extracted") / "run.sp"))
     expected = extracted_cascodes((CASES / "extracted" / "cells.spice").read_text())
     assert len(expected) == 128
     assert {device.noise_name for device in devices} == expected
@@ -191,6 +201,12 @@ def test_missing_include_fails(tmp_path):
     (folder / "cells.spice").unlink()
     with pytest.raises(MeasureError, match="cells.spice is missing"):
         cascode_devices(read_netlist(folder / "run.sp"))
+
+
+def test_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(MeasureError, match="PDK_ROOT is not set"):
+        read_netlist(CASES / "schematic" / "run.sp")
 
 
 @pytest.mark.parametrize("text, expected", [
@@ -315,7 +331,7 @@ def test_plain_mosfet_names_and_multipliers(tmp_path):
     pairs += [f"xw{index} g1 s1 vcas d2 vss lna_pair_wide" for index in range(8)]
     pairs += [f"xd{index} g1 s1 vcas d2 vss lna_pair_wide m=2" for index in range(8)]
     (tmp_path / "cells.spice").write_text(PLAIN_CELLS.format(pairs="\n".join(pairs)))
-    run = (CASES / "schematic" / "run.sp").read_text().replace(KIT_LIB, "")
+    run = (CASES / "schematic" / "run.sp").read_text().replace(KIT_MARK, "")
     (tmp_path / "run.sp").write_text(run.replace("Iref  iref 0  50u", ""))
     run_ngspice(tmp_path)
 

@@ -3,7 +3,7 @@ Lenkor noise run, extracted netlist
 * run.sp  Noise run on the extracted netlist
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include cells.spice
 .temp 27
 

@@ -3,7 +3,7 @@ Lenkor noise run, schematic netlist
 * run.sp  Noise run on the schematic netlist
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include cells.spice
 .temp 27
 

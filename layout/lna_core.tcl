@@ -1,0 +1,1146 @@
+# ---------------------------------------------------------------------------
+# lna_core.tcl  Drawn Lenkor core: stack, bias, passives and routes
+# ---------------------------------------------------------------------------
+# Run from the project root by make layout, which writes build/layout.
+
+# ---------------------------------------------------------------------------
+# Merged stack and replica
+# ---------------------------------------------------------------------------
+
+namespace eval stack {
+
+    # -----------------------------------------------------------------------
+    # Device unit
+    # -----------------------------------------------------------------------
+
+    variable finger       2.50  ;# W of one finger, along y
+    variable gate         0.15  ;# L
+    variable island       0.21  ;# uncontacted X, at poly spacing
+    variable strip        0.28  ;# contacted S and D
+    variable pitch        1.58  ;# S G1 X G2 D G2 X G1, two pairs
+    variable cut          0.17  ;# licon and mcon
+    variable cut_inset    0.13  ;# diffusion contact end to diffusion edge
+    variable extension    0.15  ;# poly past diffusion to the bar
+    variable bar          0.61  ;# bar height, two licons in a column
+    variable pad          0.26  ;# metal1 on strips and bar contacts
+    variable dummy_gap    0.36  ;# diffusion edge to first dummy finger
+    variable dummy_pitch  0.36
+
+    # -----------------------------------------------------------------------
+    # Row ends and buses
+    # -----------------------------------------------------------------------
+
+    variable gate_bus     0.60  ;# vg or vb on metal1
+    variable gate_bus_gap 0.14  ;# cascode pad to that bus
+    variable row_end      1.52  ;# diffusion edge to outer edge of the buses
+    variable stripe_split 1.25  ;# source stripe below, drain stripe above
+    variable stripe_half  0.35  ;# half the gap between the stripes
+    variable space        0.30
+
+    # -----------------------------------------------------------------------
+    # Floorplan
+    # -----------------------------------------------------------------------
+
+    variable rows         4
+    variable row_units    16    ;# 32 pairs a row
+    variable replica_rows {1 2}
+    variable replica_gap  2.20  ;# stack diffusion to replica diffusion
+    variable outer_gap    2.00  ;# replica diffusion to the ring
+    variable vb_offset    1.30  ;# replica diffusion to its vb strap
+    variable row_gap      0.30
+    variable middle_gap   1.20  ;# room for the vb line between rows 2 and 3
+    variable ring         0.41
+    variable ring_gap     1.19  ;# ring to the first row's buses
+    variable terminal     1.00  ;# src and drn bars outside the ring
+    variable strap        0.80  ;# metal3 straps and vertical metal1 straps
+    variable straps       8     ;# src and drn straps over the stack
+    variable lead         0.60  ;# metal2 leads to the left edge
+
+    variable origin_x 0
+    variable origin_y 0
+}
+
+# ---------------------------------------------------------------------------
+# Painting helpers
+# ---------------------------------------------------------------------------
+
+proc stack::internal {value} {
+    set units [expr {round($value * 200.0)}]
+    if {abs($value * 200.0 - $units) > 1e-6} {
+        error "stack: $value um is off the 5 nm grid"
+    }
+    return [expr {int($units)}]
+}
+
+proc stack::rect {layer x1 y1 x2 y2} {
+    variable origin_x
+    variable origin_y
+    set left   [internal [expr {$origin_x + min($x1, $x2)}]]
+    set right  [internal [expr {$origin_x + max($x1, $x2)}]]
+    set bottom [internal [expr {$origin_y + min($y1, $y2)}]]
+    set top    [internal [expr {$origin_y + max($y1, $y2)}]]
+    box values $left $bottom $right $top
+    paint $layer
+}
+
+proc stack::label_at {text layer x1 y1 x2 y2} {
+    variable origin_x
+    variable origin_y
+    box values [internal [expr {$origin_x + $x1}]] [internal [expr {$origin_y + $y1}]] \
+               [internal [expr {$origin_x + $x2}]] [internal [expr {$origin_y + $y2}]]
+    # The label command refuses a slash, so the name is set afterwards.
+    label placeholder c $layer
+    select area label
+    setlabel text $text
+    select clear
+}
+
+# Rectangle at one end of a row. Coordinates are given for the bottom end
+# (y below the diffusion) and mirrored about the row's middle for the top.
+proc stack::end_rect {layer side x1 y1 x2 y2} {
+    variable finger
+    if {$side eq "top"} {
+        set y1 [expr {$finger - $y1}]
+        set y2 [expr {$finger - $y2}]
+    }
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# ---------------------------------------------------------------------------
+# One row of two-pair units
+# ---------------------------------------------------------------------------
+
+# Draws units from x at diffusion bottom y, with the bars, their contacts,
+# the gate bus on metal1 and the two stripes on metal2 over its own length.
+# Returns the x extent of the diffusion.
+proc stack::draw_row {x y units} {
+    variable origin_x
+    variable origin_y
+    variable finger
+    variable gate
+    variable island
+    variable strip
+    variable pitch
+    variable cut
+    variable cut_inset
+    variable extension
+    variable bar
+    variable pad
+    variable dummy_gap
+    variable dummy_pitch
+    variable gate_bus
+    variable gate_bus_gap
+    variable row_end
+    variable stripe_split
+    variable stripe_half
+
+    set saved_x $origin_x
+    set saved_y $origin_y
+    set origin_x [expr {$origin_x + $x}]
+    set origin_y [expr {$origin_y + $y}]
+    set length [expr {$units * $pitch + $strip}]
+
+    # diffusion and gate fingers
+    rect ndiffusion 0 0 $length $finger
+    for {set k 0} {$k < $units} {incr k} {
+        set base [expr {$k * $pitch}]
+        foreach offset [list $strip [expr {$strip + $gate + $island}] \
+                            [expr {2 * $strip + 2 * $gate + $island}] \
+                            [expr {$pitch - $gate}]] {
+            rect poly [expr {$base + $offset}] [expr {-$extension}] \
+                      [expr {$base + $offset + $gate}] [expr {$finger + $extension}]
+        }
+    }
+
+    # contacted strips, S at k pitch and D half a pitch on
+    set half [expr {$pitch / 2.0}]
+    set source_centres {}
+    set drain_centres {}
+    for {set k 0} {$k <= $units} {incr k} {
+        lappend source_centres [expr {$k * $pitch + $strip / 2.0}]
+        if {$k < $units} {
+            lappend drain_centres [expr {$k * $pitch + $half + $strip / 2.0}]
+        }
+    }
+    set contact_bottom $cut_inset
+    set contact_top    [expr {$finger - $cut_inset}]
+    set metal_bottom   [expr {$contact_bottom - 0.06}]
+    set metal_top      [expr {$contact_top + 0.06}]
+    foreach centre [concat $source_centres $drain_centres] {
+        set left  [expr {$centre - $cut / 2.0}]
+        set right [expr {$centre + $cut / 2.0}]
+        rect ndc $left $contact_bottom $right $contact_top
+        rect li $left [expr {$contact_bottom - 0.08}] $right [expr {$contact_top + 0.08}]
+        rect mcon $left $contact_bottom $right $contact_top
+        rect metal1 [expr {$centre - $pad / 2.0}] $metal_bottom \
+                    [expr {$centre + $pad / 2.0}] $metal_top
+    }
+
+    # strips up to the metal2 stripes
+    foreach centre $source_centres {
+        rect via1 [expr {$centre - 0.13}] [expr {$metal_bottom + 0.13}] \
+                  [expr {$centre + 0.13}] [expr {$stripe_split - $stripe_half - 0.13}]
+    }
+    foreach centre $drain_centres {
+        rect via1 [expr {$centre - 0.13}] [expr {$stripe_split + $stripe_half + 0.13}] \
+                  [expr {$centre + 0.13}] [expr {$metal_top - 0.13}]
+    }
+    rect metal2 [expr {[lindex $source_centres 0] - $pad / 2.0}] $metal_bottom \
+                [expr {[lindex $source_centres end] + $pad / 2.0}] [expr {$stripe_split - $stripe_half}]
+    rect metal2 [expr {[lindex $source_centres 0] - $pad / 2.0}] [expr {$stripe_split + $stripe_half}] \
+                [expr {[lindex $source_centres end] + $pad / 2.0}] $metal_top
+
+    # bars at both ends, G1 across S and G2 across D
+    set bar_near [expr {-$extension}]
+    set bar_far  [expr {-$extension - $bar}]
+    set pad_near [expr {$bar_near + 0.02}]
+    set pad_far  [expr {$bar_far - 0.02}]
+    set bus_near [expr {$pad_far - $gate_bus_gap}]
+    set bus_far  [expr {-$row_end}]
+    foreach side {bottom top} {
+        foreach centre [concat $source_centres $drain_centres] {
+            set reach [expr {$strip / 2.0 + $gate}]
+            end_rect poly $side [expr {$centre - $reach}] $bar_near \
+                                [expr {$centre + $reach}] $bar_far
+            set left  [expr {$centre - $cut / 2.0}]
+            set right [expr {$centre + $cut / 2.0}]
+            end_rect pc $side $left [expr {$bar_near - 0.05}] $right [expr {$bar_far + 0.05}]
+            end_rect li $side $left [expr {$bar_near + 0.03}] $right [expr {$bar_far - 0.03}]
+            end_rect mcon $side $left [expr {$bar_near - 0.04}] $right [expr {$bar_far + 0.04}]
+        }
+        foreach centre $source_centres {
+            end_rect metal1 $side [expr {$centre - $pad / 2.0}] $pad_near \
+                                  [expr {$centre + $pad / 2.0}] $bus_far
+        }
+        foreach centre $drain_centres {
+            end_rect metal1 $side [expr {$centre - $pad / 2.0}] $pad_near \
+                                  [expr {$centre + $pad / 2.0}] $pad_far
+            end_rect via1 $side [expr {$centre - 0.13}] [expr {$pad_near - 0.035}] \
+                                [expr {$centre + 0.13}] [expr {$pad_far + 0.035}]
+        }
+        end_rect metal1 $side [expr {[lindex $source_centres 0] - $pad / 2.0}] $bus_near \
+                              [expr {[lindex $source_centres end] + $pad / 2.0}] $bus_far
+    }
+
+    # dummy fingers off both diffusion ends
+    for {set i 0} {$i < 2} {incr i} {
+        set near [expr {$dummy_gap + $i * $dummy_pitch}]
+        rect poly [expr {-$near}] $bar_far [expr {-$near - $gate}] [expr {$finger - $bar_far}]
+        rect poly [expr {$length + $near}] $bar_far \
+                  [expr {$length + $near + $gate}] [expr {$finger - $bar_far}]
+    }
+
+    set origin_x $saved_x
+    set origin_y $saved_y
+    return $length
+}
+
+# ---------------------------------------------------------------------------
+# Stack, replica, ring and terminals
+# ---------------------------------------------------------------------------
+
+# Paints into the edit cell with the lower left corner at x0 y0 (um) and
+# returns the terminals as a dict of net to {layer x1 y1 x2 y2} in um.
+proc stack::draw {x0 y0} {
+    variable origin_x $x0
+    variable origin_y $y0
+    variable finger
+    variable pitch
+    variable strip
+    variable gate
+    variable island
+    variable cut
+    variable row_end
+    variable stripe_split
+    variable stripe_half
+    variable space
+    variable rows
+    variable row_units
+    variable replica_rows
+    variable replica_gap
+    variable outer_gap
+    variable vb_offset
+    variable row_gap
+    variable middle_gap
+    variable ring
+    variable ring_gap
+    variable terminal
+    variable strap
+    variable straps
+    variable lead
+    variable gate_bus
+
+    set stack_length   [expr {$row_units * $pitch + $strip}]
+    set replica_length [expr {$pitch + $strip}]
+
+    # x plan
+    set replica_left  [expr {$ring + $outer_gap}]
+    set stack_left    [expr {$replica_left + $replica_length + $replica_gap}]
+    set stack_right   [expr {$stack_left + $stack_length}]
+    set replica_right [expr {$stack_right + $replica_gap}]
+    set ring_right    [expr {$replica_right + $replica_length + $outer_gap}]
+    set width         [expr {$ring_right + $ring}]
+
+    # y plan
+    set ring_bottom [expr {$terminal + $space}]
+    set lead_bottom [expr {$ring_bottom + $ring + $space}]
+    set lead_top    [expr {$lead_bottom + $lead}]
+    set row_span    [expr {$finger + 2 * $row_end}]
+    set row_base    {}
+    set y [expr {$ring_bottom + $ring + $ring_gap}]
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend row_base [expr {$y + $row_end}]
+        set y [expr {$y + $row_span}]
+        if {$r == $rows / 2 - 1} {
+            set middle_line [list [expr {$y + $row_gap}] [expr {$y + $middle_gap - $row_gap}]]
+            set y [expr {$y + $middle_gap}]
+        } elseif {$r < $rows - 1} {
+            set y [expr {$y + $row_gap}]
+        }
+    }
+    set ring_top   [expr {$y + $ring_gap}]
+    set drn_bottom [expr {$ring_top + $ring + $space}]
+    set height     [expr {$drn_bottom + $terminal}]
+
+    # stack rows
+    foreach base $row_base {
+        draw_row $stack_left $base $row_units
+    }
+
+    # replica units
+    foreach r $replica_rows {
+        set base [lindex $row_base $r]
+        draw_row $replica_left $base 1
+        draw_row $replica_right $base 1
+    }
+
+    # cascode buses, full width to the straps over the ring
+    foreach base $row_base {
+        foreach {near far} [list [expr {$base - 0.13}] [expr {$base - 0.83}] \
+                                 [expr {$base + $finger + 0.13}] [expr {$base + $finger + 0.83}]] {
+            rect metal2 0 $near $width $far
+            foreach x [list 0 [expr {$width - $strap}]] {
+                rect via2 [expr {$x + 0.06}] [expr {min($near, $far) + 0.06}] \
+                          [expr {$x + $strap - 0.06}] [expr {max($near, $far) - 0.06}]
+            }
+        }
+    }
+    set first_bus [expr {[lindex $row_base 0] - $row_end}]
+    set last_bus  [expr {[lindex $row_base end] + $finger + $row_end}]
+    rect metal3 0 $first_bus $strap $last_bus
+    rect metal3 [expr {$width - $strap}] $first_bus $width $last_bus
+
+    # vg straps in the stack to replica gaps
+    set vg_straps [list [expr {$stack_left - $replica_gap / 2.0}] \
+                        [expr {$stack_right + $replica_gap / 2.0}]]
+    set strap_half [expr {$gate_bus / 2.0}]
+    foreach centre $vg_straps {
+        rect metal1 [expr {$centre - $strap_half}] $lead_bottom \
+                    [expr {$centre + $strap_half}] $last_bus
+    }
+    foreach base $row_base {
+        foreach {near far} [list [expr {$base - $row_end}] [expr {$base - $row_end + $gate_bus}] \
+                                 [expr {$base + $finger + $row_end - $gate_bus}] \
+                                 [expr {$base + $finger + $row_end}]] {
+            rect metal1 [lindex $vg_straps 0] $near [lindex $vg_straps 1] $far
+        }
+    }
+    set vg_left [lindex $vg_straps 0]
+    rect metal2 0 $lead_bottom [expr {$vg_left + $strap_half}] $lead_top
+    rect via1 [expr {$vg_left - $strap_half + 0.05}] [expr {$lead_bottom + 0.05}] \
+              [expr {$vg_left + $strap_half - 0.05}] [expr {$lead_top - 0.05}]
+
+    # replica vb, outer straps and the middle line
+    set vb_straps [list [expr {$replica_left - $vb_offset}] \
+                        [expr {$replica_right + $replica_length + $vb_offset}]]
+    set vb_bottom [expr {[lindex $row_base 1] - $row_end}]
+    set vb_top    [expr {[lindex $row_base 2] + $finger + $row_end}]
+    foreach centre $vb_straps replica [list $replica_left $replica_right] outward {-1 1} {
+        rect metal1 [expr {$centre - $strap_half}] $vb_bottom [expr {$centre + $strap_half}] $vb_top
+        foreach r $replica_rows {
+            set base [lindex $row_base $r]
+            foreach {near far} [list [expr {$base - $row_end}] [expr {$base - $row_end + $gate_bus}] \
+                                     [expr {$base + $finger + $row_end - $gate_bus}] \
+                                     [expr {$base + $finger + $row_end}]] {
+                rect metal1 $centre $near [expr {$replica + $strip / 2.0}] $far
+            }
+
+            # drain stripe to the strap
+            set stripe_bottom [expr {$base + $stripe_split + $stripe_half}]
+            set stripe_top    [expr {$base + $finger - 0.07}]
+            rect metal2 [expr {$centre + $outward * $strap_half}] $stripe_bottom \
+                        [expr {$replica + $strip / 2.0}] $stripe_top
+            rect via1 [expr {$centre - $strap_half + 0.05}] [expr {$stripe_bottom + 0.05}] \
+                      [expr {$centre + $strap_half - 0.05}] [expr {$stripe_top - 0.05}]
+        }
+        rect via1 [expr {$centre - $strap_half + 0.05}] [expr {[lindex $middle_line 0] + 0.05}] \
+                  [expr {$centre + $strap_half - 0.05}] [expr {[lindex $middle_line 1] - 0.05}]
+    }
+    rect metal2 0 [lindex $middle_line 0] $width [lindex $middle_line 1]
+
+    # replica sources to the ring
+    foreach r $replica_rows {
+        set base [lindex $row_base $r]
+        set stripe_bottom [expr {$base + 0.07}]
+        set stripe_top    [expr {$base + $stripe_split - $stripe_half}]
+        rect metal2 0 $stripe_bottom [expr {$replica_left + $strip / 2.0}] $stripe_top
+        rect metal2 [expr {$replica_right + $replica_length - $strip / 2.0}] $stripe_bottom \
+                    $width $stripe_top
+        rect via1 0.075 $stripe_bottom [expr {$ring - 0.075}] $stripe_top
+        rect via1 [expr {$width - $ring + 0.075}] $stripe_bottom [expr {$width - 0.075}] $stripe_top
+    }
+
+    # src and drn straps over the stack
+    set strap_pitch [expr {$stack_length / $straps}]
+    set src_top [expr {[lindex $row_base end] + $stripe_split - $stripe_half}]
+    set drn_bottom_row [expr {[lindex $row_base 0] + $stripe_split + $stripe_half}]
+    for {set i 0} {$i < $straps} {incr i} {
+        set centre [expr {$stack_left + 0.01 * round(100 * ($i + 0.5) * $strap_pitch)}]
+        set left  [expr {$centre - $strap / 2.0}]
+        set right [expr {$centre + $strap / 2.0}]
+        if {$i % 2 == 0} {
+            rect metal3 $left 0 $right $src_top
+            foreach base $row_base {
+                rect via2 [expr {$left + 0.06}] [expr {$base + 0.13}] \
+                          [expr {$right - 0.06}] [expr {$base + $stripe_split - $stripe_half - 0.06}]
+            }
+        } else {
+            rect metal3 $left $drn_bottom_row $right $height
+            foreach base $row_base {
+                rect via2 [expr {$left + 0.06}] [expr {$base + $stripe_split + $stripe_half + 0.06}] \
+                          [expr {$right - 0.06}] [expr {$base + $finger - 0.13}]
+            }
+        }
+    }
+    rect metal3 $stack_left 0 $stack_right $terminal
+    rect metal3 $stack_left $drn_bottom $stack_right $height
+
+    # ptap ring
+    set ring_lines [list \
+        [list 0 $ring_bottom $width [expr {$ring_bottom + $ring}]] \
+        [list 0 $ring_top $width [expr {$ring_top + $ring}]] \
+        [list 0 $ring_bottom $ring [expr {$ring_top + $ring}]] \
+        [list [expr {$width - $ring}] $ring_bottom $width [expr {$ring_top + $ring}]]]
+    foreach line $ring_lines {
+        rect psubdiff {*}$line
+        rect li {*}$line
+        rect metal1 {*}$line
+    }
+    set inset [expr {($ring - $cut) / 2.0}]
+    set along [expr {$ring + 0.30}]
+    foreach {x1 y1 x2 y2} [list \
+        $along [expr {$ring_bottom + $inset}] [expr {$width - $along}] [expr {$ring_bottom + $ring - $inset}] \
+        $along [expr {$ring_top + $inset}] [expr {$width - $along}] [expr {$ring_top + $ring - $inset}] \
+        $inset [expr {$ring_bottom + $along}] [expr {$ring - $inset}] [expr {$ring_top + $ring - $along}] \
+        [expr {$width - $ring + $inset}] [expr {$ring_bottom + $along}] \
+        [expr {$width - $inset}] [expr {$ring_top + $ring - $along}]] {
+        rect psc $x1 $y1 $x2 $y2
+        rect mcon $x1 $y1 $x2 $y2
+    }
+
+    # names for extraction
+    foreach {name left base} [list \
+        xstack/x1/x   $stack_left   [lindex $row_base 0] \
+        xbias/xrep1/x $replica_left [lindex $row_base 1]] {
+        set island_left [expr {$left + $strip + $gate}]
+        label_at $name ndiffusion $island_left $base \
+                 [expr {$island_left + $island}] [expr {$base + $finger}]
+    }
+    label_at xbias/vb metal2 0 [lindex $middle_line 0] $strap [lindex $middle_line 1]
+
+    # terminals
+    set row [lindex $row_base 1]
+    set vg_end [expr {[lindex $vg_straps 0] + $strap_half}]
+    set vss_end [expr {$replica_left + $strip / 2.0}]
+    set edges [dict create \
+        src  [list metal3 $stack_left 0 $stack_right $terminal] \
+        drn  [list metal3 $stack_left $drn_bottom $stack_right $height] \
+        vcas [list metal3 [expr {$width - $strap}] $first_bus $width $last_bus] \
+        vg   [list metal2 0 $lead_bottom $vg_end $lead_top] \
+        vb   [list metal2 0 [lindex $middle_line 0] $width [lindex $middle_line 1]] \
+        vss  [list metal2 0 [expr {$row + 0.07}] $vss_end [expr {$row + $stripe_split - $stripe_half}]] \
+        box  [list none 0 0 $width $height]]
+    set placed [dict create]
+    dict for {net edge} $edges {
+        lassign $edge layer x1 y1 x2 y2
+        dict set placed $net [list $layer \
+            [format %.3f [expr {$x0 + $x1}]] [format %.3f [expr {$y0 + $y1}]] \
+            [format %.3f [expr {$x0 + $x2}]] [format %.3f [expr {$y0 + $y2}]]]
+    }
+    return $placed
+}
+
+namespace eval passives {
+
+    # -----------------------------------------------------------------------
+    # Sizes (um)
+    # -----------------------------------------------------------------------
+
+    # mirror, sky130_fd_pr__pfet_01v8_lvt also fits from l = 0.35
+    variable mirror_type    sky130_fd_pr__pfet_01v8
+    variable mirror_l       1.0
+    variable mirror_finger  5.0
+    variable mref_fingers   4
+    variable mout_fingers   68
+
+    # MIM units, square
+    variable cblk_side      27.5
+    variable cblk_units     2
+    variable cser_side      30.0
+    variable csh_side       21.5
+    variable cbyp_side      30.0
+    variable cbyp_units     11
+    variable cbyp_rows      4
+    variable cvb_side       23.0
+    variable cvb_units      2
+    variable cdec_side      27.5
+    variable cdec_units     3
+
+    # res_high_po units
+    variable rfeed_w        0.69
+    variable rfeed_l        31.0
+    variable rdiv_w         1.41
+    variable rdiv_l         18.6
+    variable rdiv_units     4
+    variable rdamp_w        5.73
+    variable rdamp_l        0.51
+    variable rdamp_units    14
+
+    # The generator draws the body 0.16 um shorter than l. At l = 0.5 the
+    # 0.34 um body breaks Magic's xhrpoly width rule, so 0.51 is the
+    # shortest clean damping unit.
+
+    # -----------------------------------------------------------------------
+    # Generator geometry
+    # -----------------------------------------------------------------------
+    # Offsets of the kit's generators, read from cells they drew. Each
+    # placement compares its bounding box with these and stops on a mismatch.
+
+    variable mim_margin     1.86
+    variable mim_gap        1.6
+    variable mim_strip      0.52
+    variable res_pitch      0.48
+    variable res_shrink     0.16
+    variable res_pad        2.16
+    variable res_ring       0.83
+    variable mos_pitch      0.29
+    variable mos_shift      0.18
+    variable mos_ring       0.92
+    variable mos_side       0.835
+    variable grid           0.005
+
+    # -----------------------------------------------------------------------
+    # Drawing helpers
+    # -----------------------------------------------------------------------
+
+    proc snap {value} {
+        variable grid
+        return [format %.3f [expr {round($value / $grid) * $grid}]]
+    }
+
+    proc rect {layer x0 y0 x1 y1} {
+        box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+        paint $layer
+        return [list $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
+    }
+
+    proc terminal {r} {
+        lassign $r layer x0 y0 x1 y1
+        return [list $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
+    }
+
+    proc metal {level} {
+        return metal$level
+    }
+
+    # A cut of via<level> over the area, with 0.1 um of both metals around.
+    proc cut {level x0 y0 x1 y1} {
+        set upper [expr {$level + 1}]
+        rect [metal $level] [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] \
+            [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
+        rect [metal $upper] [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] \
+            [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
+        rect via$level $x0 $y0 $x1 $y1
+    }
+
+    # Magic keeps one contact type per plane, so the cuts of a stack step
+    # up in y by 0.8 um instead of sitting on one another.
+    proc stack {x0 x1 y from to} {
+        set level $from
+        while {$level < $to} {
+            cut $level $x0 $y $x1 [expr {$y + 0.5}]
+            if {$level + 1 < $to} {
+                rect [metal [expr {$level + 1}]] [expr {$x0 - 0.1}] \
+                    [expr {$y - 0.1}] [expr {$x1 + 0.1}] [expr {$y + 1.4}]
+            }
+            set y [expr {$y + 0.8}]
+            incr level
+        }
+        return [list [metal $to] [snap [expr {$x0 - 0.1}]] \
+            [snap [expr {$y - 0.9}]] [snap [expr {$x1 + 0.1}]] \
+            [snap [expr {$y - 0.2}]]]
+    }
+
+    # Generator cells are centred on their origin. The cell is placed with
+    # its lower-left at x y, and its centre is returned.
+    proc place {name device width height x y args} {
+        box values [snap $x] [snap $y] [snap $x] [snap $y]
+        magic::gencell sky130::$device $name {*}$args
+        select cell $name
+        move to [snap $x] [snap $y]
+        lassign [select bbox] bx0 by0 bx1 by1
+        select clear
+        if {abs(($bx1 - $bx0) - $width) > 0.006
+                || abs(($by1 - $by0) - $height) > 0.006} {
+            error "$name: $device drew [expr {$bx1 - $bx0}] x\
+                [expr {$by1 - $by0}] um, expected $width x $height"
+        }
+        return [list [expr {($bx0 + $bx1) / 2.0}] [expr {($by0 + $by1) / 2.0}]]
+    }
+
+    proc res_device {width} {
+        return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+    }
+
+    # -----------------------------------------------------------------------
+    # Device placements with their geometry
+    # -----------------------------------------------------------------------
+
+    # A column of MIM units joined top to top and bottom to bottom. Returns
+    # the column's outline and the units' plates.
+    proc mim_column {name side units x y} {
+        variable mim_margin
+        variable mim_gap
+        variable mim_strip
+        set width  [expr {$side + $mim_margin}]
+        set pitch  [expr {$side + $mim_gap}]
+        if {$units > 1} {
+            set height [expr {$units * $pitch}]
+        } else {
+            set height [expr {$side + 0.4}]
+        }
+        lassign [place $name sky130_fd_pr__cap_mim_m3_1 $width $height $x $y \
+            w $side l $side nx 1 ny $units] cx cy
+
+        set x0      [expr {$cx - $width / 2.0}]
+        set x1      [expr {$cx + $width / 2.0}]
+        set capx0   [expr {$x0 + 0.2}]
+        set centre  [expr {$capx0 + $side / 2.0}]
+        set plates  {}
+        set bottoms {}
+        for {set k 0} {$k < $units} {incr k} {
+            set uy [expr {$cy + ($k - ($units - 1) / 2.0) * $pitch}]
+            lappend plates [list metal4 [expr {$capx0 + 0.195}] \
+                [expr {$uy - $side / 2.0 + 0.195}] \
+                [expr {$capx0 + $side - 0.195}] [expr {$uy + $side / 2.0 - 0.195}]]
+            lappend bottoms [list metal3 $x0 [expr {$uy - $side / 2.0 - 0.2}] \
+                $x1 [expr {$uy + $side / 2.0 + 0.2}]]
+        }
+        return [dict create x0 $x0 x1 $x1 y0 [expr {$cy - $height / 2.0}] \
+            y1 [expr {$cy + $height / 2.0}] centre $centre \
+            strip [expr {$x1 - $mim_strip}] plates $plates bottoms $bottoms]
+    }
+
+    proc res_size {width length units} {
+        variable res_pitch
+        variable res_shrink
+        variable res_pad
+        variable res_ring
+        set pitch [expr {$width + $res_pitch}]
+        return [list [expr {$units * $pitch - $res_pitch + 2 * $res_ring}] \
+            [expr {$length - $res_shrink + 2 * $res_pad + 2 * $res_ring}]]
+    }
+
+    # A row of res_high_po units in one guard ring. Returns the pads.
+    proc res_row {name width length units x y args} {
+        variable res_pitch
+        variable res_shrink
+        variable res_pad
+        set drawn  [expr {$length - $res_shrink}]
+        set pitch  [expr {$width + $res_pitch}]
+        lassign [res_size $width $length $units] outerw outerh
+        lassign [place $name [res_device $width] $outerw $outerh $x $y \
+            w $width l $length nx $units {*}$args] cx cy
+
+        set top    {}
+        set bottom {}
+        for {set k 0} {$k < $units} {incr k} {
+            set ux [expr {$cx + ($k - ($units - 1) / 2.0) * $pitch}]
+            set px0 [expr {$ux - $width / 2.0 + 0.05}]
+            set px1 [expr {$ux + $width / 2.0 - 0.05}]
+            lappend top [list metal1 $px0 [expr {$cy + $drawn / 2.0 + 0.025}] \
+                $px1 [expr {$cy + $drawn / 2.0 + $res_pad - 0.03}]]
+            lappend bottom [list metal1 $px0 [expr {$cy - $drawn / 2.0 - $res_pad + 0.03}] \
+                $px1 [expr {$cy - $drawn / 2.0 - 0.025}]]
+        }
+        return [dict create x0 [expr {$cx - $outerw / 2.0}] \
+            x1 [expr {$cx + $outerw / 2.0}] y0 [expr {$cy - $outerh / 2.0}] \
+            y1 [expr {$cy + $outerh / 2.0}] top $top bottom $bottom]
+    }
+
+    # A pfet of nf fingers, gates contacted at the top only, with metal on
+    # the bottom side of its guard ring. Returns strips, gate pads and ring.
+    proc pfet {name type width length fingers x y} {
+        variable mos_pitch
+        variable mos_shift
+        variable mos_ring
+        variable mos_side
+        set pitch  [expr {$length + $mos_pitch}]
+        set outerw [expr {$fingers * $pitch + 2 * $mos_side}]
+        set outerh [expr {$width + 2 * $mos_ring}]
+        lassign [place $name $type $outerw $outerh $x $y \
+            w $width l $length nf $fingers topc 1 botc 0 viagb 100] cx cy
+
+        set sy0 [expr {$cy - $width / 2.0 - $mos_shift}]
+        set sy1 [expr {$cy + $width / 2.0 - $mos_shift}]
+        set strips {}
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set sx [expr {$cx + ($k - $fingers / 2.0) * $pitch}]
+            lappend strips [list metal1 [expr {$sx - 0.115}] $sy0 \
+                [expr {$sx + 0.115}] $sy1]
+        }
+        set ring [expr {$cy - $outerh / 2.0}]
+        return [dict create x0 [expr {$cx - $outerw / 2.0}] \
+            x1 [expr {$cx + $outerw / 2.0}] y0 $ring \
+            y1 [expr {$cy + $outerh / 2.0}] strips $strips \
+            gate [list [expr {$sy1 + 0.205}] [expr {$sy1 + 0.435}]] \
+            ring [list [expr {$ring + 0.15}] [expr {$ring + 0.38}]]]
+    }
+
+    # -----------------------------------------------------------------------
+    # Group 1  Supply bypass with its damping
+    # -----------------------------------------------------------------------
+
+    proc bypass {x y} {
+        units microns
+        variable cbyp_side
+        variable cbyp_units
+        variable cbyp_rows
+        variable rdamp_w
+        variable rdamp_l
+        variable rdamp_units
+        variable mim_margin
+        variable mim_gap
+
+        # damping row
+        set damp [res_row byp_rdamp $rdamp_w $rdamp_l $rdamp_units $x $y viagb 100]
+        set first [lindex [dict get $damp top] 0]
+        set last  [lindex [dict get $damp top] end]
+        set bx0 [lindex $first 1]
+        set bx1 [lindex $last 3]
+        lassign [lrange $first 2 4] ty0 - ty1
+        set nbyp_bar [rect metal1 $bx0 $ty0 $bx1 $ty1]
+        lassign [lrange [lindex [dict get $damp bottom] 0] 2 4] by0 - by1
+        set ring [expr {[dict get $damp y0] + 0.15}]
+        set vss [rect metal1 $bx0 $ring $bx1 $by1]
+
+        # capacitor columns
+        set columns [expr {($cbyp_units + $cbyp_rows - 1) / $cbyp_rows}]
+        set pitch   [expr {$cbyp_side + $mim_gap}]
+        set colw    [expr {$cbyp_side + $mim_margin + 1.2}]
+        set base    [expr {[dict get $damp y1] + 3.0}]
+        set cols    {}
+        for {set j 0} {$j < $columns} {incr j} {
+            set units [expr {min($cbyp_rows, $cbyp_units - $j * $cbyp_rows)}]
+            set cy0 $base
+            if {$units == 1} {
+                set cy0 [expr {$base + $pitch / 2.0 - $cbyp_side / 2.0 - 0.2}]
+            }
+            lappend cols [mim_column byp_c$j $cbyp_side $units \
+                [expr {$x + $j * $colw}] $cy0]
+        }
+        set top [expr {$base + $cbyp_rows * $pitch}]
+
+        # top plates to the vdd bar
+        set vdd [rect metal4 $x [expr {$top + 1.0}] \
+            [dict get [lindex $cols end] x1] [expr {$top + 3.0}]]
+        foreach col $cols {
+            set c [dict get $col centre]
+            set start [lindex [lindex [dict get $col plates] end] 4]
+            rect metal4 [expr {$c - 0.5}] [expr {$start - 0.5}] \
+                [expr {$c + 0.5}] [expr {$top + 2.0}]
+        }
+
+        # bottom plates across columns
+        for {set j 0} {$j < $columns - 1} {incr j} {
+            set left  [lindex $cols $j]
+            set right [lindex $cols [expr {$j + 1}]]
+            foreach plate [dict get $right bottoms] {
+                rect metal3 [expr {[dict get $left x1] - 0.1}] [lindex $plate 2] \
+                    [expr {[dict get $right x0] + 0.1}] [lindex $plate 4]
+            }
+        }
+
+        # damping to the bottom plates
+        stack [expr {$bx0 + 0.3}] [expr {$bx1 - 0.3}] [expr {$ty0 + 0.3}] 1 3
+        set bottom [lindex [dict get [lindex $cols 0] bottoms] 0]
+        rect metal3 $bx0 [expr {$ty0 + 1.0}] $bx1 [expr {[lindex $bottom 2] + 1.0}]
+
+        return [dict create vdd $vdd vss $vss]
+    }
+
+    # -----------------------------------------------------------------------
+    # Group 2  Cascode divider and its decoupling
+    # -----------------------------------------------------------------------
+
+    proc divider {x y} {
+        units microns
+        variable rdiv_w
+        variable rdiv_l
+        variable rdiv_units
+        variable cdec_side
+        variable cdec_units
+        if {$rdiv_units % 2 != 0 || $rdiv_units < 2} {
+            error "divider: the serpentine needs an even number of units"
+        }
+
+        set width [lindex [res_size $rdiv_w $rdiv_l $rdiv_units] 0]
+        set dec [mim_column div_cdec $cdec_side $cdec_units \
+            [expr {$x + $width + 4.0}] $y]
+        set plate [lindex [dict get $dec plates] 0]
+        set div [res_row div_r $rdiv_w $rdiv_l $rdiv_units $x \
+            [expr {[lindex $plate 2] + 2.0}] viagb 100]
+
+        # serpentine, vcas after the first unit
+        set tops    [dict get $div top]
+        set bottoms [dict get $div bottom]
+        for {set k 0} {$k < $rdiv_units - 1} {incr k} {
+            if {$k % 2 == 0} {
+                set a [lindex $tops $k]
+                set b [lindex $tops [expr {$k + 1}]]
+            } else {
+                set a [lindex $bottoms $k]
+                set b [lindex $bottoms [expr {$k + 1}]]
+            }
+            rect metal1 [lindex $a 1] [lindex $a 2] [lindex $b 3] [lindex $b 4]
+        }
+
+        # vcas to the top plates
+        set a [lindex $tops 0]
+        set b [lindex $tops 1]
+        lassign [stack [expr {[lindex $a 1] + 0.1}] [expr {[lindex $b 3] - 0.1}] \
+            [expr {[lindex $a 2] + 0.2}] 1 4] - - vy0 - vy1
+        set vcas [rect metal4 [expr {[lindex $a 1]}] $vy0 \
+            [expr {[lindex $plate 1] + 1.0}] $vy1]
+
+        # vss to the ring and the bottom plates
+        set last [lindex $bottoms end]
+        set ring [expr {[dict get $div y0] + 0.15}]
+        rect metal1 [lindex $last 1] [expr {$ring - 2.2}] [lindex $last 3] [lindex $last 2]
+        stack [expr {[lindex $last 1] + 0.1}] [expr {[lindex $last 3] - 0.1}] \
+            [expr {$ring - 2.0}] 1 3
+        set vss [rect metal3 [expr {[lindex $last 1] - 0.1}] [expr {$ring - 1.3}] \
+            [expr {[dict get $dec x0] + 1.0}] [expr {$ring - 0.5}]]
+
+        # vdd out to the left edge
+        set first [lindex $bottoms 0]
+        cut 1 [expr {[lindex $first 1] + 0.1}] [expr {[lindex $first 2] + 0.3}] \
+            [expr {[lindex $first 3] - 0.1}] [expr {[lindex $first 4] - 0.3}]
+        set vdd [rect metal2 [dict get $div x0] [expr {[lindex $first 2] + 0.2}] \
+            [expr {[lindex $first 3]}] [expr {[lindex $first 4] - 0.2}]]
+
+        return [dict create vdd $vdd vcas $vcas vss $vss]
+    }
+
+    # -----------------------------------------------------------------------
+    # Group 3  Reference mirror, replica gate decoupling and feed
+    # -----------------------------------------------------------------------
+
+    proc bias {x y} {
+        units microns
+        variable mirror_type
+        variable mirror_l
+        variable mirror_finger
+        variable mref_fingers
+        variable mout_fingers
+        variable cvb_side
+        variable cvb_units
+        variable rfeed_w
+        variable rfeed_l
+        variable res_shrink
+        variable res_pad
+        variable res_ring
+
+        # mirror pair, in separate wells 1.5 um apart
+        set row [expr {$y + 0.3}]
+        set ref [pfet bias_mref $mirror_type $mirror_finger $mirror_l $mref_fingers $x $row]
+        set out [pfet bias_mout $mirror_type $mirror_finger $mirror_l $mout_fingers \
+            [expr {[dict get $ref x1] + 1.5}] $row]
+
+        # gates and the diode
+        lassign [dict get $ref gate] gy0 gy1
+        set gate [rect metal1 $x $gy0 [lindex [lindex [dict get $out strips] end] 3] \
+            [expr {$gy1 + 0.2}]]
+        set iref [list metal1 [snap $x] [snap $gy0] [snap [expr {$x + 1.0}]] \
+            [snap [expr {$gy1 + 0.2}]]]
+        set k 0
+        foreach strip [dict get $ref strips] {
+            if {$k % 2 == 1} {
+                rect metal1 [lindex $strip 1] [lindex $strip 4] [lindex $strip 3] $gy0
+            }
+            incr k
+        }
+
+        # sources to the rings and the vdd bar
+        lassign [dict get $ref ring] ry0 ry1
+        foreach device [list $ref $out] {
+            set k 0
+            foreach strip [dict get $device strips] {
+                if {$k % 2 == 0} {
+                    rect metal1 [lindex $strip 1] $ry0 [lindex $strip 3] [lindex $strip 2]
+                }
+                incr k
+            }
+        }
+        set vdd [rect metal1 $x $y [dict get $out x1] $ry1]
+
+        # drains of the output to the vb bus
+        set strips [dict get $out strips]
+        set sy1 [lindex [lindex $strips 0] 4]
+        set by0 [expr {$sy1 - 0.9}]
+        set k 0
+        foreach strip $strips {
+            if {$k % 2 == 1} {
+                set sx [expr {([lindex $strip 1] + [lindex $strip 3]) / 2.0}]
+                cut 1 [expr {$sx - 0.13}] $by0 [expr {$sx + 0.13}] [expr {$by0 + 0.5}]
+            }
+            incr k
+        }
+
+        # feed resistor beside the mirror, its lower pad on the bus
+        set drawn [expr {$rfeed_l - $res_shrink}]
+        set busy  [expr {$by0 + 0.25}]
+        set feed [res_row bias_rfeed $rfeed_w $rfeed_l 1 \
+            [expr {[dict get $out x1] + 2.0}] \
+            [expr {$busy - $res_pad / 2.0 - $res_ring}] viagt 100]
+        set low [lindex [dict get $feed bottom] 0]
+        set lx [expr {([lindex $low 1] + [lindex $low 3]) / 2.0}]
+        cut 1 [expr {$lx - 0.13}] $by0 [expr {$lx + 0.13}] [expr {$by0 + 0.5}]
+        set vb [rect metal2 [expr {[lindex [lindex $strips 1] 1] - 0.1}] \
+            [expr {$by0 - 0.1}] [expr {$lx + 0.23}] [expr {$by0 + 0.6}]]
+        set vg [terminal [lindex [dict get $feed top] 0]]
+
+        # decoupling column over the mirror, its top plates on the bus
+        set cvb [mim_column bias_cvb $cvb_side $cvb_units $x \
+            [expr {[dict get $out y1] + 3.0}]]
+        set c [dict get $cvb centre]
+        lassign [stack [expr {$c - 0.4}] [expr {$c + 0.4}] $by0 2 4] - - my0
+        if {$cvb_units > 1} {
+            set reach [dict get $cvb y0]
+        } else {
+            set reach [expr {[lindex [lindex [dict get $cvb plates] 0] 2] + 0.5}]
+        }
+        rect metal4 [expr {$c - 0.5}] $my0 [expr {$c + 0.5}] [expr {$reach + 0.3}]
+
+        # feed ring to the bottom plates
+        set ring [expr {[dict get $feed y1] - 0.38}]
+        rect metal1 [expr {$lx - 0.6}] $ring [expr {$lx + 0.6}] [expr {$ring + 2.0}]
+        lassign [stack [expr {$lx - 0.4}] [expr {$lx + 0.4}] [expr {$ring + 0.2}] 1 3] \
+            - - wy0 - wy1
+        set vss [rect metal3 [expr {[dict get $cvb x1] - 0.5}] $wy0 [expr {$lx + 0.5}] $wy1]
+        set plate [lindex [dict get $cvb bottoms] end]
+        set mid [expr {([lindex $plate 2] + [lindex $plate 4]) / 2.0}]
+        set edge [dict get $cvb x1]
+        rect metal3 [expr {$edge - 0.5}] [expr {min($wy0, $mid)}] \
+            [expr {$edge + 0.5}] [expr {max($wy1, $mid)}]
+
+        return [dict create vdd $vdd iref $iref vb $vb vg $vg vss $vss]
+    }
+
+    # -----------------------------------------------------------------------
+    # Group 4  Input block and output match
+    # -----------------------------------------------------------------------
+
+    proc match {x y} {
+        units microns
+        variable cblk_side
+        variable cblk_units
+        variable cser_side
+        variable csh_side
+
+        set row [expr {$y + 2.0}]
+        set blk [mim_column match_cblk $cblk_side $cblk_units $x $row]
+        set ser [mim_column match_cser $cser_side 1 [expr {[dict get $blk x1] + 2.0}] $row]
+        set sery [expr {([dict get $ser y0] + [dict get $ser y1]) / 2.0}]
+        set sh  [mim_column match_csh $csh_side 1 [expr {[dict get $ser x1] + 2.0}] \
+            [expr {$sery - $csh_side / 2.0 - 0.2}]]
+
+        # vg and rfi pads at the block's ends
+        set c [dict get $blk centre]
+        set top [lindex [lindex [dict get $blk plates] end] 4]
+        set vg [rect metal4 [expr {$c - 1.0}] [expr {$top - 1.0}] \
+            [expr {$c + 1.0}] [expr {[dict get $blk y1] + 2.0}]]
+        set s [dict get $blk strip]
+        set rfi [rect metal4 [expr {$s - 0.6}] [expr {[dict get $blk y0] - 2.0}] \
+            [dict get $blk x1] [expr {[lindex [lindex [dict get $blk bottoms] 0] 2] + 1.0}]]
+
+        # series bottom plate to the shunt top plate
+        set plate [lindex [dict get $sh plates] 0]
+        set rfo [rect metal4 [dict get $ser strip] [expr {$sery - 2.0}] \
+            [expr {[lindex $plate 1] + 1.0}] [expr {$sery + 2.0}]]
+        set drn [terminal [lindex [dict get $ser plates] 0]]
+        set vss [terminal [lindex [dict get $sh bottoms] 0]]
+
+        return [dict create rfi $rfi vg $vg drn $drn rfo $rfo vss $vss]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+# The routes below are drawn for these placements, so a group that moves
+# takes its routes with it by hand. LVS catches any route left behind.
+
+namespace eval core {
+    variable stack_at   {110  4}
+    variable bias_at    {0    0}
+    variable match_at   {82.7 66}
+    variable divider_at {176  0}
+    variable bypass_at  {222  0}
+}
+
+proc core::rect {layer x0 y0 x1 y1} {
+    passives::rect $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+}
+
+# One via level over a box, with both metals around it
+proc core::via {level x0 y0 x1 y1} {
+    set margin [expr {$level == 4 ? 0.32 : 0.1}]
+    foreach layer [list metal$level metal[expr {$level + 1}]] {
+        rect $layer [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
+            [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+    }
+    rect via$level $x0 $y0 $x1 $y1
+}
+
+# Vias from one metal up to another, stepping right, because Magic keeps
+# one contact type at a point of each plane.
+proc core::climb {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        set size [expr {$level == 4 ? 1.2 : 0.5}]
+        via $level $x $y [expr {$x + $size}] [expr {$y + $size}]
+        set next [expr {$x + ($level == 3 ? 1.3 : 0.9)}]
+        if {$level + 1 < $to} {
+            set reach [expr {$level + 1 == 4 ? 1.2 : 0.5}]
+            rect metal[expr {$level + 1}] [expr {$x - 0.1}] [expr {$y - 0.1}] \
+                [expr {$next + $reach + 0.1}] [expr {$y + $reach + 0.1}]
+        }
+        set x $next
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Routes between the groups
+# ---------------------------------------------------------------------------
+
+proc core::route {} {
+    # vb, mirror bus to the replica line
+    rect metal2 100.6 5.04  104.0 5.74
+    rect metal2 103.3 5.04  104.0 19.18
+    rect metal2 103.3 18.58 110.2 19.18
+
+    # vg, feed to the stack and up to Cblk
+    via 1 100.7 37.5 101.09 38.1
+    rect metal2 100.6 37.4 106.7 38.2
+    via 2 105.95 37.5 106.45 38.1
+    rect metal3 105.8 6.01 106.6 44.6
+    via 2 105.95 6.06 106.45 6.56
+    rect metal2 105.7 6.01 110.2 6.61
+    via 3 105.95 42.8 106.45 43.3
+    rect metal4 105.8 42.7 108.0 44.9
+    via 4 106.5 43.1 107.7 44.3
+    rect metal5 105.9 42.8 108.0 128.3
+    rect metal5 95.7 126.1 108.0 128.3
+    via 4 96.05 126.5 97.25 127.7
+
+    # vcas, divider to the stack
+    rect metal4 147.6 26.15 177.2 26.85
+    via 3 147.8 26.2 148.4 26.8
+
+    # drn, stack to Cser
+    via 3 122.0 32.96 136.0 33.56
+    rect metal4 121.9 32.76 136.1 70.0
+
+    # src and rfi to their ports
+    rect metal3 122.0 -20.0 136.0 4.2
+    rect metal4 110.94 62.0 112.06 66.2
+    rect metal4 0.0 62.0 112.06 64.0
+
+    # vdd bar from the mirror, divider and bypass
+    rect metal5 0.0 -16.0 323.5 -12.0
+    foreach x {4 34 64 90} {
+        rect metal1 $x -16.0 [expr {$x + 5.0}] 0.3
+        climb [expr {$x + 0.3}] -15.2 1 5
+    }
+    rect metal2 173.6 -16.0 176.2 5.76
+    climb 173.8 -15.2 2 5
+    rect metal4 319.0 136.73 323.5 138.73
+    via 4 321.9 137.13 323.1 138.33
+    rect metal5 321.5 -16.0 323.5 138.73
+
+    # vss bar from the ring, bias, match, divider and bypass
+    rect metal5 0.0 -9.0 312.0 -5.0
+    rect metal2 107.4 14.33 112.0 15.44
+    climb 107.5 14.5 2 5
+    rect metal5 108.9 -9.0 110.9 15.9
+    climb 26.0 40.92 3 5
+    rect metal5 26.5 -9.0 29.5 42.6
+    rect metal4 170.9 80.0 175.5 84.0
+    via 4 173.5 81.4 174.7 82.6
+    rect metal5 172.5 -9.0 175.0 82.2
+    climb 183.0 1.945 3 5
+    rect metal5 183.5 -9.0 186.5 3.5
+    rect metal1 224.0 -9.0 309.0 0.5
+    foreach x {230 260 290} {
+        climb $x -8.6 1 5
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Ports, in the schematic's order
+# ---------------------------------------------------------------------------
+
+proc core::ports {} {
+    set order 1
+    foreach {name layer x0 y0 x1 y1} {
+        vdd  metal5   0.0  -16.0   3.0 -12.0
+        vss  metal5   0.0   -9.0   3.0  -5.0
+        iref metal1   0.0  6.245   1.0 6.675
+        rfi  metal4   0.0   62.0   2.0  64.0
+        src  metal3 122.0  -20.0 136.0 -18.0
+        drn  metal4 121.9   40.0 136.1  45.0
+        rfo  metal4 145.4   81.2 149.3  85.2
+    } {
+        box values $x0 $y0 $x1 $y1
+        label $name c $layer
+        port make $order
+        incr order
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Core
+# ---------------------------------------------------------------------------
+# GDS is written before any full DRC in this process, because once
+# drc(full) has run Magic drops the rpm layer from its GDS output and the
+# resistors read back as generic poly.
+
+drc off
+snap internal
+cellname rename (UNNAMED) lna_core
+load lna_core
+
+stack::draw {*}$core::stack_at
+units microns
+passives::bias    {*}$core::bias_at
+passives::match   {*}$core::match_at
+passives::divider {*}$core::divider_at
+passives::bypass  {*}$core::bypass_at
+core::route
+core::ports
+
+select top cell
+puts "lna_core = [select bbox] um"
+gds write build/layout/lna_core_raw.gds
+quit -noprompt
