@@ -4,6 +4,54 @@
 # Run from the project root by make layout, which writes build/layout.
 
 # ---------------------------------------------------------------------------
+# Painting helpers
+# ---------------------------------------------------------------------------
+# Coordinates are in um, rounded to the 5 nm grid.
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc paint_rect {layer x0 y0 x1 y1} {
+    set corners [list [on_grid [expr {min($x0, $x1)}]] [on_grid [expr {min($y0, $y1)}]] \
+                      [on_grid [expr {max($x0, $x1)}]] [on_grid [expr {max($y0, $y1)}]]]
+    box values {*}$corners
+    paint $layer
+    return [list $layer {*}$corners]
+}
+
+# One via level over a box, with both metals around it
+proc paint_via {level x0 y0 x1 y1} {
+    set margin [expr {$level == 4 ? 0.32 : 0.1}]
+    foreach layer [list metal$level metal[expr {$level + 1}]] {
+        paint_rect $layer [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
+            [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+    }
+    paint_rect via$level $x0 $y0 $x1 $y1
+}
+
+# Vias from one metal up to another. Magic keeps one contact type at a point
+# of each plane, so each level steps up in y. Returns the top metal's pad.
+proc climb {x0 x1 y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        set height [expr {$level == 4 ? 1.2 : 0.5}]
+        paint_via $level $x0 $y $x1 [expr {$y + $height}]
+        set next [expr {$y + $height + 0.3}]
+        set upper [expr {$level + 1}]
+        if {$upper < $to} {
+            set reach [expr {$upper == 4 ? 1.2 + 0.32 : 0.5 + 0.1}]
+            paint_rect metal$upper [expr {$x0 - 0.1}] [expr {$y - 0.1}] \
+                [expr {$x1 + 0.1}] [expr {$next + $reach}]
+        }
+        set last $y
+        set y $next
+    }
+    set margin [expr {$to == 5 ? 0.32 : 0.1}]
+    return [list metal$to [on_grid [expr {$x0 - $margin}]] [on_grid [expr {$last - $margin}]] \
+        [on_grid [expr {$x1 + $margin}]] [on_grid [expr {$last + $height + $margin}]]]
+}
+
+# ---------------------------------------------------------------------------
 # Merged stack and replica
 # ---------------------------------------------------------------------------
 
@@ -61,33 +109,21 @@ namespace eval stack {
 }
 
 # ---------------------------------------------------------------------------
-# Painting helpers
+# Stack painting
 # ---------------------------------------------------------------------------
-
-proc stack::internal {value} {
-    set units [expr {round($value * 200.0)}]
-    if {abs($value * 200.0 - $units) > 1e-6} {
-        error "stack: $value um is off the 5 nm grid"
-    }
-    return [expr {int($units)}]
-}
 
 proc stack::rect {layer x1 y1 x2 y2} {
     variable origin_x
     variable origin_y
-    set left   [internal [expr {$origin_x + min($x1, $x2)}]]
-    set right  [internal [expr {$origin_x + max($x1, $x2)}]]
-    set bottom [internal [expr {$origin_y + min($y1, $y2)}]]
-    set top    [internal [expr {$origin_y + max($y1, $y2)}]]
-    box values $left $bottom $right $top
-    paint $layer
+    paint_rect $layer [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] \
+                      [expr {$origin_x + $x2}] [expr {$origin_y + $y2}]
 }
 
 proc stack::label_at {text layer x1 y1 x2 y2} {
     variable origin_x
     variable origin_y
-    box values [internal [expr {$origin_x + $x1}]] [internal [expr {$origin_y + $y1}]] \
-               [internal [expr {$origin_x + $x2}]] [internal [expr {$origin_y + $y2}]]
+    box values [on_grid [expr {$origin_x + $x1}]] [on_grid [expr {$origin_y + $y1}]] \
+               [on_grid [expr {$origin_x + $x2}]] [on_grid [expr {$origin_y + $y2}]]
     # The label command refuses a slash, so the name is set afterwards.
     label placeholder c $layer
     select area label
@@ -527,67 +563,27 @@ namespace eval passives {
     variable mos_shift      0.18
     variable mos_ring       0.92
     variable mos_side       0.835
-    variable grid           0.005
-
+    
     # -----------------------------------------------------------------------
     # Drawing helpers
     # -----------------------------------------------------------------------
 
-    proc snap {value} {
-        variable grid
-        return [format %.3f [expr {round($value / $grid) * $grid}]]
-    }
-
     proc rect {layer x0 y0 x1 y1} {
-        box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-        paint $layer
-        return [list $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
+        return [paint_rect $layer $x0 $y0 $x1 $y1]
     }
 
     proc terminal {r} {
         lassign $r layer x0 y0 x1 y1
-        return [list $layer [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
-    }
-
-    proc metal {level} {
-        return metal$level
-    }
-
-    # A cut of via<level> over the area, with 0.1 um of both metals around.
-    proc cut {level x0 y0 x1 y1} {
-        set upper [expr {$level + 1}]
-        rect [metal $level] [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] \
-            [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
-        rect [metal $upper] [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] \
-            [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
-        rect via$level $x0 $y0 $x1 $y1
-    }
-
-    # Magic keeps one contact type per plane, so the cuts of a stack step
-    # up in y by 0.8 um instead of sitting on one another.
-    proc stack {x0 x1 y from to} {
-        set level $from
-        while {$level < $to} {
-            cut $level $x0 $y $x1 [expr {$y + 0.5}]
-            if {$level + 1 < $to} {
-                rect [metal [expr {$level + 1}]] [expr {$x0 - 0.1}] \
-                    [expr {$y - 0.1}] [expr {$x1 + 0.1}] [expr {$y + 1.4}]
-            }
-            set y [expr {$y + 0.8}]
-            incr level
-        }
-        return [list [metal $to] [snap [expr {$x0 - 0.1}]] \
-            [snap [expr {$y - 0.9}]] [snap [expr {$x1 + 0.1}]] \
-            [snap [expr {$y - 0.2}]]]
+        return [list $layer [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]]
     }
 
     # Generator cells are centred on their origin. The cell is placed with
     # its lower-left at x y, and its centre is returned.
     proc place {name device width height x y args} {
-        box values [snap $x] [snap $y] [snap $x] [snap $y]
+        box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
         magic::gencell sky130::$device $name {*}$args
         select cell $name
-        move to [snap $x] [snap $y]
+        move to [on_grid $x] [on_grid $y]
         lassign [select bbox] bx0 by0 bx1 by1
         select clear
         if {abs(($bx1 - $bx0) - $width) > 0.006
@@ -772,7 +768,7 @@ namespace eval passives {
         }
 
         # damping to the bottom plates
-        stack [expr {$bx0 + 0.3}] [expr {$bx1 - 0.3}] [expr {$ty0 + 0.3}] 1 3
+        climb [expr {$bx0 + 0.3}] [expr {$bx1 - 0.3}] [expr {$ty0 + 0.3}] 1 3
         set bottom [lindex [dict get [lindex $cols 0] bottoms] 0]
         rect metal3 $bx0 [expr {$ty0 + 1.0}] $bx1 [expr {[lindex $bottom 2] + 1.0}]
 
@@ -818,7 +814,7 @@ namespace eval passives {
         # vcas to the top plates
         set a [lindex $tops 0]
         set b [lindex $tops 1]
-        lassign [stack [expr {[lindex $a 1] + 0.1}] [expr {[lindex $b 3] - 0.1}] \
+        lassign [climb [expr {[lindex $a 1] + 0.1}] [expr {[lindex $b 3] - 0.1}] \
             [expr {[lindex $a 2] + 0.2}] 1 4] - - vy0 - vy1
         set vcas [rect metal4 [expr {[lindex $a 1]}] $vy0 \
             [expr {[lindex $plate 1] + 1.0}] $vy1]
@@ -827,14 +823,14 @@ namespace eval passives {
         set last [lindex $bottoms end]
         set ring [expr {[dict get $div y0] + 0.15}]
         rect metal1 [lindex $last 1] [expr {$ring - 2.2}] [lindex $last 3] [lindex $last 2]
-        stack [expr {[lindex $last 1] + 0.1}] [expr {[lindex $last 3] - 0.1}] \
+        climb [expr {[lindex $last 1] + 0.1}] [expr {[lindex $last 3] - 0.1}] \
             [expr {$ring - 2.0}] 1 3
         set vss [rect metal3 [expr {[lindex $last 1] - 0.1}] [expr {$ring - 1.3}] \
             [expr {[dict get $dec x0] + 1.0}] [expr {$ring - 0.5}]]
 
         # vdd out to the left edge
         set first [lindex $bottoms 0]
-        cut 1 [expr {[lindex $first 1] + 0.1}] [expr {[lindex $first 2] + 0.3}] \
+        paint_via 1 [expr {[lindex $first 1] + 0.1}] [expr {[lindex $first 2] + 0.3}] \
             [expr {[lindex $first 3] - 0.1}] [expr {[lindex $first 4] - 0.3}]
         set vdd [rect metal2 [dict get $div x0] [expr {[lindex $first 2] + 0.2}] \
             [expr {[lindex $first 3]}] [expr {[lindex $first 4] - 0.2}]]
@@ -871,8 +867,7 @@ namespace eval passives {
         lassign [dict get $ref gate] gy0 gy1
         set gate [rect metal1 $x $gy0 [lindex [lindex [dict get $out strips] end] 3] \
             [expr {$gy1 + 0.2}]]
-        set iref [list metal1 [snap $x] [snap $gy0] [snap [expr {$x + 1.0}]] \
-            [snap [expr {$gy1 + 0.2}]]]
+        set iref [terminal [list metal1 $x $gy0 [expr {$x + 1.0}] [expr {$gy1 + 0.2}]]]
         set k 0
         foreach strip [dict get $ref strips] {
             if {$k % 2 == 1} {
@@ -902,7 +897,7 @@ namespace eval passives {
         foreach strip $strips {
             if {$k % 2 == 1} {
                 set sx [expr {([lindex $strip 1] + [lindex $strip 3]) / 2.0}]
-                cut 1 [expr {$sx - 0.13}] $by0 [expr {$sx + 0.13}] [expr {$by0 + 0.5}]
+                paint_via 1 [expr {$sx - 0.13}] $by0 [expr {$sx + 0.13}] [expr {$by0 + 0.5}]
             }
             incr k
         }
@@ -915,7 +910,7 @@ namespace eval passives {
             [expr {$busy - $res_pad / 2.0 - $res_ring}] viagt 100]
         set low [lindex [dict get $feed bottom] 0]
         set lx [expr {([lindex $low 1] + [lindex $low 3]) / 2.0}]
-        cut 1 [expr {$lx - 0.13}] $by0 [expr {$lx + 0.13}] [expr {$by0 + 0.5}]
+        paint_via 1 [expr {$lx - 0.13}] $by0 [expr {$lx + 0.13}] [expr {$by0 + 0.5}]
         set vb [rect metal2 [expr {[lindex [lindex $strips 1] 1] - 0.1}] \
             [expr {$by0 - 0.1}] [expr {$lx + 0.23}] [expr {$by0 + 0.6}]]
         set vg [terminal [lindex [dict get $feed top] 0]]
@@ -924,7 +919,7 @@ namespace eval passives {
         set cvb [mim_column bias_cvb $cvb_side $cvb_units $x \
             [expr {[dict get $out y1] + 3.0}]]
         set c [dict get $cvb centre]
-        lassign [stack [expr {$c - 0.4}] [expr {$c + 0.4}] $by0 2 4] - - my0
+        lassign [climb [expr {$c - 0.4}] [expr {$c + 0.4}] $by0 2 4] - - my0
         if {$cvb_units > 1} {
             set reach [dict get $cvb y0]
         } else {
@@ -935,7 +930,7 @@ namespace eval passives {
         # feed ring to the bottom plates
         set ring [expr {[dict get $feed y1] - 0.38}]
         rect metal1 [expr {$lx - 0.6}] $ring [expr {$lx + 0.6}] [expr {$ring + 2.0}]
-        lassign [stack [expr {$lx - 0.4}] [expr {$lx + 0.4}] [expr {$ring + 0.2}] 1 3] \
+        lassign [climb [expr {$lx - 0.4}] [expr {$lx + 0.4}] [expr {$ring + 0.2}] 1 3] \
             - - wy0 - wy1
         set vss [rect metal3 [expr {[dict get $cvb x1] - 0.5}] $wy0 [expr {$lx + 0.5}] $wy1]
         set plate [lindex [dict get $cvb bottoms] end]
@@ -999,101 +994,71 @@ namespace eval core {
     variable bypass_at  {222  0}
 }
 
-proc core::rect {layer x0 y0 x1 y1} {
-    passives::rect $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-}
-
-# One via level over a box, with both metals around it
-proc core::via {level x0 y0 x1 y1} {
-    set margin [expr {$level == 4 ? 0.32 : 0.1}]
-    foreach layer [list metal$level metal[expr {$level + 1}]] {
-        rect $layer [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
-            [expr {$x1 + $margin}] [expr {$y1 + $margin}]
-    }
-    rect via$level $x0 $y0 $x1 $y1
-}
-
-# Vias from one metal up to another, stepping right, because Magic keeps
-# one contact type at a point of each plane.
-proc core::climb {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        set size [expr {$level == 4 ? 1.2 : 0.5}]
-        via $level $x $y [expr {$x + $size}] [expr {$y + $size}]
-        set next [expr {$x + ($level == 3 ? 1.3 : 0.9)}]
-        if {$level + 1 < $to} {
-            set reach [expr {$level + 1 == 4 ? 1.2 : 0.5}]
-            rect metal[expr {$level + 1}] [expr {$x - 0.1}] [expr {$y - 0.1}] \
-                [expr {$next + $reach + 0.1}] [expr {$y + $reach + 0.1}]
-        }
-        set x $next
-    }
-}
-
 # ---------------------------------------------------------------------------
 # Routes between the groups
 # ---------------------------------------------------------------------------
 
 proc core::route {} {
     # vb, mirror bus to the replica line
-    rect metal2 100.6 5.04  104.0 5.74
-    rect metal2 103.3 5.04  104.0 19.18
-    rect metal2 103.3 18.58 110.2 19.18
+    paint_rect metal2 100.6 5.04  104.0 5.74
+    paint_rect metal2 103.3 5.04  104.0 19.18
+    paint_rect metal2 103.3 18.58 110.2 19.18
 
     # vg, feed to the stack and up to Cblk
-    via 1 100.7 37.5 101.09 38.1
-    rect metal2 100.6 37.4 106.7 38.2
-    via 2 105.95 37.5 106.45 38.1
-    rect metal3 105.8 6.01 106.6 44.6
-    via 2 105.95 6.06 106.45 6.56
-    rect metal2 105.7 6.01 110.2 6.61
-    via 3 105.95 42.8 106.45 43.3
-    rect metal4 105.8 42.7 108.0 44.9
-    via 4 106.5 43.1 107.7 44.3
-    rect metal5 105.9 42.8 108.0 128.3
-    rect metal5 95.7 126.1 108.0 128.3
-    via 4 96.05 126.5 97.25 127.7
+    paint_via  1 100.7 37.5 101.09 38.1
+    paint_rect metal2 100.6 37.4 106.7 38.2
+    paint_via  2 105.95 37.5 106.45 38.1
+    paint_rect metal3 105.8 6.01 106.6 44.6
+    paint_via  2 105.95 6.06 106.45 6.56
+    paint_rect metal2 105.7 6.01 110.2 6.61
+    paint_via  3 105.95 42.8 106.45 43.3
+    paint_rect metal4 105.8 42.7 108.0 44.9
+    paint_via  4 106.5 43.1 107.7 44.3
+    paint_rect metal5 105.9 42.8 108.0 128.3
+    paint_rect metal5 95.7 126.1 108.0 128.3
+    paint_via  4 96.05 126.5 97.25 127.7
 
     # vcas, divider to the stack
-    rect metal4 147.6 26.15 177.2 26.85
-    via 3 147.8 26.2 148.4 26.8
+    paint_rect metal4 147.6 26.15 177.2 26.85
+    paint_via  3 147.8 26.2 148.4 26.8
 
     # drn, stack to Cser
-    via 3 122.0 32.96 136.0 33.56
-    rect metal4 121.9 32.76 136.1 70.0
+    paint_via  3 122.0 32.96 136.0 33.56
+    paint_rect metal4 121.9 32.76 136.1 70.0
 
     # src and rfi to their ports
-    rect metal3 122.0 -20.0 136.0 4.2
-    rect metal4 110.94 62.0 112.06 66.2
-    rect metal4 0.0 62.0 112.06 64.0
+    paint_rect metal3 122.0 -20.0 136.0 4.2
+    paint_rect metal4 110.94 62.0 112.06 66.2
+    paint_rect metal4 0.0 62.0 112.06 64.0
 
     # vdd bar from the mirror, divider and bypass
-    rect metal5 0.0 -16.0 323.5 -12.0
+    paint_rect metal5 0.0 -16.0 323.5 -12.0
     foreach x {4 34 64 90} {
-        rect metal1 $x -16.0 [expr {$x + 5.0}] 0.3
-        climb [expr {$x + 0.3}] -15.2 1 5
+        paint_rect metal1 $x -16.0 [expr {$x + 5.0}] 0.3
+        climb [expr {$x + 0.5}] [expr {$x + 4.5}] -15.6 1 5
     }
-    rect metal2 173.6 -16.0 176.2 5.76
-    climb 173.8 -15.2 2 5
-    rect metal4 319.0 136.73 323.5 138.73
-    via 4 321.9 137.13 323.1 138.33
-    rect metal5 321.5 -16.0 323.5 138.73
+    paint_rect metal2 173.6 -16.0 176.2 5.76
+    climb 173.8 176.0 -15.6 2 5
+    paint_rect metal4 319.0 136.73 323.5 138.73
+    paint_via  4 321.9 137.13 323.1 138.33
+    paint_rect metal5 321.5 -16.0 323.5 138.73
 
     # vss bar from the ring, bias, match, divider and bypass
-    rect metal5 0.0 -9.0 312.0 -5.0
-    rect metal2 107.4 14.33 112.0 15.44
-    climb 107.5 14.5 2 5
-    rect metal5 108.9 -9.0 110.9 15.9
-    climb 26.0 40.92 3 5
-    rect metal5 26.5 -9.0 29.5 42.6
-    rect metal4 170.9 80.0 175.5 84.0
-    via 4 173.5 81.4 174.7 82.6
-    rect metal5 172.5 -9.0 175.0 82.2
-    climb 183.0 1.945 3 5
-    rect metal5 183.5 -9.0 186.5 3.5
-    rect metal1 224.0 -9.0 309.0 0.5
+    paint_rect metal5 0.0 -9.0 312.0 -5.0
+    paint_rect metal2 107.2 14.33 112.0 15.44
+    paint_rect metal2 107.2 11.0 109.5 15.44
+    climb 107.4 109.2 11.2 2 5
+    paint_rect metal5 107.4 -9.0 109.2 14.0
+    climb 26.0 29.0 40.92 3 5
+    paint_rect metal5 26.5 -9.0 29.5 42.6
+    paint_rect metal4 170.9 80.0 175.5 84.0
+    paint_via  4 173.5 81.4 174.7 82.6
+    paint_rect metal5 172.5 -9.0 175.0 82.2
+    climb 183.0 186.5 1.945 3 5
+    paint_rect metal5 183.5 -9.0 186.5 3.5
+    paint_rect metal1 224.0 -9.0 309.0 0.5
     foreach x {230 260 290} {
-        climb $x -8.6 1 5
+        climb $x [expr {$x + 4.0}] -8.8 1 5
     }
 }
 
@@ -1122,17 +1087,17 @@ proc core::ports {} {
 # ---------------------------------------------------------------------------
 # Core
 # ---------------------------------------------------------------------------
-# GDS is written before any full DRC in this process, because once
-# drc(full) has run Magic drops the rpm layer from its GDS output and the
-# resistors read back as generic poly.
+# The script writes GDS and runs no DRC. Once drc(full) has run in a
+# process, Magic drops the rpm layer from its GDS output and the resistors
+# read back as generic poly, so signoff checks DRC in a process of its own.
 
 drc off
 snap internal
 cellname rename (UNNAMED) lna_core
 load lna_core
 
-stack::draw {*}$core::stack_at
 units microns
+stack::draw {*}$core::stack_at
 passives::bias    {*}$core::bias_at
 passives::match   {*}$core::match_at
 passives::divider {*}$core::divider_at

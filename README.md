@@ -11,26 +11,30 @@ inductive source degeneration. The input and cascode devices are one stack of
 128 series pairs of nfet_01v8 fingers, 2.5/0.15 um each, and every pair
 shares an uncontacted diffusion island, so the cascode node stays small. Bias
 comes from a 20 uA reference mirrored into a replica of 8 pairs of the stack,
-and the cascode gate sits on a res_high_po divider at two thirds of VDD.
+and the cascode gate sits on a res_high_po divider at three quarters of VDD.
+The core is drawn by one Magic script, and every figure below is simulated
+on its extracted netlist.
 
 ## 1 Block diagram
 
 ```
                 VDD (bench: 1 nH + 0.2 ohm)
                  |              |
-                Ld           20 pF bypass, 4 ohm damping
+                Ld           20 pF bypass, 7.3 ohm damping
                  |
 rfin --pad-- Lg -- Rg_est -- rfi -- Cblk --+-- vg         drn -- Cser --+-- rfout --pad-- 50 ohm
                                           |   (stack of 128 pairs)     |
                                Rfeed 15 kohm     cascode gate vcas    Csh
                                           |                |           |
- iref <-- 20 uA sink      replica 8 pairs (vb)   divider 2/3 VDD + 4.5 pF
+ iref <-- 20 uA sink      replica 8 pairs (vb)   divider 3/4 VDD + 4.5 pF
                                     source -- src -- Ls -- VSS
 ```
 
 The blocks are hand-written SPICE subcircuits in `ip/`, listed in the
-following table. Everything from `lna_core` down is kit devices, and the
-coils and the gate-resistance estimate sit one level above it.
+following table. Everything from `lna_core` down is kit devices and is drawn.
+The coils and the gate-resistance estimate sit one level above it, and their
+values are in `ip/lna_coils.spice` (Lg 8.1 nH, Ls 0.35 nH, Ld 2.75 nH, each
+with a Q of 12).
 
 | Block        | File                  | Ports                          |
 |--------------|-----------------------|--------------------------------|
@@ -42,32 +46,66 @@ coils and the gate-resistance estimate sit one level above it.
 | coil         | ip/coil.spice         | a b                            |
 | lna          | ip/lna.spice          | vdd vss iref rfin rfout        |
 
+The reference input `iref` takes a 20 uA sink to ground. Its compliance is
+the voltage left at the pin, 0.356 V at the lowest (ss_cold, 1.62 V, -40 C)
+and 0.641 V at tt, so the sink must work with 0.3 V across it.
+
 ## 2 Results
 
-The figures below come from one run of `make check`, which runs
-`signoff run signoff/lenkor.toml`, in a clean clone. They are simulated on the
-schematic of `lna_core` with estimated wire loads. The core is not drawn yet,
-so no figure comes from an extracted layout. Each figure is given at tt
-(1.8 V, 27 C) and at the worst of the four corners tt, ss_hot, ss_cold and
-ff_cold.
+The figures below come from the run of `bash .ci/run` on a clean clone of
+this revision, which runs `signoff run` on `signoff/lenkor.toml` and
+`signoff/lna_core.toml`. Every figure is simulated on the extracted netlist
+of the drawn core (capacitance only) with the coils and `Rg_est` around it.
+Each figure is given at tt (1.8 V, 27 C) and at the worst of the four corners
+tt, ss_hot, ss_cold and ff_cold. The cascode noise share is the share of the
+amplifier's own output noise at 2.48 GHz, with the source and load
+resistors noiseless, that comes from the 128 cascode fingers.
 
-| Figure                            | Bench | tt             | Worst corner    | Specification | Unit |
-|-----------------------------------|-------|----------------|-----------------|---------------|------|
-| Noise figure, band maximum        | noise | 1.77           | 2.31 (ss_hot)   | 3.0 tt, 4.0   | dB   |
-| Cascode noise share, 2.48 GHz     | noise | 5.7            | 8.1 (ss_hot)    | 10            | %    |
-| S21, band minimum                 | sp    | 17.10          | 16.12 (ss_hot)  | 12            | dB   |
-| S11, band maximum                 | sp    | -19.6          | -17.0 (ss_cold) | -8 (-10)      | dB   |
-| Rollett K, 0.1 to 10 GHz          | sp    | 3.74           | 2.79 (ff_cold)  | above 1       |      |
-| abs(Delta), 0.1 to 10 GHz         | sp    | 0.994          | 0.995 (ss_hot)  | below 1       |      |
-| Transducer gain, -40 dBm tone     | tran  | 17.18          | 16.23 (ss_hot)  | 12            | dB   |
-| Supply power, 20 mismatch samples | power | 10.08 to 11.22 | tt only         | 12            | mW   |
-| Input P1dB, 2.44 GHz              | p1db  | -12.9          | tt only         | -22 (stretch) | dBm  |
+| Figure                                | Bench        | tt             | Worst corner     | Specification | Unit |
+|---------------------------------------|--------------|----------------|------------------|---------------|------|
+| Noise figure, band maximum            | noise        | 1.71           | 2.30 (ss_hot)    | 3.0 tt, 4.0   | dB   |
+| Cascode noise share, 2.48 GHz         | noise        | 4.57           | 5.81 (ss_hot)    | 10            | %    |
+| S21, band minimum                     | sp           | 15.07          | 14.26 (ss_hot)   | 12            | dB   |
+| S11, band maximum                     | sp           | -10.78         | -10.72 (ss_hot)  | -8 (-10)      | dB   |
+| Rollett K, 0.1 to 10 GHz              | sp           | 1.41           | 1.33 (ss_hot)    | above 1       |      |
+| abs(Delta), 0.1 to 10 GHz             | sp           | 0.995          | 0.995 (ss_hot)   | below 1       |      |
+| Transducer gain, -40 dBm tone         | tran         | 15.09          | 14.30 (ss_hot)   | 12            | dB   |
+| Supply power, 20 mismatch samples     | power        | 10.00 to 11.27 | tt only          | 12            | mW   |
+| Input P1dB, 2.44 GHz                  | p1db         | -9.05          | tt only          | -22 (stretch) | dBm  |
+| M1 drain-source voltage               | bias         | 0.495          | 0.310 (ss_cold)  | 0.25 (own)    | V    |
+| Voltage left at iref                  | bias         | 0.641          | 0.356 (ss_cold)  | 0.3 (own)     | V    |
+| Cascode node per pair, extracted      | cascode_node | 3.61           | 4.00 (ss_cold)   | 2.7 to 4.5 (own) | fF |
+| Cascode node per pair, schematic      | cascode_node | 3.54           |                  |               | fF   |
 
-The small-signal model, the drawn core and its extraction are not built yet.
-They stand in `signoff/pending` with the planted faults and the crossings of
-the ranges, so the run ends with SIGNOFF OPEN.
+Rows marked own are the project's, from the design review. The only row
+not met is the model's agreement with the transistors, as the small-signal
+model is not built yet. It stands in `signoff/pending` with the planted
+fault that must move a model figure, so `signoff/lenkor.toml` ends with
+SIGNOFF OPEN. `signoff/lna_core.toml` ends with SIGNOFF PASS: DRC is clean in
+the kit's KLayout deck and in Magic's full rules, LVS matches 313 devices and
+7 ports, and its noise row is met on the extraction.
 
-## 3 Use
+The crossings of the ranges were run once on the extracted core by
+`make crossings`, and `doc/crossings.rst` records every figure. Every binding
+row is met there. The worst figures are a noise figure of 2.26 dB, S21 of
+13.69 dB, K of 1.27 and 0.556 V at iref (all ss at 1.62 V and 105 C with low
+passives), 0.354 V across M1 (fs at 1.62 V and 105 C), and S11 of -9.81 dB
+(ff at 1.62 V and 105 C with low passives), which misses the -10 dB stretch
+row only.
+
+## 3 Layout
+
+The core is drawn by `layout/lna_core.tcl` in Magic. The stack and the
+replica are painted directly, with uncontacted islands and poly bars joining
+the gates at both ends, and the resistors, MIM capacitors and PMOS mirror
+come from Magic's device generators for the kit. The core measures 323.5 by
+158.7 um (51,349 um2 by signoff's area figure), most of it MIM capacitance.
+
+![Drawn core](doc/lna_core_layout.png)
+
+`make picture` draws this PNG from the built GDS with `layout/picture.py`.
+
+## 4 Use
 
 The tools needed are ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under
 `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and the
@@ -77,20 +115,25 @@ signed off.
 Two commands do all the work on a fresh machine:
 
 ```
-make          # the amplifier at tt: sp, noise, tran and power, with their figures
-make check    # what CI runs: the tests, signoff run whole, then signoff/pending
+make          # the core drawn, then sp, noise, tran and power at tt, with their figures
+make check    # what CI runs: layout, extraction, tests, signoff run on each configuration, then signoff/pending
 ```
 
-`make p1db` runs the compression sweep at tt. `.ci/run` checks that the tools
-are installed and runs `make check`.
+`make layout` builds the core's GDS into `build/layout`, and `make extract`
+runs the LVS match and writes `build/extracted/lna_core.spice`. `make p1db`
+runs the compression sweep at tt, and `make crossings` runs the crossings
+outside CI. `.ci/run` checks that the tools are installed, runs
+`make check` and prints its time.
 
-## 4 Layout of the project
+## 5 Layout of the project
 
-| Folder    | Contents                                                   |
-|-----------|------------------------------------------------------------|
-| ip/       | the blocks, one subcircuit a file                          |
-| bench/    | ngspice testbenches: sp, noise, tran, power, p1db          |
-| lenkor/   | `measure.py`, figures from the raw files ngspice writes     |
-| tests/    | pytest cases of the measurement module and the blocks      |
-| signoff/  | sign-off configuration, locked limits, open items          |
-| doc/      | design review table and design failures                    |
+| Folder     | Contents                                                        |
+|------------|-----------------------------------------------------------------|
+| ip/        | the blocks, one subcircuit a file, and the coil values          |
+| bench/     | ngspice testbenches: sp, noise, tran, power, p1db, and the core with its coils |
+| layout/    | the core's Magic script, the label step and the picture script  |
+| lenkor/    | figures from ngspice's output, the cascode-node bench, the crossings record |
+| tests/     | pytest cases, their inputs and the planted faults in `tests/cases/` |
+| signoff/   | sign-off configurations, locked limits, open items              |
+| crossings/ | the configuration of the crossings, run outside CI              |
+| doc/       | design review, design failures, crossings record, layout PNG    |
