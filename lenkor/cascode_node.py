@@ -12,7 +12,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from lenkor.measure import (CORE_CELL, F0, KIT_TRANSISTOR, MeasureError, Netlist, format_figures,
+from lenkor.measure import (CORE_CELL, F0, KIT_TRANSISTOR, MeasureError, Netlist, print_figures,
                             read_netlist, read_plot, spice_number, width_um)
 
 # ---------------------------------------------------------------------------
@@ -246,16 +246,9 @@ def main() -> int:
         print(f"cascode node: {', '.join(missing)} not set, so there is no run to measure", file=sys.stderr)
         return 2
 
-    # Everything is computed before the first line is printed, so a failure prints no figure.
-    try:
-        lines = format_figures(measure(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                                       Path(os.environ["SIGNOFF_NETLIST"])))
-    except MeasureError as error:
-        print(f"cascode node: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return print_figures("cascode node", lambda: measure(Path(os.environ["SIGNOFF_DIR"]),
+                                                        Path(os.environ["SIGNOFF_HEADER"]),
+                                                        Path(os.environ["SIGNOFF_NETLIST"])))
 
 
 if __name__ == "__main__":

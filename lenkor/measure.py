@@ -946,9 +946,14 @@ def main(argv: list[str] | None = None) -> int:
         print(f"measure {arguments.bench}: no run folder, give --dir or set SIGNOFF_DIR", file=sys.stderr)
         return 2
 
-    # Everything is computed before the first line is printed, so a failure prints no figure.
+    return print_figures(f"measure {arguments.bench}", lambda: BENCHES[arguments.bench](Path(folder)))
+
+
+def print_figures(what: str, compute) -> int:
+    """Print the figures of compute(), or the valid ones and the error."""
+    # Everything is computed before the first line is printed, so a failure prints no wrong figure.
     try:
-        lines = format_figures(BENCHES[arguments.bench](Path(folder)))
+        lines = format_figures(compute())
     except MeasureError as error:
         try:
             partial = format_figures(error.figures)
@@ -956,7 +961,7 @@ def main(argv: list[str] | None = None) -> int:
             partial = []
         for line in partial:
             print(line)
-        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
+        print(f"{what}: {error}", file=sys.stderr)
         return 1
 
     for line in lines:
