@@ -161,8 +161,10 @@ The ``sp`` bench on the first extracted core gave S11 of -5.4 dB and S21 of
 
 Cause
    The extraction adds about 130 fF from vg to nodes at AC ground (vcas
-   81 fF, vss 45 fF) and about 180 fF on the drain, where the schematic's
-   wire loads had 20 fF each.
+   81 fF, vss 45 fF), and the drain gains 68 fF to src, 30 fF to vcas and
+   80 fF across Cser, where the schematic's wire loads had 20 fF on each
+   bus. A copy of the extracted netlist with every wiring capacitor deleted
+   gave the schematic's 16.4 dB with the first cut's coils.
 
 Fix
    The coils were set again on the extracted core: Lg 8.1 nH, Ls 0.35 nH

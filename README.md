@@ -52,30 +52,32 @@ and 0.641 V at tt, so the sink must work with 0.3 V across it.
 
 ## 2 Results
 
-The figures below come from the run of `bash .ci/run` on a clean clone of
-this revision, which runs `signoff run` on `signoff/lenkor.toml` and
-`signoff/lna_core.toml`. Every figure is simulated on the extracted netlist
-of the drawn core (capacitance only) with the coils and `Rg_est` around it.
+The figures below come from one run of `bash .ci/run` on a clean clone
+(303 s on 8 cores), which runs `signoff run` on `signoff/lenkor.toml` and
+`signoff/lna_core.toml`. Every figure marked extracted is simulated on the
+extracted netlist of the drawn core (capacitance only) with the coils and
+`Rg_est` around it. The cascode-node bench also runs the schematic of the
+core, for comparison.
 Each figure is given at tt (1.8 V, 27 C) and at the worst of the four corners
 tt, ss_hot, ss_cold and ff_cold. The cascode noise share is the share of the
 amplifier's own output noise at 2.48 GHz, with the source and load
 resistors noiseless, that comes from the 128 cascode fingers.
 
-| Figure                                | Bench        | tt             | Worst corner     | Specification | Unit |
-|---------------------------------------|--------------|----------------|------------------|---------------|------|
-| Noise figure, band maximum            | noise        | 1.71           | 2.30 (ss_hot)    | 3.0 tt, 4.0   | dB   |
-| Cascode noise share, 2.48 GHz         | noise        | 4.57           | 5.81 (ss_hot)    | 10            | %    |
-| S21, band minimum                     | sp           | 15.07          | 14.26 (ss_hot)   | 12            | dB   |
-| S11, band maximum                     | sp           | -10.78         | -10.72 (ss_hot)  | -8 (-10)      | dB   |
-| Rollett K, 0.1 to 10 GHz              | sp           | 1.41           | 1.33 (ss_hot)    | above 1       |      |
-| abs(Delta), 0.1 to 10 GHz             | sp           | 0.995          | 0.995 (ss_hot)   | below 1       |      |
-| Transducer gain, -40 dBm tone         | tran         | 15.09          | 14.30 (ss_hot)   | 12            | dB   |
-| Supply power, 20 mismatch samples     | power        | 10.00 to 11.27 | tt only          | 12            | mW   |
-| Input P1dB, 2.44 GHz                  | p1db         | -9.05          | tt only          | -22 (stretch) | dBm  |
-| M1 drain-source voltage               | bias         | 0.495          | 0.310 (ss_cold)  | 0.25 (own)    | V    |
-| Voltage left at iref                  | bias         | 0.641          | 0.356 (ss_cold)  | 0.3 (own)     | V    |
-| Cascode node per pair, extracted      | cascode_node | 3.61           | 4.00 (ss_cold)   | 2.7 to 4.5 (own) | fF |
-| Cascode node per pair, schematic      | cascode_node | 3.54           |                  |               | fF   |
+| Figure                            | Bench        | Source    | tt             | Worst corner     | Specification    | Unit |
+|-----------------------------------|--------------|-----------|----------------|------------------|------------------|------|
+| Noise figure, band maximum        | noise        | extracted | 1.71           | 2.30 (ss_hot)    | 3.0 tt, 4.0      | dB   |
+| Cascode noise share, 2.48 GHz     | noise        | extracted | 4.57           | 5.81 (ss_hot)    | 10               | %    |
+| S21, band minimum                 | sp           | extracted | 15.07          | 14.26 (ss_hot)   | 12               | dB   |
+| S11, band maximum                 | sp           | extracted | -10.77         | -10.71 (ss_hot)  | -8 (-10)         | dB   |
+| Rollett K, 0.1 to 10 GHz          | sp           | extracted | 1.41           | 1.33 (ss_hot)    | above 1          |      |
+| abs(Delta), 0.1 to 10 GHz         | sp           | extracted | 0.995          | 0.995 (ss_hot)   | below 1          |      |
+| Transducer gain, -40 dBm tone     | tran         | extracted | 15.09          | 14.30 (ss_hot)   | 12               | dB   |
+| Supply power, 20 mismatch samples | power        | extracted | 10.00 to 11.27 | tt only          | 12               | mW   |
+| Input P1dB, 2.44 GHz              | p1db         | extracted | -9.05          | tt only          | -22 (stretch)    | dBm  |
+| M1 drain-source voltage           | bias         | extracted | 0.495          | 0.310 (ss_cold)  | 0.25 (own)       | V    |
+| Voltage left at iref              | bias         | extracted | 0.641          | 0.356 (ss_cold)  | 0.3 (own)        | V    |
+| Cascode node per pair             | cascode_node | extracted | 3.61           | 4.00 (ss_cold)   | 2.7 to 4.5 (own) | fF   |
+| Cascode node per pair             | cascode_node | schematic | 3.54           | 3.93 (ss_cold)   |                  | fF   |
 
 Rows marked own are the project's, from the design review. The only row
 not met is the model's agreement with the transistors, as the small-signal
@@ -89,7 +91,7 @@ The crossings of the ranges were run once on the extracted core by
 `make crossings`, and `doc/crossings.rst` records every figure. Every binding
 row is met there. The worst figures are a noise figure of 2.26 dB, S21 of
 13.69 dB, K of 1.27 and 0.556 V at iref (all ss at 1.62 V and 105 C with low
-passives), 0.354 V across M1 (fs at 1.62 V and 105 C), and S11 of -9.81 dB
+passives), 0.354 V across M1 (fs at 1.62 V and 105 C), and S11 of -9.80 dB
 (ff at 1.62 V and 105 C with low passives), which misses the -10 dB stretch
 row only.
 
