@@ -12,8 +12,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from lenkor.measure import (CORE_CELL, F0, KIT_TRANSISTOR, MeasureError, Netlist, print_figures,
-                            read_netlist, read_plot, spice_number, width_um)
+from lenkor.measure import (CORE_CELL, F0, MeasureError, Netlist, flatten, print_figures,
+                            read_netlist, read_plot, spice_number)
 
 # ---------------------------------------------------------------------------
 # Constants
@@ -57,29 +57,6 @@ class Island:
 # Island check
 # ---------------------------------------------------------------------------
 
-def _flat_leaves(netlist: Netlist, cell: str):
-    """Every leaf element below cell, with its nets named as in the flat cell."""
-    top = netlist.subcircuits[cell]
-
-    def walk(elements, path, netmap, ancestry):
-        for element in elements:
-            nets = [netmap.get(node, node if node in netlist.global_nets else ".".join(path + (node,)))
-                    for node in element.nodes]
-            child = netlist.subcircuits.get(element.cell) if element.name[0] == "x" else None
-            if child is not None:
-                if child.name in ancestry:
-                    raise MeasureError(f"{element.where}: subcircuit {child.name} instantiates itself")
-                if len(nets) != len(child.ports):
-                    raise MeasureError(f"{element.where}: {element.name} connects {len(nets)} nets "
-                                       f"to {child.name}, which has {len(child.ports)} ports")
-                yield from walk(child.elements, path + (element.name,), dict(zip(child.ports, nets)),
-                                ancestry + (child.name,))
-                continue
-            yield ".".join(path + (element.name,)), element, nets
-
-    yield from walk(top.elements, (), {port: port for port in top.ports}, (cell,))
-
-
 def _geometry(terminal: Terminal, key: str, to_um: float) -> float:
     """Area in um2 or perimeter in um. Values below 1e-3, or with a suffix, are in metres."""
     if key not in terminal.params:
@@ -97,25 +74,20 @@ def islands(netlist: Netlist) -> list[Island]:
     ports = set(netlist.subcircuits[CORE_CELL].ports)
 
     touches: dict[str, list[Terminal | None]] = {}
-    for name, element, nets in _flat_leaves(netlist, CORE_CELL):
-        kind = element.name[0]
-        is_transistor = kind == "m" or kind == "x" and bool(KIT_TRANSISTOR.fullmatch(element.cell))
-        if kind == "c":
-            continue
-        if not is_transistor:
-            for net in nets:
+    for event in flatten(netlist, netlist.subcircuits[CORE_CELL].elements, (), {port: port for port in ports},
+                         1.0, (CORE_CELL,)):
+        if event[0] == "leaf" and event[2].name[0] != "c":
+            for net in event[3]:
                 touches.setdefault(net, []).append(None)
-            continue
-        if len(nets) != 4:
-            raise MeasureError(f"{element.where}: transistor {element.name} needs four nodes")
-        if "w" not in element.params:
-            raise MeasureError(f"{element.where}: transistor {element.name} has no width")
-        drain, gate, source, bulk = nets
-        width = width_um(element.params["w"])
-        touches.setdefault(drain, []).append(Terminal(name, "d", gate, width, element.params))
-        touches.setdefault(source, []).append(Terminal(name, "s", gate, width, element.params))
-        touches.setdefault(gate, []).append(None)
-        touches.setdefault(bulk, []).append(None)
+        elif event[0] == "transistor":
+            device, element = event[1], event[2]
+            name = ".".join(device.path)
+            touches.setdefault(device.drain, []).append(
+                Terminal(name, "d", device.gate, device.width_um, element.params))
+            touches.setdefault(device.source, []).append(
+                Terminal(name, "s", device.gate, device.width_um, element.params))
+            touches.setdefault(device.gate, []).append(None)
+            touches.setdefault(device.bulk, []).append(None)
 
     found = []
     for net, terminals in touches.items():

@@ -658,14 +658,16 @@ def _resolve(net: str, path: tuple[str, ...], netmap: dict[str, str], global_net
     return ".".join(path + (net,))
 
 
-def _walk(netlist: Netlist, elements: list[Element], path: tuple[str, ...],
-          netmap: dict[str, str], multiplier: float, ancestry: tuple[str, ...]):
-    """Flatten: yields ("instance", path, cell, netmap, multiplier) and ("transistor", Transistor)."""
+def flatten(netlist: Netlist, elements: list[Element], path: tuple[str, ...],
+            netmap: dict[str, str], multiplier: float, ancestry: tuple[str, ...]):
+    """Flatten: yields ("instance", path, cell, netmap, multiplier), ("transistor", Transistor,
+    Element) and ("leaf", path, Element, nets) for every other element."""
     for element in elements:
         kind = element.name[0]
-        if kind not in "xm":
-            continue
         nets = [_resolve(node, path, netmap, netlist.global_nets) for node in element.nodes]
+        if kind not in "xm":
+            yield ("leaf", path + (element.name,), element, nets)
+            continue
         cell = netlist.subcircuits.get(element.cell) if kind == "x" else None
 
         if cell is not None:
@@ -678,13 +680,14 @@ def _walk(netlist: Netlist, elements: list[Element], path: tuple[str, ...],
             child_map = dict(zip(cell.ports, nets))
             child_multiplier = multiplier * _multiplier(element, ("m",))
             yield ("instance", child_path, cell.name, child_map, child_multiplier)
-            yield from _walk(netlist, cell.elements, child_path, child_map,
-                             child_multiplier, ancestry + (cell.name,))
+            yield from flatten(netlist, cell.elements, child_path, child_map,
+                               child_multiplier, ancestry + (cell.name,))
             continue
 
         if kind == "x":
             if not KIT_TRANSISTOR.fullmatch(element.cell):
                 if element.cell.startswith(KIT_PREFIX):
+                    yield ("leaf", path + (element.name,), element, nets)
                     continue
                 raise MeasureError(f"{element.where}: subcircuit {element.cell} is not defined")
             if len(nets) != 4:
@@ -694,7 +697,7 @@ def _walk(netlist: Netlist, elements: list[Element], path: tuple[str, ...],
             raise MeasureError(f"{element.where}: transistor {element.name} has no width")
         width = width_um(element.params["w"]) * multiplier * _multiplier(element, ("m", "mult"))
         yield ("transistor", Transistor(path + (element.name,), element.cell, kind == "x",
-                                        *nets, width, element.where))
+                                        *nets, width, element.where), element)
 
 
 def cascode_devices(netlist: Netlist) -> list[Transistor]:
@@ -707,7 +710,7 @@ def cascode_devices(netlist: Netlist) -> list[Transistor]:
             raise MeasureError(f"{CORE_CELL} has no net {net}")
 
     instances = []
-    for event in _walk(netlist, netlist.top, (), {}, 1.0, ()):
+    for event in flatten(netlist, netlist.top, (), {}, 1.0, ()):
         if event[0] == "instance" and event[2] == CORE_CELL:
             instances.append(event[1:])
     if len(instances) != 1:
@@ -717,7 +720,7 @@ def cascode_devices(netlist: Netlist) -> list[Transistor]:
     gate = _resolve(CASCODE_GATE, path, netmap, netlist.global_nets)
     drain = _resolve(CASCODE_DRAIN, path, netmap, netlist.global_nets)
     devices = []
-    for event in _walk(netlist, core.elements, path, netmap, multiplier, (CORE_CELL,)):
+    for event in flatten(netlist, core.elements, path, netmap, multiplier, (CORE_CELL,)):
         if event[0] != "transistor":
             continue
         device = event[1]
