@@ -64,13 +64,16 @@ def _partial_figures(folder: Path) -> dict[str, str]:
 
 def _table_rows(table: Path) -> list[tuple[str, str, str, str, str]]:
     if not table.is_file():
-        return []
+        raise RecordError(f"{table} is missing, so the crossing's rows were never judged")
     rows = []
-    for line in table.read_text().splitlines()[2:]:
+    for number, line in enumerate(table.read_text().splitlines()[2:], start=3):
+        if not line.strip():
+            continue
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) == 8:
-            about, limit, worst, unit, _, _, _, status = cells
-            rows.append((about, limit, worst, unit, status))
+        if len(cells) != 8:
+            raise RecordError(f"{table}, line {number}: cannot read the row '{line.strip()[:60]}'")
+        about, limit, worst, unit, _, _, _, status = cells
+        rows.append((about, limit, worst, unit, status))
     return rows
 
 

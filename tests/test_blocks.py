@@ -2,7 +2,6 @@
 # test_blocks.py  Block netlists against the architecture
 # ---------------------------------------------------------------------------
 
-
 import pytest
 
 from helpers import ROOT

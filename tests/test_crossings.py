@@ -68,3 +68,18 @@ def test_run_absent_from_log_is_a_failure(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(RecordError, match="never run"):
         read_crossing("fs_hot", tmp_path / "fs_hot", tmp_path / "fs_hot.log")
+
+
+def test_missing_row_table_fails(tmp_path):
+    folder = crossing_folder(tmp_path, "")
+    (folder / "spec" / "table.md").unlink()
+    with pytest.raises(RecordError, match="never judged"):
+        read_crossing("fs_hot", folder, tmp_path / "fs_hot.log")
+
+
+def test_garbled_row_table_fails(tmp_path):
+    folder = crossing_folder(tmp_path, "")
+    table = folder / "spec" / "table.md"
+    table.write_text(table.read_text() + "| S21 | at least 12 | cut\n")
+    with pytest.raises(RecordError, match="cannot read the row"):
+        read_crossing("fs_hot", folder, tmp_path / "fs_hot.log")

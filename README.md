@@ -82,8 +82,8 @@ resistors noiseless, that comes from the 128 cascode fingers.
 Rows marked own are the project's, from the design review. The only row
 not met is the model's agreement with the transistors, as the small-signal
 model is not built yet. It stands in `signoff/pending` with the planted
-fault that must move a model figure, so `signoff/lenkor.toml` ends with
-SIGNOFF OPEN. `signoff/lna_core.toml` ends with SIGNOFF PASS: DRC is clean in
+fault that must move a model figure, the record of the compression sweep
+and the datasheet, so `signoff/lenkor.toml` ends with SIGNOFF OPEN. `signoff/lna_core.toml` ends with SIGNOFF PASS: DRC is clean in
 the kit's KLayout deck and in Magic's full rules, LVS matches 313 devices and
 7 ports, and its noise row is met on the extraction.
 
