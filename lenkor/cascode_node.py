@@ -1,19 +1,18 @@
 # ---------------------------------------------------------------------------
-# cascode_node.py  Cascode-node islands and capacitance per pair
+# cascode_node.py  Cascode-node capacitance per pair
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
 
 import math
 import os
-import re
-import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from lenkor.measure import (CORE_CELL, F0, MeasureError, Netlist, flatten, print_figures,
-                            read_netlist, read_plot, spice_number)
+from lenkor.figures import F0
+from lenkor.measure import print_figures
+from lenkor.netlist import PROBES, check_islands, probe_net, read_netlist
+from lenkor.spice_output import MeasureError, read_plot, run_deck
 
 # ---------------------------------------------------------------------------
 # Constants
@@ -21,120 +20,6 @@ from lenkor.measure import (CORE_CELL, F0, MeasureError, Netlist, flatten, print
 
 ROOT              = Path(__file__).resolve().parents[1]
 AMPLIFIER         = ROOT / "bench" / "amplifier.spice"
-
-ISLAND_AREA_UM2   = 2.5 * 0.21
-ISLAND_EDGE_UM    = 2 * 0.21
-ISLAND_TOLERANCE  = 0.10
-STACK_ISLANDS     = 128
-REPLICA_ISLANDS   = 8
-
-INPUT_GATES       = {"vg", "xbias.vb", "xbias_vb"}
-CASCODE_GATES     = {"vcas"}
-PROBES            = ("xstack.x1.x", "xstack_x1_x")
-SIMULATOR_ERROR   = re.compile(r"(?im)^\s*(error\b|fatal\b|.*simulation\(s\) aborted|"
-                               r".*timestep too small|.*unable to open input file)")
-
-
-@dataclass
-class Terminal:
-    device: str
-    role: str
-    gate: str
-    width_um: float
-    params: dict[str, str]
-
-
-@dataclass
-class Island:
-    net: str
-    area_um2: float
-    edge_um: float
-    devices: tuple[str, str]
-    input_gate: str
-
-
-# ---------------------------------------------------------------------------
-# Island check
-# ---------------------------------------------------------------------------
-
-def _geometry(terminal: Terminal, key: str, to_um: float) -> float:
-    """Area in um2 or perimeter in um. Values below 1e-3, or with a suffix, are in metres."""
-    if key not in terminal.params:
-        return 0.0
-    number, suffix = spice_number(terminal.params[key], f"{key} of {terminal.device}")
-    if suffix or number < 1e-3:
-        return number * to_um
-    return number
-
-
-def islands(netlist: Netlist) -> list[Island]:
-    """Nets joining one input finger's diffusion to one cascode finger's and touching nothing else."""
-    if CORE_CELL not in netlist.subcircuits:
-        raise MeasureError(f"netlist defines no subcircuit {CORE_CELL}")
-    ports = set(netlist.subcircuits[CORE_CELL].ports)
-
-    touches: dict[str, list[Terminal | None]] = {}
-    for event in flatten(netlist, netlist.subcircuits[CORE_CELL].elements, (), {port: port for port in ports},
-                         1.0, (CORE_CELL,)):
-        if event[0] == "leaf" and event[2].name[0] != "c":
-            for net in event[3]:
-                touches.setdefault(net, []).append(None)
-        elif event[0] == "transistor":
-            device, element = event[1], event[2]
-            name = ".".join(device.path)
-            touches.setdefault(device.drain, []).append(
-                Terminal(name, "d", device.gate, device.width_um, element.params))
-            touches.setdefault(device.source, []).append(
-                Terminal(name, "s", device.gate, device.width_um, element.params))
-            touches.setdefault(device.gate, []).append(None)
-            touches.setdefault(device.bulk, []).append(None)
-
-    found = []
-    for net, terminals in touches.items():
-        if net in ports or len(terminals) != 2 or None in terminals:
-            continue
-        inputs = [terminal for terminal in terminals if terminal.gate in INPUT_GATES]
-        cascodes = [terminal for terminal in terminals if terminal.gate in CASCODE_GATES]
-        if len(inputs) != 1 or len(cascodes) != 1:
-            continue
-        area = edge = 0.0
-        for terminal in terminals:
-            area += _geometry(terminal, "a" + terminal.role, 1e12)
-            edge += _geometry(terminal, "p" + terminal.role, 1e6) - terminal.width_um
-        found.append(Island(net, area, edge, (inputs[0].device, cascodes[0].device), inputs[0].gate))
-    return found
-
-
-def check_islands(netlist: Netlist, stack: int = STACK_ISLANDS, replica: int = REPLICA_ISLANDS) -> list[Island]:
-    """Every island carries its area and outer perimeter, summed over its two terminals."""
-    found = islands(netlist)
-    in_stack = sum(island.input_gate == "vg" for island in found)
-    if (in_stack, len(found) - in_stack) != (stack, replica):
-        raise MeasureError(f"{CORE_CELL} has {in_stack} island nets in the stack and "
-                           f"{len(found) - in_stack} in the replica, expected {stack} and {replica}")
-
-    bad = []
-    for island in found:
-        area_off = abs(island.area_um2 - ISLAND_AREA_UM2) > ISLAND_TOLERANCE * ISLAND_AREA_UM2
-        edge_off = abs(island.edge_um - ISLAND_EDGE_UM) > ISLAND_TOLERANCE * ISLAND_EDGE_UM
-        if area_off or edge_off:
-            bad.append(island)
-    if bad:
-        first = bad[0]
-        raise MeasureError(f"{len(bad)} of {len(found)} islands lack their junction geometry, first "
-                           f"{first.net} with {first.area_um2:.4g} um2 and {first.edge_um:.4g} um of "
-                           f"outer perimeter, expected {ISLAND_AREA_UM2:.4g} um2 and "
-                           f"{ISLAND_EDGE_UM:.4g} um within 10%")
-    return found
-
-
-def probe_net(found: list[Island]) -> str:
-    nets = {island.net for island in found}
-    for probe in PROBES:
-        if probe in nets:
-            return probe
-    raise MeasureError(f"no island is named {' or '.join(PROBES)}, so the labelled island "
-                       f"of the first pair cannot be probed")
 
 
 # ---------------------------------------------------------------------------
@@ -182,16 +67,9 @@ def capacitance_ff(raw: Path, probe: str) -> float:
 
 
 def simulate(folder: Path, name: str, text: str, probe: str) -> float:
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
     raw = folder / "node.raw"
     raw.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    errors = SIMULATOR_ERROR.findall(result.stdout + result.stderr)
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}), see {name}.log")
+    run_deck(folder, name, text)
     return capacitance_ff(raw, probe)
 
 
@@ -201,9 +79,9 @@ def measure(folder: Path, header: Path, netlist_path: Path) -> dict[str, float]:
             raise MeasureError(f"the run's {what} {path} is missing")
     probe = probe_net(check_islands(read_netlist(netlist_path)))
 
-    run_deck = deck_text("Cascode node, run netlist", [header, netlist_path, AMPLIFIER], probe)
+    netlist_deck = deck_text("Cascode node, run netlist", [header, netlist_path, AMPLIFIER], probe)
     schematic_deck = deck_text("Cascode node, schematic", [header, AMPLIFIER], PROBES[0])
-    return {"cx_pair_ff":           simulate(folder, "node_run", run_deck, probe),
+    return {"cx_pair_ff":           simulate(folder, "node_run", netlist_deck, probe),
             "cx_pair_schematic_ff": simulate(folder, "node_schematic", schematic_deck, PROBES[0])}
 
 

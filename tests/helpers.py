@@ -56,6 +56,40 @@ def write_raw(path, vectors: dict, plotname: str = "Test Plot") -> Path:
 
 
 # ---------------------------------------------------------------------------
+# S-parameter runs
+# ---------------------------------------------------------------------------
+
+SP_GRID = np.linspace(0.1e9, 10e9, 991)
+
+# stable: S11 = 0.3, S12 = 0.1, S21 = 2j, S22 = -0.4
+#   Delta = 0.3 * -0.4 - 0.1 * 2j = -0.12 - 0.2j
+#   |Delta|^2 = 0.0144 + 0.04 = 0.0544, |Delta| = 0.233238075794
+#   K = (1 - 0.09 - 0.16 + 0.0544) / (2 * 0.1 * 2) = 0.8044 / 0.4 = 2.011
+STABLE       = (0.3, 0.1, 2j, -0.4)
+STABLE_K     = 2.011
+STABLE_DELTA = 0.233238075794
+
+# unstable: S11 = 0.9, S12 = 0.2, S21 = 3, S22 = 0.5j
+#   Delta = 0.9 * 0.5j - 0.2 * 3 = -0.6 + 0.45j
+#   |Delta|^2 = 0.36 + 0.2025 = 0.5625, |Delta| = 0.75
+#   K = (1 - 0.81 - 0.25 + 0.5625) / (2 * 0.2 * 3) = 0.5025 / 1.2 = 0.41875
+UNSTABLE       = (0.9, 0.2, 3.0, 0.5j)
+UNSTABLE_K     = 0.41875
+UNSTABLE_DELTA = 0.75
+
+
+def sp_vectors(frequency, s11, s12, s21, s22):
+    size = len(frequency)
+    return {"frequency": np.asarray(frequency, dtype=complex),
+            **{name: np.broadcast_to(np.asarray(value, dtype=complex), (size,))
+               for name, value in (("s_1_1", s11), ("s_1_2", s12), ("s_2_1", s21), ("s_2_2", s22))}}
+
+
+def write_sp(folder, frequency, *two_port):
+    return write_raw(folder / "sp.raw", sp_vectors(frequency, *two_port), "SP Analysis")
+
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 

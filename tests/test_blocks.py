@@ -5,7 +5,7 @@
 import pytest
 
 from helpers import ROOT
-from lenkor.measure import read_netlist
+from lenkor.netlist import read_netlist
 
 NETLIST     = read_netlist(ROOT / "ip" / "lna.spice")
 CORE_BLOCKS = {"lna_core", "lna_stack", "lna_pair", "lna_bias", "lna_cas_bias"}

@@ -8,8 +8,9 @@ import re
 import pytest
 
 from helpers import ROOT, run_ngspice
-from lenkor.cascode_node import check_islands, probe_net
-from lenkor.measure import BOLTZMANN, MeasureError, kit_root, read_netlist, read_plot
+from lenkor.figures import BOLTZMANN
+from lenkor.netlist import check_islands, kit_root, probe_net, read_netlist
+from lenkor.spice_output import MeasureError, read_plot
 
 EXTRACTED = ROOT / "build" / "extracted" / "lna_core.spice"
 RFEED     = re.compile(r"(?m)^(X\w+) vg xbias_vb vss (sky130_fd_pr__res_high_po_0p69) (l=\S+)$")

@@ -11,8 +11,10 @@ import numpy as np
 import pytest
 
 from helpers import CASES, parse_figures, run_measure, run_ngspice
-from lenkor.measure import (MeasureError, cascode_devices, measure_noise, noise_figures,
-                            read_netlist, read_plot, width_um)
+from lenkor.figures import noise_figures
+from lenkor.measure import measure_noise
+from lenkor.netlist import cascode_devices, read_netlist, width_um
+from lenkor.spice_output import MeasureError, read_plot
 
 KIT_ROOT   = os.environ.get("PDK_ROOT")
 assert KIT_ROOT, "PDK_ROOT is not set, so the kit's install folder is unknown"

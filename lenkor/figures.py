@@ -1,0 +1,318 @@
+# ---------------------------------------------------------------------------
+# figures.py  Amplifier figures from simulated plots
+# ---------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from lenkor.netlist import Transistor
+from lenkor.spice_output import MeasureError, Plot
+
+# ---------------------------------------------------------------------------
+# Constants
+# ---------------------------------------------------------------------------
+
+BAND              = (2.40e9, 2.48e9)     # Hz
+STABILITY_RANGE   = (0.1e9, 10.0e9)      # Hz
+F0                = 2.44e9               # Hz
+SHARE_FREQUENCY   = 2.48e9               # Hz
+RS                = 50.0                 # ohm
+T0                = 290.0                # K
+BOLTZMANN         = 1.380649e-23         # J/K, exact in SI
+GRID_TOLERANCE    = 1e3                  # Hz
+NEAREST_TOLERANCE = 1e6                  # Hz
+
+SETTLE_WINDOW     = (550e-9, 600e-9)     # s
+TONE_START        = 600e-9               # s
+TONE_CYCLES       = 40
+SAMPLES_PER_CYCLE = 64
+STEP_CYCLES       = 100
+MIN_STEPS         = 4
+DRIFT_LIMIT_MV    = 1.0
+COMPRESSION_DB    = 1.0
+TIME_TOLERANCE    = 1e-13                # s
+
+BIAS_VOLTAGES     = {"vds_stack": "vds_stack_v", "vds_replica": "vds_replica_v", "viref": "iref_v"}
+
+
+# ---------------------------------------------------------------------------
+# Frequency grids
+# ---------------------------------------------------------------------------
+
+def frequency_grid(plot: Plot) -> np.ndarray:
+    frequency = plot.real("frequency")
+    if frequency.size == 0:
+        raise MeasureError(f"{plot.source} holds no points")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{plot.source}: frequency is not strictly increasing")
+    return frequency
+
+
+def require_cover(frequency: np.ndarray, low: float, high: float, what: str) -> None:
+    if frequency[0] > low + GRID_TOLERANCE or frequency[-1] < high - GRID_TOLERANCE:
+        raise MeasureError(f"{what}: grid {frequency[0] / 1e9:.6g} to {frequency[-1] / 1e9:.6g} GHz "
+                           f"does not cover {low / 1e9:.6g} to {high / 1e9:.6g} GHz")
+
+
+def range_points(frequency: np.ndarray, low: float, high: float, what: str) -> np.ndarray:
+    """Grid points from low to high inclusive, after checking the cover."""
+    require_cover(frequency, low, high, what)
+    inside = (frequency >= low - GRID_TOLERANCE) & (frequency <= high + GRID_TOLERANCE)
+    if not inside.any():
+        raise MeasureError(f"{what}: no grid point inside {low / 1e9:.6g} to {high / 1e9:.6g} GHz")
+    return inside
+
+
+def nearest_point(frequency: np.ndarray, target: float, what: str) -> int:
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > NEAREST_TOLERANCE:
+        raise MeasureError(f"{what}: nearest grid point to {target / 1e9:.6g} GHz is "
+                           f"{frequency[index] / 1e9:.6g} GHz, more than 1 MHz away")
+    return index
+
+
+# ---------------------------------------------------------------------------
+# Two-port
+# ---------------------------------------------------------------------------
+
+def determinant(s11, s12, s21, s22):
+    return np.asarray(s11) * s22 - np.asarray(s12) * s21
+
+
+def rollett_k(s11, s12, s21, s22):
+    delta = determinant(s11, s12, s21, s22)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return ((1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2)
+                / (2 * np.abs(np.asarray(s12) * s21)))
+
+
+def decibels(magnitude):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(magnitude))
+
+
+def sp_figures(plot: Plot) -> dict[str, float]:
+    frequency = frequency_grid(plot)
+    s11, s12, s21, s22 = (plot.vector(name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
+
+    band = range_points(frequency, *BAND, "sp band")
+    stability = range_points(frequency, *STABILITY_RANGE, "sp stability range")
+
+    k = rollett_k(s11[stability], s12[stability], s21[stability], s22[stability])
+    delta = np.abs(determinant(s11[stability], s12[stability], s21[stability], s22[stability]))
+    if not np.all(np.isfinite(k)):
+        raise MeasureError(f"{plot.source}: Rollett K is not finite (S12 S21 is zero)")
+
+    return {
+        "s21_min_db": float(np.min(decibels(s21[band]))),
+        "s11_max_db": float(np.max(decibels(s11[band]))),
+        "k_min":      float(np.min(k)),
+        "delta_max":  float(np.max(delta)),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def noise_factor(inoise):
+    """Noise factor from input noise referred to the source EMF."""
+    return 1 + np.asarray(inoise) ** 2 / (4 * BOLTZMANN * T0 * RS)
+
+
+def noise_figures(plot: Plot) -> dict[str, float]:
+    frequency = frequency_grid(plot)
+    inoise = plot.real("inoise_spectrum")
+    figure_db = 10 * np.log10(noise_factor(inoise))
+
+    band = range_points(frequency, *BAND, "noise band")
+    centre = nearest_point(frequency, F0, "noise")
+    return {
+        "nf_max_db":  float(np.max(figure_db[band])),
+        "nf_2440_db": float(figure_db[centre]),
+    }
+
+
+def device_noise(plot: Plot, device: Transistor) -> np.ndarray | None:
+    """Output noise of one device. BSIM devices use a dot, older models an underscore."""
+    for name in (f"onoise.{device.noise_name}", f"onoise_{device.noise_name}"):
+        if name in plot.values:
+            return plot.vector(name)
+    return None
+
+
+def cascode_share(plot: Plot, devices: list[Transistor]) -> float:
+    """Percentage of the output noise power at 2.48 GHz from the given devices."""
+    frequency = frequency_grid(plot)
+    index = nearest_point(frequency, SHARE_FREQUENCY, "cascode share")
+    total = plot.real("onoise_spectrum")[index] ** 2
+    if total <= 0:
+        raise MeasureError(f"{plot.source}: output noise at 2.48 GHz is zero")
+
+    missing = []
+    power = 0.0
+    for device in devices:
+        values = device_noise(plot, device)
+        if values is None:
+            missing.append(f"onoise.{device.noise_name}")
+            continue
+        power += float(np.real(values[index])) ** 2
+    if missing:
+        raise MeasureError(f"{plot.source} has no noise vector for {len(missing)} cascode devices, "
+                           f"first {missing[0]}")
+    return 100 * power / total
+
+
+# ---------------------------------------------------------------------------
+# Time domain
+# ---------------------------------------------------------------------------
+
+def time_axis(plot: Plot) -> np.ndarray:
+    time = plot.real("time")
+    if time.size < 2:
+        raise MeasureError(f"{plot.source} holds fewer than two time points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{plot.source}: time runs backwards")
+    return time
+
+
+def require_span(time: np.ndarray, start: float, stop: float, what: str) -> None:
+    if time[0] > start + TIME_TOLERANCE or time[-1] < stop - TIME_TOLERANCE:
+        raise MeasureError(f"{what}: run spans {time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns, "
+                           f"needs {start * 1e9:.4f} to {stop * 1e9:.4f} ns")
+
+
+def window(time: np.ndarray, values: np.ndarray, start: float, stop: float):
+    """Samples inside [start, stop] with interpolated end points."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return points, np.interp(points, time, values)
+
+
+def drift_mv(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
+    _, samples = window(time, values, start, stop)
+    return float(np.ptp(samples) * 1e3)
+
+
+def tone(time: np.ndarray, values: np.ndarray, frequency: float, start: float, cycles: int) -> complex:
+    """Complex amplitude at one frequency over whole cycles from start."""
+    count = cycles * SAMPLES_PER_CYCLE
+    steps = np.arange(count)
+    grid = start + steps / (SAMPLES_PER_CYCLE * frequency)
+    samples = np.interp(grid, time, values)
+    return complex(2 * np.mean(samples * np.exp(-2j * np.pi * steps / SAMPLES_PER_CYCLE)))
+
+
+def transducer_gain_db(out: complex, emf: complex) -> float:
+    if abs(emf) == 0:
+        raise MeasureError("no tone on emf")
+    if abs(out) == 0:
+        raise MeasureError("no tone on out")
+    return 20 * math.log10(2 * abs(out) / abs(emf))
+
+
+def available_power_dbm(emf: complex) -> float:
+    if abs(emf) == 0:
+        raise MeasureError("no tone on emf")
+    return 10 * math.log10(abs(emf) ** 2 / (8 * RS) / 1e-3)
+
+
+def settle_drifts(time, vg, vcas) -> dict[str, float]:
+    start, stop = SETTLE_WINDOW
+    return {"vg_drift_mv":   drift_mv(time, vg, start, stop),
+            "vcas_drift_mv": drift_mv(time, vcas, start, stop)}
+
+
+def require_settled(drifts: dict[str, float], withheld: str) -> None:
+    high = [f"{name} = {value:.4g}" for name, value in drifts.items() if value > DRIFT_LIMIT_MV]
+    if high:
+        raise MeasureError(f"bias still moving from 550 to 600 ns ({', '.join(high)}, "
+                           f"limit {DRIFT_LIMIT_MV:g} mV), so {withheld} is withheld", drifts)
+
+
+def compression_point(input_dbm, gain_db) -> float:
+    """Input power where the gain has fallen 1 dB below the first step's."""
+    input_dbm = np.asarray(input_dbm, dtype=float)
+    drop = gain_db[0] - np.asarray(gain_db, dtype=float)
+    for step in range(1, len(drop)):
+        if drop[step] >= COMPRESSION_DB:
+            fraction = (COMPRESSION_DB - drop[step - 1]) / (drop[step] - drop[step - 1])
+            return float(input_dbm[step - 1] + fraction * (input_dbm[step] - input_dbm[step - 1]))
+    raise MeasureError(f"gain falls at most {np.max(drop):.3f} dB over {len(drop)} steps, "
+                       f"never by {COMPRESSION_DB:g} dB")
+
+
+def tran_figures(plot: Plot) -> dict[str, float]:
+    time = time_axis(plot)
+    vg, vcas, out, emf = (plot.real(name) for name in ("vg", "vcas", "out", "emf"))
+
+    period = 1 / F0
+    require_span(time, SETTLE_WINDOW[0], TONE_START + TONE_CYCLES * period, "tran")
+    figures = settle_drifts(time, vg, vcas)
+    require_settled(figures, "gain_db")
+
+    start = time[-1] - TONE_CYCLES * period
+    figures["gain_db"] = transducer_gain_db(tone(time, out, F0, start, TONE_CYCLES),
+                                            tone(time, emf, F0, start, TONE_CYCLES))
+    return figures
+
+
+def power_figures(plot: Plot) -> dict[str, float]:
+    time = time_axis(plot)
+    vg, vcas, vsup, isup = (plot.real(name) for name in ("vg", "vcas", "vsup", "isup"))
+
+    start, stop = SETTLE_WINDOW
+    require_span(time, start, stop, "power")
+    figures = settle_drifts(time, vg, vcas)
+    require_settled(figures, "power_mw")
+
+    points, voltage = window(time, vsup, start, stop)
+    _, current = window(time, isup, start, stop)
+    figures["power_mw"] = float(np.trapezoid(voltage * current, points) / (stop - start) * 1e3)
+    return figures
+
+
+def bias_figures(plot: Plot) -> dict[str, float]:
+    time = time_axis(plot)
+    vg, vcas = plot.real("vg"), plot.real("vcas")
+
+    start, stop = SETTLE_WINDOW
+    require_span(time, start, stop, "bias")
+    figures = settle_drifts(time, vg, vcas)
+    require_settled(figures, "every bias voltage")
+
+    for name, figure in BIAS_VOLTAGES.items():
+        figures[figure] = float(np.interp(stop, time, plot.real(name)))
+    return figures
+
+
+def p1db_steps(plot: Plot) -> tuple[list[float], list[float]]:
+    """Available input power (dBm) and transducer gain (dB) of each step of the sweep."""
+    time = time_axis(plot)
+    out, emf = plot.real("out"), plot.real("emf")
+
+    period = 1 / F0
+    step_length = STEP_CYCLES * period
+    steps = math.floor((time[-1] - TONE_START) / step_length + 1e-6) if time[-1] > TONE_START else 0
+    if steps < MIN_STEPS:
+        raise MeasureError(f"p1db: run ends at {time[-1] * 1e9:.4f} ns, {steps} whole steps "
+                           f"of {STEP_CYCLES} cycles, needs at least {MIN_STEPS}")
+    require_span(time, TONE_START, TONE_START + steps * step_length, "p1db")
+
+    input_dbm, gain_db = [], []
+    for step in range(steps):
+        start = TONE_START + (step + 1) * step_length - TONE_CYCLES * period
+        emf_tone = tone(time, emf, F0, start, TONE_CYCLES)
+        out_tone = tone(time, out, F0, start, TONE_CYCLES)
+        input_dbm.append(available_power_dbm(emf_tone))
+        gain_db.append(transducer_gain_db(out_tone, emf_tone))
+    return input_dbm, gain_db
+
+
+def p1db_figures(plot: Plot) -> dict[str, float]:
+    input_dbm, gain_db = p1db_steps(plot)
+    return {"p1db_in_dbm":   compression_point(input_dbm, gain_db),
+            "gain_small_db": gain_db[0]}
