@@ -4,12 +4,14 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/lenkor.toml
-BENCHES := sp noise tran power
+BENCHES := sp noise tran power model
 
 CROSSINGS_CONFIG := crossings/lenkor_crossings.toml
 CROSSINGS_RUNS   := build/crossings
+P1DB_RUNS        := build/p1db
+TOUCHSTONE_RUNS  := build/touchstone
 
-.PHONY: all check deps layout extract picture test signoff p1db crossings
+.PHONY: all check deps layout extract picture plots test signoff p1db crossings touchstone
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -19,9 +21,20 @@ all: deps layout
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-# compression sweep at typical
+# compression sweep at typical, recorded in doc/p1db.rst
+# signoff refuses an --out folder holding files it did not write, so the
+# log is kept beside the folder during the run and moved in after it.
 p1db: deps layout
-	signoff sim $(CONFIG) p1db --corner tt
+	@rm -rf $(P1DB_RUNS) $(P1DB_RUNS).log
+	@command="signoff sim --out $(P1DB_RUNS) $(CONFIG) p1db --corner tt"; \
+	echo "\$$ $$command" > $(P1DB_RUNS).log; \
+	started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	$$command >> $(P1DB_RUNS).log 2>&1; \
+	status=$$?; \
+	mkdir -p $(P1DB_RUNS) && mv $(P1DB_RUNS).log $(P1DB_RUNS)/sim.log; \
+	cat $(P1DB_RUNS)/sim.log; \
+	$(PYTHON) -m lenkor.p1db_record --runs $(P1DB_RUNS) --log $(P1DB_RUNS)/sim.log \
+	    --started $$started --status $$status
 
 # shortest benches once at each crossing of the ranges, outside CI
 crossings: deps layout
@@ -33,6 +46,24 @@ crossings: deps layout
 	    cat $(CROSSINGS_RUNS)/$$corner.log; \
 	done
 	$(PYTHON) -m lenkor.crossings $(CROSSINGS_RUNS)
+
+# sp bench at each corner, Touchstone files into build/touchstone
+# Each log waits beside its run folder until the run ends, as for p1db.
+touchstone: deps layout
+	@rm -rf $(TOUCHSTONE_RUNS) && mkdir -p $(TOUCHSTONE_RUNS)/runs
+	@for corner in $$($(PYTHON) -m lenkor.touchstone --list); do \
+	    folder=$(TOUCHSTONE_RUNS)/runs/$$corner; \
+	    command="signoff sim --out $$folder $(CONFIG) sp --corner $$corner"; \
+	    echo "\$$ $$command" > $$folder.log; \
+	    started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	    $$command >> $$folder.log 2>&1; \
+	    status=$$?; \
+	    mkdir -p $$folder && mv $$folder.log $$folder/sim.log; \
+	    echo $$started > $$folder/started; \
+	    echo $$status > $$folder/status; \
+	    cat $$folder/sim.log; \
+	done
+	$(PYTHON) -m lenkor.touchstone $(TOUCHSTONE_RUNS)
 
 # drawn core, GDS into build/layout
 layout: build/layout/lna_core.gds
@@ -52,6 +83,10 @@ extract: layout
 picture: layout
 	klayout -b -r layout/picture.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
 
+# datasheet plots from the last signoff run of the amplifier
+plots: deps
+	$(PYTHON) -m lenkor.plots build/signoff/lenkor/spec doc/plots
+
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -69,4 +104,4 @@ signoff: deps layout
 # what CI runs
 check: test signoff
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi

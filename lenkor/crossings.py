@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# crossings.py  Crossings record written from the sign-off runs
+# crossings.py  Crossings record written from the run folders
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -12,18 +12,12 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT        = Path(__file__).resolve().parents[1]
-CONFIG      = Path("crossings/lenkor_crossings.toml")
-LIMITS      = Path("signoff/lenkor.limits.toml")
-MAIN_CONFIG = Path("signoff/lenkor.toml")
-OUTPUT      = Path("doc/crossings.rst")
-BENCHES     = ("sp", "noise", "bias")
+from lenkor.runs import (ROOT, Cells, RunError, complain, config_layouts, read_config, read_log,
+                         read_post, read_tail, relative, run_cells, run_folder)
 
-RUN_LINE  = re.compile(r"^(\w[\w-]*) (\w+): (.*)$")
-FIGURE    = re.compile(r"^(\w+)=(\S+)$")
-PRINTED   = re.compile(r"^(\w+) = (\S+)$")
-SEE       = re.compile(r";\s*see (\S+)$")
-NETLIST   = re.compile(r"^Not a sign-off\. (.*?);")
+CONFIG  = "crossings/lenkor_crossings.toml"
+OUTPUT  = Path("doc/crossings.rst")
+BENCHES = ("sp", "noise", "bias")
 
 
 class RecordError(Exception):
@@ -33,15 +27,17 @@ class RecordError(Exception):
 @dataclass
 class Run:
     bench: str
+    folder: Path
     figures: dict[str, str] = field(default_factory=dict)
-    failure: str = ""
+    cells: Cells | None = None
+    tail: list[str] = field(default_factory=list)
+    failures: list[str] = field(default_factory=list)
 
 
 @dataclass
 class Crossing:
     name: str
     command: str
-    netlist: str
     runs: dict[str, Run]
     rows: list[tuple[str, str, str, str, str]]
 
@@ -50,87 +46,80 @@ class Crossing:
 # Reading the runs
 # ---------------------------------------------------------------------------
 
-def _partial_figures(folder: Path) -> dict[str, str]:
-    """Figures that a failed post printed before it stopped."""
-    figures = {}
-    log = folder / "post.log"
-    if log.is_file():
-        for line in log.read_text(errors="replace").splitlines():
-            match = PRINTED.match(line.strip())
-            if match:
-                figures[match[1]] = match[2]
-    return figures
-
-
 def _table_rows(table: Path) -> list[tuple[str, str, str, str, str]]:
     if not table.is_file():
-        raise RecordError(f"{table} is missing, so the crossing's rows were never judged")
+        raise RecordError(f"{relative(table)} is missing, so the crossing's rows were never judged")
     rows = []
     for number, line in enumerate(table.read_text().splitlines()[2:], start=3):
         if not line.strip():
             continue
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
-            raise RecordError(f"{table}, line {number}: cannot read the row '{line.strip()[:60]}'")
+            raise RecordError(f"{relative(table)}, line {number}: cannot read the row '{line.strip()[:60]}'")
         about, limit, worst, unit, _, _, _, status = cells
         rows.append((about, limit, worst, unit, status))
     return rows
 
 
-def read_crossing(name: str, folder: Path, log: Path) -> Crossing:
-    if not log.is_file():
-        raise RecordError(f"{log} is missing, so crossing {name} was never run")
-    lines = log.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].startswith("$ "):
-        raise RecordError(f"{log} does not begin with its command line")
-    command = lines[0][2:]
+def read_run(out: Path, bench: str, corner: str) -> Run:
+    """A bench's figures and netlist from its run folder, or what stopped it."""
+    run = Run(bench, run_folder(out, bench, corner))
+    if not run.folder.is_dir():
+        run.failures.append(f"{relative(run.folder)} is missing, so the bench never ran")
+        return run
 
-    runs = {bench: Run(bench, failure="no result in the log") for bench in BENCHES}
-    netlist = "not stated by the run"
-    for line in lines[1:]:
-        match = RUN_LINE.match(line)
-        if match and match[1] in runs and match[2] == name:
-            run = Run(match[1])
-            parts = match[3].split(", ")
-            figures = [FIGURE.match(part) for part in parts]
-            if all(figures):
-                run.figures = {figure[1]: figure[2] for figure in figures}
-            else:
-                run.failure = match[3]
-                place = SEE.search(match[3])
-                if place:
-                    run.figures = _partial_figures(ROOT / Path(place[1]).parent)
-            runs[run.bench] = run
-        found = NETLIST.match(line)
-        if found:
-            netlist = found[1]
-    return Crossing(name, command, netlist, runs, _table_rows(folder / "spec" / "table.md"))
+    try:
+        run.cells = run_cells(run.folder)
+    except RunError as error:
+        run.failures.append(f"netlist unknown: {error}")
+    try:
+        run.tail = read_tail(run.folder / "run.log")
+    except RunError as error:
+        run.failures.append(f"{error}, so the deck never ran")
+
+    # A deck that fails leaves no post.log, and a post that fails leaves its complaint there.
+    try:
+        post = read_post(run.folder)
+    except RunError as error:
+        run.failures.append(f"{error}, so the post script never ran")
+        return run
+    run.figures = post.figures
+    run.failures += [f"{relative(post.path)} reads '{line.strip()}'" for line in post.other]
+    if not post.figures:
+        run.failures.append(f"{relative(post.path)} holds no figure")
+    return run
 
 
-def crossing_corners(config: Path) -> list[dict]:
+def read_crossing(name: str, out: Path, log: Path) -> Crossing:
+    try:
+        command = read_log(log).command
+    except RunError as error:
+        raise RecordError(f"{error}, so crossing {name} was never run") from None
+    runs = {bench: read_run(out, bench, name) for bench in BENCHES}
+    return Crossing(name, command, runs, _table_rows(Path(out) / "spec" / "table.md"))
+
+
+def compare_figures(crossings: list[Crossing]) -> None:
+    """A figure that a bench gave at some crossings and not at others is missing there."""
+    for bench in BENCHES:
+        given = {figure for crossing in crossings for figure in crossing.runs[bench].figures}
+        for crossing in crossings:
+            run = crossing.runs[bench]
+            absent = [figure for figure in sorted(given) if figure not in run.figures]
+            if absent and run.figures:
+                run.failures.append(f"{relative(run.folder / 'post.log')} gives no {', '.join(absent)}, "
+                                    "which other crossings give")
+
+
+def crossing_corners(config: str | Path) -> list[dict]:
     """The corners that the crossings configuration adds to the included ones."""
     return tomllib.loads((ROOT / config).read_text()).get("corner", [])
 
 
-def row_names(files: list[Path]) -> dict[str, tuple[str, bool]]:
+def row_names(config: str | Path) -> dict[str, tuple[str, bool]]:
     """Row name and whether it is set at typical alone, by the row's about text."""
-    names = {}
-    for path in files:
-        text = tomllib.loads((ROOT / path).read_text())
-        names.update({row.get("about", row["name"]): (row["name"], row.get("corners") == ["tt"])
-                      for row in text.get("spec", [])})
-    return names
-
-
-def core_netlist(config: Path) -> str:
-    """What the configuration simulates for the core: its extraction or its schematic."""
-    for cell in tomllib.loads((ROOT / config).read_text()).get("cell", []):
-        if cell["name"] == "lna_core":
-            if cell.get("layout"):
-                return (f"extracted core (lna_core from {cell['layout']}, "
-                        f"parasitics \"{cell.get('parasitics', 'c')}\")")
-            return "schematic of lna_core"
-    raise RecordError(f"{config} lists no lna_core cell")
+    return {row.get("about", row["name"]): (row["name"], row.get("corners") == ["tt"])
+            for text in read_config(config) for row in text.get("spec", [])}
 
 
 # ---------------------------------------------------------------------------
@@ -146,7 +135,11 @@ def _table(header: list[str], body: list[list[str]]) -> list[str]:
 
 
 def _prose(text: str) -> list[str]:
-    return textwrap.wrap(text, 78) + [""]
+    return textwrap.wrap(text, 78, break_on_hyphens=False, break_long_words=False) + [""]
+
+
+def _quoted(lines: list[str]) -> list[str]:
+    return ["::", "", *(f"   {line}" if line.strip() else "" for line in lines), ""]
 
 
 def _status(value: str, status: str) -> str:
@@ -154,44 +147,48 @@ def _status(value: str, status: str) -> str:
     return f"{value} {verdict}".strip()
 
 
-def render(corners: list[dict], crossings: list[Crossing], rows: dict[str, tuple[str, bool]],
-           core: str) -> str:
-    names = [crossing.name for crossing in crossings]
-    netlists = sorted({crossing.netlist for crossing in crossings})
+def _netlist(run: Run, layouts: dict[str, str]) -> str:
+    return ", ".join(f"{name} {source}" for name, source in run.cells.described(layouts).items())
 
-    lines = [
-        ".. ---------------------------------------------------------------------------",
-        ".. crossings.rst  Figures at the crossings of the ranges",
-        ".. ---------------------------------------------------------------------------",
-        "",
-        ".. This file is generated by lenkor/crossings.py from the runs of",
-        "   make crossings. Edit the generator, not this file.",
-        "",
-        "Lenkor Crossings",
-        "================",
-        "",
-        *_prose(f"The figures below come from simulations of the "
-                f"{' and '.join(name[0].lower() + name[1:] for name in netlists)}, "
-                f"which hold the {core}. "
-                "They were made by ``make crossings``, which runs the sp, noise and bias benches "
-                "once at each crossing with the commands below."),
-        "::",
-        "",
-        *(f"   {crossing.command}" for crossing in crossings),
-        "",
-        "1 Crossings",
-        "-----------",
-        "",
-        *_prose("The crossings of the supply, temperature and process ranges are defined in the "
-                "following table. Nominal passives are marked typical."),
+
+def _opening(crossings: list[Crossing], layouts: dict[str, str]) -> list[str]:
+    runs = [run for crossing in crossings for run in crossing.runs.values()]
+    netlists = {_netlist(run, layouts) for run in runs if run.cells}
+    if len(netlists) == 1 and all(run.cells for run in runs):
+        simulated = f"Every run simulated {netlists.pop()}, as its cells.spice gives it."
+    else:
+        simulated = "The runs did not all simulate a known and common netlist, as section 2 shows."
+    return [
+        *_prose("The figures below were made by ``make crossings``, which runs the sp, noise and "
+                "bias benches once at each crossing with the commands below. " + simulated),
+        *_quoted([crossing.command for crossing in crossings]),
     ]
-    lines += _table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "Resistors", "Capacitors"],
-                    [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
-                      corner.get("res", "typical"), corner.get("cap", "typical")] for corner in corners])
 
-    lines += ["", "2 Figures", "---------", "",
-              *_prose("The following table gives every figure that the benches printed at each "
-                      "crossing, those of runs that stopped included.")]
+
+def _netlist_section(crossings: list[Crossing], layouts: dict[str, str]) -> list[str]:
+    lines = ["2 Netlists", "----------", ""]
+    lines += _prose("The following table gives the cells that each bench simulated, as its run "
+                    "folders' cells.spice gives them. The coils, Rg_est, pads, source and load "
+                    "around the core are the bench's own.")
+    names = [crossing.name for crossing in crossings]
+    body = []
+    for bench in BENCHES:
+        groups: dict[tuple[str, str], list[str]] = {}
+        for crossing in crossings:
+            run = crossing.runs[bench]
+            key = (_netlist(run, layouts), run.cells.sha256) if run.cells else ("not known", "none")
+            groups.setdefault(key, []).append(crossing.name)
+        for (netlist, sha256), found in groups.items():
+            where = "all" if found == names else " ".join(found)
+            body.append([bench, where, netlist, sha256])
+    return lines + _table(["Bench", "Crossings", "Cells", "SHA-256 of cells.spice"], body) + [""]
+
+
+def _figure_section(crossings: list[Crossing]) -> list[str]:
+    lines = ["3 Figures", "---------", ""]
+    lines += _prose("The following table gives every figure that the benches' post scripts printed "
+                    "into their run folders' post.log at each crossing, those of runs that stopped "
+                    "included.")
     body = []
     for bench in BENCHES:
         seen = []
@@ -199,13 +196,17 @@ def render(corners: list[dict], crossings: list[Crossing], rows: dict[str, tuple
             seen += [figure for figure in crossing.runs[bench].figures if figure not in seen]
         body += [[bench, figure] + [crossing.runs[bench].figures.get(figure, "none") for crossing in crossings]
                  for figure in seen]
-    lines += _table(["Bench", "Figure", *names], body) if body else ["No figure was printed."]
+    if not body:
+        return lines + ["No figure was printed.", ""]
+    return lines + _table(["Bench", "Figure", *(crossing.name for crossing in crossings)], body) + [""]
 
-    lines += ["", "3 Rows", "------", "",
-              *_prose("The following table gives each row's worst figure at each crossing with "
-                      "the status that signoff gave it. A row marked typical is set by the "
-                      "specification at the typical corner alone, so it is printed here but binds "
-                      "nothing.")]
+
+def _row_section(crossings: list[Crossing], rows: dict[str, tuple[str, bool]]) -> list[str]:
+    lines = ["4 Rows", "------", ""]
+    lines += _prose("The following table gives each row's worst figure at each crossing with the "
+                    "status that signoff gave it in its row table. A row marked typical is set by "
+                    "the specification at the typical corner alone, so it is printed here but binds "
+                    "nothing.")
     abouts = []
     for crossing in crossings:
         abouts += [row[0] for row in crossing.rows if row[0] not in abouts]
@@ -221,22 +222,68 @@ def render(corners: list[dict], crossings: list[Crossing], rows: dict[str, tuple
             else:
                 cells.append("not judged")
         body.append([name + (" (typical)" if typical else ""), limit, *cells])
-    lines += _table(["Row", "Limit", *names], body) if body else ["No row was judged."]
+    if not body:
+        return lines + ["No row was judged.", ""]
+    return lines + _table(["Row", "Limit", *(crossing.name for crossing in crossings)], body) + [""]
 
-    failures = [(crossing.name, run) for crossing in crossings for run in crossing.runs.values() if run.failure]
-    lines += ["", "4 Runs that stopped", "-------------------", ""]
-    if failures:
-        lines += _prose("The following runs gave no result or stopped with an error.")
-        lines += _table(["Crossing", "Bench", "Failure"], [[name, run.bench, run.failure] for name, run in failures])
-    else:
-        lines.append("Every run completed.")
+
+def _failure_section(crossings: list[Crossing]) -> list[str]:
+    lines = ["5 Runs that stopped", "-------------------", ""]
+    stopped = [(crossing.name, run) for crossing in crossings for run in crossing.runs.values() if run.failures]
+    if not stopped:
+        return lines + ["Every run completed.", ""]
+    lines += _prose("The following runs gave no result, stopped with an error or left part of their "
+                    "record missing.")
+    lines += _table(["Crossing", "Bench", "Failure"],
+                    [[name, run.bench, failure] for name, run in stopped for failure in run.failures])
+    lines.append("")
+    for name, run in stopped:
+        if run.tail:
+            lines += _prose(f"The last lines of {relative(run.folder / 'run.log')} were as follows.")
+            lines += _quoted(run.tail)
+    return lines
+
+
+def render(corners: list[dict], crossings: list[Crossing], rows: dict[str, tuple[str, bool]],
+           layouts: dict[str, str]) -> str:
+    lines = [
+        ".. ---------------------------------------------------------------------------",
+        ".. crossings.rst  Figures at the crossings of the ranges",
+        ".. ---------------------------------------------------------------------------",
+        "",
+        ".. This file is generated by lenkor/crossings.py from the runs of",
+        "   make crossings. Edit the generator, not this file.",
+        "",
+        "Lenkor Crossings",
+        "================",
+        "",
+        *_opening(crossings, layouts),
+        "1 Crossings",
+        "-----------",
+        "",
+        *_prose("The crossings of the supply, temperature and process ranges are defined in the "
+                "following table. Nominal passives are marked typical."),
+    ]
+    lines += _table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "Resistors", "Capacitors"],
+                    [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                      corner.get("res", "typical"), corner.get("cap", "typical")] for corner in corners])
+    lines += [
+        "",
+        *_netlist_section(crossings, layouts),
+        *_figure_section(crossings),
+        *_row_section(crossings, rows),
+        *_failure_section(crossings),
+    ]
+    while lines and not lines[-1]:
+        lines.pop()
     return "\n".join(lines) + "\n"
 
 
 def missed(crossings: list[Crossing], rows: dict[str, tuple[str, bool]]) -> list[str]:
     found = []
     for crossing in crossings:
-        found += [f"{crossing.name} {run.bench}: {run.failure}" for run in crossing.runs.values() if run.failure]
+        found += [f"{crossing.name} {run.bench}: {failure}"
+                  for run in crossing.runs.values() for failure in run.failures]
         found += [f"{crossing.name}: row {rows.get(row[0], (row[0], False))[0]} is {row[4]}"
                   for row in crossing.rows
                   if not row[4].startswith("met") and "(stretch)" not in row[4]
@@ -252,36 +299,37 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m lenkor.crossings",
                                      description="Write the crossings record from the runs of make crossings.")
     parser.add_argument("runs", nargs="?", help="folder holding one log and one signoff folder for each crossing")
+    parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--output", default=str(OUTPUT))
     parser.add_argument("--list", action="store_true", help="print the crossings' names and stop")
     arguments = parser.parse_args(argv)
 
     try:
-        corners = crossing_corners(CONFIG)
+        corners = crossing_corners(arguments.config)
         names = [corner["name"] for corner in corners]
         if not names:
-            raise RecordError(f"{CONFIG} adds no corner")
+            raise RecordError(f"{arguments.config} adds no corner")
         if arguments.list:
             print(" ".join(names))
             return 0
         if not arguments.runs:
             raise RecordError("no run folder given")
-        runs = Path(arguments.runs)
+        rows = row_names(arguments.config)
+        layouts = config_layouts(arguments.config)
+        runs = ROOT / arguments.runs
         crossings = [read_crossing(name, runs / name, runs / f"{name}.log") for name in names]
-    except (RecordError, OSError, tomllib.TOMLDecodeError) as error:
-        print(f"crossings: {error}", file=sys.stderr)
+    except (RecordError, RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        complain("crossings", str(error))
         return 1
 
-    try:
-        core = core_netlist(MAIN_CONFIG)
-    except RecordError as error:
-        print(f"crossings: {error}", file=sys.stderr)
-        return 1
-    rows = row_names([LIMITS, MAIN_CONFIG])
-    (ROOT / arguments.output).write_text(render(corners, crossings, rows, core))
+    compare_figures(crossings)
+    output = ROOT / arguments.output
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(render(corners, crossings, rows, layouts))
+    print(f"{relative(output)} written")
     problems = missed(crossings, rows)
     for problem in problems:
-        print(f"crossings: {problem}", file=sys.stderr)
+        complain("crossings", problem)
     return 1 if problems else 0
 
 

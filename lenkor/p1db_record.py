@@ -1,0 +1,291 @@
+# ---------------------------------------------------------------------------
+# p1db_record.py  Compression sweep record written from make p1db
+# ---------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+import textwrap
+import tomllib
+from dataclasses import dataclass, field
+from datetime import datetime
+from pathlib import Path
+
+from lenkor.figures import (COMPRESSION_DB, F0, RS, STEP_CYCLES, TONE_CYCLES, TONE_START,
+                            p1db_figures, p1db_steps)
+from lenkor.runs import (ROOT, Cells, Log, RunError, complain, config_corners, config_layouts,
+                         read_log, relative, row_about, run_cells, run_folder, table_line)
+from lenkor.spice_output import MeasureError, read_plot
+
+CONFIG       = "signoff/lenkor.toml"
+BENCH        = "p1db"
+ROW          = "p1db_stretch"
+OUTPUT       = Path("doc/p1db.rst")
+VECTORS      = ["time", "out", "emf"]
+TIME_FORMAT  = "%Y-%m-%dT%H:%M:%SZ"
+
+
+@dataclass
+class Record:
+    runs: Path
+    log_path: Path
+    started: str
+    status: int
+    log: Log | None = None
+    corner: dict | None = None
+    layouts: dict[str, str] = field(default_factory=dict)
+    folder: Path | None = None
+    cells: Cells | None = None
+    input_dbm: list[float] = field(default_factory=list)
+    gain_db: list[float] = field(default_factory=list)
+    figures: dict[str, float] = field(default_factory=dict)
+    table: Path | None = None
+    verdict: str | None = None
+    verdict_missing: str = ""
+    failures: list[str] = field(default_factory=list)
+
+
+# ---------------------------------------------------------------------------
+# Reading the run
+# ---------------------------------------------------------------------------
+
+def _find_corner(record: Record, corners: list[dict]) -> None:
+    """The one corner that the run folder holds a run of."""
+    bench_folder = Path(record.runs) / "spec" / BENCH
+    found = [corner for corner in corners
+             if run_folder(record.runs, BENCH, corner["name"]).is_dir()]
+    if len(found) == 1:
+        record.corner = found[0]
+        record.folder = run_folder(record.runs, BENCH, found[0]["name"])
+    elif found:
+        names = ", ".join(corner["name"] for corner in found)
+        record.failures.append(f"{relative(bench_folder)} holds runs at several corners ({names})")
+    else:
+        record.failures.append(f"{relative(bench_folder)} holds no run at a corner of the configuration")
+
+
+def _read_verdict(record: Record, config: str) -> None:
+    record.table = Path(record.runs) / "spec" / "table.md"
+    try:
+        record.verdict = table_line(record.table, row_about(config, ROW))
+    except RunError as error:
+        record.verdict_missing = str(error)
+        return
+    if record.verdict is None:
+        record.verdict_missing = f"{relative(record.table)} holds no line for row {ROW}"
+
+
+def read_record(runs: Path, log: Path, started: str, status: int, config: str = CONFIG) -> Record:
+    record = Record(Path(runs), Path(log), started, status)
+    try:
+        record.log = read_log(record.log_path)
+    except RunError as error:
+        record.failures.append(f"command unknown: {error}")
+    if status != 0:
+        record.failures.append(f"signoff sim exited with status {status}")
+
+    try:
+        corners = config_corners(config)
+        record.layouts = config_layouts(config)
+    except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        record.failures.append(f"configuration unreadable: {error}")
+        return record
+    _find_corner(record, corners)
+    _read_verdict(record, config)
+    if record.folder is None:
+        return record
+
+    try:
+        record.cells = run_cells(record.folder)
+    except RunError as error:
+        record.failures.append(f"netlist unknown: {error}")
+
+    # The table is kept when only the compression point fails.
+    raw = record.folder / "p1db.raw"
+    try:
+        plot = read_plot(raw, VECTORS)
+        record.input_dbm, record.gain_db = p1db_steps(plot)
+        record.figures = p1db_figures(plot)
+    except MeasureError as error:
+        record.failures.append(f"measurement of {relative(raw)} failed: {error}")
+    return record
+
+
+# ---------------------------------------------------------------------------
+# Writing the record
+# ---------------------------------------------------------------------------
+
+def _table(header: list[str], body: list[list[str]]) -> list[str]:
+    widths = [max(len(row[column]) for row in [header, *body]) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
+    return lines + [rule]
+
+
+def _prose(text: str) -> list[str]:
+    # A number keeps its unit on the same line.
+    joined = re.sub(r"(\d) (?=[A-Za-z]+\b)", "\\1\x00", text)
+    lines = textwrap.wrap(joined, 78, break_on_hyphens=False, break_long_words=False)
+    return [line.replace("\x00", " ") for line in lines] + [""]
+
+
+def _quoted(lines: list[str]) -> list[str]:
+    return ["::", "", *(f"   {line}" if line.strip() else "" for line in lines), ""]
+
+
+def _corner_text(corner: dict) -> str:
+    passives = ""
+    if corner.get("res") or corner.get("cap"):
+        passives = (f", resistors {corner.get('res', 'typical')} and capacitors "
+                    f"{corner.get('cap', 'typical')}")
+    return (f"{corner['name']} (process {corner['process']}, {corner['vdd']:g} V, "
+            f"{corner['temp']:g} C{passives})")
+
+
+def _opening(record: Record) -> list[str]:
+    where = f"at corner {_corner_text(record.corner)}" if record.corner else "at a corner not known"
+    text = f"The sweep below was made by ``make p1db`` {where}. The run started at {record.started}"
+    if record.folder is not None:
+        text += f" and ran in {relative(record.folder)}"
+    if record.log is None:
+        return _prose(text + f". The command it ran is not known, since {relative(record.log_path)} "
+                             "does not give it.")
+    return _prose(text + ", with the command below.") + _quoted([record.log.command])
+
+
+def _netlist_section(record: Record) -> list[str]:
+    lines = ["1 Netlist", "---------", ""]
+    if record.folder is None:
+        return lines + _prose("No run folder was found, so the cells that were simulated are not known.")
+    if record.cells is None:
+        return lines + _prose(f"The cells.spice of {relative(record.folder)} could not be read, so the "
+                              "cells that were simulated are not known.")
+    body = [[name, source] for name, source in record.cells.described(record.layouts).items()]
+    lines += _prose("The cells in the following table were simulated as the run folder's "
+                    "cells.spice gives them. The coils, Rg_est, pads, source and load around the "
+                    "core are the bench's own.")
+    lines += _table(["Cell", "Netlist"], body)
+    lines += ["",
+              f":Run folder: {relative(record.folder)}",
+              f":SHA-256 of cells.spice: {record.cells.sha256}",
+              ""]
+    return lines
+
+
+def _sweep_section(record: Record) -> list[str]:
+    lines = ["2 Sweep", "-------", ""]
+    lines += _prose(f"A {F0 / 1e9:g} GHz tone from a {RS:g} ohm source steps up in level every "
+                    f"{STEP_CYCLES} cycles from {TONE_START * 1e9:g} ns, after the power-up wait. "
+                    f"Each step is read over its last {TONE_CYCLES} cycles. Input power is the power "
+                    "available from the source, and gain is the transducer gain into the 50 ohm "
+                    "load. Compression is the gain's fall below that of the first step.")
+    if not record.gain_db:
+        return lines + _prose("No step could be read.")
+    lines += _prose("The following table gives each step as read from the run's raw file.")
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    body = [[str(step + 1), f"{power:.2f}", f"{gain:.3f}", f"{round(record.gain_db[0] - gain, 3) + 0.0:.3f}"]
+            for step, (power, gain) in enumerate(zip(record.input_dbm, record.gain_db))]
+    return lines + _table(["Step", "Input (dBm)", "Gain (dB)", "Compression (dB)"], body) + [""]
+
+
+def _result_section(record: Record) -> list[str]:
+    lines = ["3 Compression point", "-------------------", ""]
+    if record.figures:
+        lines += _prose("The following table gives the compression point found in the steps above.")
+        lines += _table(["Figure", "Value", "Unit"], [
+            ["Small-signal gain (first step)", f"{record.figures['gain_small_db']:.3f}", "dB"],
+            [f"Input P1dB ({COMPRESSION_DB:g} dB below the first step)",
+             f"{record.figures['p1db_in_dbm']:.2f}", "dBm"],
+        ])
+        lines.append("")
+    else:
+        lines += _prose("No compression point was found.")
+
+    if record.verdict is not None:
+        lines += _prose(f"signoff's own line for row {ROW} in {relative(record.table)} reads as "
+                        "follows.")
+        lines += _quoted([record.verdict])
+    else:
+        lines += _prose(f"signoff's own verdict on row {ROW} is not known, since "
+                        f"{record.verdict_missing}.")
+    return lines
+
+
+def _failure_section(record: Record) -> list[str]:
+    lines = ["4 Failures", "----------", ""]
+    if not record.failures:
+        return lines + _prose("The run and the measurement completed.")
+    lines += _prose("The run or its measurement failed. Each failure is given below with its cause.")
+    lines += [f"- {failure}" for failure in record.failures] + [""]
+    if record.log is not None:
+        lines += _prose(f"The last lines of {relative(record.log_path)} were as follows.")
+        lines += _quoted(record.log.tail())
+    return lines
+
+
+def render(record: Record) -> str:
+    lines = [
+        ".. ---------------------------------------------------------------------------",
+        ".. p1db.rst  Input compression sweep of the amplifier",
+        ".. ---------------------------------------------------------------------------",
+        "",
+        ".. This file is generated by lenkor/p1db_record.py from the run of",
+        "   make p1db. Edit the generator, not this file.",
+        "",
+        "Lenkor Input Compression",
+        "========================",
+        "",
+        *_opening(record),
+        *_netlist_section(record),
+        *_sweep_section(record),
+        *_result_section(record),
+        *_failure_section(record),
+    ]
+    while lines and not lines[-1]:
+        lines.pop()
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def _time(text: str) -> str:
+    try:
+        datetime.strptime(text, TIME_FORMAT)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a UTC time such as 2026-01-01T00:00:00Z")
+    return text
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m lenkor.p1db_record",
+                                     description="Write the compression sweep record from a run of make p1db.")
+    parser.add_argument("--runs", required=True, help="the --out folder of signoff sim")
+    parser.add_argument("--log", required=True, help="the run's log, its first line the command")
+    parser.add_argument("--started", required=True, type=_time, help="start time, UTC")
+    parser.add_argument("--status", required=True, type=int, help="exit status of signoff sim")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--output", default=str(OUTPUT))
+    arguments = parser.parse_args(argv)
+
+    record = read_record(ROOT / arguments.runs, ROOT / arguments.log, arguments.started,
+                         arguments.status, arguments.config)
+    output = ROOT / arguments.output
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(render(record))
+    print(f"{relative(output)} written")
+
+    if record.figures:
+        print(f"input P1dB {record.figures['p1db_in_dbm']:.2f} dBm, "
+              f"small-signal gain {record.figures['gain_small_db']:.3f} dB")
+    for failure in record.failures:
+        complain("p1db_record", failure)
+    return 1 if record.failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
