@@ -189,3 +189,34 @@ Fix
    interleaved strips and straps of the stack and was not broken down
    further. Ls stays at 0.35 nH, which leaves K at 1.33 or more at the four
    corners.
+
+13 Device noise missing from a swept noise run
+----------------------------------------------
+
+The model's single-finger bench failed on its first run because the noise
+plot held only the input and output spectra, not the finger's generators.
+
+Cause
+   ngspice keeps each device's noise vectors only when the noise analysis
+   is given its points-per-summary argument. The bench's
+   ``noise ... dec 10 0.1e9 10e9`` had none, while the amplifier benches
+   had always written ``lin 9 2.40e9 2.48e9 1``.
+
+Fix
+   The finger's noise sweeps end with ``1``, and the model fails on any
+   missing generator (test ``test_finger_without_a_generator_fails``).
+
+14 Coils read with their value as a net
+---------------------------------------
+
+The first model run gave an infinite noise figure at tt, because the source
+resistor did not reach rfout.
+
+Cause
+   The netlist reader keeps an element's value among its positional fields,
+   so each coil's inductor and resistor carried three "nets" and the coil's
+   two ends were picked wrongly. Lg was placed from rfin to ground.
+
+Fix
+   Only the first two fields of a two-terminal element are nets, and a coil
+   whose parts do not leave exactly two ends fails the model.

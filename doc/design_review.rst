@@ -50,8 +50,9 @@ checks are those of ``signoff run signoff/lna_core.toml``.
      - Serious
      - The model bench prints the absolute difference and the signed one
        under another name.
-     - Not covered yet. The model and its row come with the small-signal
-       model, and row ``model_nf`` is pending.
+     - Run ``model`` at every corner (row ``model_nf``). Tests
+       ``test_model_off_by_0p6_fails_either_way`` and
+       ``test_close_model_passes``.
    * - DR4
      - Extraction renumbers devices and splits M2 into 128 fingers, so a
        bench that names M2's noise vector voids every noise row.
@@ -88,7 +89,10 @@ checks are those of ``signoff run signoff/lna_core.toml``.
      - Serious
      - The model takes every element of the input and bias network from the
        simulated netlist and reads the single-device noise generators apart.
-     - Not covered yet. It comes with the small-signal model.
+     - Run ``model`` at every corner, on the extracted core. Tests
+       ``test_schematic_reads_into_the_model``,
+       ``test_finger_generators_read_apart`` and
+       ``test_lg_alone_reads_its_loss``.
    * - DR8
      - An extraction that drops the islands' area still shows about 110 fF
        at the cascode node, so a 30 fF threshold passes a broken netlist.
@@ -99,8 +103,9 @@ checks are those of ``signoff run signoff/lna_core.toml``.
        run's netlist and for the schematic, and fails unless all 136 islands
        carry their area and outer perimeter. Tests
        ``test_extracted_islands_carry_their_geometry`` and
-       ``test_extracted_island_without_area_fails``. The model's use of the
-       islands comes with the small-signal model.
+       ``test_extracted_island_without_area_fails``. The model reads the
+       same islands (run ``model``, test
+       ``test_schematic_without_island_area_fails``).
    * - DR9
      - 64 fingers of 5 um give a gate resistance of 3.2 ohm at tt and
        4.4 ohm at res high.
@@ -160,7 +165,9 @@ checks are those of ``signoff run signoff/lna_core.toml``.
      - Serious
      - Every island check sums area and perimeter over the island net's
        terminals.
-     - Run ``cascode_node``. Tests ``test_small_extraction_passes``,
+     - Runs ``cascode_node`` and ``model``, whose single fingers carry the
+       islands' summed area and perimeter. Tests
+       ``test_small_extraction_passes``,
        ``test_small_extraction_without_geometry_fails`` and
        ``test_extracted_islands_carry_their_geometry``.
    * - DR17

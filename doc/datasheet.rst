@@ -1,0 +1,338 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  Lenkor 2.4 GHz cascode LNA datasheet
+.. ---------------------------------------------------------------------------
+
+Lenkor 2.4 GHz Cascode LNA in SKY130
+====================================
+
+1 Description
+-------------
+
+Lenkor is a low-noise amplifier for 2.40 to 2.48 GHz in the SKY130 process,
+for the receive path of an industrial wireless sensor chip. It runs from 1.62
+to 1.98 V over -40 to 105 C and draws about 10.7 mW at 1.8 V.
+
+The amplifier is a single-stage cascode with inductive source degeneration,
+so Lg and Ls set the input match and the noise match together. The input
+device M1 and the cascode device M2 are one stack of 128 series pairs of
+nfet_01v8 fingers, 2.5/0.15 um each. Each M1 finger meets its M2 finger on an
+uncontacted diffusion island of 2.5 x 0.21 um, which keeps the cascode node
+near 3.6 fF a pair. The drain tank Ld is matched to 50 ohm by a capacitive
+divider (Cser, Csh). A 20 uA reference is mirrored by a PMOS mirror into a
+replica of 8 stack pairs, whose gate drives M1 through a 15 kohm res_high_po
+feed, and the cascode gate sits on a res_high_po divider at three quarters of
+VDD. The coils are lumped models with a Q of 12 and are not drawn. Everything
+else is kit devices in the drawn core ``lna_core``.
+
+The block diagram is given below.
+
+::
+
+                   VDD (bench: 1 nH + 0.2 ohm)
+                    |              |
+                   Ld           20 pF bypass, 7.3 ohm damping
+                    |
+   rfin --pad-- Lg -- Rg_est -- rfi -- Cblk --+-- vg        drn -- Cser --+-- rfout --pad-- 50 ohm
+                                             |  (stack of 128 pairs)     |
+                                  Rfeed 15 kohm    cascode gate vcas    Csh
+                                             |               |           |
+    iref <-- 20 uA sink       replica 8 pairs (vb)   divider 3/4 VDD + 4.5 pF
+                                       source -- src -- Ls -- VSS
+
+2 Ports
+-------
+
+The amplifier ``lna`` (``ip/lna.spice``) has the ports below. The drawn core
+``lna_core`` adds ``rfi``, ``src`` and ``drn`` for the coils and
+``Rg_est``, which sit outside it.
+
+======= ========= ==========================================================
+Port    Direction Function
+======= ========= ==========================================================
+vdd     supply    1.62 to 1.98 V, through the bond wire
+vss     ground    ground and substrate
+iref    input     bias reference, a 20 uA sink to ground
+rfin    input     RF input, 50 ohm, DC-blocked on chip
+rfout   output    RF output into 50 ohm, DC-blocked on chip
+rfi     core      gate side of Lg and Rg_est
+src     core      source of the stack, to Ls
+drn     core      drain of the stack, to Ld
+======= ========= ==========================================================
+
+3 Operating conditions
+----------------------
+
+The amplifier is specified over the conditions below. Noise figure is always
+referred to a 50 ohm source held at 290 K.
+
+================================= ============= ======= ============= ====
+Condition                         Minimum       Typical Maximum       Unit
+================================= ============= ======= ============= ====
+Supply voltage                    1.62          1.80    1.98          V
+Temperature                       -40           27      105           C
+Band                              2.40                  2.48          GHz
+Reference current, sunk at iref                 20                    uA
+Voltage left at iref for the sink 0.356                               V
+Source and load impedance                       50                    ohm
+================================= ============= ======= ============= ====
+
+The voltage at iref is the least of the four corners (ss_cold); it is
+0.641 V at tt. The reference sink must work with 0.3 V across it.
+
+The corners below are those of the sign-off. Mismatch is drawn at tt over
+20 fixed-seed samples.
+
+======= ======= ======= =============== ========= ==========
+Corner  Process VDD (V) Temperature (C) Resistors Capacitors
+======= ======= ======= =============== ========= ==========
+tt      tt      1.80    27              typical   typical
+ss_hot  ss      1.62    105             high      high
+ss_cold ss      1.62    -40             high      high
+ff_cold ff      1.98    -40             low       low
+======= ======= ======= =============== ========= ==========
+
+4 Performance
+-------------
+
+Every figure in this section comes from the CI run's ``signoff run
+signoff/lenkor.toml`` (section 11). Figures marked extracted were simulated
+on the extracted netlist of the drawn core (capacitance only) with the coils,
+Rg_est, pads and bond wire around it. Figures marked schematic were
+simulated on the core's schematic in the same run. The model's figures are
+in section 8.
+
+The following table gives each figure at each corner with the
+specification's limit. Rows marked own are the project's.
+
+================================ ============ ========= ======= ======= ======= ======= ================ ====
+Figure                           Bench        Source    tt      ss_hot  ss_cold ff_cold Limit            Unit
+================================ ============ ========= ======= ======= ======= ======= ================ ====
+Noise figure, band maximum       noise        extracted 1.709   2.302   1.390   1.243   4.0 (3.0 at tt)  dB
+Noise figure at 2.44 GHz         noise        extracted 1.697   2.284   1.378   1.236                    dB
+Cascode noise share, 2.48 GHz    noise        extracted 4.57    5.81    4.40    3.85    10               %
+S21, band minimum                sp           extracted 15.07   14.26   15.50   15.65   12               dB
+S11, band maximum                sp           extracted -10.77  -10.71  -11.53  -10.85  -8 (-10 stretch) dB
+Rollett K, 0.1 to 10 GHz, least  sp           extracted 1.412   1.329   1.333   1.461   above 1
+abs(Delta), 0.1 to 10 GHz, most  sp           extracted 0.9946  0.9950  0.9947  0.9941  below 1
+Gain of a -40 dBm tone           tran         extracted 15.09   14.30   15.55   15.70   12               dB
+M1 drain-source voltage          bias         extracted 0.495   0.360   0.310   0.641   0.25 (own)       V
+Replica drain-source voltage     bias         extracted 0.449   0.329   0.282   0.572                    V
+Voltage left at iref             bias         extracted 0.641   0.556   0.356   0.743   0.3 (own)        V
+Cascode node per pair            cascode_node extracted 3.61    3.96    4.00    3.30    2.7 to 4.5 (own) fF
+Cascode node per pair            cascode_node schematic 3.54    3.89    3.93    3.22                     fF
+================================ ============ ========= ======= ======= ======= ======= ================ ====
+
+The cascode noise share is the part of the amplifier's own output noise (source
+and load resistors noiseless) that comes from the 128 cascode fingers. The
+tran and bias benches power the amplifier up and wait 600 ns. The drift of
+vg over the last 50 ns is 0.61 mV or less and that of vcas below 1 uV at
+every corner, under the 1 mV that the benches allow.
+
+The S-parameters at the four corners are plotted below (``sp`` bench,
+extracted core).
+
+.. image:: plots/s_parameters.png
+   :alt: S21, S11 and S22 from 0.1 to 10 GHz at the four corners
+
+The noise figure in band is plotted below (``noise`` bench, extracted core).
+
+.. image:: plots/noise_figure.png
+   :alt: Noise figure from 2.40 to 2.48 GHz at the four corners
+
+K and abs(Delta) are plotted below from 0.1 to 10 GHz (``sp`` bench,
+extracted core). K is least at 10 GHz, where the drain-source coupling of
+the stack's wiring and Ls form a loop.
+
+.. image:: plots/stability.png
+   :alt: Rollett K and abs(Delta) from 0.1 to 10 GHz at the four corners
+
+5 Crossings
+-----------
+
+The crossings of the ranges (fast and hot at 1.62 V, slow transistors with
+low passives, fast with high passives, and the skewed processes) were run
+once on the extracted core by ``make crossings``, outside CI. The record is
+``doc/crossings.rst``. Every binding row is met there, and the worst figures
+are given below.
+
+=============================== ======== ============ =========== ====
+Figure                          Worst    Crossing     Limit       Unit
+=============================== ======== ============ =========== ====
+Noise figure, band maximum      2.259    ss_hot_low   4.0         dB
+S21, band minimum               13.69    ss_hot_low   12          dB
+S11, band maximum               -9.80    ff_hot_low   -8 (-10)    dB
+Rollett K, least                1.275    ss_hot_low   above 1
+M1 drain-source voltage         0.354    fs_hot       0.25 (own)  V
+Voltage left at iref            0.556    ss_hot_low   0.3 (own)   V
+=============================== ======== ============ =========== ====
+
+S11 at ff_hot_low misses the -10 dB stretch row only, which gates nothing.
+The ``model`` bench was also run once at each crossing (``signoff sim
+crossings/lenkor_crossings.toml model``, outside CI). The model's noise
+figure stays within 0.0075 dB of the transistors' (fs_hot), and the model's
+K is 1.24 or more (ss_hot_low).
+
+6 Mismatch
+----------
+
+The power row runs 20 fixed-seed mismatch samples at tt on the extracted core
+(``power`` bench). Mismatch acts through the PMOS mirror and the replica, so
+it moves the stack's current. The spread is given below.
+
+======================== ====== ====
+Figure                   Value  Unit
+======================== ====== ====
+Least of 20 samples      9.997  mW
+Mean                     10.75  mW
+Greatest of 20 samples   11.27  mW
+Standard deviation       0.379  mW
+Specification, every one 12     mW
+======================== ====== ====
+
+The standard deviation is 3.5% of the mean, as the architecture's budget
+expected.
+
+7 Compression
+-------------
+
+The input 1 dB compression point at 2.44 GHz and tt is -9.05 dBm on the
+extracted core, well above the -22 dBm stretch row. It comes from a transient
+tone swept in level in one run, recorded with its netlist and every step by
+``make p1db`` in ``doc/p1db.rst``. CI runs the same bench as a stretch row
+and reads -9.05 dBm as well. The curve is plotted below.
+
+.. image:: plots/compression.png
+   :alt: Transducer gain against available input power at tt
+
+8 Model against the transistors
+-------------------------------
+
+``lenkor/model.py`` is a small-signal noise model of the amplifier in numpy
+and scikit-rf. It is the ``model`` bench of the sign-off, which runs once at
+each corner on the netlist of that run. It builds the amplifier's nodal
+admittance matrix from the following parts, each taken from a simulation at
+the same corner.
+
+- One M1 finger and one M2 finger, each from a single-device bench of
+  nfet_01v8 at the finger's size and at the bias that the amplifier's own
+  operating point gives it, so at the pair's current density. An AC run
+  drives each terminal in turn and gives the finger's conductance and
+  capacitance matrices (gm, gds, Cgs, Cgd, Cdb and the rest). A noise run
+  reads the kit's generators apart: the channel and flicker generators act
+  between drain and source, and the source-resistance generator, which the
+  kit's noise model (tnoimod 1) enlarges by part of the channel noise, acts
+  in series with the source.
+- The cascode node from the islands of the run's own netlist. Each island's
+  area and outer perimeter are summed over both of its terminals, and the
+  mean island is split over the two fingers. The model fails unless every
+  one of the 136 islands carries its area.
+- Every other element of the netlist: pads, Lg, Rg_est, Cblk, Rfeed, Cvb,
+  Ls, Ld, Cser, Csh, the bypass and its damping, the cascode divider and its
+  decoupling, the bond wire and every extracted wiring capacitor. Plain
+  values are read from the amplifier run, and each kit passive is simulated
+  alone. Every resistor and coil loss makes noise at the corner's
+  temperature, and the coils keep the Q that the netlist gives them (12).
+- The replica's 8 pairs take the stack's finger model, since they run at its
+  current density and M1's drain voltage.
+
+The PMOS mirror and the kit's body-resistance generators are left out. The
+body generators give under 0.1% of a finger's drain noise.
+
+The model's noise figure is compared at 2.44 GHz with the transistors'
+``.noise`` of the same netlist at the same corner. The following table gives
+the model's figures at each corner (``model`` bench, extracted core). The
+agreement row judges the absolute difference. The signed difference is
+printed as ``nf_model_offset_db``.
+
+================================ ======= ======= ======= ======= ========= ====
+Figure                           tt      ss_hot  ss_cold ff_cold Limit     Unit
+================================ ======= ======= ======= ======= ========= ====
+Model noise figure, 2.44 GHz     1.692   2.275   1.372   1.233   4.0 (own) dB
+Transistors' noise figure        1.697   2.284   1.378   1.236             dB
+Absolute difference              0.0057  0.0088  0.0058  0.0035  0.3       dB
+Signed difference                -0.0057 -0.0088 -0.0058 -0.0035           dB
+Model K, least, 0.1 to 10 GHz    1.389   1.297   1.305   1.445
+Model abs(Delta), most           0.9944  0.9948  0.9944  0.9939
+Cascode-node capacitance         455     500     505     417               fF
+Stack gm at 2.44 GHz             61.7    52.1    65.4    73.3              mS
+Gamma of an M1 finger            1.49    1.72    1.49    1.19
+Flicker part of M1's drain noise 9.1     4.9     10.4    18.8              %
+dNF/dQ of Lg                     -0.069  -0.081  -0.057  -0.057            dB
+dNF/dQ of Ls                     -0.0014 -0.0017 -0.0012 -0.0012           dB
+dNF/dQ of Ld                     -0.0015 -0.0020 -0.0011 -0.0010           dB
+================================ ======= ======= ======= ======= ========= ====
+
+The model's K follows the ``sp`` bench's within 0.04 (section 4). Its
+cascode-node capacitance is the node's whole capacitance to AC ground, 3.56
+fF a pair at tt against 3.61 fF from the current injected in the
+``cascode_node`` bench. The Q sensitivities are per unit of Q at Q = 12. Lg
+dominates, because its loss is in series with the source, and Ls and Ld move
+the noise figure by less than 0.002 dB per unit. The noise figure against
+each coil's Q is plotted below (``model`` bench, extracted core, one coil
+swept while the others stay at Q = 12).
+
+.. image:: plots/coil_q.png
+   :alt: Model noise figure at 2.44 GHz against the Q of Lg, Ls and Ld
+
+The model also writes its noise figure, K and abs(Delta) from 0.1 to 10 GHz
+into ``model_sweep.csv`` in its run folder. The tests of ``tests/test_model.py``
+hold it to known answers: Lg at Q = 12 in front of a noiseless, very strong
+device reads 0.817 dB (10 log(1 + R/50)) at 290 K and 1.038 dB at 378 K, a
+matched 6 dB pad reads 6.02 dB, K of two hand-computed two-ports is read in
+both port orders, and a model 0.6 dB low or 0.6 dB high fails the row.
+
+9 Layout
+--------
+
+The core is drawn by ``layout/lna_core.tcl`` in Magic. The stack and replica
+are painted directly, with uncontacted islands and poly bars joining the
+gates at both ends, and the resistors, MIM capacitors and PMOS mirror come
+from Magic's device generators for the kit. It is clean in the kit's KLayout
+DRC deck and in Magic's full rules, and LVS matches 313 devices and 7 ports
+(``signoff run signoff/lna_core.toml``). Its size is given below.
+
+============== ======== ====
+Figure         Value    Unit
+============== ======== ====
+Width          323.5    um
+Height         158.7    um
+Area (signoff) 51,349   um2
+============== ======== ====
+
+Most of the area is MIM capacitance (Cblk, Cvb, Cdec, Cser, Csh and the
+20 pF bypass). The drawn core is shown below (``make picture``).
+
+.. image:: lna_core_layout.png
+   :alt: Drawn core of the amplifier
+
+10 Planted faults
+-----------------
+
+Each fault below is a patch applied by the sign-off to a copy of the project,
+and must turn a passing row or check into a failing one. The patches are in
+``tests/cases/faults/`` and their first lines say that they are deliberate
+test bugs.
+
+================================= =================== ============= ============
+Fault                             File patched        Configuration Fails
+================================= =================== ============= ============
+Ls written as 3.5 nH for 0.35 nH  ip/lna_coils.spice  lenkor.toml   row s11
+Rg_est left at one finger's value ip/lna_coils.spice  lenkor.toml   row nf_model
+G2 bar pads run on to the vg bus  layout/lna_core.tcl lna_core.toml check lvs
+================================= =================== ============= ============
+
+The second fault moves the model. With Rg_est at one finger's 163 ohm, the
+model reads 8.55 dB at tt against the transistors' 8.56 dB, both far above
+the 4.0 dB of the model's row. These two figures come from ``signoff sim
+signoff/lenkor.toml model --corner tt`` on a patched copy, run once while
+the fault was written.
+
+11 Runs
+-------
+
+The figures of sections 4, 6, 7 and 8 and the plots come from one CI run,
+``bash .ci/run`` on a clean clone (see the README for its time), which runs
+``signoff run`` on ``signoff/lenkor.toml`` and ``signoff/lna_core.toml``.
+The plots are drawn from that run's folders by ``make plots``
+(``lenkor/plots.py``). Section 5 comes from ``make crossings`` and section 7's
+record from ``make p1db``, both run outside CI.

@@ -13,7 +13,9 @@ shares an uncontacted diffusion island, so the cascode node stays small. Bias
 comes from a 20 uA reference mirrored into a replica of 8 pairs of the stack,
 and the cascode gate sits on a res_high_po divider at three quarters of VDD.
 The core is drawn by one Magic script, and every figure below is simulated
-on its extracted netlist.
+on its extracted netlist. The datasheet, `doc/datasheet.rst`, gives every
+figure at every corner with its source, the model against the transistors,
+the compression point, the layout and the planted faults.
 
 ## 1 Block diagram
 
@@ -74,18 +76,22 @@ resistors noiseless, that comes from the 128 cascode fingers.
 | Transducer gain, -40 dBm tone     | tran         | extracted | 15.09          | 14.30 (ss_hot)   | 12               | dB   |
 | Supply power, 20 mismatch samples | power        | extracted | 10.00 to 11.27 | tt only          | 12               | mW   |
 | Input P1dB, 2.44 GHz              | p1db         | extracted | -9.05          | tt only          | -22 (stretch)    | dBm  |
+| Model noise figure, 2.44 GHz      | model        | model     | 1.69           | 2.27 (ss_hot)    | 4.0 (own)        | dB   |
+| Model against transistors, 2.44 GHz | model      | model, extracted | 0.006   | 0.009 (ss_hot)   | 0.3              | dB   |
 | M1 drain-source voltage           | bias         | extracted | 0.495          | 0.310 (ss_cold)  | 0.25 (own)       | V    |
 | Voltage left at iref              | bias         | extracted | 0.641          | 0.356 (ss_cold)  | 0.3 (own)        | V    |
 | Cascode node per pair             | cascode_node | extracted | 3.61           | 4.00 (ss_cold)   | 2.7 to 4.5 (own) | fF   |
 | Cascode node per pair             | cascode_node | schematic | 3.54           | 3.93 (ss_cold)   |                  | fF   |
 
-Rows marked own are the project's, from the design review. The only row
-not met is the model's agreement with the transistors, as the small-signal
-model is not built yet. It stands in `signoff/pending` with the planted
-fault that must move a model figure, the record of the compression sweep
-and the datasheet, so `signoff/lenkor.toml` ends with SIGNOFF OPEN. `signoff/lna_core.toml` ends with SIGNOFF PASS: DRC is clean in
-the kit's KLayout deck and in Magic's full rules, LVS matches 313 devices and
-7 ports, and its noise row is met on the extraction.
+Rows marked own are the project's, from the design review, and the model's
+noise figure is held to the specification's 4.0 dB by a row of its own. The
+model row compares the small-signal model (`lenkor/model.py`, bench `model`)
+with the transistors' `.noise` of the same extracted netlist at 2.44 GHz, as
+an absolute difference. Both configurations end with SIGNOFF PASS:
+`signoff/lenkor.toml` meets every row and catches its two planted circuit
+faults, and `signoff/lna_core.toml` is clean in DRC (the kit's KLayout deck
+and Magic's full rules), matches 313 devices and 7 ports in LVS, meets its
+noise row on the extraction and catches the planted layout fault.
 
 The crossings of the ranges were run once on the extracted core by
 `make crossings`, and `doc/crossings.rst` records every figure. Every binding
@@ -117,15 +123,18 @@ signed off.
 Two commands do all the work on a fresh machine:
 
 ```
-make          # the core drawn, then sp, noise, tran and power at tt, with their figures
+make          # the core drawn, then sp, noise, tran, power and the model at tt, with their figures
 make check    # what CI runs: layout, extraction, tests, signoff run on each configuration, then signoff/pending
 ```
 
 `make layout` builds the core's GDS into `build/layout`, and `make extract`
-runs the LVS match and writes `build/extracted/lna_core.spice`. `make p1db`
-runs the compression sweep at tt, and `make crossings` runs the crossings
-outside CI. `.ci/run` checks that the tools are installed, runs
-`make check` and prints its time.
+runs the LVS match and writes `build/extracted/lna_core.spice`. Outside CI,
+`make p1db` runs the compression sweep at tt and records it in
+`doc/p1db.rst`, `make crossings` runs the crossings into `doc/crossings.rst`,
+`make touchstone` writes one `.s2p` file a corner into `build/touchstone`,
+and `make plots` draws the datasheet's plots into `doc/plots` from the last
+`signoff run` of the amplifier. `.ci/run` checks that the tools are
+installed, runs `make check` and prints its time.
 
 ## 5 Layout of the project
 
@@ -134,8 +143,8 @@ outside CI. `.ci/run` checks that the tools are installed, runs
 | ip/        | the blocks, one subcircuit a file, and the coil values          |
 | bench/     | ngspice testbenches: sp, noise, tran, power, p1db, and the core with its coils |
 | layout/    | the core's Magic script, the label step and the picture script  |
-| lenkor/    | figures from ngspice's output, the cascode-node bench, the crossings record |
+| lenkor/    | ngspice output and netlist reading, figures, bench scripts, the small-signal model, the cascode-node bench, records and plots |
 | tests/     | pytest cases, their inputs and the planted faults in `tests/cases/` |
 | signoff/   | sign-off configurations, locked limits, open items              |
 | crossings/ | the configuration of the crossings, run outside CI              |
-| doc/       | design review, design failures, crossings record, layout PNG    |
+| doc/       | datasheet and its plots, design review, design failures, records of the crossings and the compression sweep |
