@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lenkor.runs import (ROOT, Cells, RunError, complain, config_layouts, read_config, read_log,
-                         read_post, read_tail, relative, run_cells, run_folder)
+                         read_post, read_tail, relative, rst_table, run_cells, run_folder)
 
 CONFIG  = "crossings/lenkor_crossings.toml"
 OUTPUT  = Path("doc/crossings.rst")
@@ -126,14 +126,6 @@ def row_names(config: str | Path) -> dict[str, tuple[str, bool]]:
 # Writing the record
 # ---------------------------------------------------------------------------
 
-def _table(header: list[str], body: list[list[str]]) -> list[str]:
-    widths = [max(len(row[column]) for row in [header, *body]) for column in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
-    return lines + [rule]
-
-
 def _prose(text: str) -> list[str]:
     return textwrap.wrap(text, 78, break_on_hyphens=False, break_long_words=False) + [""]
 
@@ -181,7 +173,7 @@ def _netlist_section(crossings: list[Crossing], layouts: dict[str, str]) -> list
         for (netlist, sha256), found in groups.items():
             where = "all" if found == names else " ".join(found)
             body.append([bench, where, netlist, sha256])
-    return lines + _table(["Bench", "Crossings", "Cells", "SHA-256 of cells.spice"], body) + [""]
+    return lines + rst_table(["Bench", "Crossings", "Cells", "SHA-256 of cells.spice"], body) + [""]
 
 
 def _figure_section(crossings: list[Crossing]) -> list[str]:
@@ -198,7 +190,7 @@ def _figure_section(crossings: list[Crossing]) -> list[str]:
                  for figure in seen]
     if not body:
         return lines + ["No figure was printed.", ""]
-    return lines + _table(["Bench", "Figure", *(crossing.name for crossing in crossings)], body) + [""]
+    return lines + rst_table(["Bench", "Figure", *(crossing.name for crossing in crossings)], body) + [""]
 
 
 def _row_section(crossings: list[Crossing], rows: dict[str, tuple[str, bool]]) -> list[str]:
@@ -224,7 +216,7 @@ def _row_section(crossings: list[Crossing], rows: dict[str, tuple[str, bool]]) -
         body.append([name + (" (typical)" if typical else ""), limit, *cells])
     if not body:
         return lines + ["No row was judged.", ""]
-    return lines + _table(["Row", "Limit", *(crossing.name for crossing in crossings)], body) + [""]
+    return lines + rst_table(["Row", "Limit", *(crossing.name for crossing in crossings)], body) + [""]
 
 
 def _failure_section(crossings: list[Crossing]) -> list[str]:
@@ -234,7 +226,7 @@ def _failure_section(crossings: list[Crossing]) -> list[str]:
         return lines + ["Every run completed.", ""]
     lines += _prose("The following runs gave no result, stopped with an error or left part of their "
                     "record missing.")
-    lines += _table(["Crossing", "Bench", "Failure"],
+    lines += rst_table(["Crossing", "Bench", "Failure"],
                     [[name, run.bench, failure] for name, run in stopped for failure in run.failures])
     lines.append("")
     for name, run in stopped:
@@ -264,7 +256,7 @@ def render(corners: list[dict], crossings: list[Crossing], rows: dict[str, tuple
         *_prose("The crossings of the supply, temperature and process ranges are defined in the "
                 "following table. Nominal passives are marked typical."),
     ]
-    lines += _table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "Resistors", "Capacitors"],
+    lines += rst_table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "Resistors", "Capacitors"],
                     [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
                       corner.get("res", "typical"), corner.get("cap", "typical")] for corner in corners])
     lines += [

@@ -16,7 +16,7 @@ from pathlib import Path
 from lenkor.figures import (COMPRESSION_DB, F0, RS, STEP_CYCLES, TONE_CYCLES, TONE_START,
                             p1db_figures, p1db_steps)
 from lenkor.runs import (ROOT, Cells, Log, RunError, complain, config_corners, config_layouts,
-                         read_log, relative, row_about, run_cells, run_folder, table_line)
+                         read_log, relative, row_about, rst_table, run_cells, run_folder, table_line)
 from lenkor.spice_output import MeasureError, read_plot
 
 CONFIG       = "signoff/lenkor.toml"
@@ -117,14 +117,6 @@ def read_record(runs: Path, log: Path, started: str, status: int, config: str = 
 # Writing the record
 # ---------------------------------------------------------------------------
 
-def _table(header: list[str], body: list[list[str]]) -> list[str]:
-    widths = [max(len(row[column]) for row in [header, *body]) for column in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
-    return lines + [rule]
-
-
 def _prose(text: str) -> list[str]:
     # A number keeps its unit on the same line.
     joined = re.sub(r"(\d) (?=[A-Za-z]+\b)", "\\1\x00", text)
@@ -167,7 +159,7 @@ def _netlist_section(record: Record) -> list[str]:
     lines += _prose("The cells in the following table were simulated as the run folder's "
                     "cells.spice gives them. The coils, Rg_est, pads, source and load around the "
                     "core are the bench's own.")
-    lines += _table(["Cell", "Netlist"], body)
+    lines += rst_table(["Cell", "Netlist"], body)
     lines += ["",
               f":Run folder: {relative(record.folder)}",
               f":SHA-256 of cells.spice: {record.cells.sha256}",
@@ -188,14 +180,14 @@ def _sweep_section(record: Record) -> list[str]:
     # adding 0.0 turns a rounded -0.0 into 0.0
     body = [[str(step + 1), f"{power:.2f}", f"{gain:.3f}", f"{round(record.gain_db[0] - gain, 3) + 0.0:.3f}"]
             for step, (power, gain) in enumerate(zip(record.input_dbm, record.gain_db))]
-    return lines + _table(["Step", "Input (dBm)", "Gain (dB)", "Compression (dB)"], body) + [""]
+    return lines + rst_table(["Step", "Input (dBm)", "Gain (dB)", "Compression (dB)"], body) + [""]
 
 
 def _result_section(record: Record) -> list[str]:
     lines = ["3 Compression point", "-------------------", ""]
     if record.figures:
         lines += _prose("The following table gives the compression point found in the steps above.")
-        lines += _table(["Figure", "Value", "Unit"], [
+        lines += rst_table(["Figure", "Value", "Unit"], [
             ["Small-signal gain (first step)", f"{record.figures['gain_small_db']:.3f}", "dB"],
             [f"Input P1dB ({COMPRESSION_DB:g} dB below the first step)",
              f"{record.figures['p1db_in_dbm']:.2f}", "dBm"],

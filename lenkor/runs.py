@@ -179,6 +179,19 @@ def row_about(config: str | Path, name: str) -> str:
 
 
 # ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+
+def rst_table(header: list[str], body: list[list[str]]) -> list[str]:
+    """A simple reStructuredText table, each column as wide as its widest cell."""
+    widths = [max(len(row[column]) for row in [header, *body]) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
+    return lines + [rule]
+
+
+# ---------------------------------------------------------------------------
 # Messages
 # ---------------------------------------------------------------------------
 
