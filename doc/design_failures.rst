@@ -220,3 +220,18 @@ Cause
 Fix
    Only the first two fields of a two-terminal element are nets, and a coil
    whose parts do not leave exactly two ends fails the model.
+
+15 Touchstone runs refused by signoff
+-------------------------------------
+
+The first ``make touchstone`` stopped at every corner with SIGNOFF ERROR, and
+no file was written.
+
+Cause
+   The target wrote its log into the run folder before it started
+   ``signoff sim --out`` on that folder, and signoff refuses an ``--out``
+   folder that holds files it did not write.
+
+Fix
+   Each log is written beside its run folder while the run goes and moved
+   into it afterwards, as ``make p1db`` does too.
