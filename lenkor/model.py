@@ -17,7 +17,7 @@ import skrf
 
 from lenkor.figures import BOLTZMANN, F0, RS, STABILITY_RANGE, T0, determinant, noise_factor, rollett_k
 from lenkor.measure import print_figures
-from lenkor.netlist import Netlist, check_islands, flatten, probe_net, read_netlist, spice_number
+from lenkor.netlist import Netlist, check_islands, flatten, kit_units, probe_net, read_netlist
 from lenkor.spice_output import MeasureError, read_plot, read_raw, run_deck
 
 # ---------------------------------------------------------------------------
@@ -288,11 +288,6 @@ def value_probe(path: tuple[str, ...]) -> tuple[str, str]:
     return f"@{name[0]}.{'.'.join(path)}[{attribute}]", attribute
 
 
-def _micron(text: str, scale: float) -> float:
-    number, suffix = spice_number(text, "junction geometry")
-    return number * scale if suffix or number < 1e-3 else number
-
-
 def _mean(values: list[float], what: str) -> float:
     if not values:
         raise MeasureError(f"the netlist has no {what}")
@@ -314,8 +309,8 @@ def _finger_geometry(fingers: dict[str, list], found: list) -> dict[str, str]:
         areas, perimeters = [], []
         for element, island_on_drain in fingers[role]:
             key = "s" if island_on_drain else "d"
-            areas.append(_micron(element.params.get("a" + key, "0"), 1e12))
-            perimeters.append(_micron(element.params.get("p" + key, "0"), 1e6))
+            areas.append(kit_units(element.params.get("a" + key, "0"), 1e12, "junction area"))
+            perimeters.append(kit_units(element.params.get("p" + key, "0"), 1e6, "junction perimeter"))
         geometry[f"{role}_strip_area"] = _mean(areas, f"{role} junctions")
         geometry[f"{role}_strip_perimeter"] = _mean(perimeters, f"{role} junctions")
 

@@ -137,12 +137,17 @@ def spice_number(text: str, what: str) -> tuple[float, str]:
     raise MeasureError(f"cannot read {what} '{text}'")
 
 
-def width_um(text: str) -> float:
-    """Width in um. Bare values are um (kit scale 1e-6) unless below 1e-3, which are metres."""
-    number, suffix = spice_number(text, "width")
+def kit_units(text: str, to_um: float, what: str) -> float:
+    """A length in um or an area in um2. Bare values are in the kit's um (scale 1e-6)
+    unless below 1e-3, and those or values with a suffix are in metres."""
+    number, suffix = spice_number(text, what)
     if suffix or number < 1e-3:
-        return number * 1e6
+        return number * to_um
     return number
+
+
+def width_um(text: str) -> float:
+    return kit_units(text, 1e6, "width")
 
 
 def _strip_comment(line: str) -> str:
@@ -429,10 +434,7 @@ def _geometry(terminal: Terminal, key: str, to_um: float) -> float:
     """Area in um2 or perimeter in um. Values below 1e-3, or with a suffix, are in metres."""
     if key not in terminal.params:
         return 0.0
-    number, suffix = spice_number(terminal.params[key], f"{key} of {terminal.device}")
-    if suffix or number < 1e-3:
-        return number * to_um
-    return number
+    return kit_units(terminal.params[key], to_um, f"{key} of {terminal.device}")
 
 
 def islands(netlist: Netlist) -> list[Island]:
