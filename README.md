@@ -55,7 +55,7 @@ and 0.641 V at tt, so the sink must work with 0.3 V across it.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone
-(331 s on 8 cores), which runs `signoff run` on `signoff/lenkor.toml` and
+(319 s on 8 cores), which runs `signoff run` on `signoff/lenkor.toml` and
 `signoff/lna_core.toml`. Every figure marked extracted is simulated on the
 extracted netlist of the drawn core (capacitance only) with the coils and
 `Rg_est` around it. The cascode-node bench also runs the schematic of the
