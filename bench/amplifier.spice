@@ -2,8 +2,11 @@
 * amplifier.spice  Core at the top level with its coils
 * ---------------------------------------------------------------------------
 * The body of lna, with the core instantiated here so that probes below it
-* reach the extracted core under the same names.
+* reach the extracted core under the same names. The chip's ground pins
+* reach the board through package.spice, and the source coil returns to the
+* board directly.
 
+.include package.spice
 .include ../ip/coil.spice
 .include ../ip/lna_coils.spice
 .include ../ip/lna_core.spice
@@ -12,7 +15,7 @@
 .include ../ip/lna_bias.spice
 .include ../ip/lna_cas_bias.spice
 
-xcore vdd 0 iref rfi src drn rfout lna_core
+xcore vdd vss vss_cas vss_out vss_byp iref rfi src drn rfout lna_core
 xlg   rfin ng coil l={lg_coil}
 Rg    ng rfi {rg_est}
 xls   src 0 coil l={ls_coil}

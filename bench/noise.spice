@@ -7,14 +7,12 @@ Lenkor noise testbench
 
 .include amplifier.spice
 
-* supply through the bond wire
+* supply, bond wire in package.spice
 Vdd   vsup 0 {vdd}
-Lbond vsup vbond 1n
-Rbond vbond vdd 0.2
 
 * reference sink
-Iref iref 0 20u
-Rref iref 0 10meg
+Iref iref vss 20u
+Rref iref vss 10meg
 
 * ports and pads
 Vs    emf   0 dc 0 ac 1

@@ -5,14 +5,12 @@ Lenkor p1db testbench
 
 .include amplifier.spice
 
-* supply ramp through the bond wire
+* supply ramp, bond wire in package.spice
 Vdd   vsup 0 pwl(0 0 10n {vdd})
-Lbond vsup vbond 1n
-Rbond vbond vdd 0.2
 
 * reference sink, ramped once the supply is up
-Iref iref 0 pwl(0 0 10n 0 20n 20u)
-Rref iref 0 10meg
+Iref iref vss pwl(0 0 10n 0 20n 20u)
+Rref iref vss 10meg
 
 * tone levels, dBm available, 100 cycles each from 600 ns
 .param f0=2.44g step={100/f0} edge=1p

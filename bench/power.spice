@@ -5,14 +5,12 @@ Lenkor power testbench
 
 .include amplifier.spice
 
-* supply ramp through the bond wire
+* supply ramp, bond wire in package.spice
 Vdd   vsup 0 pwl(0 0 10n {vdd})
-Lbond vsup vbond 1n
-Rbond vbond vdd 0.2
 
 * reference sink, ramped once the supply is up
-Iref iref 0 pwl(0 0 10n 0 20n 20u)
-Rref iref 0 10meg
+Iref iref vss pwl(0 0 10n 0 20n 20u)
+Rref iref vss 10meg
 
 * quiet ports
 Rs    rfin  0 50
@@ -21,7 +19,7 @@ Cpin  rfin  0 100f
 Cpout rfout 0 100f
 
 .save v(xcore.vg) v(xcore.vcas) v(vsup) i(Vdd) v(iref)
-.save v(xcore.xstack.x1.x) v(xcore.xbias.xrep1.x) v(src)
+.save v(xcore.xstack.x1.x) v(xcore.xbias.xrep1.x) v(src) v(vss)
 
 .control
 set num_threads=1
@@ -31,8 +29,8 @@ let vg          = v(xcore.vg)
 let vcas        = v(xcore.vcas)
 let isup        = -i(Vdd)
 let vds_stack   = v(xcore.xstack.x1.x) - v(src)
-let vds_replica = v(xcore.xbias.xrep1.x)
-let viref       = v(iref)
+let vds_replica = v(xcore.xbias.xrep1.x) - v(vss)
+let viref       = v(iref) - v(vss)
 write power.raw vg vcas vsup isup vds_stack vds_replica viref
 .endc
 

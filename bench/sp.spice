@@ -1,18 +1,16 @@
 Lenkor sp testbench
 * ---------------------------------------------------------------------------
-* sp.spice  S-parameters and stability, 0.1 to 10 GHz
+* sp.spice  S-parameters and stability, 0.1 to 40 GHz
 * ---------------------------------------------------------------------------
 
 .include amplifier.spice
 
-* supply through the bond wire
+* supply, bond wire in package.spice
 Vdd   vsup 0 {vdd}
-Lbond vsup vbond 1n
-Rbond vbond vdd 0.2
 
 * reference sink
-Iref iref 0 20u
-Rref iref 0 10meg
+Iref iref vss 20u
+Rref iref vss 10meg
 
 * ports and pads
 V1    rfin  0 dc 0 ac 1 portnum 1 z0 50
@@ -23,7 +21,7 @@ Cpout rfout 0 100f
 .control
 set num_threads=1
 set filetype=ascii
-sp lin 991 0.1e9 10e9
+sp lin 3991 0.1e9 40e9
 write sp.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 

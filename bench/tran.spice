@@ -5,16 +5,14 @@ Lenkor tran testbench
 
 .include amplifier.spice
 
-* supply ramp through the bond wire
+* supply ramp, bond wire in package.spice
 Vdd   vsup 0 pwl(0 0 10n {vdd})
-Lbond vsup vbond 1n
-Rbond vbond vdd 0.2
 
 * reference sink, ramped once the supply is up
 * A sink that starts with the supply would pull iref far below ground
 * through the 10 Mohm before the mirror can conduct.
-Iref iref 0 pwl(0 0 10n 0 20n 20u)
-Rref iref 0 10meg
+Iref iref vss pwl(0 0 10n 0 20n 20u)
+Rref iref vss 10meg
 
 * -40 dBm available, 6.325 mV peak EMF, from 600 ns
 Vs    emf   0 sin(0 6.325m 2.44g 600n)

@@ -5,7 +5,7 @@
 * 18 kohm in all draws 100 uA at 1.8 V and gives 3.4 kohm at vcas, a time
 * constant of about 15 ns with Cdec.
 
-.subckt lna_cas_bias vdd vcas vss
+.subckt lna_cas_bias vdd vcas vss vss_cas
 
 * divider units, 4.5 kohm each
 XRtop  vdd   vcas  vss sky130_fd_pr__res_high_po w=1.41 l=18.6
@@ -14,8 +14,17 @@ XRmid2 nlow1 nlow2 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 XRbot  nlow2 vss   vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 
 * decoupling, 4.5 pF holds the cascode gate at ground in band
-XCdec1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
-XCdec2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
-XCdec3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+* It returns on a ground pin of its own, because on the substrate's pin the
+* package inductance turns the cascode gate inductive and the output active.
+XCdec1 ndec vss_cas sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCdec2 ndec vss_cas sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCdec3 ndec vss_cas sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+
+* decoupling damping, 3 units of 102 ohm (kit model, tt) give 34 ohm
+* The pin's 0.2 nH resonates with Cdec near 5 GHz, and above it the gate
+* would see an inductance. 34 ohm keeps the gate resistive up to 40 GHz.
+XRdec1 vcas ndec vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdec2 vcas ndec vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdec3 vcas ndec vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 .ends lna_cas_bias

@@ -7,7 +7,7 @@
 * carries two contacts, so a finger end sees one contact's resistance.
 
 .param lg_coil=8.1n
-.param ls_coil=0.35n
+.param ls_coil=0.55n
 .param ld_coil=2.75n
 .param rg_finger={sw_rp1*2.5/(12*0.15) + (sw_rcp1 + sw_rp1*0.15/0.15)/2}
 .param rg_est={rg_finger/128}

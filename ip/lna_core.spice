@@ -4,14 +4,14 @@
 * The core carries no wire loads, because an ideal capacitor fails LVS and
 * the extraction of the drawn core gives the wiring.
 
-.subckt lna_core vdd vss iref rfi src drn rfo
+.subckt lna_core vdd vss vss_cas vss_out vss_byp iref rfi src drn rfo
 
 * merged stack, 128 pairs
 xstack vg src vcas drn vss lna_stack
 
 * bias
 xbias vdd iref vcas vg vss lna_bias
-xcas  vdd vcas vss lna_cas_bias
+xcas  vdd vcas vss vss_cas lna_cas_bias
 
 * Magic's MIM generator draws units of 30 x 30 um at most, so the larger
 * capacitors are written as parallel units.
@@ -23,8 +23,10 @@ XCblk1 vg rfi sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCblk2 vg rfi sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 
 * output match, 1.8 pF and 0.92 pF tap the tank down to 50 ohm
+* Csh carries the output current, so it returns on the output's own pin
+* and never through the substrate's.
 XCser drn rfo sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCsh  rfo vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XCsh  rfo vss_out sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 
 * supply bypass, 20 pF
 XCbyp1  vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -41,19 +43,20 @@ XCbyp11 vdd nbyp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * bypass damping, 14 units of 102 ohm (kit model, tt) in parallel give
 * 7.3 ohm, the characteristic impedance of the 1 nH bond wire with 20 pF
-XRdamp1  nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp2  nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp3  nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp4  nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp5  nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp6  nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp7  nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp8  nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp9  nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp10 nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp11 nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp12 nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp13 nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdamp14 nbyp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+* The bypass carries the tank's current, so it returns on a pin of its own.
+XRdamp1  nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp2  nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp3  nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp4  nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp5  nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp6  nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp7  nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp8  nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp9  nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp10 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp11 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp12 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp13 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRdamp14 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 .ends lna_core

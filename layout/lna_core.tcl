@@ -541,6 +541,9 @@ namespace eval passives {
     variable rdamp_w        5.73
     variable rdamp_l        0.51
     variable rdamp_units    14
+    variable rdec_w         5.73
+    variable rdec_l         0.51
+    variable rdec_units     3
 
     # The generator draws the body 0.16 um shorter than l. At l = 0.5 the
     # 0.34 um body breaks Magic's xhrpoly width rule, so 0.51 is the
@@ -727,8 +730,17 @@ namespace eval passives {
         lassign [lrange $first 2 4] ty0 - ty1
         set nbyp_bar [rect metal1 $bx0 $ty0 $bx1 $ty1]
         lassign [lrange [lindex [dict get $damp bottom] 0] 2 4] by0 - by1
-        set ring [expr {[dict get $damp y0] + 0.15}]
-        set vss [rect metal1 $bx0 $ring $bx1 $by1]
+        rect metal1 $bx0 $by0 $bx1 $by1
+
+        # The guard ring is a substrate tap, so vss_byp leaves over it on
+        # metal2 and never touches its metal1.
+        set bar_top [expr {[dict get $damp y0] - 0.6}]
+        set vss_byp [rect metal3 $bx0 [expr {$bar_top - 4.0}] $bx1 $bar_top]
+        for {set leg [expr {$bx0 + 2.0}]} {$leg < $bx1 - 4.0} {set leg [expr {$leg + 10.0}]} {
+            rect via1 $leg [expr {$by0 + 0.3}] [expr {$leg + 2.0}] [expr {$by1 - 0.3}]
+            rect metal2 [expr {$leg - 0.1}] [expr {$bar_top - 3.5}] [expr {$leg + 2.1}] $by1
+            rect via2 $leg [expr {$bar_top - 3.4}] [expr {$leg + 2.0}] [expr {$bar_top - 0.4}]
+        }
 
         # capacitor columns
         set columns [expr {($cbyp_units + $cbyp_rows - 1) / $cbyp_rows}]
@@ -772,7 +784,7 @@ namespace eval passives {
         set bottom [lindex [dict get [lindex $cols 0] bottoms] 0]
         rect metal3 $bx0 [expr {$ty0 + 1.0}] $bx1 [expr {[lindex $bottom 2] + 1.0}]
 
-        return [dict create vdd $vdd vss $vss]
+        return [dict create vdd $vdd vss_byp $vss_byp]
     }
 
     # -----------------------------------------------------------------------
@@ -786,6 +798,9 @@ namespace eval passives {
         variable rdiv_units
         variable cdec_side
         variable cdec_units
+        variable rdec_w
+        variable rdec_l
+        variable rdec_units
         if {$rdiv_units % 2 != 0 || $rdiv_units < 2} {
             error "divider: the serpentine needs an even number of units"
         }
@@ -811,22 +826,49 @@ namespace eval passives {
             rect metal1 [lindex $a 1] [lindex $a 2] [lindex $b 3] [lindex $b 4]
         }
 
-        # vcas to the top plates
+        # vcas up from the first unit
         set a [lindex $tops 0]
         set b [lindex $tops 1]
         lassign [climb [expr {[lindex $a 1] + 0.1}] [expr {[lindex $b 3] - 0.1}] \
             [expr {[lindex $a 2] + 0.2}] 1 4] - - vy0 - vy1
-        set vcas [rect metal4 [expr {[lindex $a 1]}] $vy0 \
-            [expr {[lindex $plate 1] + 1.0}] $vy1]
+        set vcas [rect metal4 [expr {[lindex $a 1]}] $vy0 [lindex $b 3] $vy1]
 
-        # vss to the ring and the bottom plates
+        # vss to the ring
         set last [lindex $bottoms end]
         set ring [expr {[dict get $div y0] + 0.15}]
         rect metal1 [lindex $last 1] [expr {$ring - 2.2}] [lindex $last 3] [lindex $last 2]
         climb [expr {[lindex $last 1] + 0.1}] [expr {[lindex $last 3] - 0.1}] \
             [expr {$ring - 2.0}] 1 3
         set vss [rect metal3 [expr {[lindex $last 1] - 0.1}] [expr {$ring - 1.3}] \
-            [expr {[dict get $dec x0] + 1.0}] [expr {$ring - 0.5}]]
+            [expr {[dict get $dec x0] - 1.5}] [expr {$ring - 0.5}]]
+
+        # damping row left of the divider, pads joined
+        set damp [res_row div_rdec $rdec_w $rdec_l $rdec_units \
+            [expr {$x - 25.0}] [expr {$y + 40.0}]]
+        foreach side {bottom top} {
+            set first [lindex [dict get $damp $side] 0]
+            set end   [lindex [dict get $damp $side] end]
+            rect metal1 [lindex $first 1] [lindex $first 2] [lindex $end 3] [lindex $end 4]
+        }
+
+        # vcas down to the divider's line
+        set pad [lindex [dict get $damp bottom] 0]
+        lassign [climb [expr {[lindex $pad 1] + 0.1}] [expr {[lindex $pad 3] - 0.1}] \
+            [expr {[lindex $pad 2] + 0.1}] 1 4] - dx0 - dx1 dy1
+        rect metal4 $dx0 $vy0 $dx1 $dy1
+
+        # ndec across to the second unit's top plate
+        set pad   [lindex [dict get $damp top] end]
+        set upper [lindex [dict get $dec plates] 1]
+        lassign [climb [expr {[lindex $pad 1] + 0.1}] [expr {[lindex $pad 3] - 0.1}] \
+            [expr {[lindex $pad 2] + 0.1}] 1 4] - nx0 ny0 - ny1
+        if {$ny0 < [lindex $upper 2] || $ny1 > [lindex $upper 4]} {
+            error "divider: ndec line misses the second decoupling unit"
+        }
+        rect metal4 $nx0 $ny0 [expr {[lindex $upper 1] + 1.0}] $ny1
+
+        # bottom plates, vss_cas
+        set vss_cas [terminal [lindex [dict get $dec bottoms] 0]]
 
         # vdd out to the left edge
         set first [lindex $bottoms 0]
@@ -835,7 +877,7 @@ namespace eval passives {
         set vdd [rect metal2 [dict get $div x0] [expr {[lindex $first 2] + 0.2}] \
             [expr {[lindex $first 3]}] [expr {[lindex $first 4] - 0.2}]]
 
-        return [dict create vdd $vdd vcas $vcas vss $vss]
+        return [dict create vdd $vdd vcas $vcas vss $vss vss_cas $vss_cas]
     }
 
     # -----------------------------------------------------------------------
@@ -1043,23 +1085,24 @@ proc core::route {} {
     paint_via  4 321.9 137.13 323.1 138.33
     paint_rect metal5 321.5 -16.0 323.5 138.73
 
-    # vss bar from the ring, bias, match, divider and bypass
-    paint_rect metal5 0.0 -9.0 312.0 -5.0
+    # vss bar from the ring, bias and divider
+    paint_rect metal5 0.0 -9.0 190.0 -5.0
     paint_rect metal2 107.2 14.33 112.0 15.44
     paint_rect metal2 107.2 11.0 109.5 15.44
     climb 107.4 109.2 11.2 2 5
     paint_rect metal5 107.4 -9.0 109.2 14.0
     climb 26.0 29.0 40.92 3 5
     paint_rect metal5 26.5 -9.0 29.5 42.6
-    paint_rect metal4 170.9 80.0 175.5 84.0
-    paint_via  4 173.5 81.4 174.7 82.6
-    paint_rect metal5 172.5 -9.0 175.0 82.2
     climb 183.0 186.5 1.945 3 5
     paint_rect metal5 183.5 -9.0 186.5 3.5
-    paint_rect metal1 224.0 -9.0 309.0 0.5
-    foreach x {230 260 290} {
-        climb $x [expr {$x + 4.0}] -8.8 1 5
-    }
+
+    # vss_out, Csh's bottom plate up to the top edge beside rfo
+    paint_rect metal4 170.9 80.0 175.5 84.0
+    paint_via  4 173.5 81.4 174.7 82.6
+    paint_rect metal5 172.5 80.0 175.0 138.73
+
+    # vss_cas, Cdec's bottom plates down to the bottom edge
+    paint_rect metal3 200.5 -20.0 203.5 1.6
 }
 
 # ---------------------------------------------------------------------------
@@ -1069,13 +1112,16 @@ proc core::route {} {
 proc core::ports {} {
     set order 1
     foreach {name layer x0 y0 x1 y1} {
-        vdd  metal5   0.0  -16.0   3.0 -12.0
-        vss  metal5   0.0   -9.0   3.0  -5.0
-        iref metal1   0.0  6.245   1.0 6.675
-        rfi  metal4   0.0   62.0   2.0  64.0
-        src  metal3 122.0  -20.0 136.0 -18.0
-        drn  metal4 121.9   40.0 136.1  45.0
-        rfo  metal4 145.4   81.2 149.3  85.2
+        vdd     metal5   0.0    -16.0    3.0    -12.0
+        vss     metal5   0.0     -9.0    3.0     -5.0
+        vss_cas metal3 200.5    -20.0  203.5    -18.0
+        vss_out metal5 172.5    136.73 175.0    138.73
+        vss_byp metal3 306.24    -4.6  309.24    -0.6
+        iref    metal1   0.0     6.245   1.0      6.675
+        rfi     metal4   0.0     62.0    2.0     64.0
+        src     metal3 122.0    -20.0  136.0    -18.0
+        drn     metal4 121.9     40.0  136.1     45.0
+        rfo     metal4 145.4     81.2  149.3     85.2
     } {
         box values $x0 $y0 $x1 $y1
         label $name c $layer
