@@ -32,10 +32,8 @@ def deck_text(title: str, includes: list[Path], probe: str) -> str:
     lines += [
         "",
         "Vdd   vsup 0 {vdd}",
-        "Lbond vsup vbond 1n",
-        "Rbond vbond vdd 0.2",
-        "Iref  iref 0 20u",
-        "Rref  iref 0 10meg",
+        "Iref  iref vss 20u",
+        "Rref  iref vss 10meg",
         "Rs    rfin  0 50",
         "Rl    rfout 0 50",
         "Cpin  rfin  0 100f",

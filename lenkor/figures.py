@@ -17,6 +17,7 @@ from lenkor.spice_output import MeasureError, Plot
 
 BAND              = (2.40e9, 2.48e9)     # Hz
 STABILITY_RANGE   = (0.1e9, 10.0e9)      # Hz
+SWEEP_RANGE       = (0.1e9, 40.0e9)      # Hz
 F0                = 2.44e9               # Hz
 SHARE_FREQUENCY   = 2.48e9               # Hz
 RS                = 50.0                 # ohm
@@ -100,17 +101,21 @@ def sp_figures(plot: Plot) -> dict[str, float]:
 
     band = range_points(frequency, *BAND, "sp band")
     stability = range_points(frequency, *STABILITY_RANGE, "sp stability range")
+    sweep = range_points(frequency, *SWEEP_RANGE, "sp sweep")
 
-    k = rollett_k(s11[stability], s12[stability], s21[stability], s22[stability])
-    delta = np.abs(determinant(s11[stability], s12[stability], s21[stability], s22[stability]))
-    if not np.all(np.isfinite(k)):
+    k = rollett_k(s11, s12, s21, s22)
+    delta = np.abs(determinant(s11, s12, s21, s22))
+    if not np.all(np.isfinite(k[sweep])):
         raise MeasureError(f"{plot.source}: Rollett K is not finite (S12 S21 is zero)")
 
     return {
-        "s21_min_db": float(np.min(decibels(s21[band]))),
-        "s11_max_db": float(np.max(decibels(s11[band]))),
-        "k_min":      float(np.min(k)),
-        "delta_max":  float(np.max(delta)),
+        "s21_min_db":      float(np.min(decibels(s21[band]))),
+        "s11_max_db":      float(np.max(decibels(s11[band]))),
+        "k_min":           float(np.min(k[stability])),
+        "delta_max":       float(np.max(delta[stability])),
+        "s12_max_db":      float(np.max(decibels(s12[band]))),
+        "k_min_40ghz":     float(np.min(k[sweep])),
+        "delta_max_40ghz": float(np.max(delta[sweep])),
     }
 
 

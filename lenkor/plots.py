@@ -18,9 +18,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
 
-from lenkor.figures import (BAND, COMPRESSION_DB, F0, STABILITY_RANGE, compression_point, decibels,
-                            determinant, frequency_grid, noise_factor, p1db_steps, range_points,
-                            rollett_k)
+from lenkor.figures import (BAND, COMPRESSION_DB, F0, STABILITY_RANGE, SWEEP_RANGE, compression_point,
+                            decibels, determinant, frequency_grid, noise_factor, p1db_steps,
+                            range_points, rollett_k)
 from lenkor.model import COIL_Q
 from lenkor.runs import RunError, config_corners, read_config, run_cells
 from lenkor.spice_output import MeasureError, read_plot
@@ -149,11 +149,11 @@ def gigahertz(frequency):
 # Plots
 # ---------------------------------------------------------------------------
 
-def sp_curves(folders: list[Path], corners: list[str]):
+def sp_curves(folders: list[Path], corners: list[str], span: tuple[float, float]):
     for corner, folder in zip(corners, folders):
         plot = read_plot(folder / "sp.raw", SP_VECTORS)
         frequency = frequency_grid(plot)
-        inside = range_points(frequency, *STABILITY_RANGE, str(folder / "sp.raw"))
+        inside = range_points(frequency, *span, str(folder / "sp.raw"))
         yield corner, frequency[inside], {name: plot.vector(name)[inside] for name in SP_VECTORS[1:]}
 
 
@@ -163,7 +163,7 @@ def s_parameter_plot(runs: Path, corners: list[str], rows: dict) -> plt.Figure:
                               footer(core_source(folders), corners))
     axes.axvspan(*gigahertz(BAND), color="0.8", zorder=0)
 
-    for corner, frequency, s in sp_curves(folders, corners):
+    for corner, frequency, s in sp_curves(folders, corners, STABILITY_RANGE):
         for name, (vector, style) in S_CURVES.items():
             axes.plot(gigahertz(frequency), decibels(s[vector]), color=corner_colour(corners, corner),
                       linestyle=style, linewidth=1.0, label=corner if name == "S21" else None)
@@ -210,21 +210,26 @@ def stability_plot(runs: Path, corners: list[str], rows: dict) -> plt.Figure:
     folders = [run_folder(runs, "sp", corner) for corner in corners]
     figure, axes = new_figure("Stability, Rollett K and |Delta|", footer(core_source(folders), corners))
 
-    for corner, frequency, s in sp_curves(folders, corners):
+    for corner, frequency, s in sp_curves(folders, corners, SWEEP_RANGE):
         two_port = (s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
         colour = corner_colour(corners, corner)
         axes.plot(gigahertz(frequency), rollett_k(*two_port), color=colour, linewidth=1.0, label=corner)
         axes.plot(gigahertz(frequency), np.abs(determinant(*two_port)), color=colour, linewidth=1.0,
                   linestyle="--")
 
+    # edge of the rows' range
+    edge = STABILITY_RANGE[1] / 1e9
     axes.axhline(1.0, color="tab:red", linewidth=1.2)
+    axes.axvline(edge, color="0.5", linewidth=0.8, linestyle="--")
+    axes.text(edge, 0.98, f"limits apply up to {edge:g} GHz ", fontsize=8, color="0.4", ha="right",
+              va="top", transform=axes.get_xaxis_transform())
     axes.set_xscale("log")
     axes.set_yscale("log")
     for axis in (axes.xaxis, axes.yaxis):
         axis.set_major_locator(LogLocator(subs=(1, 2, 5)))
         axis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
         axis.set_minor_formatter(NullFormatter())
-    axes.set_xlim(*gigahertz(STABILITY_RANGE))
+    axes.set_xlim(*gigahertz(SWEEP_RANGE))
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("K, |Delta|")
     style_legend(axes, {"K": "-", "|Delta|": "--"}, "lower right")

@@ -12,14 +12,13 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from lenkor.figures import F0, RS, frequency_grid, nearest_point, require_cover
+from lenkor.figures import F0, RS, SWEEP_RANGE, frequency_grid, nearest_point, require_cover
 from lenkor.runs import (ROOT, RunError, complain, config_corners, config_layouts, read_log, relative,
                          run_cells, run_folder)
 from lenkor.spice_output import MeasureError, read_plot
 
 CONFIG     = "signoff/lenkor.toml"
 BENCH      = "sp"
-SWEEP      = (0.1e9, 10.0e9)     # Hz, the sp bench's sweep
 PARAMETERS = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
 
 
@@ -38,7 +37,7 @@ class CornerError(Exception):
 def read_network(raw: Path, name: str) -> skrf.Network:
     plot = read_plot(raw, ["frequency", *PARAMETERS])
     frequency = frequency_grid(plot)
-    require_cover(frequency, *SWEEP, str(raw))
+    require_cover(frequency, *SWEEP_RANGE, str(raw))
 
     s11, s12, s21, s22 = (plot.vector(parameter) for parameter in PARAMETERS)
     matrix = np.empty((frequency.size, 2, 2), dtype=complex)

@@ -59,7 +59,7 @@ def write_raw(path, vectors: dict, plotname: str = "Test Plot") -> Path:
 # S-parameter runs
 # ---------------------------------------------------------------------------
 
-SP_GRID = np.linspace(0.1e9, 10e9, 991)
+SP_GRID = np.linspace(0.1e9, 40e9, 3991)
 
 # stable: S11 = 0.3, S12 = 0.1, S21 = 2j, S22 = -0.4
 #   Delta = 0.3 * -0.4 - 0.1 * 2j = -0.12 - 0.2j
@@ -76,6 +76,20 @@ STABLE_DELTA = 0.233238075794
 UNSTABLE       = (0.9, 0.2, 3.0, 0.5j)
 UNSTABLE_K     = 0.41875
 UNSTABLE_DELTA = 0.75
+
+# low margin, still stable: S11 = 0.5j, S12 = 0.1, S21 = 2.5, S22 = 0.6j
+#   Delta = 0.5j * 0.6j - 0.1 * 2.5 = -0.3 - 0.25 = -0.55, |Delta| = 0.55
+#   K = (1 - 0.25 - 0.36 + 0.3025) / (2 * 0.1 * 2.5) = 0.6925 / 0.5 = 1.385
+LOW_MARGIN       = (0.5j, 0.1, 2.5, 0.6j)
+LOW_MARGIN_K     = 1.385
+LOW_MARGIN_DELTA = 0.55
+
+# active output: S11 = 0.3, S12 = 0.02, S21 = 0.5, S22 = 1.004
+#   Delta = 0.3 * 1.004 - 0.02 * 0.5 = 0.3012 - 0.01 = 0.2912, |Delta|^2 = 0.08479744
+#   K = (1 - 0.09 - 1.008016 + 0.08479744) / (2 * 0.02 * 0.5) = -0.01321856 / 0.02 = -0.660928
+ACTIVE_OUTPUT       = (0.3, 0.02, 0.5, 1.004)
+ACTIVE_OUTPUT_K     = -0.660928
+ACTIVE_OUTPUT_DELTA = 0.2912
 
 
 def sp_vectors(frequency, s11, s12, s21, s22):

@@ -54,10 +54,30 @@ def test_input_block_bottom_plate_on_rfi():
 
 def test_divider_is_four_equal_units():
     units = [element for element in NETLIST.subcircuits["lna_cas_bias"].elements
-             if element.cell == "sky130_fd_pr__res_high_po"]
+             if element.name.startswith("xr") and not element.name.startswith("xrdec")]
     assert [element.nodes[:2] for element in units] == [["vdd", "vcas"], ["vcas", "nlow1"],
                                                         ["nlow1", "nlow2"], ["nlow2", "vss"]]
     assert {(element.params["w"], element.params["l"]) for element in units} == {("1.41", "18.6")}
+
+
+def test_cascode_decoupling_is_damped_on_its_own_pin():
+    cells = NETLIST.subcircuits["lna_cas_bias"]
+    assert cells.ports == ["vdd", "vcas", "vss", "vss_cas"]
+    damping = [element for element in cells.elements if element.name.startswith("xrdec")]
+    capacitors = [element for element in cells.elements if element.name.startswith("xcdec")]
+    assert len(damping) == 3 and len(capacitors) == 3
+    assert all(element.nodes == ["vcas", "ndec", "vss"] for element in damping)
+    assert all(element.nodes == ["ndec", "vss_cas"] for element in capacitors)
+
+
+def test_ground_pins_keep_their_returns_apart():
+    core = NETLIST.subcircuits["lna_core"]
+    assert core.ports[:5] == ["vdd", "vss", "vss_cas", "vss_out", "vss_byp"]
+    shunt = [element for element in core.elements if element.name == "xcsh"]
+    assert len(shunt) == 1 and shunt[0].nodes == ["rfo", "vss_out"]
+    for name, cell in NETLIST.subcircuits.items():
+        for element in cell.elements:
+            assert "0" not in element.nodes, element.where
 
 
 def test_damping_is_parallel_units_of_a_kit_width():
@@ -66,7 +86,7 @@ def test_damping_is_parallel_units_of_a_kit_width():
     assert len(units) == 14
     assert len({element.params["l"] for element in units}) == 1
     for element in units:
-        assert element.nodes == ["nbyp", "vss", "vss"]
+        assert element.nodes == ["nbyp", "vss_byp", "vss"]
         assert element.params["w"] == "5.73"
 
 
@@ -74,8 +94,11 @@ def test_bench_surroundings_repeat_the_amplifier():
     inside = {element.name: element for element in NETLIST.subcircuits["lna"].elements}
     bench = read_netlist(ROOT / "bench" / "amplifier.spice")
     for element in bench.top:
+        if "package.spice" in element.where:
+            continue
         twin = inside.pop(element.name)
-        assert [node if node != "vss" else "0" for node in twin.nodes] == element.nodes, element.where
+        # the source coil returns to the board on its own
+        assert [node if node != "vss_src" else "0" for node in twin.nodes] == element.nodes, element.where
         assert twin.cell == element.cell
         assert twin.params == element.params
     assert inside == {}

@@ -5,6 +5,7 @@
 import pytest
 
 import lenkor.crossings as crossings
+from helpers import SP_GRID, STABLE, parse_figures, run_measure, write_sp
 from lenkor.crossings import RecordError, compare_figures, missed, read_crossing, render, row_names
 
 CONFIG  = "crossings/lenkor_crossings.toml"
@@ -14,7 +15,8 @@ CORNER  = {"name": "fs_hot", "process": "fs", "vdd": 1.62, "temp": 105}
 CELLS   = "* The cells of bench {bench}\n* lna_core, extracted by Magic\n.subckt lna_core vdd vss\n.ends lna_core\n"
 RUN_LOG = "Circuit: * run at fs_hot\n\nNo. of Data Rows : 653\nNote: Simulation executed from .control section\n\n"
 POSTS   = {
-    "sp":    "s21_min_db = 11.5\ns11_max_db = -18.2\nk_min = 2.1\ndelta_max = 0.99\n",
+    "sp":    "s21_min_db = 11.5\ns11_max_db = -18.2\nk_min = 2.1\ndelta_max = 0.99\n"
+             "s12_max_db = -31.4\nk_min_40ghz = 1.3\ndelta_max_40ghz = 0.99\n",
     "noise": "nf_max_db = 3.2\nnf_2440_db = 3.1\ncascode_share_pct = 7.4\n",
     "bias":  "vg_drift_mv = 1.7\nvcas_drift_mv = 0.01\nvds_stack_v = 0.3\n",
 }
@@ -52,6 +54,7 @@ def test_good_crossing_read_back(tmp_path):
     crossing = read_crossing("fs_hot", out, log)
     assert crossing.command == COMMAND
     assert crossing.runs["sp"].figures["s21_min_db"] == "11.5"
+    assert crossing.runs["sp"].figures["k_min_40ghz"] == "1.3"
     assert crossing.runs["bias"].figures == {"vg_drift_mv": "1.7", "vcas_drift_mv": "0.01", "vds_stack_v": "0.3"}
     assert all(not run.failures for run in crossing.runs.values())
     assert crossing.runs["noise"].cells.sources == {"lna_core": "extracted by Magic"}
@@ -60,6 +63,7 @@ def test_good_crossing_read_back(tmp_path):
     text = render([CORNER], [crossing], row_names(CONFIG), LAYOUTS)
     assert COMMAND in text
     assert "vg_drift_mv       1.7" in text
+    assert "k_min_40ghz       1.3" in text
     assert "lna_core extracted by Magic from build/layout/lna_core.gds" in text
     assert crossing.runs["sp"].cells.sha256 in text
     assert "11.5 missed" in text
@@ -176,6 +180,33 @@ def test_figure_missing_at_one_crossing_is_reported(tmp_path):
     compare_figures([first, second])
     assert first.runs["bias"].failures == []
     assert any("gives no vds_stack_v" in failure for failure in second.runs["bias"].failures)
+
+
+def test_sp_figures_of_the_whole_sweep_are_recorded(tmp_path):
+    out, log = crossing_runs(tmp_path)
+    folder = out / "spec" / "sp" / "fs_hot"
+    write_sp(folder, SP_GRID, *STABLE)
+    result = run_measure("sp", folder)
+    assert result.returncode == 0, result.stderr
+    (folder / "post.log").write_text(result.stdout)
+
+    crossing = read_crossing("fs_hot", out, log)
+    run = crossing.runs["sp"]
+    assert run.failures == []
+    assert {name: float(value) for name, value in run.figures.items()} == parse_figures(result.stdout)
+    assert list(run.figures) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s12_max_db",
+                                 "k_min_40ghz", "delta_max_40ghz"]
+    assert "delta_max_40ghz   0.233238" in render([CORNER], [crossing], row_names(CONFIG), LAYOUTS)
+
+
+def test_sp_run_without_the_40_ghz_figures_is_reported(tmp_path):
+    first = read_crossing("fs_hot", *crossing_runs(tmp_path))
+    short = POSTS | {"sp": "s21_min_db = 11.9\ns11_max_db = -18.0\nk_min = 2.2\ndelta_max = 0.98\n"}
+    second = read_crossing("sf_cold", *crossing_runs(tmp_path, "sf_cold", short))
+    compare_figures([first, second])
+    assert first.runs["sp"].failures == []
+    assert any("gives no delta_max_40ghz, k_min_40ghz, s12_max_db" in failure
+               for failure in second.runs["sp"].failures)
 
 
 def test_netlist_unknown_is_reported(tmp_path):

@@ -7,18 +7,37 @@ import math
 import numpy as np
 import pytest
 
-from helpers import (SP_GRID, STABLE, STABLE_DELTA, STABLE_K, UNSTABLE, UNSTABLE_DELTA, UNSTABLE_K,
-                     parse_figures, run_measure, run_ngspice, write_raw, write_sp)
+from helpers import (ACTIVE_OUTPUT, ACTIVE_OUTPUT_DELTA, ACTIVE_OUTPUT_K, LOW_MARGIN, LOW_MARGIN_DELTA,
+                     LOW_MARGIN_K, SP_GRID, STABLE, STABLE_DELTA, STABLE_K, UNSTABLE, UNSTABLE_DELTA,
+                     UNSTABLE_K, parse_figures, run_measure, run_ngspice, write_raw, write_sp)
 from lenkor.figures import F0, rollett_k
 from lenkor.measure import measure_bias, measure_p1db, measure_power, measure_sp, measure_tran
 from lenkor.spice_output import MeasureError
 
-PERIOD = 1 / F0
+PERIOD     = 1 / F0
+SP_FIGURES = ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s12_max_db", "k_min_40ghz",
+              "delta_max_40ghz"]
+
+
+def as_given(two_port):
+    return two_port
 
 
 def swapped(two_port):
     s11, s12, s21, s22 = two_port
     return (s22, s21, s12, s11)
+
+
+def with_point(background, point, frequency):
+    """The background two-port on SP_GRID, with point at the one grid point at frequency."""
+    index = int(np.argmin(np.abs(SP_GRID - frequency)))
+    assert abs(SP_GRID[index] - frequency) < 1e3
+    columns = []
+    for value, special in zip(background, point):
+        column = np.full(SP_GRID.size, value, dtype=complex)
+        column[index] = special
+        columns.append(column)
+    return columns
 
 
 # ---------------------------------------------------------------------------
@@ -34,26 +53,66 @@ def swapped(two_port):
 def test_stability_against_hand_values(tmp_path, two_port, k, delta):
     write_sp(tmp_path, SP_GRID, *two_port)
     figures = measure_sp(tmp_path)
+    assert list(figures) == SP_FIGURES
     assert figures["k_min"] == pytest.approx(k, abs=1e-9)
     assert figures["delta_max"] == pytest.approx(delta, abs=1e-9)
+    assert figures["k_min_40ghz"] == pytest.approx(k, abs=1e-9)
+    assert figures["delta_max_40ghz"] == pytest.approx(delta, abs=1e-9)
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(abs(two_port[2])), abs=1e-9)
     assert figures["s11_max_db"] == pytest.approx(20 * math.log10(abs(two_port[0])), abs=1e-9)
+    assert figures["s12_max_db"] == pytest.approx(20 * math.log10(abs(two_port[1])), abs=1e-9)
 
 
 def test_stability_takes_worst_point_inside_range(tmp_path):
-    # Unstable at 5 GHz, and worse still (K = 0.07, |Delta| = 1.52) at 50 MHz and 12 GHz outside the range
-    frequency = np.concatenate(([0.05e9], SP_GRID, [12e9]))
+    # Unstable at 5 GHz, and worse still at 12 GHz, past the 10 GHz range, and at 50 MHz and
+    # 41 GHz, past the sweep. With S11 = S22 = 0.99, S12 = 0.5, S21 = 5 there:
+    #   Delta = 0.9801 - 2.5 = -1.5199, |Delta|^2 = 2.31009601
+    #   K = (1 - 0.9801 - 0.9801 + 2.31009601) / (2 * 0.5 * 5) = 1.34989601 / 5 = 0.269979202
+    frequency = np.concatenate(([0.05e9], SP_GRID, [41e9]))
     inside = int(np.argmin(np.abs(frequency - 5e9)))
+    past_range = int(np.argmin(np.abs(frequency - 12e9)))
     columns = []
     for stable, unstable, outside in zip(STABLE, UNSTABLE, (0.99, 0.5, 5.0, 0.99)):
         column = np.full(frequency.size, stable, dtype=complex)
         column[inside] = unstable
-        column[[0, -1]] = outside
+        column[[0, past_range, -1]] = outside
         columns.append(column)
     write_sp(tmp_path, frequency, *columns)
     figures = measure_sp(tmp_path)
     assert figures["k_min"] == pytest.approx(UNSTABLE_K, abs=1e-9)
     assert figures["delta_max"] == pytest.approx(UNSTABLE_DELTA, abs=1e-9)
+    assert figures["k_min_40ghz"] == pytest.approx(0.269979202, abs=1e-9)
+    assert figures["delta_max_40ghz"] == pytest.approx(1.5199, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [as_given, swapped])
+@pytest.mark.parametrize("frequency, in_range", [(10e9, True), (10.01e9, False), (25e9, False), (40e9, False)])
+def test_stable_point_at_10_ghz_and_above(tmp_path, order, frequency, in_range):
+    write_sp(tmp_path, SP_GRID, *with_point(order(STABLE), order(LOW_MARGIN), frequency))
+    figures = measure_sp(tmp_path)
+    assert figures["k_min_40ghz"] == pytest.approx(LOW_MARGIN_K, abs=1e-9)
+    assert figures["delta_max_40ghz"] == pytest.approx(LOW_MARGIN_DELTA, abs=1e-9)
+    assert figures["k_min"] == pytest.approx(LOW_MARGIN_K if in_range else STABLE_K, abs=1e-9)
+    assert figures["delta_max"] == pytest.approx(LOW_MARGIN_DELTA if in_range else STABLE_DELTA, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [as_given, swapped])
+@pytest.mark.parametrize("frequency, in_range", [(5e9, True), (25e9, False)])
+def test_active_port(tmp_path, order, frequency, in_range):
+    # Swapped, the input port is the active one
+    write_sp(tmp_path, SP_GRID, *with_point(order(STABLE), order(ACTIVE_OUTPUT), frequency))
+    figures = measure_sp(tmp_path)
+    assert figures["k_min_40ghz"] == pytest.approx(ACTIVE_OUTPUT_K, abs=1e-9)
+    assert figures["delta_max_40ghz"] == pytest.approx(ACTIVE_OUTPUT_DELTA, abs=1e-9)
+    assert figures["k_min"] == pytest.approx(ACTIVE_OUTPUT_K if in_range else STABLE_K, abs=1e-9)
+    assert figures["delta_max"] == pytest.approx(ACTIVE_OUTPUT_DELTA if in_range else STABLE_DELTA, abs=1e-9)
+    assert figures["s21_min_db"] == pytest.approx(20 * math.log10(abs(order(STABLE)[2])), abs=1e-9)
+
+
+def test_zero_feedback_above_10_ghz_fails(tmp_path):
+    write_sp(tmp_path, SP_GRID, *with_point(STABLE, (0.3, 0.0, 2j, -0.4), 30e9))
+    with pytest.raises(MeasureError, match="not finite"):
+        measure_sp(tmp_path)
 
 
 def test_rollett_k_agrees_with_scikit_rf():
@@ -67,14 +126,30 @@ def test_rollett_k_agrees_with_scikit_rf():
 
 
 def test_band_uses_inclusive_band_points(tmp_path):
-    # S21 falls to 11 dB at the band edges and to 10 dB one step outside
-    offset = np.abs(SP_GRID / 1e9 - 2.44)
+    # S21 falls to 11 dB at the band edges and to 10 dB one step outside. Both slopes stop
+    # 100 MHz from the centre to keep K finite up to 40 GHz.
+    offset = np.minimum(np.abs(SP_GRID / 1e9 - 2.44), 0.1)
     s21 = 10 ** ((15 - 100 * offset) / 20)
     s11 = 10 ** ((-12 + 50 * offset) / 20)
     write_sp(tmp_path, SP_GRID, s11, 0.01, s21, 0.1)
     figures = measure_sp(tmp_path)
     assert figures["s21_min_db"] == pytest.approx(11.0, abs=1e-6)
     assert figures["s11_max_db"] == pytest.approx(-10.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order, s12_max_db, s21_min_db, s11_max_db", [
+    (as_given, -26.0, 20 * math.log10(4), -20.0),
+    (swapped, 20 * math.log10(4), -30.0, 20 * math.log10(0.2)),
+])
+def test_s12_uses_inclusive_band_points(tmp_path, order, s12_max_db, s21_min_db, s11_max_db):
+    # S12 is -30 dB at 2.44 GHz, -26 dB at the band edges and -25 dB one step outside
+    offset = np.minimum(np.abs(SP_GRID / 1e9 - 2.44), 0.1)
+    s12 = 10 ** ((-30 + 100 * offset) / 20)
+    write_sp(tmp_path, SP_GRID, *order((0.1, s12, 4.0, 0.2)))
+    figures = measure_sp(tmp_path)
+    assert figures["s12_max_db"] == pytest.approx(s12_max_db, abs=1e-6)
+    assert figures["s21_min_db"] == pytest.approx(s21_min_db, abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(s11_max_db, abs=1e-6)
 
 
 def test_sp_from_ngspice_pad(tmp_path):
@@ -89,7 +164,7 @@ R3 out 0   {shunt}
 .control
 set num_threads=1
 set filetype=ascii
-sp lin 991 0.1e9 10e9
+sp lin 3991 0.1e9 40e9
 write sp.raw all
 .endc
 .end
@@ -106,13 +181,24 @@ write sp.raw all
     assert figures["s11_max_db"] == pytest.approx(20 * math.log10(abs(s11)), abs=1e-6)
     assert figures["k_min"] == pytest.approx(float(rollett_k(s11, s21, s21, s11)), rel=1e-6)
     assert figures["delta_max"] == pytest.approx(abs(s11 * s11 - s21 * s21), rel=1e-6)
+    assert figures["s12_max_db"] == pytest.approx(20 * math.log10(s21), abs=1e-6)
+    assert figures["k_min_40ghz"] == pytest.approx(figures["k_min"], rel=1e-6)
+    assert figures["delta_max_40ghz"] == pytest.approx(figures["delta_max"], rel=1e-6)
 
 
-@pytest.mark.parametrize("low, high", [(0.1e9, 2.45e9), (2.41e9, 10e9), (0.2e9, 10e9), (0.1e9, 9.9e9)])
-def test_sp_grid_must_cover_both_ranges(tmp_path, low, high):
+@pytest.mark.parametrize("low, high, uncovered", [
+    (0.1e9, 2.45e9, "2.4 to 2.48"),
+    (2.41e9, 40e9, "2.4 to 2.48"),
+    (0.2e9, 40e9, "0.1 to 10"),
+    (0.11e9, 40e9, "0.1 to 10"),
+    (0.1e9, 9.9e9, "0.1 to 10"),
+    (0.1e9, 10e9, "0.1 to 40"),
+    (0.1e9, 39.9e9, "0.1 to 40"),
+])
+def test_sp_grid_must_cover_every_range(tmp_path, low, high, uncovered):
     frequency = np.arange(low, high + 1, 10e6)
     write_sp(tmp_path, frequency, *STABLE)
-    with pytest.raises(MeasureError, match="does not cover"):
+    with pytest.raises(MeasureError, match=f"does not cover {uncovered} GHz"):
         measure_sp(tmp_path)
 
 

@@ -61,6 +61,7 @@ def test_schematic_without_island_area_fails(tmp_path):
                  "lna_cas_bias.spice", "coil.spice", "lna_coils.spice"):
         shutil.copy(ROOT / "ip" / name, tmp_path / name)
     (tmp_path / "bench").mkdir()
+    shutil.copy(ROOT / "bench" / "package.spice", tmp_path / "bench" / "package.spice")
     amplifier = tmp_path / "bench" / "amplifier.spice"
     amplifier.write_text(SCHEMATIC.read_text().replace("../ip/", "../"))
     pair = tmp_path / "lna_pair.spice"

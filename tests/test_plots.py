@@ -7,14 +7,16 @@ import subprocess
 import sys
 
 import matplotlib.image
+import matplotlib.pyplot as plt
 import numpy as np
 import pytest
 
 from helpers import ROOT, STABLE, write_raw, write_sp
 from lenkor.figures import BAND, F0
-from lenkor.plots import PLOTS, core_source, main
+from lenkor.plots import PLOTS, core_source, main, s_parameter_plot, stability_plot
 
 CORNERS   = ("tt", "ss_hot", "ss_cold", "ff_cold")
+SP_GRID   = np.linspace(0.1e9, 40e9, 400)
 PERIOD    = 1 / F0
 EXTRACTED = "* The cells of bench {bench}\n* lna_core, extracted by Magic\n.subckt lna_core a b\n.ends\n"
 SCHEMATIC = "* The cells of bench {bench}\n* lna_core\n.subckt lna_core a b\n.ends\n"
@@ -53,7 +55,7 @@ def synthetic_runs(tmp_path_factory):
             folder = spec / bench / corner
             folder.mkdir(parents=True)
             (folder / "cells.spice").write_text(EXTRACTED.format(bench=bench))
-        write_sp(spec / "sp" / corner, np.linspace(0.1e9, 10e9, 100), *STABLE)
+        write_sp(spec / "sp" / corner, SP_GRID, *STABLE)
         inoise = np.full(noise_grid.size, (5 + index) * 1e-10)
         write_raw(spec / "noise" / corner / "noise.raw",
                   {"frequency": noise_grid, "inoise_spectrum": inoise, "onoise_spectrum": 10 * inoise},
@@ -98,6 +100,29 @@ def test_synthetic_runs_make_every_plot(synthetic_runs, tmp_path):
         assert matplotlib.image.imread(output / name).shape[:2] == (400, 640), name
 
 
+def test_stability_spans_the_sweep(runs):
+    figure = stability_plot(runs, list(CORNERS), {})
+    axes = figure.axes[0]
+    assert axes.get_xlim() == pytest.approx((0.1, 40.0))
+    curves = [line for line in axes.get_lines() if len(line.get_xdata()) > 2]
+    assert len(curves) == 2 * len(CORNERS)
+    for line in curves:
+        np.testing.assert_allclose(line.get_xdata(), SP_GRID / 1e9)
+    edges = [line for line in axes.get_lines() if list(line.get_xdata()) == [10.0, 10.0]]
+    assert len(edges) == 1
+    assert any("10 GHz" in text.get_text() for text in axes.texts)
+    plt.close(figure)
+
+
+def test_s_parameters_stay_within_10_ghz(runs):
+    figure = s_parameter_plot(runs, list(CORNERS), {})
+    axes = figure.axes[0]
+    assert axes.get_xlim() == pytest.approx((0.1, 10.0))
+    assert max(max(line.get_xdata()) for line in axes.get_lines() if len(line.get_xdata()) > 2) == \
+        pytest.approx(10.0)
+    plt.close(figure)
+
+
 def test_footer_names_the_netlist(runs):
     folders = [runs / "sp" / corner for corner in CORNERS]
     assert core_source(folders) == "extracted core"
@@ -131,6 +156,17 @@ def test_missing_input_fails(runs, tmp_path, capsys, missing, plots):
     assert str(path) in capsys.readouterr().err
     for name in PLOTS:
         assert (output / name).exists() == (name not in plots), name
+
+
+def test_sp_run_short_of_40_ghz_fails_stability(runs, tmp_path, capsys):
+    raw = write_sp(runs / "sp" / "ss_cold", SP_GRID[SP_GRID <= 10e9 + 1e3], *STABLE)
+    output = stale_plots(tmp_path / "plots")
+
+    assert main([str(runs), str(output)]) != 0
+    error = capsys.readouterr().err
+    assert f"stability.png: {raw}: grid 0.1 to 10 GHz does not cover 0.1 to 40 GHz" in error
+    for name in PLOTS:
+        assert (output / name).exists() == (name != "stability.png"), name
 
 
 def test_missing_run_tree_fails(tmp_path, capsys):

@@ -50,7 +50,8 @@ def test_s2p_reads_back(tmp_path):
     assert f"Run started {STARTED}" in text
 
     network = skrf.Network(str(target))
-    assert network.f[0] == pytest.approx(0.1e9) and network.f[-1] == pytest.approx(10e9)
+    assert network.f[0] == pytest.approx(0.1e9) and network.f[-1] == pytest.approx(40e9)
+    assert len(network.f) == len(SP_GRID)
     np.testing.assert_allclose(network.s[:, 1, 0], 2j, atol=1e-9)
     np.testing.assert_allclose(network.s[:, 0, 1], 0.1, atol=1e-9)
     assert touchstone.s21_db(target, 2.44e9) == pytest.approx(20 * math.log10(2), abs=1e-9)
@@ -70,6 +71,14 @@ def test_damaged_run_fails(tmp_path, damage, message):
         touchstone.write_corner(tmp_path / "runs", "tt", tmp_path / "lenkor_tt.s2p")
     if damage != "no status":
         assert failure.value.tail[-1] == "sp tt: stopped"
+    assert not (tmp_path / "lenkor_tt.s2p").exists()
+
+
+def test_sweep_short_of_40_ghz_fails(tmp_path):
+    folder = sp_run(tmp_path / "runs", "tt", log_lines=["sp tt: done"])
+    write_sp(folder, SP_GRID[SP_GRID <= 10e9 + 1e3], *STABLE)
+    with pytest.raises(touchstone.CornerError, match="does not cover 0.1 to 40 GHz"):
+        touchstone.write_corner(tmp_path / "runs", "tt", tmp_path / "lenkor_tt.s2p")
     assert not (tmp_path / "lenkor_tt.s2p").exists()
 
 
