@@ -10,8 +10,9 @@ CROSSINGS_CONFIG := crossings/lenkor_crossings.toml
 CROSSINGS_RUNS   := build/crossings
 P1DB_RUNS        := build/p1db
 TOUCHSTONE_RUNS  := build/touchstone
+RETURN_RUNS      := build/ground_return
 
-.PHONY: all check deps layout extract picture plots test signoff p1db crossings touchstone
+.PHONY: all check deps layout extract picture plots test signoff p1db crossings ground_return touchstone
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -46,6 +47,24 @@ crossings: deps layout
 	    cat $(CROSSINGS_RUNS)/$$corner.log; \
 	done
 	$(PYTHON) -m lenkor.crossings $(CROSSINGS_RUNS)
+
+# sp and noise benches at tt for each package ground return, recorded in doc/ground_return.rst
+# Each log waits beside its run folder until the run ends, as for p1db.
+ground_return: deps layout
+	@rm -rf $(RETURN_RUNS) && mkdir -p $(RETURN_RUNS)
+	@for value in $$($(PYTHON) -m lenkor.ground_return --list); do \
+	    folder=$(RETURN_RUNS)/$$value; \
+	    command="signoff sim -j 2 --out $$folder $(CONFIG) sp noise --corner tt --at ground_return=$$value"; \
+	    echo "\$$ $$command" > $$folder.log; \
+	    started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	    $$command >> $$folder.log 2>&1; \
+	    status=$$?; \
+	    mkdir -p $$folder && mv $$folder.log $$folder/sim.log; \
+	    echo $$started > $$folder/started; \
+	    echo $$status > $$folder/status; \
+	    cat $$folder/sim.log; \
+	done
+	$(PYTHON) -m lenkor.ground_return $(RETURN_RUNS)
 
 # sp bench at each corner, Touchstone files into build/touchstone
 # Each log waits beside its run folder until the run ends, as for p1db.
