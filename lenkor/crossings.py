@@ -7,13 +7,12 @@ from __future__ import annotations
 import argparse
 import re
 import sys
-import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from lenkor.runs import (ROOT, Cells, RunError, complain, config_layouts, read_config, read_log,
-                         read_post, read_tail, relative, rst_table, run_cells, run_folder)
+                         prose, quoted, read_post, read_tail, relative, rst_table, run_cells, run_folder)
 
 CONFIG  = "crossings/lenkor_crossings.toml"
 OUTPUT  = Path("doc/crossings.rst")
@@ -46,7 +45,7 @@ class Crossing:
 # Reading the runs
 # ---------------------------------------------------------------------------
 
-def _table_rows(table: Path) -> list[tuple[str, str, str, str, str]]:
+def table_rows(table: Path) -> list[tuple[str, str, str, str, str]]:
     if not table.is_file():
         raise RecordError(f"{relative(table)} is missing, so the crossing's rows were never judged")
     rows = []
@@ -96,7 +95,7 @@ def read_crossing(name: str, out: Path, log: Path) -> Crossing:
     except RunError as error:
         raise RecordError(f"{error}, so crossing {name} was never run") from None
     runs = {bench: read_run(out, bench, name) for bench in BENCHES}
-    return Crossing(name, command, runs, _table_rows(Path(out) / "spec" / "table.md"))
+    return Crossing(name, command, runs, table_rows(Path(out) / "spec" / "table.md"))
 
 
 def compare_figures(crossings: list[Crossing]) -> None:
@@ -126,40 +125,32 @@ def row_names(config: str | Path) -> dict[str, tuple[str, bool]]:
 # Writing the record
 # ---------------------------------------------------------------------------
 
-def _prose(text: str) -> list[str]:
-    return textwrap.wrap(text, 78, break_on_hyphens=False, break_long_words=False) + [""]
-
-
-def _quoted(lines: list[str]) -> list[str]:
-    return ["::", "", *(f"   {line}" if line.strip() else "" for line in lines), ""]
-
-
 def _status(value: str, status: str) -> str:
     verdict = re.sub(r" on the (schematic|extracted \S+|model)", "", status)
     return f"{value} {verdict}".strip()
 
 
-def _netlist(run: Run, layouts: dict[str, str]) -> str:
+def netlist_text(run: Run, layouts: dict[str, str]) -> str:
     return ", ".join(f"{name} {source}" for name, source in run.cells.described(layouts).items())
 
 
 def _opening(crossings: list[Crossing], layouts: dict[str, str]) -> list[str]:
     runs = [run for crossing in crossings for run in crossing.runs.values()]
-    netlists = {_netlist(run, layouts) for run in runs if run.cells}
+    netlists = {netlist_text(run, layouts) for run in runs if run.cells}
     if len(netlists) == 1 and all(run.cells for run in runs):
         simulated = f"Every run simulated {netlists.pop()}, as its cells.spice gives it."
     else:
         simulated = "The runs did not all simulate a known and common netlist, as section 2 shows."
     return [
-        *_prose("The figures below were made by ``make crossings``, which runs the sp, noise and "
+        *prose("The figures below were made by ``make crossings``, which runs the sp, noise and "
                 "bias benches once at each crossing with the commands below. " + simulated),
-        *_quoted([crossing.command for crossing in crossings]),
+        *quoted([crossing.command for crossing in crossings]),
     ]
 
 
 def _netlist_section(crossings: list[Crossing], layouts: dict[str, str]) -> list[str]:
     lines = ["2 Netlists", "----------", ""]
-    lines += _prose("The following table gives the cells that each bench simulated, as its run "
+    lines += prose("The following table gives the cells that each bench simulated, as its run "
                     "folders' cells.spice gives them. The coils, Rg_est, pads, source and load "
                     "around the core are the bench's own.")
     names = [crossing.name for crossing in crossings]
@@ -168,7 +159,7 @@ def _netlist_section(crossings: list[Crossing], layouts: dict[str, str]) -> list
         groups: dict[tuple[str, str], list[str]] = {}
         for crossing in crossings:
             run = crossing.runs[bench]
-            key = (_netlist(run, layouts), run.cells.sha256) if run.cells else ("not known", "none")
+            key = (netlist_text(run, layouts), run.cells.sha256) if run.cells else ("not known", "none")
             groups.setdefault(key, []).append(crossing.name)
         for (netlist, sha256), found in groups.items():
             where = "all" if found == names else " ".join(found)
@@ -178,7 +169,7 @@ def _netlist_section(crossings: list[Crossing], layouts: dict[str, str]) -> list
 
 def _figure_section(crossings: list[Crossing]) -> list[str]:
     lines = ["3 Figures", "---------", ""]
-    lines += _prose("The following table gives every figure that the benches' post scripts printed "
+    lines += prose("The following table gives every figure that the benches' post scripts printed "
                     "into their run folders' post.log at each crossing, those of runs that stopped "
                     "included.")
     body = []
@@ -195,7 +186,7 @@ def _figure_section(crossings: list[Crossing]) -> list[str]:
 
 def _row_section(crossings: list[Crossing], rows: dict[str, tuple[str, bool]]) -> list[str]:
     lines = ["4 Rows", "------", ""]
-    lines += _prose("The following table gives each row's worst figure at each crossing with the "
+    lines += prose("The following table gives each row's worst figure at each crossing with the "
                     "status that signoff gave it in its row table. A row marked typical is set by "
                     "the specification at the typical corner alone, so it is printed here but binds "
                     "nothing.")
@@ -224,15 +215,15 @@ def _failure_section(crossings: list[Crossing]) -> list[str]:
     stopped = [(crossing.name, run) for crossing in crossings for run in crossing.runs.values() if run.failures]
     if not stopped:
         return lines + ["Every run completed.", ""]
-    lines += _prose("The following runs gave no result, stopped with an error or left part of their "
+    lines += prose("The following runs gave no result, stopped with an error or left part of their "
                     "record missing.")
     lines += rst_table(["Crossing", "Bench", "Failure"],
                     [[name, run.bench, failure] for name, run in stopped for failure in run.failures])
     lines.append("")
     for name, run in stopped:
         if run.tail:
-            lines += _prose(f"The last lines of {relative(run.folder / 'run.log')} were as follows.")
-            lines += _quoted(run.tail)
+            lines += prose(f"The last lines of {relative(run.folder / 'run.log')} were as follows.")
+            lines += quoted(run.tail)
     return lines
 
 
@@ -253,7 +244,7 @@ def render(corners: list[dict], crossings: list[Crossing], rows: dict[str, tuple
         "1 Crossings",
         "-----------",
         "",
-        *_prose("The crossings of the supply, temperature and process ranges are defined in the "
+        *prose("The crossings of the supply, temperature and process ranges are defined in the "
                 "following table. Nominal passives are marked typical."),
     ]
     lines += rst_table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "Resistors", "Capacitors"],

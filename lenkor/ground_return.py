@@ -13,14 +13,13 @@ from dataclasses import dataclass, field
 from datetime import datetime
 from pathlib import Path
 
-from lenkor.crossings import RecordError, Run, _netlist, _table_rows, read_run, row_names
+from lenkor.crossings import RecordError, Run, netlist_text, read_run, row_names, table_rows
 from lenkor.figures import BAND, SHARE_FREQUENCY, STABILITY_RANGE, SWEEP_RANGE
 from lenkor.netlist import spice_number
-from lenkor.p1db_record import TIME_FORMAT, _prose, _quoted
-from lenkor.runs import (ROOT, Log, RunError, complain, config_layouts, read_log, relative, rst_table,
-                         run_folder)
+from lenkor.p1db_record import TIME_FORMAT
+from lenkor.runs import (ROOT, Log, RunError, complain, config_layouts, prose, quoted, read_log, read_status,
+                         read_text, relative, rst_table, run_folder)
 from lenkor.spice_output import MeasureError
-from lenkor.touchstone import read_status, read_text
 
 CONFIG    = "signoff/lenkor.toml"
 OUTPUT    = Path("doc/ground_return.rst")
@@ -124,7 +123,7 @@ def _read_status(found: Return, rows: dict[str, tuple[str, bool]]) -> None:
     except RunError as error:
         found.failures.append(str(error))
     try:
-        table = _table_rows(found.out / "spec" / "table.md")
+        table = table_rows(found.out / "spec" / "table.md")
     except RecordError as error:
         found.failures.append(str(error))
         return
@@ -211,7 +210,7 @@ def stability_sentence(returns: list[Return]) -> str:
 
 def _opening(returns: list[Return], layouts: dict[str, str]) -> list[str]:
     runs = [run for found in returns for run in found.runs.values()]
-    netlists = {_netlist(run, layouts) for run in runs if run.cells}
+    netlists = {netlist_text(run, layouts) for run in runs if run.cells}
     if len(netlists) == 1 and all(run.cells for run in runs):
         simulated = f"Every run simulated {netlists.pop()}, as its cells.spice gives it."
     else:
@@ -221,19 +220,19 @@ def _opening(returns: list[Return], layouts: dict[str, str]) -> list[str]:
     commands = [found.log.command if found.log else f"(no command logged for {found.value})"
                 for found in returns]
     return [
-        *_prose(f"Each of the four ground pins of the IP (vss, vss_cas, vss_out and vss_byp) "
+        *prose(f"Each of the four ground pins of the IP (vss, vss_cas, vss_out and vss_byp) "
                 f"returns to the board through a down-bond of the package and 0.05 ohm. The "
                 f"down-bond's inductance is the parameter {PARAMETER} of {DECK}, which is set to "
                 f"{_listed([_nanohenry(found) for found in returns])} nH in turn. The figures "
                 f"below were made by ``make ground_return``, which runs the sp and noise benches once {where} "
                 f"for each return with the commands below. " + simulated),
-        *_quoted(commands),
+        *quoted(commands),
     ]
 
 
 def _run_section(returns: list[Return], layouts: dict[str, str]) -> list[str]:
     lines = ["1 Runs", "------", ""]
-    lines += _prose("The following table gives each return's start time and the exit status of "
+    lines += prose("The following table gives each return's start time and the exit status of "
                     "signoff sim. signoff sim exits with status 1 when a row of the specification "
                     "is missed, and the rows missed are listed beside it.")
     body = [[_nanohenry(found), found.started or "not known",
@@ -242,17 +241,17 @@ def _run_section(returns: list[Return], layouts: dict[str, str]) -> list[str]:
             for found in returns]
     lines += rst_table(["Return (nH)", "Started (UTC)", "Exit status", "Rows missed"], body) + [""]
 
-    lines += _prose("The following table gives the run folder of each bench and the cells it "
+    lines += prose("The following table gives the run folder of each bench and the cells it "
                     "simulated, as the folder's cells.spice gives them.")
     body = [[_nanohenry(found), bench, relative(run.folder),
-             _netlist(run, layouts) if run.cells else "not known"]
+             netlist_text(run, layouts) if run.cells else "not known"]
             for found in returns for bench, run in found.runs.items()]
     return lines + rst_table(["Return (nH)", "Bench", "Run folder", "Cells"], body) + [""]
 
 
 def _figure_section(returns: list[Return]) -> list[str]:
     lines = ["2 Figures", "---------", ""]
-    lines += _prose(f"The following table gives the figures that the benches' post scripts printed "
+    lines += prose(f"The following table gives the figures that the benches' post scripts printed "
                     f"into the run folders' post.log of section 1. K is the least and abs(Delta) "
                     f"the greatest from {_range(STABILITY_RANGE)} and from {_range(SWEEP_RANGE)}. "
                     f"S21 is the least and S11, S12 and the noise figure are the greatest from "
@@ -270,15 +269,15 @@ def _figure_section(returns: list[Return]) -> list[str]:
             run = found.runs[bench]
             cells += [run.figures[name] if name in found.figures else "none" for name in names]
         body.append(cells)
-    return lines + rst_table(header, body) + [""] + _prose(stability_sentence(returns))
+    return lines + rst_table(header, body) + [""] + prose(stability_sentence(returns))
 
 
 def _failure_section(returns: list[Return]) -> list[str]:
     lines = ["3 Runs that failed", "------------------", ""]
     failed = [found for found in returns if found.failed]
     if not failed:
-        return lines + _prose("Every run completed.")
-    lines += _prose("The following returns gave no result, stopped with an error or left part of "
+        return lines + prose("Every run completed.")
+    lines += prose("The following returns gave no result, stopped with an error or left part of "
                     "their record missing.")
     body = []
     for found in failed:
@@ -288,12 +287,12 @@ def _failure_section(returns: list[Return]) -> list[str]:
     lines += rst_table(["Return (nH)", "Bench", "Failure"], body) + [""]
     for found in failed:
         if found.log is not None:
-            lines += _prose(f"The last lines of {relative(found.log.path)} were as follows.")
-            lines += _quoted(found.log.tail())
+            lines += prose(f"The last lines of {relative(found.log.path)} were as follows.")
+            lines += quoted(found.log.tail())
         for run in found.runs.values():
             if run.failures and run.tail:
-                lines += _prose(f"The last lines of {relative(run.folder / 'run.log')} were as follows.")
-                lines += _quoted(run.tail)
+                lines += prose(f"The last lines of {relative(run.folder / 'run.log')} were as follows.")
+                lines += quoted(run.tail)
     return lines
 
 

@@ -5,9 +5,7 @@
 from __future__ import annotations
 
 import argparse
-import re
 import sys
-import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime
@@ -16,7 +14,8 @@ from pathlib import Path
 from lenkor.figures import (COMPRESSION_DB, F0, RS, STEP_CYCLES, TONE_CYCLES, TONE_START,
                             p1db_figures, p1db_steps)
 from lenkor.runs import (ROOT, Cells, Log, RunError, complain, config_corners, config_layouts,
-                         read_log, relative, row_about, rst_table, run_cells, run_folder, table_line)
+                         prose, quoted, read_log, relative, row_about, rst_table, run_cells, run_folder,
+                         table_line)
 from lenkor.spice_output import MeasureError, read_plot
 
 CONFIG       = "signoff/lenkor.toml"
@@ -117,17 +116,6 @@ def read_record(runs: Path, log: Path, started: str, status: int, config: str = 
 # Writing the record
 # ---------------------------------------------------------------------------
 
-def _prose(text: str) -> list[str]:
-    # A number keeps its unit on the same line.
-    joined = re.sub(r"(\d) (?=[A-Za-z]+\b)", "\\1\x00", text)
-    lines = textwrap.wrap(joined, 78, break_on_hyphens=False, break_long_words=False)
-    return [line.replace("\x00", " ") for line in lines] + [""]
-
-
-def _quoted(lines: list[str]) -> list[str]:
-    return ["::", "", *(f"   {line}" if line.strip() else "" for line in lines), ""]
-
-
 def _corner_text(corner: dict) -> str:
     passives = ""
     if corner.get("res") or corner.get("cap"):
@@ -143,20 +131,20 @@ def _opening(record: Record) -> list[str]:
     if record.folder is not None:
         text += f" and ran in {relative(record.folder)}"
     if record.log is None:
-        return _prose(text + f". The command it ran is not known, since {relative(record.log_path)} "
+        return prose(text + f". The command it ran is not known, since {relative(record.log_path)} "
                              "does not give it.")
-    return _prose(text + ", with the command below.") + _quoted([record.log.command])
+    return prose(text + ", with the command below.") + quoted([record.log.command])
 
 
 def _netlist_section(record: Record) -> list[str]:
     lines = ["1 Netlist", "---------", ""]
     if record.folder is None:
-        return lines + _prose("No run folder was found, so the cells that were simulated are not known.")
+        return lines + prose("No run folder was found, so the cells that were simulated are not known.")
     if record.cells is None:
-        return lines + _prose(f"The cells.spice of {relative(record.folder)} could not be read, so the "
+        return lines + prose(f"The cells.spice of {relative(record.folder)} could not be read, so the "
                               "cells that were simulated are not known.")
     body = [[name, source] for name, source in record.cells.described(record.layouts).items()]
-    lines += _prose("The cells in the following table were simulated as the run folder's "
+    lines += prose("The cells in the following table were simulated as the run folder's "
                     "cells.spice gives them. The coils, Rg_est, pads, source and load around the "
                     "core are the bench's own.")
     lines += rst_table(["Cell", "Netlist"], body)
@@ -169,14 +157,14 @@ def _netlist_section(record: Record) -> list[str]:
 
 def _sweep_section(record: Record) -> list[str]:
     lines = ["2 Sweep", "-------", ""]
-    lines += _prose(f"A {F0 / 1e9:g} GHz tone from a {RS:g} ohm source steps up in level every "
+    lines += prose(f"A {F0 / 1e9:g} GHz tone from a {RS:g} ohm source steps up in level every "
                     f"{STEP_CYCLES} cycles from {TONE_START * 1e9:g} ns, after the power-up wait. "
                     f"Each step is read over its last {TONE_CYCLES} cycles. Input power is the power "
                     "available from the source, and gain is the transducer gain into the 50 ohm "
                     "load. Compression is the gain's fall below that of the first step.")
     if not record.gain_db:
-        return lines + _prose("No step could be read.")
-    lines += _prose("The following table gives each step as read from the run's raw file.")
+        return lines + prose("No step could be read.")
+    lines += prose("The following table gives each step as read from the run's raw file.")
     # adding 0.0 turns a rounded -0.0 into 0.0
     body = [[str(step + 1), f"{power:.2f}", f"{gain:.3f}", f"{round(record.gain_db[0] - gain, 3) + 0.0:.3f}"]
             for step, (power, gain) in enumerate(zip(record.input_dbm, record.gain_db))]
@@ -186,7 +174,7 @@ def _sweep_section(record: Record) -> list[str]:
 def _result_section(record: Record) -> list[str]:
     lines = ["3 Compression point", "-------------------", ""]
     if record.figures:
-        lines += _prose("The following table gives the compression point found in the steps above.")
+        lines += prose("The following table gives the compression point found in the steps above.")
         lines += rst_table(["Figure", "Value", "Unit"], [
             ["Small-signal gain (first step)", f"{record.figures['gain_small_db']:.3f}", "dB"],
             [f"Input P1dB ({COMPRESSION_DB:g} dB below the first step)",
@@ -194,14 +182,14 @@ def _result_section(record: Record) -> list[str]:
         ])
         lines.append("")
     else:
-        lines += _prose("No compression point was found.")
+        lines += prose("No compression point was found.")
 
     if record.verdict is not None:
-        lines += _prose(f"signoff's own line for row {ROW} in {relative(record.table)} reads as "
+        lines += prose(f"signoff's own line for row {ROW} in {relative(record.table)} reads as "
                         "follows.")
-        lines += _quoted([record.verdict])
+        lines += quoted([record.verdict])
     else:
-        lines += _prose(f"signoff's own verdict on row {ROW} is not known, since "
+        lines += prose(f"signoff's own verdict on row {ROW} is not known, since "
                         f"{record.verdict_missing}.")
     return lines
 
@@ -209,12 +197,12 @@ def _result_section(record: Record) -> list[str]:
 def _failure_section(record: Record) -> list[str]:
     lines = ["4 Failures", "----------", ""]
     if not record.failures:
-        return lines + _prose("The run and the measurement completed.")
-    lines += _prose("The run or its measurement failed. Each failure is given below with its cause.")
+        return lines + prose("The run and the measurement completed.")
+    lines += prose("The run or its measurement failed. Each failure is given below with its cause.")
     lines += [f"- {failure}" for failure in record.failures] + [""]
     if record.log is not None:
-        lines += _prose(f"The last lines of {relative(record.log_path)} were as follows.")
-        lines += _quoted(record.log.tail())
+        lines += prose(f"The last lines of {relative(record.log_path)} were as follows.")
+        lines += quoted(record.log.tail())
     return lines
 
 

@@ -7,6 +7,7 @@ from __future__ import annotations
 import hashlib
 import re
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -181,6 +182,34 @@ def row_about(config: str | Path, name: str) -> str:
 # ---------------------------------------------------------------------------
 # Records
 # ---------------------------------------------------------------------------
+
+def read_text(path: Path, what: str) -> str:
+    if not path.is_file():
+        raise RunError(f"{relative(path)} is missing, so the run's {what} is not known")
+    text = path.read_text(errors="replace").strip()
+    if not text:
+        raise RunError(f"{relative(path)} is empty, so the run's {what} is not known")
+    return text
+
+
+def read_status(path: Path) -> int:
+    text = read_text(path, "exit status")
+    try:
+        return int(text)
+    except ValueError:
+        raise RunError(f"{relative(path)} holds '{text[:20]}', not an exit status") from None
+
+
+def prose(text: str) -> list[str]:
+    # A number keeps its unit on the same line.
+    joined = re.sub(r"(\d) (?=[A-Za-z]+\b)", "\\1\x00", text)
+    lines = textwrap.wrap(joined, 78, break_on_hyphens=False, break_long_words=False)
+    return [line.replace("\x00", " ") for line in lines] + [""]
+
+
+def quoted(lines: list[str]) -> list[str]:
+    return ["::", "", *(f"   {line}" if line.strip() else "" for line in lines), ""]
+
 
 def rst_table(header: list[str], body: list[list[str]]) -> list[str]:
     """A simple reStructuredText table, each column as wide as its widest cell."""

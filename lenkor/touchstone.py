@@ -13,8 +13,8 @@ import numpy as np
 import skrf
 
 from lenkor.figures import F0, RS, SWEEP_RANGE, frequency_grid, nearest_point, require_cover
-from lenkor.runs import (ROOT, RunError, complain, config_corners, config_layouts, read_log, relative,
-                         run_cells, run_folder)
+from lenkor.runs import (ROOT, RunError, complain, config_corners, config_layouts, read_log, read_status,
+                         read_text, relative, run_cells, run_folder)
 from lenkor.spice_output import MeasureError, read_plot
 
 CONFIG     = "signoff/lenkor.toml"
@@ -44,23 +44,6 @@ def read_network(raw: Path, name: str) -> skrf.Network:
     matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1] = s11, s12, s21, s22
 
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix, z0=RS, name=name)
-
-
-def read_text(path: Path, what: str) -> str:
-    if not path.is_file():
-        raise RunError(f"{relative(path)} is missing, so the run's {what} is not known")
-    text = path.read_text(errors="replace").strip()
-    if not text:
-        raise RunError(f"{relative(path)} is empty, so the run's {what} is not known")
-    return text
-
-
-def read_status(path: Path) -> int:
-    text = read_text(path, "exit status")
-    try:
-        return int(text)
-    except ValueError:
-        raise RunError(f"{relative(path)} holds '{text[:20]}', not an exit status") from None
 
 
 def write_corner(runs: Path, corner: str, target: Path, layouts: dict[str, str] | None = None) -> None:
