@@ -81,9 +81,24 @@ namespace eval stack {
     variable gate_bus     0.60  ;# vg or vb on metal1
     variable gate_bus_gap 0.14  ;# cascode pad to that bus
     variable row_end      1.52  ;# diffusion edge to outer edge of the buses
-    variable stripe_split 1.25  ;# source stripe below, drain stripe above
+    variable stripe_split 1.25  ;# replica source stripe below, drain stripe above
     variable stripe_half  0.35  ;# half the gap between the stripes
     variable space        0.30
+
+    # -----------------------------------------------------------------------
+    # Stack wiring
+    # -----------------------------------------------------------------------
+    # Spans are from a diffusion end, inward positive, as for end_rect.
+
+    variable source_ends  {bottom top top bottom}  ;# row by row, drains at the other end
+    variable landing      {0.07  0.73}   ;# metal2 on a strip end, via1 then via2
+    variable via1_span    {0.10  0.36}
+    variable via2_span    {0.40  0.68}
+    variable via3_span    {-0.45 -0.13}  ;# drains only, over the cascode bus
+    variable source_lane  {-1.67 -0.92}  ;# metal3 over the vg bus and half the row gap
+    variable drain_lane   {-0.83 -0.10}  ;# metal4 over the cascode bus
+    variable drain_reach  -0.48          ;# metal3 under the via3
+    variable side_strap   {1.20  4.70}   ;# from the stack's outer edge, src left, drn right
 
     # -----------------------------------------------------------------------
     # Floorplan
@@ -101,7 +116,6 @@ namespace eval stack {
     variable ring_gap     1.19  ;# ring to the first row's buses
     variable terminal     1.00  ;# src and drn bars outside the ring
     variable strap        0.80  ;# metal3 straps and vertical metal1 straps
-    variable straps       8     ;# src and drn straps over the stack
     variable lead         0.60  ;# metal2 leads to the left edge
 
     variable origin_x 0
@@ -142,14 +156,26 @@ proc stack::end_rect {layer side x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
 }
 
+# Span {near far} from one end of the row at base, as y1 y2 in the stack
+proc stack::end_span {base side span} {
+    variable finger
+    lassign $span near far
+    if {$side eq "top"} {
+        return [list [expr {$base + $finger - $far}] [expr {$base + $finger - $near}]]
+    }
+    return [list [expr {$base + $near}] [expr {$base + $far}]]
+}
+
 # ---------------------------------------------------------------------------
 # One row of two-pair units
 # ---------------------------------------------------------------------------
 
-# Draws units from x at diffusion bottom y, with the bars, their contacts,
-# the gate bus on metal1 and the two stripes on metal2 over its own length.
-# Returns the x extent of the diffusion.
-proc stack::draw_row {x y units} {
+# Draws units from x at diffusion bottom y, with the bars, their contacts and
+# the gate bus on metal1. With source_end bottom or top, each strip climbs to
+# metal3 at its own end: sources at that end, drains at the other, where they
+# go on to metal4. Without it, as for the replica, two stripes on metal2 run
+# over the row's own length. Returns the x extent of the diffusion.
+proc stack::draw_row {x y units {source_end ""}} {
     variable origin_x
     variable origin_y
     variable finger
@@ -169,6 +195,12 @@ proc stack::draw_row {x y units} {
     variable row_end
     variable stripe_split
     variable stripe_half
+    variable landing
+    variable via1_span
+    variable via2_span
+    variable via3_span
+    variable source_lane
+    variable drain_reach
 
     set saved_x $origin_x
     set saved_y $origin_y
@@ -212,19 +244,41 @@ proc stack::draw_row {x y units} {
                     [expr {$centre + $pad / 2.0}] $metal_top
     }
 
-    # strips up to the metal2 stripes
-    foreach centre $source_centres {
-        rect via1 [expr {$centre - 0.13}] [expr {$metal_bottom + 0.13}] \
-                  [expr {$centre + 0.13}] [expr {$stripe_split - $stripe_half - 0.13}]
+    # strip ends up to the lanes, or the replica's two stripes
+    if {$source_end ne ""} {
+        set drain_end [expr {$source_end eq "bottom" ? "top" : "bottom"}]
+        set landing_top [expr {[lindex $via2_span 1] + 0.025}]
+        foreach centres [list $source_centres $drain_centres] side [list $source_end $drain_end] \
+                reach [list [lindex $source_lane 1] $drain_reach] {
+            foreach centre $centres {
+                end_rect via1   $side [expr {$centre - 0.13}]  [lindex $via1_span 0] \
+                                      [expr {$centre + 0.13}]  [lindex $via1_span 1]
+                end_rect metal2 $side [expr {$centre - 0.14}]  [lindex $landing 0] \
+                                      [expr {$centre + 0.14}]  [lindex $landing 1]
+                end_rect via2   $side [expr {$centre - 0.14}]  [lindex $via2_span 0] \
+                                      [expr {$centre + 0.14}]  [lindex $via2_span 1]
+                end_rect metal3 $side [expr {$centre - 0.165}] $reach \
+                                      [expr {$centre + 0.165}] $landing_top
+            }
+        }
+        foreach centre $drain_centres {
+            end_rect via3 $drain_end [expr {$centre - 0.16}] [lindex $via3_span 0] \
+                                     [expr {$centre + 0.16}] [lindex $via3_span 1]
+        }
+    } else {
+        foreach centre $source_centres {
+            rect via1 [expr {$centre - 0.13}] [expr {$metal_bottom + 0.13}] \
+                      [expr {$centre + 0.13}] [expr {$stripe_split - $stripe_half - 0.13}]
+        }
+        foreach centre $drain_centres {
+            rect via1 [expr {$centre - 0.13}] [expr {$stripe_split + $stripe_half + 0.13}] \
+                      [expr {$centre + 0.13}] [expr {$metal_top - 0.13}]
+        }
+        rect metal2 [expr {[lindex $source_centres 0] - $pad / 2.0}] $metal_bottom \
+                    [expr {[lindex $source_centres end] + $pad / 2.0}] [expr {$stripe_split - $stripe_half}]
+        rect metal2 [expr {[lindex $source_centres 0] - $pad / 2.0}] [expr {$stripe_split + $stripe_half}] \
+                    [expr {[lindex $source_centres end] + $pad / 2.0}] $metal_top
     }
-    foreach centre $drain_centres {
-        rect via1 [expr {$centre - 0.13}] [expr {$stripe_split + $stripe_half + 0.13}] \
-                  [expr {$centre + 0.13}] [expr {$metal_top - 0.13}]
-    }
-    rect metal2 [expr {[lindex $source_centres 0] - $pad / 2.0}] $metal_bottom \
-                [expr {[lindex $source_centres end] + $pad / 2.0}] [expr {$stripe_split - $stripe_half}]
-    rect metal2 [expr {[lindex $source_centres 0] - $pad / 2.0}] [expr {$stripe_split + $stripe_half}] \
-                [expr {[lindex $source_centres end] + $pad / 2.0}] $metal_top
 
     # bars at both ends, G1 across S and G2 across D
     set bar_near [expr {-$extension}]
@@ -302,8 +356,11 @@ proc stack::draw {x0 y0} {
     variable ring_gap
     variable terminal
     variable strap
-    variable straps
     variable lead
+    variable source_ends
+    variable source_lane
+    variable drain_lane
+    variable side_strap
     variable gate_bus
 
     set stack_length   [expr {$row_units * $pitch + $strip}]
@@ -339,8 +396,8 @@ proc stack::draw {x0 y0} {
     set height     [expr {$drn_bottom + $terminal}]
 
     # stack rows
-    foreach base $row_base {
-        draw_row $stack_left $base $row_units
+    foreach base $row_base source_end $source_ends {
+        draw_row $stack_left $base $row_units $source_end
     }
 
     # replica units
@@ -426,30 +483,33 @@ proc stack::draw {x0 y0} {
         rect via1 [expr {$width - $ring + 0.075}] $stripe_bottom [expr {$width - 0.075}] $stripe_top
     }
 
-    # src and drn straps over the stack
-    set strap_pitch [expr {$stack_length / $straps}]
-    set src_top [expr {[lindex $row_base end] + $stripe_split - $stripe_half}]
-    set drn_bottom_row [expr {[lindex $row_base 0] + $stripe_split + $stripe_half}]
-    for {set i 0} {$i < $straps} {incr i} {
-        set centre [expr {$stack_left + 0.01 * round(100 * ($i + 0.5) * $strap_pitch)}]
-        set left  [expr {$centre - $strap / 2.0}]
-        set right [expr {$centre + $strap / 2.0}]
-        if {$i % 2 == 0} {
-            rect metal3 $left 0 $right $src_top
-            foreach base $row_base {
-                rect via2 [expr {$left + 0.06}] [expr {$base + 0.13}] \
-                          [expr {$right - 0.06}] [expr {$base + $stripe_split - $stripe_half - 0.06}]
-            }
-        } else {
-            rect metal3 $left $drn_bottom_row $right $height
-            foreach base $row_base {
-                rect via2 [expr {$left + 0.06}] [expr {$base + $stripe_split + $stripe_half + 0.06}] \
-                          [expr {$right - 0.06}] [expr {$base + $finger - 0.13}]
-            }
-        }
+    # src lanes to the left strap on metal3, drn lanes to the right on metal4
+    # Each net keeps to its own metal and its own side, so no src wire runs
+    # beside or over a drn wire. Rows 2 and 3 are turned so that like ends
+    # face each other across the row gaps.
+    set right_strap [list [expr {$width - [lindex $side_strap 1]}] \
+                          [expr {$width - [lindex $side_strap 0]}]]
+    set source_top  0
+    set drain_floor $height
+    foreach base $row_base source_end $source_ends {
+        set drain_end [expr {$source_end eq "bottom" ? "top" : "bottom"}]
+        lassign [end_span $base $source_end $source_lane] y1 y2
+        rect metal3 [lindex $side_strap 0] $y1 [expr {$stack_right + 0.1}] $y2
+        set source_top [expr {max($source_top, $y2)}]
+        lassign [end_span $base $drain_end $drain_lane] y1 y2
+        rect metal4 [expr {$stack_left - 0.1}] $y1 [lindex $right_strap 1] $y2
+        set drain_floor [expr {min($drain_floor, $y1)}]
     }
-    rect metal3 $stack_left 0 $stack_right $terminal
+    rect metal3 [lindex $side_strap 0]  0            [lindex $side_strap 1]  $source_top
+    rect metal4 [lindex $right_strap 0] $drain_floor [lindex $right_strap 1] $height
+
+    # src bar as one plate with the first lane, drn bar under metal4
+    set first_lane [lindex [end_span [lindex $row_base 0] bottom $source_lane] 1]
+    rect metal3 [lindex $side_strap 0] 0 $stack_right $first_lane
     rect metal3 $stack_left $drn_bottom $stack_right $height
+    rect metal4 $stack_left $drn_bottom [lindex $right_strap 1] $height
+    rect via3 [expr {$stack_left + 0.2}] [expr {$drn_bottom + 0.2}] \
+              [expr {$stack_right - 0.2}] [expr {$height - 0.2}]
 
     # ptap ring
     set ring_lines [list \
