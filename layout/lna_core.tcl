@@ -98,7 +98,7 @@ namespace eval stack {
     variable source_lane  {-1.67 -0.92}  ;# metal3 over the vg bus and half the row gap
     variable drain_lane   {-0.83 -0.10}  ;# metal4 over the cascode bus
     variable drain_reach  -0.48          ;# metal3 under the via3
-    variable side_strap   {1.20  4.70}   ;# from the stack's outer edge, src left, drn right
+    variable side_strap   {1.30  4.70}   ;# from the stack's outer edge, src left, drn right
 
     # -----------------------------------------------------------------------
     # Floorplan
