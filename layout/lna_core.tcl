@@ -485,8 +485,8 @@ proc stack::draw {x0 y0} {
 
     # src lanes to the left strap on metal3, drn lanes to the right on metal4
     # Each net keeps to its own metal and its own side, so no src wire runs
-    # beside or over a drn wire. Rows 2 and 3 are turned so that like ends
-    # face each other across the row gaps.
+    # over a drn wire, and lanes of the two nets are a row or the middle gap
+    # apart. Rows 2 and 3 are turned so that like ends face each other.
     set right_strap [list [expr {$width - [lindex $side_strap 1]}] \
                           [expr {$width - [lindex $side_strap 0]}]]
     set source_top  0
