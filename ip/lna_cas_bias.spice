@@ -20,11 +20,11 @@ XCdec1 ndec vss_cas sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCdec2 ndec vss_cas sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCdec3 ndec vss_cas sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 
-* decoupling damping, 3 units of 102 ohm (kit model, tt) give 34 ohm
+* decoupling damping, 2 units of 102 ohm (kit model, tt) give 51 ohm
 * The pin's 0.2 nH resonates with Cdec near 5 GHz, and above it the gate
-* would see an inductance. 34 ohm keeps the gate resistive up to 40 GHz.
+* would see an inductance. 51 ohm keeps the gate resistive up to 40 GHz
+* and K above 1.3 at ff_cold, where the resistors are low.
 XRdec1 vcas ndec vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRdec2 vcas ndec vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRdec3 vcas ndec vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 .ends lna_cas_bias

@@ -603,7 +603,7 @@ namespace eval passives {
     variable rdamp_units    14
     variable rdec_w         5.73
     variable rdec_l         0.51
-    variable rdec_units     3
+    variable rdec_units     2
 
     # The generator draws the body 0.16 um shorter than l. At l = 0.5 the
     # 0.34 um body breaks Magic's xhrpoly width rule, so 0.51 is the

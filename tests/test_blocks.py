@@ -65,7 +65,7 @@ def test_cascode_decoupling_is_damped_on_its_own_pin():
     assert cells.ports == ["vdd", "vcas", "vss", "vss_cas"]
     damping = [element for element in cells.elements if element.name.startswith("xrdec")]
     capacitors = [element for element in cells.elements if element.name.startswith("xcdec")]
-    assert len(damping) == 3 and len(capacitors) == 3
+    assert len(damping) == 2 and len(capacitors) == 3
     assert all(element.nodes == ["vcas", "ndec", "vss"] for element in damping)
     assert all(element.nodes == ["ndec", "vss_cas"] for element in capacitors)
 
