@@ -47,11 +47,16 @@ GROUND         = "0"
 
 # Nets that stay nodes of the model. Every other net is AC ground, so an
 # element from it to a node becomes a shunt (divider taps, mirror gate).
+# The package's pins are nodes, but vss stays AC ground, because the
+# fingers' bulk is taken there.
 NODES = {
     "rfin": "rfin", "ng": "ng", "rfi": "rfi", "src": "src", "drn": "drn",
     "rfout": "rfout", "vdd": "vdd", "vbond": "vbond",
     f"{CORE}.vg": "vg", f"{CORE}.vcas": "vcas", f"{CORE}.nbyp": "nbyp",
     f"{CORE}.xbias.vb": "vb", f"{CORE}.xbias_vb": "vb",
+    f"{CORE}.xcas.ndec": "ndec", f"{CORE}.xcas_ndec": "ndec",
+    "vss_cas": "vss_cas", "nvss_cas": "nvss_cas", "vss_out": "vss_out", "nvss_out": "nvss_out",
+    "vss_byp": "vss_byp", "nvss_byp": "nvss_byp",
 }
 
 # finger roles: gate, own terminal taken as drain, other diffusion
