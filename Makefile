@@ -48,39 +48,35 @@ crossings: deps layout
 	done
 	$(PYTHON) -m lenkor.crossings $(CROSSINGS_RUNS)
 
+# $command into $folder, with its log, start time and exit status
+# signoff refuses an --out folder holding files it did not write, so the
+# log waits beside the folder until the run ends.
+LOGGED_RUN = echo "\$$ $$command" > $$folder.log; \
+    started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+    $$command >> $$folder.log 2>&1; \
+    status=$$?; \
+    mkdir -p $$folder && mv $$folder.log $$folder/sim.log; \
+    echo $$started > $$folder/started; \
+    echo $$status > $$folder/status; \
+    cat $$folder/sim.log
+
 # sp and noise benches at tt for each package ground return, recorded in doc/ground_return.rst
-# Each log waits beside its run folder until the run ends, as for p1db.
 ground_return: deps layout
 	@rm -rf $(RETURN_RUNS) && mkdir -p $(RETURN_RUNS)
 	@for value in $$($(PYTHON) -m lenkor.ground_return --list); do \
 	    folder=$(RETURN_RUNS)/$$value; \
 	    command="signoff sim -j 2 --out $$folder $(CONFIG) sp noise --corner tt --at ground_return=$$value"; \
-	    echo "\$$ $$command" > $$folder.log; \
-	    started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
-	    $$command >> $$folder.log 2>&1; \
-	    status=$$?; \
-	    mkdir -p $$folder && mv $$folder.log $$folder/sim.log; \
-	    echo $$started > $$folder/started; \
-	    echo $$status > $$folder/status; \
-	    cat $$folder/sim.log; \
+	    $(LOGGED_RUN); \
 	done
 	$(PYTHON) -m lenkor.ground_return $(RETURN_RUNS)
 
 # sp bench at each corner, Touchstone files into build/touchstone
-# Each log waits beside its run folder until the run ends, as for p1db.
 touchstone: deps layout
 	@rm -rf $(TOUCHSTONE_RUNS) && mkdir -p $(TOUCHSTONE_RUNS)/runs
 	@for corner in $$($(PYTHON) -m lenkor.touchstone --list); do \
 	    folder=$(TOUCHSTONE_RUNS)/runs/$$corner; \
 	    command="signoff sim --out $$folder $(CONFIG) sp --corner $$corner"; \
-	    echo "\$$ $$command" > $$folder.log; \
-	    started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
-	    $$command >> $$folder.log 2>&1; \
-	    status=$$?; \
-	    mkdir -p $$folder && mv $$folder.log $$folder/sim.log; \
-	    echo $$started > $$folder/started; \
-	    echo $$status > $$folder/status; \
-	    cat $$folder/sim.log; \
+	    $(LOGGED_RUN); \
 	done
 	$(PYTHON) -m lenkor.touchstone $(TOUCHSTONE_RUNS)
 

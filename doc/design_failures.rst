@@ -235,3 +235,117 @@ Cause
 Fix
    Each log is written beside its run folder while the run goes and moved
    into it afterwards, as ``make p1db`` does too.
+
+16 Unstable on a package ground return
+--------------------------------------
+
+The signed-off core was put on a package model with the source coil
+returned to the board on its own and every other return of the chip through
+one pin of 0.2 nH and 0.05 ohm. The sp bench at tt, swept from 0.1 to
+40 GHz on the extracted core, gave K of -0.66 at 6.2 GHz with abs(S22) of
+1.009, so the output port was active. On the ideal ground of the earlier
+benches the same netlist had K of 1.63 or more up to 10 GHz.
+
+Cause
+   Every return of the core shared the pin: the output match's shunt
+   capacitor and the bypass carry the output and tank currents, and the
+   cascode gate's decoupling, the bias decoupling and the substrate under
+   the stack sense the pin's voltage. Each path was found by moving one
+   return at a time from the pin to the board in a copy of the run's
+   extracted netlist, at tt with 100 MHz steps, and reading the least K
+   (and mu where K hides it) as listed below.
+
+   ================================================ ========================
+   Return moved to the board                        Least K (0.1 to 10 GHz)
+   ================================================ ========================
+   none                                             -0.66 at 6.2 GHz
+   Csh, the output match's shunt capacitor          0.04 at 9.5 GHz
+   bypass damping                                   -1.02 at 5.2 GHz
+   Cdec, the cascode gate's decoupling              0.04 at 6.3 GHz
+   Cvb, the bias decoupling                         -0.67 at 6.1 GHz
+   divider foot                                     -0.66 at 6.2 GHz
+   bulk of every transistor (substrate)             -0.67, mu 0.48 at 6.8 GHz
+   every return but the bulk                        0.78 at 7.3 GHz
+   every return                                     1.23 at 10 GHz
+   ================================================ ========================
+
+   No single path is enough. Cdec and Csh carry most of the loop, the
+   substrate closes the rest, and the bypass damping also damps the pin, so
+   moving it alone made the amplifier worse.
+
+Fix
+   The core has four ground pins, each with its own down-bond. ``vss`` keeps
+   the substrate, the stack's bulk and the bias, ``vss_cas`` takes Cdec,
+   ``vss_out`` takes Csh and ``vss_byp`` takes the bypass damping. The
+   bypass and Csh cannot share ``vss``: Csh left there gave K of -0.88 at
+   5.1 GHz, and Cdec on the output's pin gave -0.94 at 6.2 GHz.
+
+17 Cascode decoupling on a pin of its own, undamped
+---------------------------------------------------
+
+With Cdec, Csh and the bypass each on a pin of 0.2 nH (and the stack's
+drain-source coupling removed from the copy), K was 1.36 or more up to
+10 GHz but fell to -2.43 at 16.7 GHz, with abs(S22) of 2.59 at 18.7 GHz.
+
+Cause
+   Cdec (4.5 pF) and the pin's 0.2 nH are in series resonance near 5 GHz,
+   and above it the cascode gate sees an inductance. A common-gate device
+   with an inductive gate shows negative resistance at its drain.
+   Returning Cdec to the stack's source instead gave the same fault at
+   16.4 GHz (K of -0.34), through Ls. A gate resistor of 3 to 10 ohm
+   between the divider and M2's gates left K at -0.63 to 0.11 near 14 GHz.
+
+Fix
+   Cdec is damped by 34 ohm in series (three res_high_po units of
+   5.73 x 0.51 um). In the same copy, 10 ohm left K at 0.52 at 16.7 GHz, and
+   20 ohm gave 1.05 at ff_cold, while 30 ohm gave 1.43 there. The input
+   match moved with the package, so Ls was raised from 0.35 to 0.55 nH,
+   which brought S11 from -8.2 to -12.1 dB at tt in the same copy.
+
+18 Drain and source straps side by side over the stack
+------------------------------------------------------
+
+The extracted core coupled drn to src by 55 fF. With the source coil this
+made the output port slightly active from about 12 to 35 GHz on an ideal
+ground (K of 0.09 at 18.6 GHz at tt), and on the package it cost K at 7 to
+8 GHz (0.79 at ff_cold, against 1.47 in a copy of the netlist without that
+capacitor).
+
+Cause
+   Each row carried a source stripe and a drain stripe on metal2 0.7 um
+   apart, and eight metal3 straps of the two nets alternated over the rows,
+   each crossing the other net's stripes.
+
+Fix
+   Each contact strip climbs only at its own end of the row, sources to
+   metal3 lanes over the vg bus and drains through via3 to metal4 lanes
+   over the cascode bus. Rows 2 and 3 are turned so that like ends face
+   each other, so only the middle gap holds one lane of each net, 1.9 um
+   apart on different metals. All source lanes leave to the left and all
+   drain lanes to the right. The coupling is now 33.9 fF. Of that, 28.7 fF
+   is the side coupling of the 128 neighbouring source and drain contact
+   strips inside the fingers (metal1 0.53 um and li 0.62 um apart), which
+   any multi-finger device has and no wiring can remove. Each strip's via
+   landing beside the neighbouring strips of the other net adds 1.9 fF a
+   net, and the lanes, straps and bars of the two nets 1.6 fF. Trimming each
+   strip's metal1 to its own landing half was measured on one row (7.2 to
+   3.3 fF) but was not drawn, because the far half of each strip would
+   carry its current through about 1.2 um of li in series with the source.
+
+19 Slips in the stack's new wiring
+----------------------------------
+
+The first extraction of the new wiring had src short of 96 diffusions and
+drn short of all 128, while vcas held 96 of them. After that was mended,
+KLayout's rule m4.5ab and Magic's met4.5b flagged the drain's metal4 strap
+0.3 um from the vcas route.
+
+Cause
+   A rectangle was given its corners in the wrong order, so a metal3 block
+   ran from the left edge across the vcas strap and shorted three rows'
+   source lanes to it. The drain strap is 3.5 um wide, and metal4 wider
+   than 3 um needs 0.4 um of space.
+
+Fix
+   The rectangle's four coordinates are given explicitly, and both side
+   straps sit 1.3 um from the stack's edges.

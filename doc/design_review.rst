@@ -9,7 +9,11 @@ Lenkor Design Review
 ----------
 
 The plan was reviewed against the specification, the kit's model files and
-the sign-off tool's manual before any circuit was designed. Every finding is
+the sign-off tool's manual before any circuit was designed. DR13 to DR19
+came from a second round on the first cut and the plan to draw it, and
+DR20 to DR26 from a third round, which ran the signed-off core on a package
+ground return and to 60 GHz and reviewed the plan of the differential
+version. Every finding is
 listed below with its failing case, its severity, the fix now in the design
 and the test or run that covers it. Tests are the pytest cases under
 ``tests/``. Runs are benches of ``signoff run signoff/lenkor.toml``, and
@@ -194,3 +198,76 @@ checks are those of ``signoff run signoff/lna_core.toml``.
        a unit at tt, so 7.3 ohm, near the 7 ohm of 1 nH against 20 pF.
      - Run ``sp`` (K from 0.1 to 10 GHz). Test
        ``test_damping_is_parallel_units_of_a_kit_width``.
+   * - DR20
+     - The extraction couples drn to src by 55 fF where their straps run
+       side by side over the stack. With Ls this makes the output port
+       slightly active from about 12 to 35 GHz on an ideal ground, which
+       the specification's K rows (to 10 GHz) cannot see.
+     - Serious
+     - The stack's drain and source wiring never run side by side, which
+       brings the coupling to 33.9 fF. Of that, 28.7 fF is the side
+       coupling of the contact strips inside the fingers, and the rest is
+       accounted for in design failure 18. The sp bench sweeps to 40 GHz
+       and prints K and abs(Delta) over 0.1 to 40 GHz as well as over
+       0.1 to 10 GHz.
+     - Rows ``k_factor_40ghz`` and ``delta_40ghz`` at every corner. Tests
+       ``test_stable_point_at_10_ghz_and_above`` and ``test_active_port``
+       on hand-computed two-ports in both port orders. ``make
+       ground_return`` at 0 nH.
+   * - DR21
+     - With the core's grounds returned through one package pin of
+       0.2 nH, the extracted core at tt has K of -0.66 at 6.2 GHz and an
+       active output port.
+     - Serious
+     - ``bench/package.spice`` returns each ground pin through its own
+       0.2 nH and 0.05 ohm, and the source coil returns to the board on its
+       own. The paths were found one at a time (design failure 16), and the
+       core has four ground pins: ``vss`` (substrate and bias),
+       ``vss_cas`` (Cdec, damped by 34 ohm in series), ``vss_out`` (Csh)
+       and ``vss_byp`` (bypass). Every bench takes the package.
+     - Rows ``k_factor_40ghz`` and ``delta_40ghz`` and every locked row on
+       the package at every corner. ``make ground_return`` records 0 to
+       1 nH (``doc/ground_return.rst``). Planted fault
+       ``cascode_decoupling_undamped.patch``. Tests
+       ``test_ground_pins_keep_their_returns_apart`` and
+       ``test_cascode_decoupling_is_damped_on_its_own_pin``.
+   * - DR22
+     - The differential version's common mode, with 0.5 nH of shared
+       ground return, has K of -0.11 and abs(Scc22) of 1.41 at 2.0 GHz and
+       as much gain as the differential mode.
+     - Serious
+     - Common-mode stability is the first step of the differential
+       version, on a common-mode half-circuit bench at the four corners
+       with 0, 0.5 and 1 nH of return. The separate ground pins of DR21
+       carry over to it.
+     - Not built yet. The differential version stands in
+       ``signoff/pending``.
+   * - DR23
+     - A balun gain left open moves the differential noise figure by 3 to
+       6 dB and the -40 dBm tone by 3 dB.
+     - Serious
+     - E-source gains of plus and minus 0.5 through 50 ohm a side, noise
+       referred to the differential EMF, a tone of 8.944 mV peak.
+     - Not built yet. Two tests are planned: two 6 dB pads read 6.00 dB
+       and a differential through reads 0 dB.
+   * - DR24
+     - Reworking ``lna_bias`` for both versions would break the signed-off
+       single-ended core.
+     - Serious
+     - The differential version gets blocks of its own wherever it
+       differs, and both configurations run in the same landing.
+     - Not built yet.
+   * - DR25
+     - Halves in rows ordered A B B A cannot be wired symmetrically, which
+       shows only as mode conversion after extraction.
+     - Serious
+     - Halves mirrored about the array's vertical centre line, or a
+       cross-quad with equal crossings. The extracted bench prints the mode
+       conversion and each net's capacitance difference between halves.
+     - Not built yet.
+   * - DR26
+     - 64 pairs a half need Lg of about 16 nH, 1.5 dB of noise figure from
+       Lg alone.
+     - Minor
+     - 96 pairs a half, chosen by a sweep at ss_hot.
+     - Not built yet.
