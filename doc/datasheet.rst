@@ -10,7 +10,9 @@ Lenkor 2.4 GHz Cascode LNA in SKY130
 
 Lenkor is a low-noise amplifier for 2.40 to 2.48 GHz in the SKY130 process,
 for the receive path of an industrial wireless sensor chip. It runs from 1.62
-to 1.98 V over -40 to 105 C and draws about 10.7 mW at 1.8 V.
+to 1.98 V over -40 to 105 C and draws about 10.4 mW at 1.8 V. It is
+unconditionally stable from 0.1 to 40 GHz on a package whose ground pins
+each return to the board through 0.2 nH.
 
 The amplifier is a single-stage cascode with inductive source degeneration,
 so Lg and Ls set the input match and the noise match together. The input
@@ -21,37 +23,45 @@ near 3.6 fF a pair. The drain tank Ld is matched to 50 ohm by a capacitive
 divider (Cser, Csh). A 20 uA reference is mirrored by a PMOS mirror into a
 replica of 8 stack pairs, whose gate drives M1 through a 15 kohm res_high_po
 feed, and the cascode gate sits on a res_high_po divider at three quarters of
-VDD. The coils are lumped models with a Q of 12 and are not drawn. Everything
+VDD. The cascode gate's decoupling, the output match's shunt capacitor and
+the supply bypass each return on a ground pin of their own, apart from the
+substrate's pin ``vss``, and the decoupling is damped by 51 ohm in series.
+The coils are lumped models with a Q of 12 and are not drawn. Everything
 else is kit devices in the drawn core ``lna_core``.
 
 The block diagram is given below.
 
 ::
 
-                   VDD (bench: 1 nH + 0.2 ohm)
+                   VDD (package: 1 nH + 0.2 ohm)
                     |              |
-                   Ld           20 pF bypass, 7.3 ohm damping
+                   Ld           20 pF bypass, 7.3 ohm damping -- vss_byp
                     |
    rfin --pad-- Lg -- Rg_est -- rfi -- Cblk --+-- vg        drn -- Cser --+-- rfout --pad-- 50 ohm
                                              |  (stack of 128 pairs)     |
-                                  Rfeed 15 kohm    cascode gate vcas    Csh
-                                             |               |           |
-    iref <-- 20 uA sink       replica 8 pairs (vb)   divider 3/4 VDD + 4.5 pF
-                                       source -- src -- Ls -- VSS
+                                  Rfeed 15 kohm    cascode gate vcas    Csh -- vss_out
+                                             |               |
+    iref <-- 20 uA sink       replica 8 pairs (vb)   divider 3/4 VDD to vss
+                                                     51 ohm + 4.5 pF -- vss_cas
+                                       source -- src -- Ls -- board
 
 2 Ports
 -------
 
 The amplifier ``lna`` (``ip/lna.spice``) has the ports below. The drawn core
-``lna_core`` adds ``rfi``, ``src`` and ``drn`` for the coils and
-``Rg_est``, which sit outside it.
+``lna_core`` has the same ground pins but ``vss_src``, and adds ``rfi``,
+``src`` and ``drn`` for the coils and ``Rg_est``, which sit outside it.
 
 ======= ========= ==========================================================
 Port    Direction Function
 ======= ========= ==========================================================
 vdd     supply    1.62 to 1.98 V, through the bond wire
-vss     ground    ground and substrate
-iref    input     bias reference, a 20 uA sink to ground
+vss     ground    substrate, the stack's bulk, bias and divider
+vss_cas ground    return of the cascode gate's decoupling
+vss_out ground    return of the output match's shunt capacitor
+vss_byp ground    return of the supply bypass
+vss_src ground    board end of the source coil Ls
+iref    input     bias reference, a 20 uA sink to vss
 rfin    input     RF input, 50 ohm, DC-blocked on chip
 rfout   output    RF output into 50 ohm, DC-blocked on chip
 rfi     core      gate side of Lg and Rg_est
@@ -79,6 +89,38 @@ Source and load impedance                       50                    ohm
 The voltage at iref is the least of the four corners (ss_cold); it is
 0.641 V at tt. The reference sink must work with 0.3 V across it.
 
+Every testbench places the amplifier in the package of
+``bench/package.spice``, given below. Node 0 of the benches is the board.
+Each ground pin costs a pad and a down-bond, and no two of them may share
+one, because a return shared with the substrate's pin makes the output
+port active (design failures 16 and 17).
+
+=================================== =============================================
+Connection                          Model
+=================================== =============================================
+vdd to the supply                   1 nH in series with 0.2 ohm
+vss, vss_cas, vss_out, vss_byp      each 0.2 nH in series with 0.05 ohm
+Source coil Ls                      returned to the board on its own
+Ports, pads, source and load        on the board
+=================================== =============================================
+
+The ground return of the four pins was swept from 0 to 1 nH by ``make
+ground_return`` (sp and noise benches at tt, extracted core, record in
+``doc/ground_return.rst``). Its figures are given below. The amplifier is
+unconditionally stable from 0.1 to 40 GHz up to 0.2 nH a pin, the largest
+return of those run, and not at 0.5 nH. Returns between 0.2 and 0.5 nH were
+not run.
+
+=========== ================== ================ ======== ======== ======= =======
+Return (nH) K, least to 40 GHz abs(Delta), most S21 (dB) S11 (dB) NF (dB) Note
+=========== ================== ================ ======== ======== ======= =======
+0           1.383              0.9961           14.22    -11.72   1.98
+0.1         1.680              0.9945           14.83    -11.37   1.97
+0.2         1.620              0.9945           15.40    -11.10   1.96    package
+0.5         -0.530             0.9945           16.90    -10.59   1.94
+1           -1.010             0.9945           19.25    -9.29    1.93
+=========== ================== ================ ======== ======== ======= =======
+
 The corners below are those of the sign-off. Mismatch is drawn at tt over
 20 fixed-seed samples.
 
@@ -97,7 +139,7 @@ ff_cold ff      1.98    -40             low       low
 Every figure in this section comes from the CI run's ``signoff run
 signoff/lenkor.toml`` (section 11). Figures marked extracted were simulated
 on the extracted netlist of the drawn core (capacitance only) with the coils,
-Rg_est, pads and bond wire around it. Figures marked schematic were
+Rg_est and pads around it, inside the package of section 3. Figures marked schematic were
 simulated on the core's schematic in the same run. The model's figures are
 in section 8.
 
@@ -107,26 +149,32 @@ specification's limit. Rows marked own are the project's.
 ================================ ============ ========= ======= ======= ======= ======= ================ ====
 Figure                           Bench        Source    tt      ss_hot  ss_cold ff_cold Limit            Unit
 ================================ ============ ========= ======= ======= ======= ======= ================ ====
-Noise figure, band maximum       noise        extracted 1.709   2.302   1.390   1.243   4.0 (3.0 at tt)  dB
-Noise figure at 2.44 GHz         noise        extracted 1.697   2.284   1.378   1.236                    dB
-Cascode noise share, 2.48 GHz    noise        extracted 4.57    5.81    4.40    3.85    10               %
-S21, band minimum                sp           extracted 15.07   14.26   15.50   15.65   12               dB
-S11, band maximum                sp           extracted -10.77  -10.71  -11.53  -10.85  -8 (-10 stretch) dB
-Rollett K, 0.1 to 10 GHz, least  sp           extracted 1.412   1.329   1.333   1.461   above 1
-abs(Delta), 0.1 to 10 GHz, most  sp           extracted 0.9946  0.9950  0.9947  0.9941  below 1
-Gain of a -40 dBm tone           tran         extracted 15.09   14.30   15.55   15.70   12               dB
-M1 drain-source voltage          bias         extracted 0.495   0.360   0.310   0.641   0.25 (own)       V
+Noise figure, band maximum       noise        extracted 1.955   2.639   1.627   1.419   4.0 (3.0 at tt)  dB
+Noise figure at 2.44 GHz         noise        extracted 1.929   2.602   1.602   1.401                    dB
+Cascode noise share, 2.48 GHz    noise        extracted 4.88    6.39    4.83    3.98    10               %
+S21, band minimum                sp           extracted 15.40   14.51   15.61   15.96   12               dB
+S11, band maximum                sp           extracted -11.10  -10.81  -11.84  -11.28  -8 (-10 stretch) dB
+S12, band maximum                sp           extracted -30.30  -30.05  -30.33  -30.64                   dB
+Rollett K, 0.1 to 10 GHz, least  sp           extracted 1.620   1.922   1.691   1.387   above 1
+abs(Delta), 0.1 to 10 GHz, most  sp           extracted 0.9945  0.9949  0.9946  0.9940  below 1
+Rollett K, 0.1 to 40 GHz, least  sp           extracted 1.620   1.922   1.691   1.387   above 1 (own)
+abs(Delta), 0.1 to 40 GHz, most  sp           extracted 0.9945  0.9949  0.9946  0.9940  below 1 (own)
+Gain of a -40 dBm tone           tran         extracted 15.43   14.58   15.69   16.04   12               dB
+M1 drain-source voltage          bias         extracted 0.495   0.360   0.309   0.641   0.25 (own)       V
 Replica drain-source voltage     bias         extracted 0.449   0.329   0.282   0.572                    V
 Voltage left at iref             bias         extracted 0.641   0.556   0.356   0.743   0.3 (own)        V
-Cascode node per pair            cascode_node extracted 3.61    3.96    4.00    3.30    2.7 to 4.5 (own) fF
-Cascode node per pair            cascode_node schematic 3.54    3.89    3.93    3.22                     fF
+Cascode node per pair            cascode_node extracted 3.50    3.88    3.88    3.16    2.7 to 4.5 (own) fF
+Cascode node per pair            cascode_node schematic 3.38    3.77    3.75    3.03                     fF
 ================================ ============ ========= ======= ======= ======= ======= ================ ====
 
 The cascode noise share is the part of the amplifier's own output noise (source
 and load resistors noiseless) that comes from the 128 cascode fingers. The
 tran and bias benches power the amplifier up and wait 600 ns. The drift of
 vg over the last 50 ns is 0.61 mV or less and that of vcas below 1 uV at
-every corner, under the 1 mV that the benches allow.
+every corner, under the 1 mV that the benches allow. The sp bench sweeps
+0.1 to 40 GHz in 10 MHz steps. K is least between 4.4 and 7.7 GHz at every
+corner and is 1.79 or more above 10 GHz, so the figures to 10 GHz and to
+40 GHz agree.
 
 The S-parameters at the four corners are plotted below (``sp`` bench,
 extracted core).
@@ -134,43 +182,46 @@ extracted core).
 .. image:: plots/s_parameters.png
    :alt: S21, S11 and S22 from 0.1 to 10 GHz at the four corners
 
+The S-parameter plot stops at 10 GHz so that the band stays readable.
+
 The noise figure in band is plotted below (``noise`` bench, extracted core).
 
 .. image:: plots/noise_figure.png
    :alt: Noise figure from 2.40 to 2.48 GHz at the four corners
 
-K and abs(Delta) are plotted below from 0.1 to 10 GHz (``sp`` bench,
-extracted core). K is least at 10 GHz, where the drain-source coupling of
-the stack's wiring and Ls form a loop.
+K and abs(Delta) are plotted below from 0.1 to 40 GHz (``sp`` bench,
+extracted core, package of section 3). The dashed line marks the 10 GHz end
+of the specification's rows, and the project's own rows hold the whole
+sweep.
 
 .. image:: plots/stability.png
-   :alt: Rollett K and abs(Delta) from 0.1 to 10 GHz at the four corners
+   :alt: Rollett K and abs(Delta) from 0.1 to 40 GHz at the four corners
 
 5 Crossings
 -----------
 
 The crossings of the ranges (fast and hot at 1.62 V, slow transistors with
 low passives, fast with high passives, and the skewed processes) were run
-once on the extracted core by ``make crossings``, outside CI. The record is
-``doc/crossings.rst``. Every binding row is met there, and the worst figures
-are given below.
+once on the extracted core in the package by ``make crossings``, outside CI.
+The record is ``doc/crossings.rst``. Every row is met there, the stretch row
+of S11 included, and the worst figures are given below.
 
 =============================== ======== ============ =========== ====
 Figure                          Worst    Crossing     Limit       Unit
 =============================== ======== ============ =========== ====
-Noise figure, band maximum      2.259    ss_hot_low   4.0         dB
-S21, band minimum               13.69    ss_hot_low   12          dB
-S11, band maximum               -9.80    ff_hot_low   -8 (-10)    dB
-Rollett K, least                1.275    ss_hot_low   above 1
+Noise figure, band maximum      2.542    fs_hot       4.0         dB
+S21, band minimum               14.20    ss_hot_low   12          dB
+S11, band maximum               -10.28   ff_hot_low   -8 (-10)    dB
+Rollett K, 0.1 to 40 GHz, least 1.506    sf_cold      above 1
 M1 drain-source voltage         0.354    fs_hot       0.25 (own)  V
 Voltage left at iref            0.556    ss_hot_low   0.3 (own)   V
 =============================== ======== ============ =========== ====
 
-S11 at ff_hot_low misses the -10 dB stretch row only, which gates nothing.
-The ``model`` bench was also run once at each crossing (``signoff sim
-crossings/lenkor_crossings.toml model``, outside CI). The model's noise
-figure stays within 0.0075 dB of the transistors' (fs_hot), and the model's
-K is 1.24 or more (ss_hot_low).
+The ``model`` bench was also run once at each crossing (``signoff sim -j 5
+--out build/crossings_model crossings/lenkor_crossings.toml model --corner``
+with the five crossings, outside CI). The model's noise figure stays within
+0.0017 dB of the transistors' (ss_hot_low), and the model's K to 10 GHz is
+1.47 or more (sf_cold).
 
 6 Mismatch
 ----------
@@ -182,24 +233,24 @@ it moves the stack's current. The spread is given below.
 ======================== ====== ====
 Figure                   Value  Unit
 ======================== ====== ====
-Least of 20 samples      9.997  mW
-Mean                     10.75  mW
-Greatest of 20 samples   11.27  mW
-Standard deviation       0.379  mW
+Least of 20 samples      9.497  mW
+Mean                     10.44  mW
+Greatest of 20 samples   11.37  mW
+Standard deviation       0.396  mW
 Specification, every one 12     mW
 ======================== ====== ====
 
-The standard deviation is 3.5% of the mean, as the architecture's budget
+The standard deviation is 3.8% of the mean, as the architecture's budget
 expected.
 
 7 Compression
 -------------
 
-The input 1 dB compression point at 2.44 GHz and tt is -9.05 dBm on the
-extracted core, well above the -22 dBm stretch row. It comes from a transient
+The input 1 dB compression point at 2.44 GHz and tt is -10.50 dBm on the
+extracted core in the package, well above the -22 dBm stretch row. It comes from a transient
 tone swept in level in one run, recorded with its netlist and every step by
 ``make p1db`` in ``doc/p1db.rst``. CI runs the same bench as a stretch row
-and reads -9.05 dBm as well. The curve is plotted below.
+and reads -10.50 dBm as well. The curve is plotted below.
 
 .. image:: plots/compression.png
    :alt: Transducer gain against available input power at tt
@@ -228,7 +279,8 @@ the same corner.
   one of the 136 islands carries its area.
 - Every other element of the netlist: pads, Lg, Rg_est, Cblk, Rfeed, Cvb,
   Ls, Ld, Cser, Csh, the bypass and its damping, the cascode divider and its
-  decoupling, the bond wire and every extracted wiring capacitor. Plain
+  decoupling and its damping, the bond wire, the down-bonds of vss_cas,
+  vss_out and vss_byp, and every extracted wiring capacitor. Plain
   values are read from the amplifier run, and each kit passive is simulated
   alone. Every resistor and coil loss makes noise at the corner's
   temperature, and the coils keep the Q that the netlist gives them (12).
@@ -236,7 +288,8 @@ the same corner.
   current density and M1's drain voltage.
 
 The PMOS mirror and the kit's body-resistance generators are left out. The
-body generators give under 0.1% of a finger's drain noise.
+body generators give under 0.1% of a finger's drain noise. The substrate's
+pin vss is taken as AC ground, because the fingers' bulk is taken there.
 
 The model's noise figure is compared at 2.44 GHz with the transistors'
 ``.noise`` of the same netlist at the same corner. The following table gives
@@ -244,30 +297,31 @@ the model's figures at each corner (``model`` bench, extracted core). The
 agreement row judges the absolute difference. The signed difference is
 printed as ``nf_model_offset_db``.
 
-================================ ======= ======= ======= ======= ========= ====
-Figure                           tt      ss_hot  ss_cold ff_cold Limit     Unit
-================================ ======= ======= ======= ======= ========= ====
-Model noise figure, 2.44 GHz     1.692   2.275   1.372   1.233   4.0 (own) dB
-Transistors' noise figure        1.697   2.284   1.378   1.236             dB
-Absolute difference              0.0057  0.0088  0.0058  0.0035  0.3       dB
-Signed difference                -0.0057 -0.0088 -0.0058 -0.0035           dB
-Model K, least, 0.1 to 10 GHz    1.389   1.297   1.305   1.445
-Model abs(Delta), most           0.9944  0.9948  0.9944  0.9939
-Cascode-node capacitance         455     500     505     417               fF
-Stack gm at 2.44 GHz             61.7    52.1    65.4    73.3              mS
-Gamma of an M1 finger            1.49    1.72    1.49    1.19
-Flicker part of M1's drain noise 9.1     4.9     10.4    18.8              %
-dNF/dQ of Lg                     -0.069  -0.081  -0.057  -0.057            dB
-dNF/dQ of Ls                     -0.0014 -0.0017 -0.0012 -0.0012           dB
-dNF/dQ of Ld                     -0.0015 -0.0020 -0.0011 -0.0010           dB
-================================ ======= ======= ======= ======= ========= ====
+================================ ======== ======== ======== ======== ========= ====
+Figure                           tt       ss_hot   ss_cold  ff_cold  Limit     Unit
+================================ ======== ======== ======== ======== ========= ====
+Model noise figure, 2.44 GHz     1.929    2.602    1.602    1.401    4.0 (own) dB
+Transistors' noise figure        1.929    2.602    1.602    1.401              dB
+Absolute difference              0.00001  0.00004  0.00089  0.00007  0.3       dB
+Signed difference                0.00001  -0.00004 0.00089  0.00007            dB
+Model K, least, 0.1 to 10 GHz    1.510    1.700    1.530    1.380
+Model abs(Delta), most           0.9943   0.9947   0.9943   0.9938
+Cascode-node capacitance         457      502      506      418                fF
+Stack gm at 2.44 GHz             61.0     51.6     64.7     72.4               mS
+Gamma of an M1 finger            1.49     1.72     1.49     1.19
+Flicker part of M1's drain noise 9.0      4.9      10.3     18.6               %
+dNF/dQ of Lg                     -0.068   -0.078   -0.057   -0.056             dB
+dNF/dQ of Ls                     -0.0023  -0.0028  -0.0021  -0.0019            dB
+dNF/dQ of Ld                     -0.0018  -0.0024  -0.0014  -0.0014            dB
+================================ ======== ======== ======== ======== ========= ====
 
-The model's K follows the ``sp`` bench's within 0.04 (section 4). Its
-cascode-node capacitance is the node's whole capacitance to AC ground, 3.56
-fF a pair at tt against 3.61 fF from the current injected in the
-``cascode_node`` bench. The Q sensitivities are per unit of Q at Q = 12. Lg
+The model's K lies 0.01 to 0.22 below the ``sp`` bench's (section 4), on
+the safe side. Its fingers' admittance is taken at 2.44 GHz and extended as
+G + jwC, and its substrate pin is AC ground. Its cascode-node capacitance is
+the node's whole capacitance to AC ground, 3.57 fF a pair at tt against
+3.50 fF from the current injected in the ``cascode_node`` bench. The Q sensitivities are per unit of Q at Q = 12. Lg
 dominates, because its loss is in series with the source, and Ls and Ld move
-the noise figure by less than 0.002 dB per unit. The noise figure against
+the noise figure by less than 0.003 dB per unit. The noise figure against
 each coil's Q is plotted below (``model`` bench, extracted core, one coil
 swept while the others stay at Q = 12).
 
@@ -288,7 +342,7 @@ The core is drawn by ``layout/lna_core.tcl`` in Magic. The stack and replica
 are painted directly, with uncontacted islands and poly bars joining the
 gates at both ends, and the resistors, MIM capacitors and PMOS mirror come
 from Magic's device generators for the kit. It is clean in the kit's KLayout
-DRC deck and in Magic's full rules, and LVS matches 313 devices and 7 ports
+DRC deck and in Magic's full rules, and LVS matches 315 devices and 10 ports
 (``signoff run signoff/lna_core.toml``). Its size is given below.
 
 ============== ======== ====
@@ -300,7 +354,35 @@ Area (signoff) 51,349   um2
 ============== ======== ====
 
 Most of the area is MIM capacitance (Cblk, Cvb, Cdec, Cser, Csh and the
-20 pF bypass). The drawn core is shown below (``make picture``).
+20 pF bypass). The ground pins leave on their own metal: vss and vdd on the
+metal5 bars along the bottom edge, vss_cas on a metal3 strap below Cdec,
+vss_out on a metal5 strap beside rfo at the top edge, and vss_byp on a
+metal3 bar under the bypass's damping. The damping units' guard rings are
+substrate taps, so vss_byp leaves them on metal2 and never touches their
+metal1.
+
+The stack's contact strips climb only at their own end of each row, the
+sources to metal3 lanes over the vg bus and the drains to metal4 lanes over
+the cascode bus, and rows 2 and 3 are turned so that like ends face each
+other. All source lanes leave to the left and all drain lanes to the right,
+so the two nets never run side by side. The extraction couples drn to src
+by 33.9 fF, which the following table accounts for (design failure 18).
+Each part was found by extracting copies of the script with one group of
+layers left out.
+
+=============================================== ===== ====
+Part of the drain-source coupling               Value Unit
+=============================================== ===== ====
+Neighbouring contact strips inside the fingers  28.7  fF
+Source landings beside drain strips             1.9   fF
+Drain landings beside source strips             1.9   fF
+Lanes, straps and bars of the two nets          1.6   fF
+Total                                           33.9  fF
+=============================================== ===== ====
+
+The contact strips' part is the side coupling of metal1 0.53 um apart and li
+0.62 um apart between 128 source and drain strips, which any multi-finger
+device has. The drawn core is shown below (``make picture``).
 
 .. image:: lna_core_layout.png
    :alt: Drawn core of the amplifier
@@ -313,19 +395,26 @@ and must turn a passing row or check into a failing one. The patches are in
 ``tests/cases/faults/`` and their first lines say that they are deliberate
 test bugs.
 
-================================= =================== ============= ============
-Fault                             File patched        Configuration Fails
-================================= =================== ============= ============
-Ls written as 3.5 nH for 0.35 nH  ip/lna_coils.spice  lenkor.toml   row s11
-Rg_est left at one finger's value ip/lna_coils.spice  lenkor.toml   row nf_model
-G2 bar pads run on to the vg bus  layout/lna_core.tcl lna_core.toml check lvs
-================================= =================== ============= ============
+==================================== ===================== ============= ===================
+Fault                                File patched          Configuration Fails
+==================================== ===================== ============= ===================
+Ls written as 5.5 nH for 0.55 nH     ip/lna_coils.spice    lenkor.toml   row s11
+Rg_est left at one finger's value    ip/lna_coils.spice    lenkor.toml   row nf_model
+Cascode decoupling's damping shorted ip/lna_cas_bias.spice lenkor.toml   row k_factor_40ghz
+                                     layout/lna_core.tcl
+G2 bar pads run on to the vg bus     layout/lna_core.tcl   lna_core.toml check lvs
+==================================== ===================== ============= ===================
 
 The second fault moves the model. With Rg_est at one finger's 163 ohm, the
 model reads 8.55 dB at tt against the transistors' 8.56 dB, both far above
 the 4.0 dB of the model's row. These two figures come from ``signoff sim
 signoff/lenkor.toml model --corner tt`` on a patched copy, run once while
-the fault was written.
+the fault was written. The third runs the vcas line on into the top plates
+of Cdec in both the schematic and the drawing, so LVS still matches and the
+damping resistors are shorted. On a patched copy (``signoff sim
+signoff/lenkor.toml sp``, run once while the fault was written) K to 40 GHz
+fell to -2.66 at tt and -3.67 at ss_hot, while K to 10 GHz stayed at 1.35
+at tt.
 
 11 Runs
 -------
@@ -334,5 +423,6 @@ The figures of sections 4, 6, 7 and 8 and the plots come from one CI run,
 ``bash .ci/run`` on a clean clone (see the README for its time), which runs
 ``signoff run`` on ``signoff/lenkor.toml`` and ``signoff/lna_core.toml``.
 The plots are drawn from that run's folders by ``make plots``
-(``lenkor/plots.py``). Section 5 comes from ``make crossings`` and section 7's
-record from ``make p1db``, both run outside CI.
+(``lenkor/plots.py``). Section 5 comes from ``make crossings``, section 7's
+record from ``make p1db`` and the ground-return table of section 3 from
+``make ground_return``, all run outside CI.

@@ -7,8 +7,9 @@ Lenkor Design Failures
 
 Each failure below is given with the run that showed it, its cause and its
 fix. Sections 1 and 2 were met on the schematic at the typical corner (tt,
-1.8 V, 27 C), sections 3 to 6 on the schematic at the corners, and the rest
-in the drawn core's DRC, LVS and extraction.
+1.8 V, 27 C), sections 3 to 6 on the schematic at the corners, sections 16
+to 18 on the extracted core in the package, and the rest in the drawn core's
+DRC, LVS and extraction and in the model.
 
 1 Gain peak below the band
 --------------------------

@@ -217,12 +217,12 @@ def stability_plot(runs: Path, corners: list[str], rows: dict) -> plt.Figure:
         axes.plot(gigahertz(frequency), np.abs(determinant(*two_port)), color=colour, linewidth=1.0,
                   linestyle="--")
 
-    # edge of the rows' range
+    # edge of the specification's rows
     edge = STABILITY_RANGE[1] / 1e9
     axes.axhline(1.0, color="tab:red", linewidth=1.2)
     axes.axvline(edge, color="0.5", linewidth=0.8, linestyle="--")
-    axes.text(edge, 0.98, f"limits apply up to {edge:g} GHz ", fontsize=8, color="0.4", ha="right",
-              va="top", transform=axes.get_xaxis_transform())
+    axes.text(edge, 0.98, f"specification's rows end at {edge:g} GHz ", fontsize=8, color="0.4",
+              ha="right", va="top", transform=axes.get_xaxis_transform())
     axes.set_xscale("log")
     axes.set_yscale("log")
     for axis in (axes.xaxis, axes.yaxis):
