@@ -135,13 +135,17 @@ def netlist_text(run: Run, layouts: dict[str, str]) -> str:
     return ", ".join(f"{name} {source}" for name, source in run.cells.described(layouts).items())
 
 
-def _opening(crossings: list[Crossing], layouts: dict[str, str]) -> list[str]:
-    runs = [run for crossing in crossings for run in crossing.runs.values()]
+def simulated_sentence(runs: list[Run], layouts: dict[str, str], section: int) -> str:
+    """What every run simulated, or where the table of the runs' cells is."""
     netlists = {netlist_text(run, layouts) for run in runs if run.cells}
     if len(netlists) == 1 and all(run.cells for run in runs):
-        simulated = f"Every run simulated {netlists.pop()}, as its cells.spice gives it."
-    else:
-        simulated = "The runs did not all simulate a known and common netlist, as section 2 shows."
+        return f"Every run simulated {netlists.pop()}, as its cells.spice gives it."
+    return f"The runs did not all simulate a known and common netlist, as section {section} shows."
+
+
+def _opening(crossings: list[Crossing], layouts: dict[str, str]) -> list[str]:
+    runs = [run for crossing in crossings for run in crossing.runs.values()]
+    simulated = simulated_sentence(runs, layouts, 2)
     return [
         *prose("The figures below were made by ``make crossings``, which runs the sp, noise and "
                 "bias benches once at each crossing with the commands below. " + simulated),

@@ -13,7 +13,8 @@ from dataclasses import dataclass, field
 from datetime import datetime
 from pathlib import Path
 
-from lenkor.crossings import RecordError, Run, netlist_text, read_run, row_names, table_rows
+from lenkor.crossings import (RecordError, Run, netlist_text, read_run, row_names, simulated_sentence,
+                              table_rows)
 from lenkor.figures import BAND, SHARE_FREQUENCY, STABILITY_RANGE, SWEEP_RANGE
 from lenkor.netlist import spice_number
 from lenkor.p1db_record import TIME_FORMAT
@@ -210,11 +211,7 @@ def stability_sentence(returns: list[Return]) -> str:
 
 def _opening(returns: list[Return], layouts: dict[str, str]) -> list[str]:
     runs = [run for found in returns for run in found.runs.values()]
-    netlists = {netlist_text(run, layouts) for run in runs if run.cells}
-    if len(netlists) == 1 and all(run.cells for run in runs):
-        simulated = f"Every run simulated {netlists.pop()}, as its cells.spice gives it."
-    else:
-        simulated = "The runs did not all simulate a known and common netlist, as section 1 shows."
+    simulated = simulated_sentence(runs, layouts, 1)
     titles = set().union(*(found.titles for found in returns))
     where = f"at {titles.pop().removeprefix('run at ')}" if len(titles) == 1 else f"at corner {CORNER}"
     commands = [found.log.command if found.log else f"(no command logged for {found.value})"
