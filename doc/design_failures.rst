@@ -297,9 +297,11 @@ Cause
    between the divider and M2's gates left K at -0.63 to 0.11 near 14 GHz.
 
 Fix
-   Cdec is damped by 34 ohm in series (three res_high_po units of
-   5.73 x 0.51 um). In the same copy, 10 ohm left K at 0.52 at 16.7 GHz, and
-   20 ohm gave 1.05 at ff_cold, while 30 ohm gave 1.43 there. The input
+   Cdec is damped by 51 ohm in series (two res_high_po units of
+   5.73 x 0.51 um). In the same copy, 10 ohm left K at 0.52 at 16.7 GHz and
+   20 ohm gave 1.05 at ff_cold. Three units (34 ohm) were drawn first, and
+   on the redrawn core's extraction they left K at 0.99 at 7.6 GHz at
+   ff_cold, where the resistors are low. Two units give 1.39 there. The input
    match moved with the package, so Ls was raised from 0.35 to 0.55 nH,
    which brought S11 from -8.2 to -12.1 dB at tt in the same copy.
 
@@ -350,3 +352,18 @@ Cause
 Fix
    The rectangle's four coordinates are given explicitly, and both side
    straps sit 1.3 um from the stack's edges.
+
+20 Bond wire written twice in the cascode-node bench
+----------------------------------------------------
+
+The first ``cascode_node`` run on the package stopped at tt with "device
+already exists" on ``lbond``, so the row had no value.
+
+Cause
+   ``lenkor/cascode_node.py`` writes its own deck around
+   ``bench/amplifier.spice`` and still carried the supply's bond wire, which
+   the package file now holds.
+
+Fix
+   The deck keeps only its supply source, reference sink and ports, and the
+   reference sink returns to vss as in the other benches.

@@ -223,7 +223,7 @@ checks are those of ``signoff run signoff/lna_core.toml``.
        0.2 nH and 0.05 ohm, and the source coil returns to the board on its
        own. The paths were found one at a time (design failure 16), and the
        core has four ground pins: ``vss`` (substrate and bias),
-       ``vss_cas`` (Cdec, damped by 34 ohm in series), ``vss_out`` (Csh)
+       ``vss_cas`` (Cdec, damped by 51 ohm in series), ``vss_out`` (Csh)
        and ``vss_byp`` (bypass). Every bench takes the package.
      - Rows ``k_factor_40ghz`` and ``delta_40ghz`` and every locked row on
        the package at every corner. ``make ground_return`` records 0 to

@@ -1,19 +1,0 @@
-* ---------------------------------------------------------------------------
-* amplifier.spice  Core at the top level with its coils
-* ---------------------------------------------------------------------------
-* The body of lna, with the core instantiated here so that probes below it
-* reach the extracted core under the same names.
-
-.include ../ip/coil.spice
-.include ../ip/lna_coils.spice
-.include ../ip/lna_core.spice
-.include ../ip/lna_stack.spice
-.include ../ip/lna_pair.spice
-.include ../ip/lna_bias.spice
-.include ../ip/lna_cas_bias.spice
-
-xcore vdd vss iref rfi src drn rfout lna_core
-xlg   rfin ng coil l={lg_coil}
-Rg    ng rfi {rg_est}
-xls   src 0 coil l={ls_coil}
-xld   vdd drn coil l={ld_coil}
