@@ -73,7 +73,7 @@ and 0.641 V at tt, so the sink must work with 0.3 V across it.
 The figures below come from one run of `bash .ci/run` on a clean clone of
 commit 2f21594 (443 s on 8 cores), which runs `signoff run` on
 `signoff/lenkor.toml` and `signoff/lna_core.toml`. The last clean-clone run,
-of commit 3e4223c, took 358 s and gave the same figures. Every bench includes
+of commit f2599af, took 397 s and gave the same figures. Every bench includes
 `bench/package.spice`: VDD through 1 nH and 0.2 ohm, each ground pin through
 0.2 nH and 0.05 ohm, and the ports, pads and source coil on the board.
 Every figure marked extracted is simulated on the extracted netlist of the
