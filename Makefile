@@ -12,7 +12,7 @@ P1DB_RUNS        := build/p1db
 TOUCHSTONE_RUNS  := build/touchstone
 RETURN_RUNS      := build/ground_return
 
-.PHONY: all check deps layout extract picture plots test signoff p1db crossings ground_return touchstone
+.PHONY: all check deps layout extract picture plots test signoff p1db crossings ground_return touchstone sizing
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -60,14 +60,30 @@ LOGGED_RUN = echo "\$$ $$command" > $$folder.log; \
     echo $$status > $$folder/status; \
     cat $$folder/sim.log
 
-# sp and noise benches at tt for each package ground return, recorded in doc/ground_return.rst
+SIZING_CONFIG := sweeps/lenkor_sizing.toml
+SIZING_RUNS   := build/sizing
+
+# differential half's pair count and current at ss_hot, with tt beside it,
+# recorded in doc/sizing.rst
+sizing: deps
+	@rm -rf $(SIZING_RUNS) && mkdir -p $(dir $(SIZING_RUNS))
+	@folder=$(SIZING_RUNS); \
+	command="signoff sim -j 1 --out $$folder $(SIZING_CONFIG) sizing --corner ss_hot,tt"; \
+	$(LOGGED_RUN)
+	$(PYTHON) -m lenkor.sizing record $(SIZING_RUNS)
+
+# package ground returns at every corner and each pin alone, recorded in doc/ground_return.rst
+# The loop reads its list on standard input, so signoff sim is given /dev/null.
 ground_return: deps layout
 	@rm -rf $(RETURN_RUNS) && mkdir -p $(RETURN_RUNS)
-	@for value in $$($(PYTHON) -m lenkor.ground_return --list); do \
-	    folder=$(RETURN_RUNS)/$$value; \
-	    command="signoff sim -j 2 --out $$folder $(CONFIG) sp noise --corner tt --at ground_return=$$value"; \
-	    $(LOGGED_RUN); \
-	done
+	@$(PYTHON) -m lenkor.ground_return --list > $(RETURN_RUNS).list
+	@while read name corner setting benches; do \
+	    folder=$(RETURN_RUNS)/$$name; \
+	    mkdir -p $$(dirname $$folder); \
+	    command="signoff sim -j 2 --out $$folder $(CONFIG) $$benches --corner $$corner --at $$setting"; \
+	    ( $(LOGGED_RUN) ) < /dev/null; \
+	done < $(RETURN_RUNS).list
+	@rm -f $(RETURN_RUNS).list
 	$(PYTHON) -m lenkor.ground_return $(RETURN_RUNS)
 
 # sp bench at each corner, Touchstone files into build/touchstone

@@ -7,6 +7,7 @@ from __future__ import annotations
 import math
 
 import numpy as np
+import skrf
 
 from lenkor.netlist import Transistor
 from lenkor.spice_output import MeasureError, Plot
@@ -21,6 +22,7 @@ SWEEP_RANGE       = (0.1e9, 40.0e9)      # Hz
 F0                = 2.44e9               # Hz
 SHARE_FREQUENCY   = 2.48e9               # Hz
 RS                = 50.0                 # ohm
+RS_DIFF           = 100.0                # ohm, differential reference
 T0                = 290.0                # K
 BOLTZMANN         = 1.380649e-23         # J/K, exact in SI
 GRID_TOLERANCE    = 1e3                  # Hz
@@ -35,6 +37,8 @@ MIN_STEPS         = 4
 DRIFT_LIMIT_MV    = 1.0
 COMPRESSION_DB    = 1.0
 TIME_TOLERANCE    = 1e-13                # s
+DB_FLOOR          = -200.0               # dB
+HARMONIC_COUNT    = 10
 
 BIAS_VOLTAGES     = {"vds_stack": "vds_stack_v", "vds_replica": "vds_replica_v", "viref": "iref_v"}
 
@@ -95,6 +99,10 @@ def decibels(magnitude):
         return 20 * np.log10(np.abs(magnitude))
 
 
+def floored_decibels(magnitude):
+    return np.maximum(decibels(magnitude), DB_FLOOR)
+
+
 def sp_figures(plot: Plot) -> dict[str, float]:
     frequency = frequency_grid(plot)
     s11, s12, s21, s22 = (plot.vector(name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
@@ -120,18 +128,88 @@ def sp_figures(plot: Plot) -> dict[str, float]:
 
 
 # ---------------------------------------------------------------------------
+# Four-port in mixed mode
+# ---------------------------------------------------------------------------
+
+FOUR_PORT       = [f"s_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
+MODE_REFERENCES = np.array([2 * RS, 2 * RS, RS / 2, RS / 2])     # ohm, d1, d2, c1, c2
+
+
+def mixed_mode(plot: Plot) -> tuple[np.ndarray, np.ndarray]:
+    """Frequency and mixed-mode S (differential 1, 2, then common 1, 2) of ports
+    rfinp 1, rfinn 2, rfoutp 3, rfoutn 4."""
+    frequency = frequency_grid(plot)
+    single = np.empty((frequency.size, 4, 4), dtype=complex)
+    for row in range(4):
+        for column in range(4):
+            single[:, row, column] = plot.vector(f"s_{row + 1}_{column + 1}")
+
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=single, z0=RS)
+    references = np.broadcast_to(MODE_REFERENCES, (frequency.size, 4))
+    network.se2gmm(p=2, z0_mm=references)
+    return frequency, network.s
+
+
+def mode_two_port(s: np.ndarray, mode: str) -> tuple[np.ndarray, ...]:
+    """S11, S12, S21, S22 of the differential ("dd") or common ("cc") mode."""
+    base = {"dd": 0, "cc": 2}[mode]
+    return (s[:, base, base], s[:, base, base + 1], s[:, base + 1, base], s[:, base + 1, base + 1])
+
+
+def sp_diff_figures(plot: Plot) -> dict[str, float]:
+    frequency, s = mixed_mode(plot)
+    band = range_points(frequency, *BAND, "sp_diff band")
+    stability = range_points(frequency, *STABILITY_RANGE, "sp_diff stability range")
+    sweep = range_points(frequency, *SWEEP_RANGE, "sp_diff sweep")
+
+    sdd11, sdd12, sdd21, sdd22 = mode_two_port(s, "dd")
+    scc21 = s[:, 3, 2]
+    sdc21 = s[:, 1, 2]
+    scd21 = s[:, 3, 0]
+
+    # An exactly symmetric schematic converts no mode, so Sdc21 and Scd21 are zero or
+    # rounding. Every magnitude in dB is floored at -200 dB rather than failing.
+    figures = {
+        "sdd21_min_db":    float(np.min(floored_decibels(sdd21[band]))),
+        "sdd11_max_db":    float(np.max(floored_decibels(sdd11[band]))),
+        "sdd22_max_db":    float(np.max(floored_decibels(sdd22[band]))),
+        "sdd12_max_db":    float(np.max(floored_decibels(sdd12[band]))),
+        "scc21_max_db":    float(np.max(floored_decibels(scc21[band]))),
+        "cm_rejection_db": float(np.min(floored_decibels(sdd21[band]) - floored_decibels(scc21[band]))),
+        "sdc21_max_db":    float(np.max(floored_decibels(sdc21[band]))),
+        "scd21_max_db":    float(np.max(floored_decibels(scd21[band]))),
+    }
+
+    # stability of each mode
+    k, delta = {}, {}
+    for mode in ("dd", "cc"):
+        two_port = mode_two_port(s, mode)
+        k[mode] = rollett_k(*two_port)
+        delta[mode] = np.abs(determinant(*two_port))
+        if not np.all(np.isfinite(k[mode][sweep])):
+            raise MeasureError(f"{plot.source}: Rollett K of mode {mode} is not finite "
+                               f"(S12 S21 is zero)")
+
+    for points, suffix in ((stability, ""), (sweep, "_40ghz")):
+        for mode in ("dd", "cc"):
+            figures[f"k_{mode}_min{suffix}"] = float(np.min(k[mode][points]))
+            figures[f"delta_{mode}_max{suffix}"] = float(np.max(delta[mode][points]))
+    return figures
+
+
+# ---------------------------------------------------------------------------
 # Noise
 # ---------------------------------------------------------------------------
 
-def noise_factor(inoise):
+def noise_factor(inoise, resistance: float = RS):
     """Noise factor from input noise referred to the source EMF."""
-    return 1 + np.asarray(inoise) ** 2 / (4 * BOLTZMANN * T0 * RS)
+    return 1 + np.asarray(inoise) ** 2 / (4 * BOLTZMANN * T0 * resistance)
 
 
-def noise_figures(plot: Plot) -> dict[str, float]:
+def noise_figures(plot: Plot, resistance: float = RS) -> dict[str, float]:
     frequency = frequency_grid(plot)
     inoise = plot.real("inoise_spectrum")
-    figure_db = 10 * np.log10(noise_factor(inoise))
+    figure_db = 10 * np.log10(noise_factor(inoise, resistance))
 
     band = range_points(frequency, *BAND, "noise band")
     centre = nearest_point(frequency, F0, "noise")
@@ -219,16 +297,48 @@ def transducer_gain_db(out: complex, emf: complex) -> float:
     return 20 * math.log10(2 * abs(out) / abs(emf))
 
 
-def available_power_dbm(emf: complex) -> float:
+def available_power_dbm(emf: complex, resistance: float = RS) -> float:
     if abs(emf) == 0:
         raise MeasureError("no tone on emf")
-    return 10 * math.log10(abs(emf) ** 2 / (8 * RS) / 1e-3)
+    return 10 * math.log10(abs(emf) ** 2 / (8 * resistance) / 1e-3)
+
+
+def harmonics(time: np.ndarray, values: np.ndarray, start: float, cycles: int) -> np.ndarray:
+    """Complex amplitudes of harmonics 1 to HARMONIC_COUNT of F0 over whole cycles from start."""
+    # Fitted to the simulator's own samples rather than to interpolated ones, because linear
+    # interpolation alone puts a second harmonic near -140 dBc on a clean sine.
+    stop = start + cycles / F0
+    inside = (time >= start - TIME_TOLERANCE) & (time <= stop + TIME_TOLERANCE)
+    phase = 2 * np.pi * F0 * (time[inside] - start)
+    columns = [np.ones(phase.size)]
+    for order in range(1, HARMONIC_COUNT + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    basis = np.column_stack(columns)
+    if phase.size < basis.shape[1] * cycles:
+        raise MeasureError(f"{phase.size} samples over {cycles} cycles are too few to fit "
+                           f"{HARMONIC_COUNT} harmonics, which needs {basis.shape[1]} a cycle")
+
+    solution, _, rank, _ = np.linalg.lstsq(basis, values[inside], rcond=None)
+    if rank != basis.shape[1]:
+        raise MeasureError(f"samples over {cycles} cycles cannot separate {HARMONIC_COUNT} harmonics")
+    return solution[1::2] - 1j * solution[2::2]
+
+
+def harmonic_dbc(time: np.ndarray, values: np.ndarray, start: float, what: str) -> float:
+    """Second harmonic against the fundamental over TONE_CYCLES from start, floored."""
+    amplitudes = np.abs(harmonics(time, values, start, TONE_CYCLES))
+    if amplitudes[0] == 0:
+        raise MeasureError(f"no tone on {what}")
+    return float(floored_decibels(amplitudes[1] / amplitudes[0]))
+
+
+def named_drifts(time, signals: dict[str, np.ndarray]) -> dict[str, float]:
+    start, stop = SETTLE_WINDOW
+    return {f"{name}_drift_mv": drift_mv(time, values, start, stop) for name, values in signals.items()}
 
 
 def settle_drifts(time, vg, vcas) -> dict[str, float]:
-    start, stop = SETTLE_WINDOW
-    return {"vg_drift_mv":   drift_mv(time, vg, start, stop),
-            "vcas_drift_mv": drift_mv(time, vcas, start, stop)}
+    return named_drifts(time, {"vg": vg, "vcas": vcas})
 
 
 def require_settled(drifts: dict[str, float], withheld: str) -> None:
@@ -274,10 +384,15 @@ def power_figures(plot: Plot) -> dict[str, float]:
     figures = settle_drifts(time, vg, vcas)
     require_settled(figures, "power_mw")
 
+    figures["power_mw"] = supply_power_mw(time, vsup, isup)
+    return figures
+
+
+def supply_power_mw(time, vsup, isup) -> float:
+    start, stop = SETTLE_WINDOW
     points, voltage = window(time, vsup, start, stop)
     _, current = window(time, isup, start, stop)
-    figures["power_mw"] = float(np.trapezoid(voltage * current, points) / (stop - start) * 1e3)
-    return figures
+    return float(np.trapezoid(voltage * current, points) / (stop - start) * 1e3)
 
 
 def bias_figures(plot: Plot) -> dict[str, float]:
@@ -297,8 +412,10 @@ def bias_figures(plot: Plot) -> dict[str, float]:
 def p1db_steps(plot: Plot) -> tuple[list[float], list[float]]:
     """Available input power (dBm) and transducer gain (dB) of each step of the sweep."""
     time = time_axis(plot)
-    out, emf = plot.real("out"), plot.real("emf")
+    return stepped_gain(time, plot.real("out"), plot.real("emf"), RS)
 
+
+def stepped_gain(time, out, emf, resistance: float) -> tuple[list[float], list[float]]:
     period = 1 / F0
     step_length = STEP_CYCLES * period
     steps = math.floor((time[-1] - TONE_START) / step_length + 1e-6) if time[-1] > TONE_START else 0
@@ -312,7 +429,7 @@ def p1db_steps(plot: Plot) -> tuple[list[float], list[float]]:
         start = TONE_START + (step + 1) * step_length - TONE_CYCLES * period
         emf_tone = tone(time, emf, F0, start, TONE_CYCLES)
         out_tone = tone(time, out, F0, start, TONE_CYCLES)
-        input_dbm.append(available_power_dbm(emf_tone))
+        input_dbm.append(available_power_dbm(emf_tone, resistance))
         gain_db.append(transducer_gain_db(out_tone, emf_tone))
     return input_dbm, gain_db
 
@@ -321,3 +438,83 @@ def p1db_figures(plot: Plot) -> dict[str, float]:
     input_dbm, gain_db = p1db_steps(plot)
     return {"p1db_in_dbm":   compression_point(input_dbm, gain_db),
             "gain_small_db": gain_db[0]}
+
+
+# ---------------------------------------------------------------------------
+# Differential benches
+# ---------------------------------------------------------------------------
+
+DIFF_DRIFTS = ("vgp", "vgn", "vcas")
+
+
+def diff_drifts(plot: Plot, time: np.ndarray) -> dict[str, float]:
+    return named_drifts(time, {name: plot.real(name) for name in DIFF_DRIFTS})
+
+
+def noise_diff_figures(plot: Plot) -> dict[str, float]:
+    return noise_figures(plot, RS_DIFF)
+
+
+def tran_diff_figures(plot: Plot) -> dict[str, float]:
+    time = time_axis(plot)
+    outp, outn, emf = (plot.real(name) for name in ("outp", "outn", "emf"))
+
+    period = 1 / F0
+    require_span(time, SETTLE_WINDOW[0], TONE_START + TONE_CYCLES * period, "tran_diff")
+    figures = diff_drifts(plot, time)
+    require_settled(figures, "every tone figure")
+
+    start = time[-1] - TONE_CYCLES * period
+    out = outp - outn
+    figures["gain_db"] = transducer_gain_db(tone(time, out, F0, start, TONE_CYCLES),
+                                            tone(time, emf, F0, start, TONE_CYCLES))
+    figures["h2_dbc"] = harmonic_dbc(time, out, start, "outp - outn")
+    figures["h2_single_dbc"] = harmonic_dbc(time, outp, start, "outp")
+    return figures
+
+
+def power_diff_figures(plot: Plot) -> dict[str, float]:
+    time = time_axis(plot)
+    require_span(time, *SETTLE_WINDOW, "power_diff")
+    figures = diff_drifts(plot, time)
+    require_settled(figures, "power_mw")
+
+    figures["power_mw"] = supply_power_mw(time, plot.real("vsup"), plot.real("isup"))
+    return figures
+
+
+def bias_diff_figures(plot: Plot) -> dict[str, float]:
+    time = time_axis(plot)
+    stop = SETTLE_WINDOW[1]
+    require_span(time, *SETTLE_WINDOW, "bias_diff")
+    figures = diff_drifts(plot, time)
+    require_settled(figures, "every bias voltage")
+
+    at_stop = {name: float(np.interp(stop, time, plot.real(name)))
+               for name in ("vds_stack_p", "vds_stack_n", "vds_replica", "viref")}
+    figures["vds_stack_v"] = min(at_stop["vds_stack_p"], at_stop["vds_stack_n"])
+    figures["vds_replica_v"] = at_stop["vds_replica"]
+    figures["iref_v"] = at_stop["viref"]
+    return figures
+
+
+def p1db_diff_figures(plot: Plot) -> dict[str, float]:
+    time = time_axis(plot)
+    out = plot.real("outp") - plot.real("outn")
+    input_dbm, gain_db = stepped_gain(time, out, plot.real("emf"), RS_DIFF)
+    return {"p1db_in_dbm":   compression_point(input_dbm, gain_db),
+            "gain_small_db": gain_db[0]}
+
+
+def balance_figures(plot: Plot) -> dict[str, float]:
+    frequency = frequency_grid(plot)
+    band = range_points(frequency, *BAND, "balance band")
+    outp, outn = plot.vector("outp")[band], plot.vector("outn")[band]
+    if np.any(outn == 0) or np.any(outp == 0):
+        raise MeasureError(f"{plot.source}: outp or outn is zero in the band")
+
+    ratio = outp / outn
+    return {
+        "gain_imbalance_db": float(np.max(np.abs(decibels(ratio)))),
+        "phase_error_deg":   float(np.max(np.degrees(np.abs(np.angle(-ratio))))),
+    }

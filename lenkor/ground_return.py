@@ -18,16 +18,27 @@ from lenkor.crossings import (RecordError, Run, netlist_text, read_run, row_name
 from lenkor.figures import BAND, SHARE_FREQUENCY, STABILITY_RANGE, SWEEP_RANGE
 from lenkor.netlist import spice_number
 from lenkor.p1db_record import TIME_FORMAT
-from lenkor.runs import (Log, ROOT, RunError, complain, config_layouts, generated_document, prose, quoted,
-                         read_log, read_status, read_text, relative, rst_table, run_folder)
+from lenkor.runs import (Log, ROOT, RunError, complain, config_corners, config_layouts, generated_document,
+                         prose, quoted, read_log, read_status, read_text, relative, rst_table)
 from lenkor.spice_output import MeasureError
 
-CONFIG    = "signoff/lenkor.toml"
-OUTPUT    = Path("doc/ground_return.rst")
-CORNER    = "tt"
-PARAMETER = "ground_return"
-RETURNS   = ("0n", "0.1n", "0.2n", "0.5n", "1n")
-DECK      = "bench/package.spice"
+CONFIG      = "signoff/lenkor.toml"
+OUTPUT      = Path("doc/ground_return.rst")
+DECK        = "bench/package.spice"
+PARAMETER   = "ground_return"
+RETURNS     = ("0n", "0.1n", "0.2n", "0.3n", "0.4n", "0.5n", "1n")
+NOMINAL     = "0.2n"
+PIN_RETURN  = "0.5n"
+PIN_CORNERS = ("tt", "ff_cold")
+TYPICAL     = "tt"
+
+# each ground pin and the parameter of its own return
+PINS = {
+    "vss":     "return_vss",
+    "vss_cas": "return_cas",
+    "vss_out": "return_out",
+    "vss_byp": "return_byp",
+}
 
 # figures of each bench, in the order of the table
 FIGURES = {
@@ -35,25 +46,38 @@ FIGURES = {
               "s21_min_db", "s11_max_db", "s12_max_db"),
     "noise": ("nf_max_db", "cascode_share_pct"),
 }
-PARAMETER_LINE = re.compile(rf"^\.param\s+{PARAMETER}\s*=\s*(\S+)", re.I)
 
 
 @dataclass
-class Return:
+class Point:
+    corner: str
     value: str
-    out: Path
+    pin: str | None = None
+    out: Path = Path()
     log: Log | None = None
     started: str = ""
     status: int | None = None
     missed_rows: list[str] | None = None
     runs: dict[str, Run] = field(default_factory=dict)
     figures: dict[str, float] = field(default_factory=dict)
-    titles: set[str] = field(default_factory=set)
     failures: list[str] = field(default_factory=list)
 
     @property
+    def parameter(self) -> str:
+        return PINS[self.pin] if self.pin else PARAMETER
+
+    @property
+    def benches(self) -> tuple[str, ...]:
+        return ("sp",) if self.pin else tuple(FIGURES)
+
+    @property
+    def name(self) -> str:
+        """Folder of the point under the runs of make ground_return."""
+        return f"{self.corner}/{self.pin}_{self.value}" if self.pin else f"{self.corner}/{self.value}"
+
+    @property
     def nanohenry(self) -> float:
-        return spice_number(self.value, PARAMETER)[0] * 1e9
+        return spice_number(self.value, self.parameter)[0] * 1e9
 
     @property
     def failed(self) -> bool:
@@ -68,18 +92,40 @@ class Return:
         return k > 1 and delta < 1
 
 
+def sweep_points(corners: list[str]) -> list[Point]:
+    return [Point(corner, value) for corner in corners for value in RETURNS]
+
+
+def pin_points() -> list[Point]:
+    return [Point(corner, PIN_RETURN, pin) for corner in PIN_CORNERS for pin in PINS]
+
+
+def lock_corners(config: str = CONFIG) -> list[str]:
+    return [corner["name"] for corner in config_corners(config)]
+
+
+def corner_conditions(config: str = CONFIG) -> dict[str, str]:
+    """Each corner's conditions as signoff writes them in a deck's title."""
+    found = {}
+    for corner in config_corners(config):
+        words = [corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
+        words += [f"{key} {corner[key]}" for key in ("res", "cap") if key in corner]
+        found[corner["name"]] = ", ".join(words)
+    return found
+
+
 # ---------------------------------------------------------------------------
 # Reading the runs
 # ---------------------------------------------------------------------------
 
-def point_folder(value: str) -> str:
+def point_folder(corner: str, parameter: str, value: str) -> str:
     # signoff names a run's folder after its corner and conditions, with
     # every other character turned into an underscore.
-    return re.sub(r"[^\w.+-]", "_", f"{CORNER} {PARAMETER}={value}")
+    return re.sub(r"[^\w.+-]", "_", f"{corner} {parameter}={value}")
 
 
-def _read_figures(found: Return, bench: str) -> None:
-    run = found.runs[bench]
+def _read_figures(point: Point, bench: str) -> None:
+    run = point.runs[bench]
     for name in FIGURES[bench]:
         text = run.figures.get(name)
         if text is None:
@@ -93,82 +139,133 @@ def _read_figures(found: Return, bench: str) -> None:
         if not math.isfinite(value):
             run.failures.append(f"{relative(run.folder / 'post.log')} gives {name} as '{text}', not a number")
             continue
-        found.figures[name] = value
+        point.figures[name] = value
 
 
-def _read_deck(found: Return, run: Run) -> None:
-    """The return that run.sp sets last, which is the one ngspice used."""
+def _deck_value(lines: list[str], parameter: str) -> str | None:
+    """The value that the deck sets last, which is the one ngspice uses."""
+    line = re.compile(rf"^\.param\s+{parameter}\s*=\s*(\S+)", re.I)
+    values = [match[1] for match in map(line.match, lines) if match]
+    return values[-1] if values else None
+
+
+def _read_deck(point: Point, run: Run, conditions: dict[str, str]) -> None:
     deck = run.folder / "run.sp"
     if not deck.is_file():
         if run.folder.is_dir():
             run.failures.append(f"{relative(deck)} is missing, so the return it ran at is not known")
         return
     lines = deck.read_text(errors="replace").splitlines()
-    if lines:
-        found.titles.add(lines[0].lstrip("* ").strip())
-    values = [match[1] for match in map(PARAMETER_LINE.match, lines) if match]
-    if not values:
-        run.failures.append(f"{relative(deck)} sets no {PARAMETER}")
-        return
-    try:
-        if spice_number(values[-1], PARAMETER)[0] != spice_number(found.value, PARAMETER)[0]:
-            run.failures.append(f"{relative(deck)} sets {PARAMETER} to {values[-1]}, not {found.value}")
-    except MeasureError as error:
-        run.failures.append(f"{relative(deck)}: {error}")
+    title = lines[0].lstrip("* ").strip() if lines else ""
+    if title != f"run at {conditions.get(point.corner)}":
+        run.failures.append(f"{relative(deck)} is titled '{title[:60]}', not a run at {point.corner}")
+
+    # A pin's run leaves every other pin at the package's own return.
+    expected = {point.parameter: point.value}
+    if point.pin:
+        expected[PARAMETER] = NOMINAL
+    for parameter, value in expected.items():
+        found = _deck_value(lines, parameter)
+        if found is None:
+            run.failures.append(f"{relative(deck)} sets no {parameter}")
+            continue
+        try:
+            if spice_number(found, parameter)[0] != spice_number(value, parameter)[0]:
+                run.failures.append(f"{relative(deck)} sets {parameter} to {found}, not {value}")
+        except MeasureError as error:
+            run.failures.append(f"{relative(deck)}: {error}")
 
 
-def _read_status(found: Return, rows: dict[str, tuple[str, bool]]) -> None:
+def _read_status(point: Point, rows: dict[str, tuple[str, bool]]) -> None:
     """Exit status of signoff sim, which is 1 wherever a row is missed."""
     try:
-        found.status = read_status(found.out / "status")
+        point.status = read_status(point.out / "status")
     except RunError as error:
-        found.failures.append(str(error))
+        point.failures.append(str(error))
     try:
-        table = table_rows(found.out / "spec" / "table.md")
+        table = table_rows(point.out / "spec" / "table.md")
     except RecordError as error:
-        found.failures.append(str(error))
+        point.failures.append(str(error))
         return
-    found.missed_rows = [rows.get(about, (about, False))[0] for about, _, _, _, status in table
-                         if not status.startswith("met") and "(stretch)" not in status]
-    if found.status and not found.missed_rows:
-        found.failures.append(f"signoff sim exited with status {found.status} with no row missed")
+
+    # A row set at typical alone binds nothing at another corner.
+    point.missed_rows = []
+    for about, _, _, _, status in table:
+        if status.startswith("met") or "(stretch)" in status:
+            continue
+        name, typical_only = rows.get(about, (about, False))
+        point.missed_rows.append(f"{name}*" if typical_only and point.corner != TYPICAL else name)
+    if point.status and not point.missed_rows:
+        point.failures.append(f"signoff sim exited with status {point.status} with no row missed")
 
 
-def read_return(value: str, out: Path, rows: dict[str, tuple[str, bool]]) -> Return:
-    found = Return(value, Path(out))
+def read_point(point: Point, runs: Path, rows: dict[str, tuple[str, bool]], conditions: dict[str, str]) -> Point:
+    point.out = Path(runs) / point.name
+    folder = point_folder(point.corner, point.parameter, point.value)
     try:
-        found.log = read_log(found.out / "sim.log")
+        point.log = read_log(point.out / "sim.log")
     except RunError as error:
-        found.failures.append(f"{error}, so the return was never run")
-        found.runs = {bench: Run(bench, run_folder(found.out, bench, point_folder(value)))
-                      for bench in FIGURES}
-        return found
+        point.failures.append(f"{error}, so the run was never made")
+        point.runs = {bench: Run(bench, point.out / "spec" / bench / folder) for bench in point.benches}
+        return point
 
     try:
-        found.started = read_text(found.out / "started", "start time")
-        datetime.strptime(found.started, TIME_FORMAT)
+        point.started = read_text(point.out / "started", "start time")
+        datetime.strptime(point.started, TIME_FORMAT)
     except RunError as error:
-        found.failures.append(str(error))
+        point.failures.append(str(error))
     except ValueError:
-        found.failures.append(f"{relative(found.out / 'started')} holds '{found.started[:30]}', not a UTC time")
-        found.started = ""
-    _read_status(found, rows)
+        point.failures.append(f"{relative(point.out / 'started')} holds '{point.started[:30]}', not a UTC time")
+        point.started = ""
+    _read_status(point, rows)
 
-    for bench in FIGURES:
-        found.runs[bench] = read_run(found.out, bench, point_folder(value))
-        _read_deck(found, found.runs[bench])
-        _read_figures(found, bench)
-    return found
+    for bench in point.benches:
+        point.runs[bench] = read_run(point.out, bench, folder)
+        _read_deck(point, point.runs[bench], conditions)
+        _read_figures(point, bench)
+    return point
 
 
-def read_returns(runs: Path, config: str = CONFIG) -> list[Return]:
-    rows = row_names(config)
-    return [read_return(value, Path(runs) / value, rows) for value in RETURNS]
+def read_points(runs: Path, config: str = CONFIG) -> tuple[list[Point], list[Point]]:
+    """Every return at every corner, and every pin alone, as make ground_return left them."""
+    rows, conditions = row_names(config), corner_conditions(config)
+    sweep = [read_point(point, runs, rows, conditions) for point in sweep_points(lock_corners(config))]
+    pins = [read_point(point, runs, rows, conditions) for point in pin_points()]
+    return sweep, pins
+
+
+# ---------------------------------------------------------------------------
+# Largest return held
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Held:
+    largest: str | None
+    stop: str | None = None
+    failed: list[Point] = field(default_factory=list)
+    unknown: list[Point] = field(default_factory=list)
+
+
+def largest_held(sweep: list[Point], corners: list[str]) -> Held:
+    """Largest return up to which every return run holds at the corners, and what stopped it."""
+    held = Held(None)
+    for value in RETURNS:
+        points = [point for point in sweep if point.value == value and point.corner in corners]
+        held.failed = [point for point in points if point.stable is False]
+        held.unknown = [point for point in points if point.stable is None]
+        if held.failed or held.unknown or not points:
+            held.stop = value
+            return held
+        held.largest = value
+    return held
 
 
 # ---------------------------------------------------------------------------
 # Writing the record
 # ---------------------------------------------------------------------------
+
+CONDITION = "K is above 1 and abs(Delta) below 1"
+
 
 def _range(limits: tuple[float, float]) -> str:
     return f"{limits[0] / 1e9:g} to {limits[1] / 1e9:g} GHz"
@@ -178,138 +275,224 @@ def _band() -> str:
     return f"{BAND[0] / 1e9:.2f} to {BAND[1] / 1e9:.2f} GHz"
 
 
-def _nanohenry(found: Return) -> str:
-    return f"{found.nanohenry:g}"
+def _nanohenry(value: str) -> str:
+    return f"{spice_number(value, PARAMETER)[0] * 1e9:g}"
 
 
 def _listed(words: list[str]) -> str:
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def stability_sentence(returns: list[Return]) -> str:
-    condition = f"K is above 1 and abs(Delta) below 1 from {_range(SWEEP_RANGE)}"
-    known = [found for found in returns if found.stable is not None]
-    stable = [found for found in known if found.stable]
-    largest = _nanohenry(max(stable, key=lambda found: found.nanohenry)) if stable else ""
-    unknown = [_nanohenry(found) for found in returns if found.stable is None]
-
-    if not known:
-        return f"No sp run completed, so the largest return at which {condition} is not known."
-    if not unknown:
-        if not stable:
-            return f"{condition} at none of the returns."
-        if len(stable) == len(returns):
-            return f"{condition} at every return, up to {largest} nH."
-        return f"The largest return at which {condition} is {largest} nH."
-
-    missing = f" The sp run at {_listed(unknown)} nH did not complete, so stability there is not known."
-    if not stable:
-        return f"{condition} at none of the returns whose sp run completed.{missing}"
-    return (f"Of the returns whose sp run completed, the largest at which {condition} is "
-            f"{largest} nH.{missing}")
+def _corners(sweep: list[Point]) -> list[str]:
+    return list(dict.fromkeys(point.corner for point in sweep))
 
 
-def _opening(returns: list[Return], layouts: dict[str, str]) -> list[str]:
-    runs = [run for found in returns for run in found.runs.values()]
-    simulated = simulated_sentence(runs, layouts, 1)
-    titles = set().union(*(found.titles for found in returns))
-    where = f"at {titles.pop().removeprefix('run at ')}" if len(titles) == 1 else f"at corner {CORNER}"
-    commands = [found.log.command if found.log else f"(no command logged for {found.value})"
-                for found in returns]
+def stability_sentence(sweep: list[Point]) -> str:
+    held = largest_held(sweep, _corners(sweep))
+    if held.stop is None:
+        return (f"At every corner, {CONDITION} from {_range(SWEEP_RANGE)} at every return run, up to "
+                f"{_nanohenry(held.largest)} nH.")
+    if held.largest is None:
+        words = ["No return holds at every corner."]
+    else:
+        words = [f"The largest return that holds at every corner is {_nanohenry(held.largest)} nH."]
+    stop = _nanohenry(held.stop)
+    if held.failed:
+        words.append(f"At {stop} nH the return fails at {_listed([point.corner for point in held.failed])}.")
+    if held.unknown:
+        words.append(f"At {stop} nH the sp run at {_listed([point.corner for point in held.unknown])} "
+                     f"did not complete, so stability there is not known.")
+    if not held.failed and not held.unknown:
+        words.append(f"The {stop} nH return was not run.")
+    return " ".join(words)
+
+
+def _next_return(held: Held) -> str:
+    if held.stop is None:
+        return "every return holds"
+    if held.failed:
+        point = held.failed[0]
+        return f"K {_figure(point, 'k_min_40ghz')}, abs(Delta) {_figure(point, 'delta_max_40ghz')}"
+    return "sp run did not complete" if held.unknown else "not run"
+
+
+def _opening(sweep: list[Point], pins: list[Point], layouts: dict[str, str]) -> list[str]:
+    points = sweep + pins
+    runs = [run for point in points for run in point.runs.values()]
+    commands = [point.log.command if point.log else f"(no command logged for {point.name})" for point in points]
     return [
         *prose(f"Each of the four ground pins of the IP (vss, vss_cas, vss_out and vss_byp) "
-                f"returns to the board through a down-bond of the package and 0.05 ohm. The "
-                f"down-bond's inductance is the parameter {PARAMETER} of {DECK}, which is set to "
-                f"{_listed([_nanohenry(found) for found in returns])} nH in turn. The figures "
-                f"below were made by ``make ground_return``, which runs the sp and noise benches once {where} "
-                f"for each return with the commands below. " + simulated),
+                f"returns to the board through a down-bond of the package and 0.05 ohm. Each "
+                f"down-bond's inductance is a parameter of {DECK} ({', '.join(PINS.values())}), "
+                f"and every one of them follows {PARAMETER} unless it is set apart."),
+        *prose(f"The figures below were made by ``make ground_return`` with the commands below. It "
+                f"runs the sp and noise benches at each corner of the specification with "
+                f"{PARAMETER} set to {_listed([_nanohenry(value) for value in RETURNS])} nH in "
+                f"turn. It then runs the sp bench at {_listed(list(PIN_CORNERS))} with one pin's "
+                f"return at {_nanohenry(PIN_RETURN)} nH and the others at {_nanohenry(NOMINAL)} nH. "
+                + simulated_sentence(runs, layouts, 1)),
         *quoted(commands),
     ]
 
 
-def _run_section(returns: list[Return], layouts: dict[str, str]) -> list[str]:
+def _label(point: Point) -> list[str]:
+    return [point.corner, point.pin or "all", _nanohenry(point.value)]
+
+
+def _run_section(sweep: list[Point], pins: list[Point], layouts: dict[str, str]) -> list[str]:
+    points = sweep + pins
     lines = ["1 Runs", "------", ""]
-    lines += prose("The following table gives each return's start time and the exit status of "
-                    "signoff sim. signoff sim exits with status 1 when a row of the specification "
-                    "is missed, and the rows missed are listed beside it.")
-    body = [[_nanohenry(found), found.started or "not known",
-             "not known" if found.status is None else str(found.status),
-             "not known" if found.missed_rows is None else " ".join(found.missed_rows) or "none"]
-            for found in returns]
-    lines += rst_table(["Return (nH)", "Started (UTC)", "Exit status", "Rows missed"], body) + [""]
+    lines += prose("The following table gives each run's folder under build/ground_return, its "
+                    "start time and the exit status of signoff sim. signoff sim exits with status 1 "
+                    "when a row of the specification is missed, and the rows missed are listed "
+                    "beside it. Each bench ran in spec/BENCH/CORNER_PARAMETER_VALUE of the folder "
+                    "(for example spec/sp/tt_ground_return_0.3n).")
+    body = [[*_label(point), point.name, point.started or "not known",
+             "not known" if point.status is None else str(point.status),
+             "not known" if point.missed_rows is None else " ".join(point.missed_rows) or "none"]
+            for point in points]
+    lines += rst_table(["Corner", "Pins", "Return (nH)", "Folder", "Started (UTC)", "Exit status",
+                        "Rows missed"], body) + [""]
+    if any(row.endswith("*") for point in points for row in point.missed_rows or []):
+        lines += prose("A row marked * is set by the specification at the typical corner alone, so "
+                        "it binds nothing at the other corners.")
 
-    lines += prose("The following table gives the run folder of each bench and the cells it "
-                    "simulated, as the folder's cells.spice gives them.")
-    body = [[_nanohenry(found), bench, relative(run.folder),
-             netlist_text(run, layouts) if run.cells else "not known"]
-            for found in returns for bench, run in found.runs.items()]
-    return lines + rst_table(["Return (nH)", "Bench", "Run folder", "Cells"], body) + [""]
+    lines += prose("The following table gives the cells that each bench simulated, as its run "
+                    "folders' cells.spice gives them.")
+    body = []
+    for bench in FIGURES:
+        groups: dict[str, list[str]] = {}
+        for point in points:
+            run = point.runs.get(bench)
+            if run is not None:
+                groups.setdefault(netlist_text(run, layouts) if run.cells else "not known", []).append(point.name)
+        most = max(groups.values(), key=len, default=[])
+        for netlist, names in groups.items():
+            where = " ".join(names) if names is not most else "all" if len(groups) == 1 else "every other"
+            body.append([bench, where, netlist])
+    return lines + rst_table(["Bench", "Runs", "Cells"], body) + [""]
 
 
-def _figure_section(returns: list[Return]) -> list[str]:
+def _figure(point: Point, name: str) -> str:
+    for run in point.runs.values():
+        if name in run.figures and name in point.figures:
+            return run.figures[name]
+    return "none"
+
+
+def _figure_section(sweep: list[Point]) -> list[str]:
     lines = ["2 Figures", "---------", ""]
     lines += prose(f"The following table gives the figures that the benches' post scripts printed "
-                    f"into the run folders' post.log of section 1. K is the least and abs(Delta) "
-                    f"the greatest from {_range(STABILITY_RANGE)} and from {_range(SWEEP_RANGE)}. "
-                    f"S21 is the least and S11, S12 and the noise figure are the greatest from "
-                    f"{_band()}. The cascode share is the cascode devices' part of the "
-                    f"amplifier's own output noise at {SHARE_FREQUENCY / 1e9:g} GHz. A figure "
+                    f"into the run folders' post.log with every pin on the same return. K is the "
+                    f"least and abs(Delta) the greatest from {_range(STABILITY_RANGE)} and from "
+                    f"{_range(SWEEP_RANGE)}. S21 is the least and S11, S12 and the noise figure are "
+                    f"the greatest from {_band()}. The cascode share is the cascode devices' part of "
+                    f"the amplifier's own output noise at {SHARE_FREQUENCY / 1e9:g} GHz. A figure "
                     f"that was not read is marked none.")
-    header = ["Return (nH)"]
+    header = ["Corner", "Return (nH)"]
     for limits in (STABILITY_RANGE, SWEEP_RANGE):
         header += [f"K to {limits[1] / 1e9:g} GHz", f"abs(Delta) to {limits[1] / 1e9:g} GHz"]
     header += ["S21 (dB)", "S11 (dB)", "S12 (dB)", "NF (dB)", "Cascode share (%)"]
+    body = [[point.corner, _nanohenry(point.value)] +
+            [_figure(point, name) for names in FIGURES.values() for name in names]
+            for point in sweep]
+    return lines + rst_table(header, body) + [""]
+
+
+def _stability_section(sweep: list[Point], pins: list[Point], conditions: dict[str, str]) -> list[str]:
+    lines = ["3 Largest return", "----------------", ""]
+    lines += prose(f"A return holds where {CONDITION} from {_range(SWEEP_RANGE)}. The following table "
+                    f"gives, at each corner, the largest return up to which every return run holds, "
+                    f"and what the sp bench gave at the next return.")
     body = []
-    for found in returns:
-        cells = [_nanohenry(found)]
-        for bench, names in FIGURES.items():
-            run = found.runs[bench]
-            cells += [run.figures[name] if name in found.figures else "none" for name in names]
+    for corner in _corners(sweep):
+        held = largest_held(sweep, [corner])
+        body.append([corner, conditions.get(corner, "not known"),
+                     "none" if held.largest is None else _nanohenry(held.largest),
+                     "none" if held.stop is None else _nanohenry(held.stop), _next_return(held)])
+    lines += rst_table(["Corner", "Conditions", "Largest return (nH)", "Next return (nH)", "At the next return"],
+                       body) + [""]
+    lines += prose(stability_sentence(sweep))
+
+    lines += prose(f"The following table gives K and abs(Delta) from {_range(SWEEP_RANGE)} with one "
+                    f"pin's return at {_nanohenry(PIN_RETURN)} nH and the others at "
+                    f"{_nanohenry(NOMINAL)} nH.")
+    header, body = ["Pin"], []
+    for corner in PIN_CORNERS:
+        header += [f"K at {corner}", f"abs(Delta) at {corner}"]
+    for pin in PINS:
+        cells = [pin]
+        for corner in PIN_CORNERS:
+            point = next(point for point in pins if point.pin == pin and point.corner == corner)
+            cells += [_figure(point, "k_min_40ghz"), _figure(point, "delta_max_40ghz")]
         body.append(cells)
-    return lines + rst_table(header, body) + [""] + prose(stability_sentence(returns))
+    lines += rst_table(header, body) + [""]
+    lines += prose(pin_sentence(pins))
+    return lines
 
 
-def _failure_section(returns: list[Return]) -> list[str]:
-    lines = ["3 Runs that failed", "------------------", ""]
-    failed = [found for found in returns if found.failed]
+def pin_sentence(pins: list[Point]) -> str:
+    states = {pin: [point.stable for point in pins if point.pin == pin] for pin in PINS}
+    failing = [pin for pin, found in states.items() if False in found]
+    holding = [pin for pin, found in states.items() if found and all(found)]
+    unknown = [f"{point.pin} at {point.corner}" for point in pins if point.stable is None]
+    words = []
+    if failing:
+        words.append(f"A return of {_nanohenry(PIN_RETURN)} nH on one pin alone fails on {_listed(failing)}.")
+    if holding:
+        words.append(f"It holds on {_listed(holding)} at {_listed(list(PIN_CORNERS))}.")
+    if unknown:
+        words.append(f"The sp run of {_listed(unknown)} did not complete.")
+    return " ".join(words)
+
+
+def _failure_section(points: list[Point]) -> list[str]:
+    lines = ["4 Runs that failed", "------------------", ""]
+    failed = [point for point in points if point.failed]
     if not failed:
         return lines + prose("Every run completed.")
-    lines += prose("The following returns gave no result, stopped with an error or left part of "
-                    "their record missing.")
+    lines += prose("The following runs gave no result, stopped with an error or left part of their "
+                    "record missing.")
     body = []
-    for found in failed:
-        body += [[_nanohenry(found), "", failure] for failure in found.failures]
-        body += [[_nanohenry(found), bench, failure]
-                 for bench, run in found.runs.items() for failure in run.failures]
-    lines += rst_table(["Return (nH)", "Bench", "Failure"], body) + [""]
-    for found in failed:
-        if found.log is not None:
-            lines += prose(f"The last lines of {relative(found.log.path)} were as follows.")
-            lines += quoted(found.log.tail())
-        for run in found.runs.values():
+    for point in failed:
+        body += [[point.name, "", failure] for failure in point.failures]
+        body += [[point.name, bench, failure] for bench, run in point.runs.items() for failure in run.failures]
+    lines += rst_table(["Run", "Bench", "Failure"], body) + [""]
+    for point in failed:
+        if point.log is not None:
+            lines += prose(f"The last lines of {relative(point.log.path)} were as follows.")
+            lines += quoted(point.log.tail())
+        for run in point.runs.values():
             if run.failures and run.tail:
                 lines += prose(f"The last lines of {relative(run.folder / 'run.log')} were as follows.")
                 lines += quoted(run.tail)
     return lines
 
 
-def render(returns: list[Return], layouts: dict[str, str]) -> str:
+def render(sweep: list[Point], pins: list[Point], layouts: dict[str, str], conditions: dict[str, str]) -> str:
     lines = [
-        *_opening(returns, layouts),
-        *_run_section(returns, layouts),
-        *_figure_section(returns),
-        *_failure_section(returns),
+        *_opening(sweep, pins, layouts),
+        *_run_section(sweep, pins, layouts),
+        *_figure_section(sweep),
+        *_stability_section(sweep, pins, conditions),
+        *_failure_section(sweep + pins),
     ]
     return generated_document("ground_return.rst", "Stability and noise against the package ground return",
                               "lenkor/ground_return.py", "the runs of make ground_return",
                               "Lenkor Package Ground Return", lines)
 
 
-def problems(returns: list[Return]) -> list[str]:
-    found = [f"{item.value}: {failure}" for item in returns for failure in item.failures]
-    found += [f"{item.value} {bench}: {failure}" for item in returns
-              for bench, run in item.runs.items() for failure in run.failures]
+def problems(points: list[Point]) -> list[str]:
+    found = [f"{point.name}: {failure}" for point in points for failure in point.failures]
+    found += [f"{point.name} {bench}: {failure}" for point in points
+              for bench, run in point.runs.items() for failure in run.failures]
     return found
+
+
+def run_list(config: str = CONFIG) -> list[str]:
+    """One run a line for make: folder, corner, setting and benches."""
+    return [f"{point.name} {point.corner} {point.parameter}={point.value} {' '.join(point.benches)}"
+            for point in sweep_points(lock_corners(config)) + pin_points()]
 
 
 # ---------------------------------------------------------------------------
@@ -319,30 +502,31 @@ def problems(returns: list[Return]) -> list[str]:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m lenkor.ground_return",
                                      description="Write the ground-return record from the runs of make ground_return.")
-    parser.add_argument("runs", nargs="?", help="folder holding one signoff folder for each return")
+    parser.add_argument("runs", nargs="?", help="folder holding one signoff folder for each run")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--output", default=str(OUTPUT))
-    parser.add_argument("--list", action="store_true", help="print the returns and stop")
+    parser.add_argument("--list", action="store_true", help="print the runs to make and stop")
     arguments = parser.parse_args(argv)
 
-    if arguments.list:
-        print(" ".join(RETURNS))
-        return 0
     try:
+        if arguments.list:
+            print("\n".join(run_list(arguments.config)))
+            return 0
         if not arguments.runs:
             raise RecordError("no run folder given")
         layouts = config_layouts(arguments.config)
-        returns = read_returns(ROOT / arguments.runs, arguments.config)
+        sweep, pins = read_points(ROOT / arguments.runs, arguments.config)
     except (RecordError, RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         complain("ground_return", str(error))
         return 1
 
     output = ROOT / arguments.output
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(render(returns, layouts))
+    output.write_text(render(sweep, pins, layouts, corner_conditions(arguments.config)))
     print(f"{relative(output)} written")
-    print(stability_sentence(returns))
-    failures = problems(returns)
+    print(stability_sentence(sweep))
+    print(pin_sentence(pins))
+    failures = problems(sweep + pins)
     for failure in failures:
         complain("ground_return", failure)
     return 1 if failures else 0

@@ -10,9 +10,11 @@ import os
 import sys
 from pathlib import Path
 
-from lenkor.figures import (BIAS_VOLTAGES, bias_figures, cascode_share, noise_figures, p1db_figures,
-                            power_figures, sp_figures, tran_figures)
-from lenkor.netlist import cascode_devices, read_netlist
+from lenkor.figures import (BIAS_VOLTAGES, FOUR_PORT, balance_figures, bias_diff_figures, bias_figures,
+                            cascode_share, noise_diff_figures, noise_figures, p1db_diff_figures, p1db_figures,
+                            power_diff_figures, power_figures, sp_diff_figures, sp_figures, tran_diff_figures,
+                            tran_figures)
+from lenkor.netlist import DIFF_WIDTH_UM, cascode_devices, diff_cascode_devices, read_netlist
 from lenkor.spice_output import MeasureError, read_plot
 
 # ---------------------------------------------------------------------------
@@ -49,13 +51,69 @@ def measure_p1db(folder: Path) -> dict[str, float]:
     return p1db_figures(read_plot(Path(folder) / "p1db.raw", ["time", "out", "emf"]))
 
 
+# ---------------------------------------------------------------------------
+# Differential benches
+# ---------------------------------------------------------------------------
+
+DIFF_BIAS = ["time", "vgp", "vgn", "vcas"]
+
+
+def measure_sp_diff(folder: Path) -> dict[str, float]:
+    return sp_diff_figures(read_plot(Path(folder) / "sp_diff.raw", ["frequency", *FOUR_PORT]))
+
+
+def measure_sp_cm(folder: Path) -> dict[str, float]:
+    return sp_figures(read_plot(Path(folder) / "sp_cm.raw",
+                                ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"]))
+
+
+def measure_noise_diff(folder: Path, pdk_root: str | Path | None = None,
+                       cascode_um: float = DIFF_WIDTH_UM) -> dict[str, float]:
+    folder = Path(folder)
+    plot = read_plot(folder / "noise_diff.raw", ["frequency", "inoise_spectrum", "onoise_spectrum"])
+    figures = noise_diff_figures(plot)
+    devices = diff_cascode_devices(read_netlist(folder / "run.sp", pdk_root), cascode_um)
+    figures["cascode_share_pct"] = cascode_share(plot, devices)
+    return figures
+
+
+def measure_tran_diff(folder: Path) -> dict[str, float]:
+    return tran_diff_figures(read_plot(Path(folder) / "tran_diff.raw",
+                                       ["time", "vgp", "vgn", "vcas", "outp", "outn", "emf"]))
+
+
+def measure_power_diff(folder: Path) -> dict[str, float]:
+    return power_diff_figures(read_plot(Path(folder) / "power_diff.raw", [*DIFF_BIAS, "vsup", "isup"]))
+
+
+def measure_bias_diff(folder: Path) -> dict[str, float]:
+    return bias_diff_figures(read_plot(Path(folder) / "power_diff.raw",
+                                       [*DIFF_BIAS, "vds_stack_p", "vds_stack_n", "vds_replica", "viref"]))
+
+
+def measure_p1db_diff(folder: Path) -> dict[str, float]:
+    return p1db_diff_figures(read_plot(Path(folder) / "p1db_diff.raw", ["time", "outp", "outn", "emf"]))
+
+
+def measure_balance(folder: Path) -> dict[str, float]:
+    return balance_figures(read_plot(Path(folder) / "balance.raw", ["frequency", "outp", "outn"]))
+
+
 BENCHES = {
-    "sp":    measure_sp,
-    "noise": measure_noise,
-    "tran":  measure_tran,
-    "power": measure_power,
-    "bias":  measure_bias,
-    "p1db":  measure_p1db,
+    "sp":         measure_sp,
+    "noise":      measure_noise,
+    "tran":       measure_tran,
+    "power":      measure_power,
+    "bias":       measure_bias,
+    "p1db":       measure_p1db,
+    "sp_diff":    measure_sp_diff,
+    "sp_cm":      measure_sp_cm,
+    "noise_diff": measure_noise_diff,
+    "tran_diff":  measure_tran_diff,
+    "power_diff": measure_power_diff,
+    "bias_diff":  measure_bias_diff,
+    "p1db_diff":  measure_p1db_diff,
+    "balance":    measure_balance,
 }
 
 

@@ -19,6 +19,9 @@ CORE_CELL         = "lna_core"
 CASCODE_GATE      = "vcas"
 CASCODE_DRAIN     = "drn"
 CASCODE_WIDTH_UM  = 320.0
+DIFF_CORE_CELL    = "lna_diff_core"
+DIFF_DRAINS       = ("drnp", "drnn")
+DIFF_WIDTH_UM     = 480.0                # 2 halves x 96 pairs x 2.5 um
 WIDTH_TOLERANCE   = 0.005
 KIT_TRANSISTOR    = re.compile(r"sky130_fd_pr__[np]fet\w*")
 KIT_PREFIX        = "sky130_"
@@ -373,39 +376,46 @@ def flatten(netlist: Netlist, elements: list[Element], path: tuple[str, ...],
                                         *nets, width, element.where), element)
 
 
-def cascode_devices(netlist: Netlist) -> list[Transistor]:
-    """Transistors in lna_core with the gate on vcas and a diffusion on drn."""
-    if CORE_CELL not in netlist.subcircuits:
-        raise MeasureError(f"netlist defines no subcircuit {CORE_CELL}")
-    core = netlist.subcircuits[CORE_CELL]
-    for net in (CASCODE_GATE, CASCODE_DRAIN):
+def cascode_devices(netlist: Netlist, cell: str = CORE_CELL, drains: tuple[str, ...] = (CASCODE_DRAIN,),
+                    expected_um: float = CASCODE_WIDTH_UM) -> list[Transistor]:
+    """Transistors in the one instance of cell with the gate on vcas and a diffusion on
+    one of drains, checked to add up to expected_um."""
+    if cell not in netlist.subcircuits:
+        raise MeasureError(f"netlist defines no subcircuit {cell}")
+    core = netlist.subcircuits[cell]
+    for net in (CASCODE_GATE, *drains):
         if net not in core.nets():
-            raise MeasureError(f"{CORE_CELL} has no net {net}")
+            raise MeasureError(f"{cell} has no net {net}")
 
     instances = []
     for event in flatten(netlist, netlist.top, (), {}, 1.0, ()):
-        if event[0] == "instance" and event[2] == CORE_CELL:
+        if event[0] == "instance" and event[2] == cell:
             instances.append(event[1:])
     if len(instances) != 1:
-        raise MeasureError(f"netlist holds {len(instances)} instances of {CORE_CELL}, expected one")
+        raise MeasureError(f"netlist holds {len(instances)} instances of {cell}, expected one")
     path, _, netmap, multiplier = instances[0]
 
     gate = _resolve(CASCODE_GATE, path, netmap, netlist.global_nets)
-    drain = _resolve(CASCODE_DRAIN, path, netmap, netlist.global_nets)
+    drain_nets = {_resolve(drain, path, netmap, netlist.global_nets) for drain in drains}
     devices = []
-    for event in flatten(netlist, core.elements, path, netmap, multiplier, (CORE_CELL,)):
+    for event in flatten(netlist, core.elements, path, netmap, multiplier, (cell,)):
         if event[0] != "transistor":
             continue
         device = event[1]
-        if device.gate == gate and drain in (device.drain, device.source):
+        if device.gate == gate and drain_nets & {device.drain, device.source}:
             devices.append(device)
 
     total = sum(device.width_um for device in devices)
-    if abs(total - CASCODE_WIDTH_UM) > WIDTH_TOLERANCE * CASCODE_WIDTH_UM:
-        raise MeasureError(f"cascode devices (gate on {CASCODE_GATE}, diffusion on {CASCODE_DRAIN}) "
+    if abs(total - expected_um) > WIDTH_TOLERANCE * expected_um:
+        raise MeasureError(f"cascode devices (gate on {CASCODE_GATE}, diffusion on {' or '.join(drains)}) "
                            f"add up to {total:.6g} um over {len(devices)} devices, "
-                           f"expected {CASCODE_WIDTH_UM:g} um within 0.5%")
+                           f"expected {expected_um:g} um within 0.5%")
     return devices
+
+
+def diff_cascode_devices(netlist: Netlist, expected_um: float = DIFF_WIDTH_UM) -> list[Transistor]:
+    """Cascode fingers of both halves of the differential core."""
+    return cascode_devices(netlist, DIFF_CORE_CELL, DIFF_DRAINS, expected_um)
 
 
 # ---------------------------------------------------------------------------

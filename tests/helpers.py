@@ -134,3 +134,56 @@ def parse_figures(stdout: str) -> dict:
         assert match, f"stray output line {line!r}"
         figures[match[1]] = float(match[2])
     return figures
+
+
+# ---------------------------------------------------------------------------
+# Four-port runs
+# ---------------------------------------------------------------------------
+
+# single-ended ports rfinp 1, rfinn 2, rfoutp 3, rfoutn 4 to modes d1, d2, c1, c2
+MIXED_MODE = np.array([[1, -1, 0, 0],
+                       [0, 0, 1, -1],
+                       [1, 1, 0, 0],
+                       [0, 0, 1, 1]]) / np.sqrt(2)
+
+
+def two_port_matrix(two_port):
+    s11, s12, s21, s22 = (np.asarray(value, dtype=complex) for value in two_port)
+    return np.moveaxis(np.array([[s11, s12], [s21, s22]]), (0, 1), (-2, -1))
+
+
+def uncoupled_halves(half_p, half_n):
+    """Four-port of two separate two-ports, p from rfinp to rfoutp and n from rfinn to rfoutn."""
+    p, n = two_port_matrix(half_p), two_port_matrix(half_n)
+    s = np.zeros(np.broadcast_shapes(p.shape, n.shape)[:-2] + (4, 4), dtype=complex)
+    for half, (first, second) in ((p, (0, 2)), (n, (1, 3))):
+        ports = [first, second]
+        for row in range(2):
+            for column in range(2):
+                s[..., ports[row], ports[column]] = half[..., row, column]
+    return s
+
+
+def from_mixed_mode(dd, cc, dc=None, cd=None):
+    """Single-ended four-port of the given mixed-mode blocks (2 x 2 each, or stacks of them)."""
+    dd, cc = np.asarray(dd, dtype=complex), np.asarray(cc, dtype=complex)
+    shape = np.broadcast_shapes(dd.shape, cc.shape)
+    zero = np.zeros(shape, dtype=complex)
+    dc = zero if dc is None else np.broadcast_to(np.asarray(dc, dtype=complex), shape)
+    cd = zero if cd is None else np.broadcast_to(np.asarray(cd, dtype=complex), shape)
+    mixed = np.block([[np.broadcast_to(dd, shape), dc], [cd, np.broadcast_to(cc, shape)]])
+    return MIXED_MODE.T @ mixed @ MIXED_MODE
+
+
+def four_port_vectors(frequency, s):
+    size = len(frequency)
+    s = np.broadcast_to(np.asarray(s, dtype=complex), (size, 4, 4))
+    vectors = {"frequency": np.asarray(frequency, dtype=complex)}
+    for row in range(4):
+        for column in range(4):
+            vectors[f"s_{row + 1}_{column + 1}"] = s[:, row, column]
+    return vectors
+
+
+def write_four_port(folder, frequency, s, name="sp_diff.raw"):
+    return write_raw(Path(folder) / name, four_port_vectors(frequency, s), "SP Analysis")
