@@ -2,9 +2,11 @@
 # Makefile  Amplifier runs at typical, tests and sign-off
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/lenkor.toml
-BENCHES := sp noise tran power model
+PYTHON       ?= python3
+CONFIG       := signoff/lenkor.toml
+BENCHES      := sp noise tran power model
+DIFF_CONFIG  := signoff/lenkor_diff.toml
+DIFF_BENCHES := sp_diff sp_cm noise_diff tran_diff power_diff
 
 CROSSINGS_CONFIG := crossings/lenkor_crossings.toml
 CROSSINGS_RUNS   := build/crossings
@@ -12,14 +14,17 @@ P1DB_RUNS        := build/p1db
 TOUCHSTONE_RUNS  := build/touchstone
 RETURN_RUNS      := build/ground_return
 
-.PHONY: all check deps layout extract picture plots test signoff p1db crossings ground_return touchstone sizing
+.PHONY: all check deps layout extract picture plots test signoff p1db p1db_diff crossings ground_return common_mode_return touchstone sizing
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# amplifier at typical, nominal sample
+# both amplifiers at typical, nominal sample
 all: deps layout
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+	@for bench in $(DIFF_BENCHES); do \
+	    signoff sim $(DIFF_CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # compression sweep at typical, recorded in doc/p1db.rst
@@ -36,6 +41,17 @@ p1db: deps layout
 	cat $(P1DB_RUNS)/sim.log; \
 	$(PYTHON) -m lenkor.p1db_record --runs $(P1DB_RUNS) --log $(P1DB_RUNS)/sim.log \
 	    --started $$started --status $$status
+
+P1DB_DIFF_RUNS := build/p1db_diff
+
+# differential compression sweep at typical, recorded in doc/p1db_diff.rst
+p1db_diff: deps
+	@rm -rf $(P1DB_DIFF_RUNS) && mkdir -p $(dir $(P1DB_DIFF_RUNS))
+	@folder=$(P1DB_DIFF_RUNS); \
+	command="signoff sim --out $$folder $(DIFF_CONFIG) p1db_diff --corner tt"; \
+	$(LOGGED_RUN); \
+	$(PYTHON) -m lenkor.p1db_record --config $(DIFF_CONFIG) --bench p1db_diff --runs $$folder \
+	    --log $$folder/sim.log --started $$started --status $$status --output doc/p1db_diff.rst
 
 # shortest benches once at each crossing of the ranges, outside CI
 crossings: deps layout
@@ -85,6 +101,22 @@ ground_return: deps layout
 	done < $(RETURN_RUNS).list
 	@rm -f $(RETURN_RUNS).list
 	$(PYTHON) -m lenkor.ground_return $(RETURN_RUNS)
+
+COMMON_RETURN_RUNS := build/common_mode_return
+
+# half circuit checked against the four-port, then its ground returns at
+# every corner, recorded in doc/common_mode_return.rst
+common_mode_return: deps
+	@rm -rf $(COMMON_RETURN_RUNS) && mkdir -p $(COMMON_RETURN_RUNS)
+	@$(PYTHON) -m lenkor.common_mode_return --list > $(COMMON_RETURN_RUNS).list
+	@while read name corner setting benches; do \
+	    folder=$(COMMON_RETURN_RUNS)/$$name; \
+	    mkdir -p $$(dirname $$folder); \
+	    command="signoff sim -j 2 --out $$folder $(DIFF_CONFIG) $$benches --corner $$corner --at $$setting"; \
+	    ( $(LOGGED_RUN) ) < /dev/null; \
+	done < $(COMMON_RETURN_RUNS).list
+	@rm -f $(COMMON_RETURN_RUNS).list
+	$(PYTHON) -m lenkor.common_mode_return $(COMMON_RETURN_RUNS)
 
 # sp bench at each corner, Touchstone files into build/touchstone
 touchstone: deps layout

@@ -8,8 +8,9 @@ Lenkor Design Failures
 Each failure below is given with the run that showed it, its cause and its
 fix. Sections 1 and 2 were met on the schematic at the typical corner (tt,
 1.8 V, 27 C), sections 3 to 6 on the schematic at the corners, sections 16
-to 18 on the extracted core in the package, and the rest in the drawn core's
-DRC, LVS and extraction and in the model.
+to 18 on the extracted core in the package, sections 21 and 22 on the
+differential schematic in the package, and the rest in the drawn core's DRC,
+LVS and extraction and in the model.
 
 1 Gain peak below the band
 --------------------------
@@ -367,3 +368,60 @@ Cause
 Fix
    The deck keeps only its supply source, reference sink and ports, and the
    reference sink returns to vss as in the other benches.
+
+21 Differential drains active above the band
+--------------------------------------------
+
+The first cut of the differential core (schematic with its wire loads,
+``sp_diff`` at tt on the package) had Kdd of -0.90 at 17 GHz and 0.80 at
+10 GHz. abs(Sdd22) rose to 1.002 from 11 to 20 GHz, while the common mode
+held. A copy without the 25 fF drain-source wire load had Kdd of 1.99 or
+more, and 12 fF still gave 0.79.
+
+Cause
+   The drain-source coupling with the source node makes each drain
+   slightly active, as in design failure 18. The single-ended core hides it
+   because its cascode gate sees the 51 ohm decoupling damping, whose loss
+   reaches M2's gate. In the differential mode vcas is a virtual ground, so
+   that loss is gone.
+
+Fix
+   Each drain has a snubber of 508 ohm and 27 fF to the supply, which is
+   lossy from 10 to 20 GHz and nearly open in band. Kdd is 1.67 or more to
+   40 GHz at the four corners, for 0.2 dB of gain. Other fixes were tried at
+   tt and ff_cold and dropped. 100 to 800 ohm between the sources gave Kdd
+   of 0.73 at best, 100 fF more on each source moved the dip down to 14 GHz
+   (-1.12), 2 ohm in series with each output gave 0.19, and a cascode gate
+   resistor per half gave 0.39, 0.99 and 0.84 at 25, 51 and 100 ohm (at
+   100 ohm the dip moved down to 3 GHz). Cross-coupled 25 fF capacitors from
+   each drain to the other half's source cancel the coupling (Kdd 1.70 at
+   ff_cold), but 12 fF gives 0.36, so they hold only while they match a
+   parasitic that is not drawn yet. A drain-to-drain snubber of 200 ohm and
+   0.3 pF gave Kdd of 5 and cost 4.5 dB of gain.
+
+22 Common-mode gain near the differential gain
+----------------------------------------------
+
+The first cut had 14.6 ohm from the supply to the drain coils' centre tap.
+At tt on the package Scc21 was 10.1 dB against Sdd21 of 15.0 dB, only 5 dB
+of rejection. Without the resistor the rejection was 2.7 dB, and at 0.5 nH
+a pin Kcc fell to 0.63 at 4.3 GHz.
+
+Cause
+   The common-mode current sees the same tank and the same output match as
+   the differential current. A resistor at the centre tap damps only the
+   tank, and the output match still loads each drain with the transformed
+   load. Resistors of 30, 60 and 120 ohm alone gave Scc21 of 8.7, 7.7 and
+   7.2 dB with about 14.6 dB of Sdd21. Csh between the outputs in place of
+   two Csh to vss_out raised Scc21 by 1.3 dB. A resistor of 5 or 10 ohm at
+   the source coils' centre, with its 24-times image under the replica,
+   gave 9.3 and 8.4 dB.
+
+Fix
+   60 ohm in parallel with 1.2 pF from the supply to the centre tap. In the
+   common mode each half sees twice this in series with its drain coil, so
+   1.2 pF nearly cancels the coil's reactance in band and the tank collapses.
+   Scc21 is 4.2 dB against 16.8 dB of Sdd21 at tt, at least 12.5 dB of
+   rejection at the four corners, with Kcc of 1.41 or more to 40 GHz at
+   0.2 nH and 1.09 or more at 0.5 nH. Its 0.33 V drop costs only M2's
+   headroom. The differential mode does not see it.

@@ -9,6 +9,7 @@ import math
 import re
 import sys
 import tomllib
+from collections.abc import Callable
 from dataclasses import dataclass, field
 from datetime import datetime
 from pathlib import Path
@@ -62,6 +63,9 @@ class Point:
     figures: dict[str, float] = field(default_factory=dict)
     failures: list[str] = field(default_factory=list)
 
+    # bench whose K and abs(Delta) to 40 GHz judge the point
+    stability_bench = "sp"
+
     @property
     def parameter(self) -> str:
         return PINS[self.pin] if self.pin else PARAMETER
@@ -79,6 +83,20 @@ class Point:
     def nanohenry(self) -> float:
         return spice_number(self.value, self.parameter)[0] * 1e9
 
+    def figure_names(self, bench: str) -> tuple[str, ...]:
+        return FIGURES[bench]
+
+    def read_run(self, bench: str, folder: str) -> Run:
+        return read_run(self.out, bench, folder)
+
+    def settings(self, bench: str) -> dict[str, str]:
+        """Parameters that the run's deck must set, and their values."""
+        # A pin's run leaves every other pin at the package's own return.
+        found = {self.parameter: self.value}
+        if self.pin:
+            found[PARAMETER] = NOMINAL
+        return found
+
     @property
     def failed(self) -> bool:
         return bool(self.failures) or any(run.failures for run in self.runs.values())
@@ -87,7 +105,8 @@ class Point:
     def stable(self) -> bool | None:
         """K above 1 and abs(Delta) below 1 to 40 GHz, or None where the sp run did not complete."""
         k, delta = self.figures.get("k_min_40ghz"), self.figures.get("delta_max_40ghz")
-        if self.failures or self.runs["sp"].failures or k is None or delta is None:
+        run = self.runs.get(self.stability_bench)
+        if self.failures or run is None or run.failures or k is None or delta is None:
             return None
         return k > 1 and delta < 1
 
@@ -126,7 +145,7 @@ def point_folder(corner: str, parameter: str, value: str) -> str:
 
 def _read_figures(point: Point, bench: str) -> None:
     run = point.runs[bench]
-    for name in FIGURES[bench]:
+    for name in point.figure_names(bench):
         text = run.figures.get(name)
         if text is None:
             if run.figures:
@@ -160,11 +179,7 @@ def _read_deck(point: Point, run: Run, conditions: dict[str, str]) -> None:
     if title != f"run at {conditions.get(point.corner)}":
         run.failures.append(f"{relative(deck)} is titled '{title[:60]}', not a run at {point.corner}")
 
-    # A pin's run leaves every other pin at the package's own return.
-    expected = {point.parameter: point.value}
-    if point.pin:
-        expected[PARAMETER] = NOMINAL
-    for parameter, value in expected.items():
+    for parameter, value in point.settings(run.bench).items():
         found = _deck_value(lines, parameter)
         if found is None:
             run.failures.append(f"{relative(deck)} sets no {parameter}")
@@ -220,7 +235,7 @@ def read_point(point: Point, runs: Path, rows: dict[str, tuple[str, bool]], cond
     _read_status(point, rows)
 
     for bench in point.benches:
-        point.runs[bench] = read_run(point.out, bench, folder)
+        point.runs[bench] = point.read_run(bench, folder)
         _read_deck(point, point.runs[bench], conditions)
         _read_figures(point, bench)
     return point
@@ -267,53 +282,54 @@ def largest_held(sweep: list[Point], corners: list[str]) -> Held:
 CONDITION = "K is above 1 and abs(Delta) below 1"
 
 
-def _range(limits: tuple[float, float]) -> str:
+def range_text(limits: tuple[float, float]) -> str:
     return f"{limits[0] / 1e9:g} to {limits[1] / 1e9:g} GHz"
 
 
-def _band() -> str:
+def band_text() -> str:
     return f"{BAND[0] / 1e9:.2f} to {BAND[1] / 1e9:.2f} GHz"
 
 
-def _nanohenry(value: str) -> str:
+def nanohenry(value: str) -> str:
     return f"{spice_number(value, PARAMETER)[0] * 1e9:g}"
 
 
-def _listed(words: list[str]) -> str:
+def listed(words: list[str]) -> str:
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def _corners(sweep: list[Point]) -> list[str]:
+def sweep_corners(sweep: list[Point]) -> list[str]:
     return list(dict.fromkeys(point.corner for point in sweep))
 
 
 def stability_sentence(sweep: list[Point]) -> str:
-    held = largest_held(sweep, _corners(sweep))
+    held = largest_held(sweep, sweep_corners(sweep))
     if held.stop is None:
-        return (f"At every corner, {CONDITION} from {_range(SWEEP_RANGE)} at every return run, up to "
-                f"{_nanohenry(held.largest)} nH.")
+        return (f"At every corner, {CONDITION} from {range_text(SWEEP_RANGE)} at every return run, up to "
+                f"{nanohenry(held.largest)} nH.")
     if held.largest is None:
         words = ["No return holds at every corner."]
     else:
-        words = [f"The largest return that holds at every corner is {_nanohenry(held.largest)} nH."]
-    stop = _nanohenry(held.stop)
+        words = [f"The largest return that holds at every corner is {nanohenry(held.largest)} nH."]
+    stop = nanohenry(held.stop)
     if held.failed:
-        words.append(f"At {stop} nH the return fails at {_listed([point.corner for point in held.failed])}.")
+        words.append(f"At {stop} nH the return fails at {listed([point.corner for point in held.failed])}.")
     if held.unknown:
-        words.append(f"At {stop} nH the sp run at {_listed([point.corner for point in held.unknown])} "
+        words.append(f"At {stop} nH the {held.unknown[0].stability_bench} run at "
+                     f"{listed([point.corner for point in held.unknown])} "
                      f"did not complete, so stability there is not known.")
     if not held.failed and not held.unknown:
         words.append(f"The {stop} nH return was not run.")
     return " ".join(words)
 
 
-def _next_return(held: Held) -> str:
+def next_return(held: Held) -> str:
     if held.stop is None:
         return "every return holds"
     if held.failed:
         point = held.failed[0]
-        return f"K {_figure(point, 'k_min_40ghz')}, abs(Delta) {_figure(point, 'delta_max_40ghz')}"
-    return "sp run did not complete" if held.unknown else "not run"
+        return f"K {figure_text(point, 'k_min_40ghz')}, abs(Delta) {figure_text(point, 'delta_max_40ghz')}"
+    return f"{held.unknown[0].stability_bench} run did not complete" if held.unknown else "not run"
 
 
 def _opening(sweep: list[Point], pins: list[Point], layouts: dict[str, str]) -> list[str]:
@@ -327,32 +343,31 @@ def _opening(sweep: list[Point], pins: list[Point], layouts: dict[str, str]) -> 
                 f"and every one of them follows {PARAMETER} unless it is set apart."),
         *prose(f"The figures below were made by ``make ground_return`` with the commands below. It "
                 f"runs the sp and noise benches at each corner of the specification with "
-                f"{PARAMETER} set to {_listed([_nanohenry(value) for value in RETURNS])} nH in "
-                f"turn. It then runs the sp bench at {_listed(list(PIN_CORNERS))} with one pin's "
-                f"return at {_nanohenry(PIN_RETURN)} nH and the others at {_nanohenry(NOMINAL)} nH. "
+                f"{PARAMETER} set to {listed([nanohenry(value) for value in RETURNS])} nH in "
+                f"turn. It then runs the sp bench at {listed(list(PIN_CORNERS))} with one pin's "
+                f"return at {nanohenry(PIN_RETURN)} nH and the others at {nanohenry(NOMINAL)} nH. "
                 + simulated_sentence(runs, layouts, 1)),
         *quoted(commands),
     ]
 
 
 def _label(point: Point) -> list[str]:
-    return [point.corner, point.pin or "all", _nanohenry(point.value)]
+    return [point.corner, point.pin or "all", nanohenry(point.value)]
 
 
-def _run_section(sweep: list[Point], pins: list[Point], layouts: dict[str, str]) -> list[str]:
-    points = sweep + pins
-    lines = ["1 Runs", "------", ""]
-    lines += prose("The following table gives each run's folder under build/ground_return, its "
-                    "start time and the exit status of signoff sim. signoff sim exits with status 1 "
-                    "when a row of the specification is missed, and the rows missed are listed "
-                    "beside it. Each bench ran in spec/BENCH/CORNER_PARAMETER_VALUE of the folder "
-                    "(for example spec/sp/tt_ground_return_0.3n).")
-    body = [[*_label(point), point.name, point.started or "not known",
+def run_tables(points: list[Point], layouts: dict[str, str], runs: str, example: str,
+               labels: list[str], label: Callable[[Point], list[str]]) -> list[str]:
+    """Each run's folder, start and status, then the cells that each bench simulated."""
+    lines = prose(f"The following table gives each run's folder under {runs}, its "
+                  f"start time and the exit status of signoff sim. signoff sim exits with status 1 "
+                  f"when a row of the specification is missed, and the rows missed are listed "
+                  f"beside it. Each bench ran in spec/BENCH/CORNER_PARAMETER_VALUE of the folder "
+                  f"(for example {example}).")
+    body = [[*label(point), point.name, point.started or "not known",
              "not known" if point.status is None else str(point.status),
              "not known" if point.missed_rows is None else " ".join(point.missed_rows) or "none"]
             for point in points]
-    lines += rst_table(["Corner", "Pins", "Return (nH)", "Folder", "Started (UTC)", "Exit status",
-                        "Rows missed"], body) + [""]
+    lines += rst_table([*labels, "Folder", "Started (UTC)", "Exit status", "Rows missed"], body) + [""]
     if any(row.endswith("*") for point in points for row in point.missed_rows or []):
         lines += prose("A row marked * is set by the specification at the typical corner alone, so "
                         "it binds nothing at the other corners.")
@@ -360,7 +375,7 @@ def _run_section(sweep: list[Point], pins: list[Point], layouts: dict[str, str])
     lines += prose("The following table gives the cells that each bench simulated, as its run "
                     "folders' cells.spice gives them.")
     body = []
-    for bench in FIGURES:
+    for bench in dict.fromkeys(bench for point in points for bench in point.benches):
         groups: dict[str, list[str]] = {}
         for point in points:
             run = point.runs.get(bench)
@@ -373,7 +388,13 @@ def _run_section(sweep: list[Point], pins: list[Point], layouts: dict[str, str])
     return lines + rst_table(["Bench", "Runs", "Cells"], body) + [""]
 
 
-def _figure(point: Point, name: str) -> str:
+def _run_section(sweep: list[Point], pins: list[Point], layouts: dict[str, str]) -> list[str]:
+    return ["1 Runs", "------", "",
+            *run_tables(sweep + pins, layouts, "build/ground_return", "spec/sp/tt_ground_return_0.3n",
+                        ["Corner", "Pins", "Return (nH)"], _label)]
+
+
+def figure_text(point: Point, name: str) -> str:
     for run in point.runs.values():
         if name in run.figures and name in point.figures:
             return run.figures[name]
@@ -384,39 +405,32 @@ def _figure_section(sweep: list[Point]) -> list[str]:
     lines = ["2 Figures", "---------", ""]
     lines += prose(f"The following table gives the figures that the benches' post scripts printed "
                     f"into the run folders' post.log with every pin on the same return. K is the "
-                    f"least and abs(Delta) the greatest from {_range(STABILITY_RANGE)} and from "
-                    f"{_range(SWEEP_RANGE)}. S21 is the least and S11, S12 and the noise figure are "
-                    f"the greatest from {_band()}. The cascode share is the cascode devices' part of "
+                    f"least and abs(Delta) the greatest from {range_text(STABILITY_RANGE)} and from "
+                    f"{range_text(SWEEP_RANGE)}. S21 is the least and S11, S12 and the noise figure are "
+                    f"the greatest from {band_text()}. The cascode share is the cascode devices' part of "
                     f"the amplifier's own output noise at {SHARE_FREQUENCY / 1e9:g} GHz. A figure "
                     f"that was not read is marked none.")
     header = ["Corner", "Return (nH)"]
     for limits in (STABILITY_RANGE, SWEEP_RANGE):
         header += [f"K to {limits[1] / 1e9:g} GHz", f"abs(Delta) to {limits[1] / 1e9:g} GHz"]
     header += ["S21 (dB)", "S11 (dB)", "S12 (dB)", "NF (dB)", "Cascode share (%)"]
-    body = [[point.corner, _nanohenry(point.value)] +
-            [_figure(point, name) for names in FIGURES.values() for name in names]
+    body = [[point.corner, nanohenry(point.value)] +
+            [figure_text(point, name) for names in FIGURES.values() for name in names]
             for point in sweep]
     return lines + rst_table(header, body) + [""]
 
 
 def _stability_section(sweep: list[Point], pins: list[Point], conditions: dict[str, str]) -> list[str]:
     lines = ["3 Largest return", "----------------", ""]
-    lines += prose(f"A return holds where {CONDITION} from {_range(SWEEP_RANGE)}. The following table "
+    lines += prose(f"A return holds where {CONDITION} from {range_text(SWEEP_RANGE)}. The following table "
                     f"gives, at each corner, the largest return up to which every return run holds, "
                     f"and what the sp bench gave at the next return.")
-    body = []
-    for corner in _corners(sweep):
-        held = largest_held(sweep, [corner])
-        body.append([corner, conditions.get(corner, "not known"),
-                     "none" if held.largest is None else _nanohenry(held.largest),
-                     "none" if held.stop is None else _nanohenry(held.stop), _next_return(held)])
-    lines += rst_table(["Corner", "Conditions", "Largest return (nH)", "Next return (nH)", "At the next return"],
-                       body) + [""]
+    lines += corner_table(sweep, conditions)
     lines += prose(stability_sentence(sweep))
 
-    lines += prose(f"The following table gives K and abs(Delta) from {_range(SWEEP_RANGE)} with one "
-                    f"pin's return at {_nanohenry(PIN_RETURN)} nH and the others at "
-                    f"{_nanohenry(NOMINAL)} nH.")
+    lines += prose(f"The following table gives K and abs(Delta) from {range_text(SWEEP_RANGE)} with one "
+                    f"pin's return at {nanohenry(PIN_RETURN)} nH and the others at "
+                    f"{nanohenry(NOMINAL)} nH.")
     header, body = ["Pin"], []
     for corner in PIN_CORNERS:
         header += [f"K at {corner}", f"abs(Delta) at {corner}"]
@@ -424,11 +438,23 @@ def _stability_section(sweep: list[Point], pins: list[Point], conditions: dict[s
         cells = [pin]
         for corner in PIN_CORNERS:
             point = next(point for point in pins if point.pin == pin and point.corner == corner)
-            cells += [_figure(point, "k_min_40ghz"), _figure(point, "delta_max_40ghz")]
+            cells += [figure_text(point, "k_min_40ghz"), figure_text(point, "delta_max_40ghz")]
         body.append(cells)
     lines += rst_table(header, body) + [""]
     lines += prose(pin_sentence(pins))
     return lines
+
+
+def corner_table(sweep: list[Point], conditions: dict[str, str]) -> list[str]:
+    """Largest return held at each corner and what stopped it."""
+    body = []
+    for corner in sweep_corners(sweep):
+        held = largest_held(sweep, [corner])
+        body.append([corner, conditions.get(corner, "not known"),
+                     "none" if held.largest is None else nanohenry(held.largest),
+                     "none" if held.stop is None else nanohenry(held.stop), next_return(held)])
+    return rst_table(["Corner", "Conditions", "Largest return (nH)", "Next return (nH)", "At the next return"],
+                     body) + [""]
 
 
 def pin_sentence(pins: list[Point]) -> str:
@@ -438,16 +464,17 @@ def pin_sentence(pins: list[Point]) -> str:
     unknown = [f"{point.pin} at {point.corner}" for point in pins if point.stable is None]
     words = []
     if failing:
-        words.append(f"A return of {_nanohenry(PIN_RETURN)} nH on one pin alone fails on {_listed(failing)}.")
+        words.append(f"A return of {nanohenry(PIN_RETURN)} nH on one pin alone fails on {listed(failing)}.")
     if holding:
-        words.append(f"It holds on {_listed(holding)} at {_listed(list(PIN_CORNERS))}.")
+        words.append(f"It holds on {listed(holding)} at {listed(list(PIN_CORNERS))}.")
     if unknown:
-        words.append(f"The sp run of {_listed(unknown)} did not complete.")
+        words.append(f"The sp run of {listed(unknown)} did not complete.")
     return " ".join(words)
 
 
-def _failure_section(points: list[Point]) -> list[str]:
-    lines = ["4 Runs that failed", "------------------", ""]
+def failure_section(points: list[Point], number: int) -> list[str]:
+    heading = f"{number} Runs that failed"
+    lines = [heading, "-" * len(heading), ""]
     failed = [point for point in points if point.failed]
     if not failed:
         return lines + prose("Every run completed.")
@@ -475,7 +502,7 @@ def render(sweep: list[Point], pins: list[Point], layouts: dict[str, str], condi
         *_run_section(sweep, pins, layouts),
         *_figure_section(sweep),
         *_stability_section(sweep, pins, conditions),
-        *_failure_section(sweep + pins),
+        *failure_section(sweep + pins, 4),
     ]
     return generated_document("ground_return.rst", "Stability and noise against the package ground return",
                               "lenkor/ground_return.py", "the runs of make ground_return",
@@ -489,10 +516,14 @@ def problems(points: list[Point]) -> list[str]:
     return found
 
 
-def run_list(config: str = CONFIG) -> list[str]:
+def run_lines(points: list[Point]) -> list[str]:
     """One run a line for make: folder, corner, setting and benches."""
     return [f"{point.name} {point.corner} {point.parameter}={point.value} {' '.join(point.benches)}"
-            for point in sweep_points(lock_corners(config)) + pin_points()]
+            for point in points]
+
+
+def run_list(config: str = CONFIG) -> list[str]:
+    return run_lines(sweep_points(lock_corners(config)) + pin_points())
 
 
 # ---------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# p1db_record.py  Compression sweep record written from make p1db
+# p1db_record.py  Compression sweep records of make p1db and p1db_diff
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -10,24 +10,85 @@ import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime
 from pathlib import Path
+from typing import Callable
 
-from lenkor.figures import (COMPRESSION_DB, F0, RS, STEP_CYCLES, TONE_CYCLES, TONE_START,
-                            p1db_figures, p1db_steps)
+import numpy as np
+
+from lenkor.figures import (COMPRESSION_DB, F0, RS, RS_DIFF, STEP_CYCLES, TONE_CYCLES, TONE_START,
+                            p1db_diff_figures, p1db_figures, p1db_steps, stepped_gain, time_axis)
 from lenkor.runs import (Cells, Log, ROOT, RunError, complain, config_corners, config_layouts,
                          generated_document, prose, quoted, read_log, relative, row_about, rst_table,
                          run_cells, run_folder, table_line)
-from lenkor.spice_output import MeasureError, read_plot
+from lenkor.spice_output import MeasureError, Plot, read_plot
 
-CONFIG       = "signoff/lenkor.toml"
 BENCH        = "p1db"
 ROW          = "p1db_stretch"
-OUTPUT       = Path("doc/p1db.rst")
-VECTORS      = ["time", "out", "emf"]
 TIME_FORMAT  = "%Y-%m-%dT%H:%M:%SZ"
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def p1db_diff_steps(plot: Plot) -> tuple[list[float], list[float]]:
+    out = plot.real("outp") - plot.real("outn")
+    return stepped_gain(time_axis(plot), out, plot.real("emf"), RS_DIFF)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    bench: str
+    config: str
+    vectors: list[str]
+    steps: Callable[[Plot], tuple[list[float], list[float]]]
+    figures: Callable[[Plot], dict[str, float]]
+    title: str
+    description: str
+    source: str
+    load: str
+    surroundings: str
+
+    @property
+    def raw(self) -> str:
+        return f"{self.bench}.raw"
+
+    @property
+    def target(self) -> str:
+        return f"make {self.bench}"
+
+
+SWEEPS = {
+    "p1db": Sweep(
+        bench        = "p1db",
+        config       = "signoff/lenkor.toml",
+        vectors      = ["time", "out", "emf"],
+        steps        = p1db_steps,
+        figures      = p1db_figures,
+        title        = "Lenkor Input Compression",
+        description  = "Input compression sweep of the amplifier",
+        source       = f"a {RS:g} ohm source",
+        load         = f"the {RS:g} ohm load",
+        surroundings = "The coils, Rg_est, pads, source and load around the core are the bench's own."),
+    "p1db_diff": Sweep(
+        bench        = "p1db_diff",
+        config       = "signoff/lenkor_diff.toml",
+        vectors      = ["time", "outp", "outn", "emf"],
+        steps        = p1db_diff_steps,
+        figures      = p1db_diff_figures,
+        title        = "Lenkor Differential Input Compression",
+        description  = "Input compression sweep of the differential amplifier",
+        source       = (f"a {RS_DIFF:g} ohm differential source, split into two opposite halves "
+                        "by an ideal balun,"),
+        load         = (f"the {RS_DIFF:g} ohm differential load ({RS:g} ohm on each output), "
+                        "taken on the difference of the two outputs"),
+        surroundings = ("The coils, gate resistors, package, balun, source and load around the core "
+                        "are the bench's own.")),
+}
 
 
 @dataclass
 class Record:
+    sweep: Sweep
     runs: Path
     log_path: Path
     started: str
@@ -52,12 +113,13 @@ class Record:
 
 def _find_corner(record: Record, corners: list[dict]) -> None:
     """The one corner that the run folder holds a run of."""
-    bench_folder = Path(record.runs) / "spec" / BENCH
+    bench = record.sweep.bench
+    bench_folder = Path(record.runs) / "spec" / bench
     found = [corner for corner in corners
-             if run_folder(record.runs, BENCH, corner["name"]).is_dir()]
+             if run_folder(record.runs, bench, corner["name"]).is_dir()]
     if len(found) == 1:
         record.corner = found[0]
-        record.folder = run_folder(record.runs, BENCH, found[0]["name"])
+        record.folder = run_folder(record.runs, bench, found[0]["name"])
     elif found:
         names = ", ".join(corner["name"] for corner in found)
         record.failures.append(f"{relative(bench_folder)} holds runs at several corners ({names})")
@@ -76,8 +138,12 @@ def _read_verdict(record: Record, config: str) -> None:
         record.verdict_missing = f"{relative(record.table)} holds no line for row {ROW}"
 
 
-def read_record(runs: Path, log: Path, started: str, status: int, config: str = CONFIG) -> Record:
-    record = Record(Path(runs), Path(log), started, status)
+def read_record(runs: Path, log: Path, started: str, status: int, config: str | None = None,
+                bench: str = BENCH) -> Record:
+    if bench not in SWEEPS:
+        raise RunError(f"no compression sweep is known for bench {bench}")
+    record = Record(SWEEPS[bench], Path(runs), Path(log), started, status)
+    config = config or record.sweep.config
     try:
         record.log = read_log(record.log_path)
     except RunError as error:
@@ -102,11 +168,11 @@ def read_record(runs: Path, log: Path, started: str, status: int, config: str = 
         record.failures.append(f"netlist unknown: {error}")
 
     # The table is kept when only the compression point fails.
-    raw = record.folder / "p1db.raw"
+    raw = record.folder / record.sweep.raw
     try:
-        plot = read_plot(raw, VECTORS)
-        record.input_dbm, record.gain_db = p1db_steps(plot)
-        record.figures = p1db_figures(plot)
+        plot = read_plot(raw, record.sweep.vectors)
+        record.input_dbm, record.gain_db = record.sweep.steps(plot)
+        record.figures = record.sweep.figures(plot)
     except MeasureError as error:
         record.failures.append(f"measurement of {relative(raw)} failed: {error}")
     return record
@@ -127,7 +193,8 @@ def _corner_text(corner: dict) -> str:
 
 def _opening(record: Record) -> list[str]:
     where = f"at corner {_corner_text(record.corner)}" if record.corner else "at a corner not known"
-    text = f"The sweep below was made by ``make p1db`` {where}. The run started at {record.started}"
+    text = (f"The sweep below was made by ``{record.sweep.target}`` {where}. "
+            f"The run started at {record.started}")
     if record.folder is not None:
         text += f" and ran in {relative(record.folder)}"
     if record.log is None:
@@ -145,8 +212,7 @@ def _netlist_section(record: Record) -> list[str]:
                               "cells that were simulated are not known.")
     body = [[name, source] for name, source in record.cells.described(record.layouts).items()]
     lines += prose("The cells in the following table were simulated as the run folder's "
-                    "cells.spice gives them. The coils, Rg_est, pads, source and load around the "
-                    "core are the bench's own.")
+                    f"cells.spice gives them. {record.sweep.surroundings}")
     lines += rst_table(["Cell", "Netlist"], body)
     lines += ["",
               f":Run folder: {relative(record.folder)}",
@@ -157,11 +223,11 @@ def _netlist_section(record: Record) -> list[str]:
 
 def _sweep_section(record: Record) -> list[str]:
     lines = ["2 Sweep", "-------", ""]
-    lines += prose(f"A {F0 / 1e9:g} GHz tone from a {RS:g} ohm source steps up in level every "
+    lines += prose(f"A {F0 / 1e9:g} GHz tone from {record.sweep.source} steps up in level every "
                     f"{STEP_CYCLES} cycles from {TONE_START * 1e9:g} ns, after the power-up wait. "
                     f"Each step is read over its last {TONE_CYCLES} cycles. Input power is the power "
-                    "available from the source, and gain is the transducer gain into the 50 ohm "
-                    "load. Compression is the gain's fall below that of the first step.")
+                    f"available from the source, and gain is the transducer gain into "
+                    f"{record.sweep.load}. Compression is the gain's fall below that of the first step.")
     if not record.gain_db:
         return lines + prose("No step could be read.")
     lines += prose("The following table gives each step as read from the run's raw file.")
@@ -181,6 +247,10 @@ def _result_section(record: Record) -> list[str]:
              f"{record.figures['p1db_in_dbm']:.2f}", "dBm"],
         ])
         lines.append("")
+    elif record.gain_db:
+        drop = record.gain_db[0] - np.min(record.gain_db)
+        lines += prose(f"No compression point was found. The gain fell at most {drop:.3f} dB below "
+                        f"that of the first step, up to an input of {record.input_dbm[-1]:.2f} dBm.")
     else:
         lines += prose("No compression point was found.")
 
@@ -206,7 +276,7 @@ def _failure_section(record: Record) -> list[str]:
     return lines
 
 
-def render(record: Record) -> str:
+def render(record: Record, output: Path) -> str:
     lines = [
         *_opening(record),
         *_netlist_section(record),
@@ -214,9 +284,9 @@ def render(record: Record) -> str:
         *_result_section(record),
         *_failure_section(record),
     ]
-    return generated_document("p1db.rst", "Input compression sweep of the amplifier",
-                              "lenkor/p1db_record.py", "the run of make p1db", "Lenkor Input Compression",
-                              lines)
+    sweep = record.sweep
+    return generated_document(output.name, sweep.description, "lenkor/p1db_record.py",
+                              f"the run of {sweep.target}", sweep.title, lines)
 
 
 # ---------------------------------------------------------------------------
@@ -233,20 +303,22 @@ def _time(text: str) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m lenkor.p1db_record",
-                                     description="Write the compression sweep record from a run of make p1db.")
+                                     description="Write a compression sweep record from a run of make p1db "
+                                                 "or make p1db_diff.")
     parser.add_argument("--runs", required=True, help="the --out folder of signoff sim")
     parser.add_argument("--log", required=True, help="the run's log, its first line the command")
     parser.add_argument("--started", required=True, type=_time, help="start time, UTC")
     parser.add_argument("--status", required=True, type=int, help="exit status of signoff sim")
-    parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--output", default=str(OUTPUT))
+    parser.add_argument("--bench", default=BENCH, choices=sorted(SWEEPS))
+    parser.add_argument("--config", help="the bench's configuration (default: its own)")
+    parser.add_argument("--output", help="the record (default: doc/BENCH.rst)")
     arguments = parser.parse_args(argv)
 
     record = read_record(ROOT / arguments.runs, ROOT / arguments.log, arguments.started,
-                         arguments.status, arguments.config)
-    output = ROOT / arguments.output
+                         arguments.status, arguments.config, arguments.bench)
+    output = ROOT / (arguments.output or f"doc/{arguments.bench}.rst")
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(render(record))
+    output.write_text(render(record, output))
     print(f"{relative(output)} written")
 
     if record.figures:

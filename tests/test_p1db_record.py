@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import lenkor.p1db_record as p1db_record
-from helpers import write_raw
+from helpers import ROOT, write_raw
 from lenkor.figures import F0, p1db_figures, p1db_steps
 from lenkor.spice_output import read_plot
 
@@ -19,6 +19,13 @@ CELLS   = ("* The cells of bench p1db\n* lna_core, extracted by Magic\n"
            ".subckt lna_core vdd vss\n.ends lna_core\n")
 ROW     = ("| Input 1 dB compression point at 2.44 GHz, typical (stretch) | at least -22 | -12.5 | dBm "
            "| tt | -12.5 | -12.5 | met (stretch) |")
+
+DIFF_CONFIG  = "signoff/lenkor_diff.toml"
+DIFF_COMMAND = "signoff sim --out build/p1db_diff signoff/lenkor_diff.toml p1db_diff --corner tt"
+DIFF_CELLS   = ("* The cells of bench p1db_diff\n* lna_diff_core\n"
+                ".subckt lna_diff_core vdd vss\n.ends lna_diff_core\n")
+DIFF_ROW     = ("| Input 1 dB compression point of the differential tone at 2.44 GHz, typical (stretch) "
+                "| at least -22 | -12.5 | dBm | tt | -12.5 | -12.5 | met (stretch) |")
 
 # Compression 0, 0, 0.2, 0.6 and 1.4 dB: 1 dB falls between -15 dBm (0.6) and -10 dBm (1.4),
 # at -15 + 5 * 0.4 / 0.8 = -12.5 dBm.
@@ -43,25 +50,44 @@ def sweep(levels_dbm, gains_db):
     return {"time": time, "out": out, "emf": emf}
 
 
-def p1db_runs(tmp_path, log_lines=("p1db tt: p1db_in_dbm=-12.5, gain_small_db=16",), table=True):
-    """A run folder as make p1db leaves it, without its raw file."""
-    runs = tmp_path / "p1db"
-    folder = runs / "spec" / "p1db" / "tt"
+def diff_sweep(levels_dbm, gains_db):
+    """The same steps from 100 ohm differential, a common-mode tone on both outputs."""
+    single = sweep(levels_dbm, gains_db)
+    emf = single["emf"] * math.sqrt(2)
+    out = (single["out"] - 0.6) * math.sqrt(2)
+    common = 0.6 + 0.3 * single["emf"]
+    return {"time": single["time"], "outp": common + out / 2, "outn": common - out / 2, "emf": emf}
+
+
+def p1db_runs(tmp_path, log_lines=("p1db tt: p1db_in_dbm=-12.5, gain_small_db=16",), table=True,
+              bench="p1db", command=COMMAND, cells=CELLS, row=ROW):
+    """A run folder as make p1db or make p1db_diff leaves it, without its raw file."""
+    runs = tmp_path / bench
+    folder = runs / "spec" / bench / "tt"
     folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text(CELLS)
-    (runs / "sim.log").write_text("\n".join([f"$ {COMMAND}", *log_lines]) + "\n")
+    (folder / "cells.spice").write_text(cells)
+    (runs / "sim.log").write_text("\n".join([f"$ {command}", *log_lines]) + "\n")
     if table:
         (runs / "spec" / "table.md").write_text(
             "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
-            f"|---|---|---|---|---|---|---|---|\n{ROW}\n")
+            f"|---|---|---|---|---|---|---|---|\n{row}\n")
     return runs, folder
 
 
-def record_main(tmp_path, runs, status=0):
-    output = tmp_path / "p1db.rst"
-    result = p1db_record.main(["--runs", str(runs), "--log", str(runs / "sim.log"), "--started", STARTED,
-                               "--status", str(status), "--output", str(output)])
-    return result, output.read_text()
+def diff_runs(tmp_path, log_lines=("p1db_diff tt: p1db_in_dbm=-12.5, gain_small_db=16",)):
+    return p1db_runs(tmp_path, log_lines, bench="p1db_diff", command=DIFF_COMMAND, cells=DIFF_CELLS,
+                     row=DIFF_ROW)
+
+
+def record_main(tmp_path, runs, status=0, bench=None, config=None):
+    output = tmp_path / f"{bench or 'p1db'}.rst"
+    arguments = ["--runs", str(runs), "--log", str(runs / "sim.log"), "--started", STARTED,
+                 "--status", str(status), "--output", str(output)]
+    if bench:
+        arguments += ["--bench", bench]
+    if config:
+        arguments += ["--config", config]
+    return p1db_record.main(arguments), output.read_text()
 
 
 def test_steps_read_back_a_known_curve(tmp_path):
@@ -143,3 +169,93 @@ def test_missing_run_folder_is_recorded_and_fails(tmp_path):
     assert "at a corner not known" in text
     assert "holds no run at a corner" in text
     assert "   SIGNOFF ERROR: cannot read the configuration\n" in text
+
+
+# ---------------------------------------------------------------------------
+# Single-ended record unchanged
+# ---------------------------------------------------------------------------
+
+def test_fixed_text_matches_the_committed_record(tmp_path):
+    """Every paragraph that does not depend on the run reads as in doc/p1db.rst."""
+    runs, folder = p1db_runs(tmp_path)
+    write_raw(folder / "p1db.raw", sweep(LEVELS_DBM, GAINS_DB))
+    result, text = record_main(tmp_path, runs)
+    assert result == 0
+
+    committed = (ROOT / "doc" / "p1db.rst").read_text()
+    fixed = [paragraph for paragraph in text.split("\n\n")
+             if str(tmp_path) not in paragraph and STARTED not in paragraph
+             and not paragraph.startswith(("=", "   ", ":"))]
+    assert len(fixed) >= 12
+    for paragraph in fixed:
+        assert paragraph in committed
+    assert text.startswith(committed.split("The sweep below")[0])
+
+
+# ---------------------------------------------------------------------------
+# Differential record
+# ---------------------------------------------------------------------------
+
+def test_diff_steps_read_back_a_known_curve(tmp_path):
+    raw = write_raw(tmp_path / "p1db_diff.raw", diff_sweep(LEVELS_DBM, GAINS_DB))
+    plot = read_plot(raw, ["time", "outp", "outn", "emf"])
+    input_dbm, gain_db = p1db_record.p1db_diff_steps(plot)
+    np.testing.assert_allclose(input_dbm, LEVELS_DBM, atol=1e-6)
+    np.testing.assert_allclose(gain_db, GAINS_DB, atol=1e-6)
+
+
+def test_record_of_a_differential_run(tmp_path):
+    runs, folder = diff_runs(tmp_path)
+    write_raw(folder / "p1db_diff.raw", diff_sweep(LEVELS_DBM, GAINS_DB))
+    result, text = record_main(tmp_path, runs, bench="p1db_diff", config=DIFF_CONFIG)
+    assert result == 0
+
+    record = p1db_record.read_record(runs, runs / "sim.log", STARTED, 0, DIFF_CONFIG, "p1db_diff")
+    assert record.failures == []
+    assert record.folder == folder
+    assert record.figures["p1db_in_dbm"] == pytest.approx(P1DB_DBM, abs=1e-6)
+    assert record.figures["gain_small_db"] == pytest.approx(GAINS_DB[0], abs=1e-6)
+
+    prose = " ".join(text.split())
+    assert text.startswith(".. ---") and ".. p1db_diff.rst  Input compression sweep of the differential" in text
+    assert "from the run of make p1db_diff" in prose
+    assert "Lenkor Differential Input Compression\n=====" in text
+    assert "made by ``make p1db_diff`` at corner tt (process tt, 1.8 V, 27 C)" in prose
+    assert f"   {DIFF_COMMAND}\n" in text
+    assert "lna_diff_core from its schematic" in text
+    assert "100 ohm differential source" in prose and "100 ohm differential load" in prose
+    assert "-15.00      15.400    0.600" in text
+    assert "-12.50 dBm" in text
+    assert f"\n   {DIFF_ROW}\n" in text
+    assert "The run and the measurement completed." in text
+
+
+def test_differential_run_without_compression_is_recorded_and_fails(tmp_path):
+    # Greatest drop 0.6 dB at the middle step, smaller at the last two
+    gains = [16.0, 15.7, 15.4, 15.5, 15.6]
+    runs, folder = diff_runs(tmp_path, log_lines=["p1db_diff tt: the post of bench p1db_diff exited with 1"])
+    write_raw(folder / "p1db_diff.raw", diff_sweep(LEVELS_DBM, gains))
+    result, text = record_main(tmp_path, runs, status=1, bench="p1db_diff", config=DIFF_CONFIG)
+    assert result == 1
+
+    prose = " ".join(text.split())
+    assert "-15.00      15.500    0.500" in text
+    assert "The gain fell at most 0.600 dB below that of the first step, up to an input of -10.00 dBm." in prose
+    assert "gain falls at most 0.600 dB over 5 steps, never by 1 dB" in prose
+    assert "- signoff sim exited with status 1" in text
+
+
+def test_single_ended_raw_in_a_differential_run_fails(tmp_path):
+    runs, folder = diff_runs(tmp_path)
+    write_raw(folder / "p1db_diff.raw", sweep(LEVELS_DBM, GAINS_DB))
+    result, text = record_main(tmp_path, runs, bench="p1db_diff", config=DIFF_CONFIG)
+    assert result == 1
+    assert "No step could be read." in text and "outp" in text
+
+
+def test_differential_run_read_as_single_ended_fails(tmp_path):
+    runs, folder = diff_runs(tmp_path)
+    write_raw(folder / "p1db_diff.raw", diff_sweep(LEVELS_DBM, GAINS_DB))
+    result, text = record_main(tmp_path, runs)
+    assert result == 1
+    assert "holds no run at a corner" in text
