@@ -12,7 +12,8 @@ Lenkor is a low-noise amplifier for 2.40 to 2.48 GHz in the SKY130 process,
 for the receive path of an industrial wireless sensor chip. It runs from 1.62
 to 1.98 V over -40 to 105 C and draws about 10.4 mW at 1.8 V. It is
 unconditionally stable from 0.1 to 40 GHz on a package whose ground pins
-each return to the board through 0.2 nH.
+each return to the board through 0.2 nH. A differential version of the same
+merged-stack cascode is given in section 12.
 
 The amplifier is a single-stage cascode with inductive source degeneration,
 so Lg and Ls set the input match and the noise match together. The input
@@ -105,21 +106,36 @@ Ports, pads, source and load        on the board
 =================================== =============================================
 
 The ground return of the four pins was swept from 0 to 1 nH by ``make
-ground_return`` (sp and noise benches at tt, extracted core, record in
-``doc/ground_return.rst``). Its figures are given below. The amplifier is
-unconditionally stable from 0.1 to 40 GHz up to 0.2 nH a pin, the largest
-return of those run, and not at 0.5 nH. Returns between 0.2 and 0.5 nH were
-not run.
+ground_return`` (sp and noise benches at the four corners, extracted core,
+record in ``doc/ground_return.rst``). The largest return at which K stays
+above 1 and abs(Delta) below 1 from 0.1 to 40 GHz is given below for each
+corner, with K at the next return of the sweep. The largest return that
+holds at every corner is 0.2 nH a pin, the package's own value.
 
-=========== ================== ================ ======== ======== ======= =======
-Return (nH) K, least to 40 GHz abs(Delta), most S21 (dB) S11 (dB) NF (dB) Note
-=========== ================== ================ ======== ======== ======= =======
-0           1.383              0.9961           14.22    -11.72   1.98
-0.1         1.680              0.9945           14.83    -11.37   1.97
-0.2         1.620              0.9945           15.40    -11.10   1.96    package
-0.5         -0.530             0.9945           16.90    -10.59   1.94
-1           -1.010             0.9945           19.25    -9.29    1.93
-=========== ================== ================ ======== ======== ======= =======
+======= =================== ================ ===========================
+Corner  Largest return (nH) Next return (nH) K to 40 GHz at the next one
+======= =================== ================ ===========================
+tt      0.2                 0.3              0.589
+ss_hot  0.3                 0.4              0.229
+ss_cold 0.2                 0.3              0.722
+ff_cold 0.2                 0.3              0.152
+======= =================== ================ ===========================
+
+The same record raises one pin at a time to 0.5 nH with the others at
+0.2 nH, at tt and ff_cold. The following table gives K to 40 GHz.
+
+======= ======= =======
+Pin     tt      ff_cold
+======= ======= =======
+vss     -0.104  -0.306
+vss_cas 1.384   1.112
+vss_out 1.649   1.452
+vss_byp 1.257   0.581
+======= ======= =======
+
+At tt S21 is 14.22 dB at 0 nH and 15.40 dB at 0.2 nH, while the noise
+figure stays near 1.96 dB. The return lends the amplifier gain by a
+regenerative path, which is also why K falls as it grows.
 
 The corners below are those of the sign-off. Mismatch is drawn at tt over
 20 fixed-seed samples.
@@ -395,15 +411,16 @@ and must turn a passing row or check into a failing one. The patches are in
 ``tests/cases/faults/`` and their first lines say that they are deliberate
 test bugs.
 
-==================================== ===================== ============= ===================
-Fault                                File patched          Configuration Fails
-==================================== ===================== ============= ===================
-Ls written as 5.5 nH for 0.55 nH     ip/lna_coils.spice    lenkor.toml   row s11
-Rg_est left at one finger's value    ip/lna_coils.spice    lenkor.toml   row nf_model
-Cascode decoupling's damping shorted ip/lna_cas_bias.spice lenkor.toml   row k_factor_40ghz
+==================================== ====================== ================ ===================
+Fault                                File patched           Configuration    Fails
+==================================== ====================== ================ ===================
+Ls written as 5.5 nH for 0.55 nH     ip/lna_coils.spice     lenkor.toml      row s11
+Rg_est left at one finger's value    ip/lna_coils.spice     lenkor.toml      row nf_model
+Cascode decoupling's damping shorted ip/lna_cas_bias.spice  lenkor.toml      row k_factor_40ghz
                                      layout/lna_core.tcl
-G2 bar pads run on to the vg bus     layout/lna_core.tcl   lna_core.toml check lvs
-==================================== ===================== ============= ===================
+G2 bar pads run on to the vg bus     layout/lna_core.tcl    lna_core.toml    check lvs
+Centre tap decoupled to vss_byp      ip/lna_diff_core.spice lenkor_diff.toml row cm_rejection
+==================================== ====================== ================ ===================
 
 The second fault moves the model. With Rg_est at one finger's 163 ohm, the
 model reads 8.55 dB at tt against the transistors' 8.56 dB, both far above
@@ -419,10 +436,170 @@ at tt.
 11 Runs
 -------
 
-The figures of sections 4, 6, 7 and 8 and the plots come from one CI run,
-``bash .ci/run`` on a clean clone (see the README for its time), which runs
-``signoff run`` on ``signoff/lenkor.toml`` and ``signoff/lna_core.toml``.
-The plots are drawn from that run's folders by ``make plots``
-(``lenkor/plots.py``). Section 5 comes from ``make crossings``, section 7's
-record from ``make p1db`` and the ground-return table of section 3 from
-``make ground_return``, all run outside CI.
+The figures of sections 4, 6, 7, 8 and 12 come from one CI run, ``bash
+.ci/run`` on a clean clone of commit 9db4abe (see the README for its time),
+which runs ``signoff run`` on ``signoff/lenkor.toml``,
+``signoff/lna_core.toml`` and ``signoff/lenkor_diff.toml``. The plots were
+drawn by ``make plots`` (``lenkor/plots.py``) from an earlier CI run whose
+single-ended figures are the same. Section 5 comes from ``make crossings``,
+section 7's record from ``make p1db``, the ground-return tables of section 3
+from ``make ground_return``, and section 12's records from ``make sizing``,
+``make common_mode_return`` and ``make p1db_diff``, all run outside CI.
+
+12 Differential version
+-----------------------
+
+12.1 Design
+~~~~~~~~~~~
+
+The differential amplifier ``lna_diff`` (``ip/lna_diff.spice``) is two
+halves of the merged-stack cascode, each a stack of 96 pairs of the same pair
+cell (``lna_half_stack``), with one PMOS mirror and 8-pair replica
+(``lna_diff_bias``, 10.5 times the 20 uA reference into the replica) and the
+single-ended cascode divider shared by both. Each half has its own gate feed,
+Cblk, output match and drain snubber, and each half's stack runs at 2.52 mA.
+The halves' source coils meet at ``vss_src``, and their drain coils at the
+centre tap ``ctap``. The core ``lna_diff_core`` holds every kit device, and
+the coils (Lg 10.8 nH, Ls 0.7 nH, Ld 5.5 nH a half, Q of 12) and each half's
+Rg_est sit outside it. The core is not drawn yet, so its schematic carries
+wire loads scaled by 96/128 from the single-ended core's extraction.
+
+In the differential mode the supply, ``ctap``, ``vcas``, ``vb``, ``vss_src``
+and every ground pin are virtual grounds. In the common mode each of them
+carries both halves' currents. The common-mode stabiliser, 60 ohm in
+parallel with 1.2 pF from the supply to ``ctap``, collapses the common-mode
+tank in band and keeps the common mode stable with up to 1 nH on each pin.
+Its 0.33 V drop leaves M2 0.95 V at ss_cold. Each drain's snubber (508 ohm
+and 27 fF to the supply) holds Kdd above 1 from 10 to 20 GHz, where the
+drain-source wiring would make the drains slightly active (design failures
+21 and 22).
+
+The ports of ``lna_diff`` are given below. The core adds ``inp``, ``inn``,
+``srcp``, ``srcn``, ``drnp``, ``drnn`` and ``ctap`` for the coils, and its
+outputs ``outp`` and ``outn`` are ``rfoutp`` and ``rfoutn``.
+
+=============== ========= ===================================================
+Port            Direction Function
+=============== ========= ===================================================
+vdd             supply    1.62 to 1.98 V, through the bond wire
+vss             ground    substrate, both stacks' bulk, bias and divider
+vss_cas         ground    return of the cascode gate's decoupling
+vss_out         ground    return of both halves' Csh
+vss_byp         ground    return of the supply bypass
+vss_src         ground    source coils' centre, its own down-bond
+iref            input     bias reference, a 20 uA sink to vss
+rfinp, rfinn    input     RF input, 100 ohm differential, DC-blocked on chip
+rfoutp, rfoutn  output    RF output into 50 ohm a side, DC-blocked on chip
+=============== ========= ===================================================
+
+The pair count and half current come from ``make sizing``
+(``doc/sizing.rst``), which sweeps one half in the differential mode at
+ss_hot from 64 to 128 pairs and 2.50 to 3.00 mA. 96 pairs at 2.50 mA meets
+its bars (noise figure 3.0 dB or less and available gain 14 dB or more at
+ss_hot, 10.5 mW or less for the whole core at tt) with 2.66 dB and 18.1 dB,
+about 1 dB more gain than 112 pairs at the same current.
+
+12.2 Performance
+~~~~~~~~~~~~~~~~
+
+Every figure below comes from ``signoff run signoff/lenkor_diff.toml`` in
+the CI run of section 11, on the schematic with its wire loads, inside the
+package of section 3 with ``vss_src`` on a down-bond of its own. The benches'
+balun is two E sources of plus and minus 0.5 of the EMF, each through 50 ohm
+(noiseless in the noise bench), so the noise figure is referred to a 100 ohm
+differential source at 290 K and the tone of -40 dBm is 8.944 mV peak of
+differential EMF. The mixed-mode figures come from the four-port's
+S-parameters by scikit-rf, with 100 ohm differential and 25 ohm common-mode
+references. Rows marked own are the project's.
+
+=================================== ========== ======= ======= ======= ======= ================ ====
+Figure                              Bench      tt      ss_hot  ss_cold ff_cold Limit            Unit
+=================================== ========== ======= ======= ======= ======= ================ ====
+Noise figure, band maximum          noise_diff 2.041   2.712   1.680   1.499   4.0 (3.0 at tt)  dB
+Cascode noise share, 2.48 GHz       noise_diff 6.38    8.42    5.96    4.91    10               %
+Sdd21, band minimum                 sp_diff    16.81   15.09   16.26   18.29   12               dB
+Sdd11, band maximum                 sp_diff    -14.90  -15.92  -15.45  -13.85  -8 (-10 stretch) dB
+Sdd22, band maximum                 sp_diff    -7.72   -5.17   -5.37   -12.41                   dB
+Sdd12, band maximum                 sp_diff    -32.98  -33.98  -34.37  -32.43                   dB
+Scc21, band maximum                 sp_diff    4.20    2.73    3.89    5.77                     dB
+Sdd21 over Scc21, band minimum      sp_diff    12.81   12.54   12.53   12.72   10 (own)         dB
+Kdd, 0.1 to 10 GHz, least           sp_diff    2.508   2.809   2.776   2.139   above 1
+abs(Delta_dd), 0.1 to 10 GHz, most  sp_diff    0.9945  0.9950  0.9947  0.9938  below 1
+Kdd, 0.1 to 40 GHz, least           sp_diff    2.112   2.454   2.446   1.674   above 1 (own)
+abs(Delta_dd), 0.1 to 40 GHz, most  sp_diff    0.9990  0.9992  0.9992  0.9989  below 1 (own)
+Kcc, 0.1 to 10 GHz, least           sp_diff    2.613   2.521   2.443   2.802   above 1
+abs(Delta_cc), 0.1 to 40 GHz, most  sp_diff    0.9908  0.9896  0.9894  0.9916  below 1 (own)
+Kcc, 0.1 to 40 GHz, least           sp_diff    1.433   1.414   1.430   1.444   above 1 (own)
+Half circuit's K, 0.1 to 40 GHz     sp_cm      1.429   1.410   1.426   1.440   above 1 (own)
+Gain of a -40 dBm tone              tran_diff  17.12   15.46   16.62   18.52   12               dB
+H2 of the differential output       tran_diff  -136.6  -117.3  -119.2  -144.8                   dBc
+H2 of one output                    tran_diff  -59.1   -61.3   -61.8   -56.6                    dBc
+M1 drain-source voltage, lower half bias_diff  0.515   0.384   0.327   0.657   0.25 (own)       V
+Replica drain-source voltage        bias_diff  0.478   0.363   0.309   0.597                    V
+Voltage left at iref                bias_diff  0.641   0.557   0.356   0.743   0.3 (own)        V
+=================================== ========== ======= ======= ======= ======= ================ ====
+
+Sdd22 is not matched, since the output match was set for gain. The
+abs(Delta_cc) to 10 GHz equals the figure to 40 GHz at every corner. The
+symmetric schematic gives Sdc21 and Scd21 at the measurement's -200 dB
+floor and cancels H2 at the differential output, so mode conversion, H2 and
+the balance below can show a fault only on mismatch samples or on the drawn
+core. The drift of vgp and vgn over the last 50 ns before the tone is
+0.38 mV or less, under the 1 mV that the benches allow.
+
+The following table gives the figures over 20 fixed-seed mismatch samples at
+tt (``power_diff`` and ``balance`` benches). The balance is the greatest
+over the band in each sample.
+
+============================================ ======= ======= ======= ====== ========= ====
+Figure                                       Least   Mean    Most    Sigma  Limit     Unit
+============================================ ======= ======= ======= ====== ========= ====
+Supply power                                 8.462   9.522   10.308  0.427  12        mW
+Gain between the outputs                     0.0002  0.0107  0.0230  0.0082 0.3 (own) dB
+Phase between the outputs, from 180 degrees  0.003   0.032   0.072   0.024  3 (own)   deg
+============================================ ======= ======= ======= ====== ========= ====
+
+The input 1 dB compression point at 2.44 GHz and tt is -11.46 dBm of power
+available from 100 ohm, with 17.12 dB of small-signal gain (``p1db_diff``
+bench, recorded by ``make p1db_diff`` in ``doc/p1db_diff.rst``). It lies
+about 1 dB below the single-ended figure, because each half runs at half the
+single-ended stack's current into a tank of twice the impedance, so the
+output compresses first.
+
+12.3 Common mode on the ground return
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The common-mode half circuit (``bench/cm_half.spice``) keeps one half's
+parts as they are and gives every part both halves share twice its L and R
+and half its C, the package included. Its K agrees with the four-port's Kcc
+within 0.6% at tt and ff_cold with 0.2 nH a pin, so ``make
+common_mode_return`` uses it to sweep the return at the four corners
+(``doc/common_mode_return.rst``). The following table gives Kcc from 0.1 to
+40 GHz from that record.
+
+=========== ======= ======= ======= =======
+Return (nH) tt      ss_hot  ss_cold ff_cold
+=========== ======= ======= ======= =======
+0           2.542   2.477   2.332   2.212
+0.2         1.429   1.410   1.426   1.440
+0.3         1.220   1.218   1.224   1.218
+0.5         1.092   1.094   1.096   1.088
+1           1.027   1.028   1.028   1.026
+=========== ======= ======= ======= =======
+
+Kcc stays above 1 and abs(Delta_cc) below 1 at every return run, up to
+1 nH a pin, at every corner. The differential figures do not depend on the
+return, because every pin is a virtual ground in the differential mode.
+
+12.4 Planted fault and open items
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The configuration's fault, ``tests/cases/faults/centre_tap_decoupled.patch``,
+decouples the centre tap to ``vss_byp`` with 7.2 pF as if it were a supply
+node. That shorts the stabiliser in band, and in the CI run of section 11
+the rejection row ``cm_rejection`` read 1.62 to 2.63 dB over the four
+corners on the patched copy, against its 10 dB, so the fault was caught. The configuration ends with
+SIGNOFF OPEN on one row, ``model_nf``, because the model's differential half
+circuit is not built yet. ``signoff/pending`` also lists the drawn
+differential core (DRC, LVS and extraction in every differential bench) and
+its layout fault.

@@ -13,11 +13,14 @@ the sign-off tool's manual before any circuit was designed. DR13 to DR19
 came from a second round on the first cut and the plan to draw it, and
 DR20 to DR26 from a third round, which ran the signed-off core on a package
 ground return and to 60 GHz and reviewed the plan of the differential
-version. Every finding is
-listed below with its failing case, its severity, the fix now in the design
+version. DR27 to DR32 came from a fourth round, which ran the core on the
+package at eight corners and crossings and read the differential plan
+again. Every finding is listed below with its failing case, its severity, the fix now in the design
 and the test or run that covers it. Tests are the pytest cases under
 ``tests/``. Runs are benches of ``signoff run signoff/lenkor.toml``, and
-checks are those of ``signoff run signoff/lna_core.toml``.
+checks are those of ``signoff run signoff/lna_core.toml``. Runs of the
+differential version are benches of ``signoff run signoff/lenkor_diff.toml``
+on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -236,38 +239,105 @@ checks are those of ``signoff run signoff/lna_core.toml``.
        ground return, has K of -0.11 and abs(Scc22) of 1.41 at 2.0 GHz and
        as much gain as the differential mode.
      - Serious
-     - Common-mode stability is the first step of the differential
-       version, on a common-mode half-circuit bench at the four corners
-       with 0, 0.5 and 1 nH of return. The separate ground pins of DR21
-       carry over to it.
-     - Not built yet. The differential version stands in
-       ``signoff/pending``.
+     - The common mode was designed first, on the four-port and on a
+       common-mode half circuit at the four corners. The stabiliser is
+       60 ohm in parallel with 1.2 pF from the supply to the drain coils'
+       centre tap, inside ``lna_diff_core`` (design failure 22). Kcc is
+       1.41 or more to 40 GHz at 0.2 nH and 1.09 or more at 0.5 nH, and
+       the common-mode gain is at least 12.5 dB below the differential gain.
+     - Rows ``k_common``, ``delta_common``, ``k_common_40ghz``,
+       ``delta_common_40ghz``, ``k_common_half_40ghz`` and
+       ``cm_rejection`` at every corner. ``make common_mode_return``
+       records 0 to 1 nH at the four corners
+       (``doc/common_mode_return.rst``). Planted fault
+       ``centre_tap_decoupled.patch``.
    * - DR23
      - A balun gain left open moves the differential noise figure by 3 to
        6 dB and the -40 dBm tone by 3 dB.
      - Serious
      - E-source gains of plus and minus 0.5 through 50 ohm a side, noise
-       referred to the differential EMF, a tone of 8.944 mV peak.
-     - Not built yet. Two tests are planned: two 6 dB pads read 6.00 dB
-       and a differential through reads 0 dB.
+       referred to the differential EMF over 100 ohm, a tone of 8.944 mV
+       peak of differential EMF.
+     - Test ``test_balun_pad_noise_figure`` (two 6 dB pads read 6.00 dB
+       with gains of 0.5, and 3.96 and 2.42 dB with 0.707 and 1). Tests
+       ``test_through_reads_unit_gain`` and ``test_through_with_open_side``.
+       Runs ``noise_diff`` and ``tran_diff``.
    * - DR24
      - Reworking ``lna_bias`` for both versions would break the signed-off
        single-ended core.
      - Serious
-     - The differential version gets blocks of its own wherever it
-       differs, and both configurations run in the same landing.
-     - Not built yet.
+     - The differential version has ``lna_half_stack``,
+       ``lna_diff_bias`` and ``lna_diff_core`` of its own and shares only
+       ``lna_pair`` and ``lna_cas_bias``. Both configurations run in the
+       same landing.
+     - ``signoff run`` on ``signoff/lenkor.toml``, ``signoff/lna_core.toml``
+       and ``signoff/lenkor_diff.toml`` in CI.
    * - DR25
      - Halves in rows ordered A B B A cannot be wired symmetrically, which
        shows only as mode conversion after extraction.
      - Serious
      - Halves mirrored about the array's vertical centre line, or a
-       cross-quad with equal crossings. The extracted bench prints the mode
-       conversion and each net's capacitance difference between halves.
-     - Not built yet.
+       cross-quad with equal crossings. The ``sp_diff`` bench already
+       prints Sdc21 and Scd21.
+     - Not drawn yet (``signoff/pending``). On the symmetric schematic the
+       conversion is at the -200 dB floor, so only the drawn core can
+       show it.
    * - DR26
      - 64 pairs a half need Lg of about 16 nH, 1.5 dB of noise figure from
        Lg alone.
      - Minor
-     - 96 pairs a half, chosen by a sweep at ss_hot.
-     - Not built yet.
+     - 96 pairs a half at 2.52 mA, from the sweep at ss_hot.
+     - ``make sizing`` (``doc/sizing.rst``). Tests of ``test_sizing.py``.
+   * - DR27
+     - The single-ended core's margin to the ground return is one step: at
+       0.3 nH a pin K falls below 1 near 6 GHz at tt, ss_cold and ff_cold,
+       and 0.5 nH on ``vss`` alone gives K of -0.10 at tt.
+     - Serious
+     - The record now runs 0 to 1 nH with 0.3 and 0.4 nH at the four
+       corners, and one pin at 0.5 nH at tt and ff_cold. The datasheet
+       states 0.2 nH as the largest return that holds at every corner. The
+       fix of the ``vss`` path is later work.
+     - ``make ground_return`` (``doc/ground_return.rst``). Tests of
+       ``test_ground_return.py``.
+   * - DR28
+     - The gate bus's wiring costs 0.2 dB of noise figure.
+     - Minor
+     - The differential schematic carries the single-ended core's
+       extracted loads scaled by 96/128, the gate bus's 130 fF among them.
+       The bus is to be drawn away from vcas when the cores are drawn.
+     - Runs ``noise_diff`` at every corner. Drawing not built yet.
+   * - DR29
+     - The differential gain was budgeted from a gain that the ground
+       return lends to the single-ended core.
+     - Serious
+     - The drain coil is 5.5 nH a half and the output match was set again
+       (0.91 pF and 1.0 pF). Sdd21 is 15.1 dB or more at the four corners
+       on the package.
+     - Rows ``s21``, ``tran_gain`` and ``tran_gain_typical`` at every
+       corner.
+   * - DR30
+     - 2.9 mA a half puts the worst of 20 power samples near 12 mW.
+     - Serious
+     - 2.52 mA a half (mirror of 10.5 times the reference into 8 replica
+       pairs). The 20 samples give 8.5 to 10.3 mW.
+     - Row ``power`` over 20 samples. ``make sizing``.
+   * - DR31
+     - A common-mode half circuit with only the source return doubled is
+       optimistic.
+     - Serious
+     - ``bench/cm_half.spice`` doubles every shared L and R and halves
+       every shared C, the package by ``package_share``. Its K agrees with
+       the four-port's Kcc within 0.6% at tt and ff_cold, and only then
+       does it give the 0 to 1 nH record.
+     - ``make common_mode_return``, whose record fails the check at 2%.
+       Test ``test_check_at_two_percent``. Row ``k_common_half_40ghz``.
+   * - DR32
+     - A stabiliser off the drawn core would be neither drawn nor in LVS,
+       and a resistor at the sources' centre moves the bias by 12 to 41%.
+     - Serious
+     - The stabiliser is on the drain side, inside ``lna_diff_core``, with
+       the centre tap ``ctap`` as a port. It carries no source current, so
+       the replica needs no image. Its 0.33 V drop leaves M2 about 0.9 V at
+       ss_cold.
+     - Rows ``vds_stack`` and ``iref_compliance`` at every corner.
+       Planted fault ``centre_tap_decoupled.patch``.

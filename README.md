@@ -16,7 +16,9 @@ The IP has four ground pins, so that the currents of the output match and the
 supply bypass never return through the substrate's pin, and it is
 unconditionally stable from 0.1 to 40 GHz on a package of 0.2 nH a ground pin.
 The core is drawn by one Magic script, and every figure below is simulated
-on its extracted netlist inside that package. The datasheet,
+on its extracted netlist inside that package. A differential version of the
+same merged-stack cascode (section 3) is built on transistors and signed off
+on its schematic, and is not drawn yet. The datasheet,
 `doc/datasheet.rst`, gives every figure at every corner with its source, the
 package, the model against the transistors, the compression point, the
 layout and the planted faults.
@@ -71,9 +73,10 @@ and 0.641 V at tt, so the sink must work with 0.3 V across it.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone of
-commit 2f21594 (443 s on 8 cores), which runs `signoff run` on
-`signoff/lenkor.toml` and `signoff/lna_core.toml`. The last clean-clone run,
-of commit f2599af, took 397 s and gave the same figures. Every bench includes
+commit 9db4abe (734 s on 8 cores), which runs `signoff run` on
+`signoff/lenkor.toml`, `signoff/lna_core.toml` and `signoff/lenkor_diff.toml`.
+The single-ended figures are the same as those of the earlier clean-clone
+runs of commits 2f21594 and f2599af. Every bench includes
 `bench/package.spice`: VDD through 1 nH and 0.2 ohm, each ground pin through
 0.2 nH and 0.05 ohm, and the ports, pads and source coil on the board.
 Every figure marked extracted is simulated on the extracted netlist of the
@@ -113,16 +116,25 @@ an absolute difference. Both configurations end with SIGNOFF PASS:
 `signoff/lenkor.toml` meets every row and catches its three planted circuit
 faults, and `signoff/lna_core.toml` is clean in DRC (the kit's KLayout deck
 and Magic's full rules), matches 315 devices and 10 ports in LVS, meets its
-noise row on the extraction and catches the planted layout fault. The
-differential version, the specification's later work, is not built yet and
-stands in `signoff/pending`.
+noise row on the extraction and catches the planted layout fault.
 
 The package's ground return was swept by `make ground_return` (sp and noise
-at tt, `doc/ground_return.rst`). K stays above 1 and abs(Delta) below 1 from
-0.1 to 40 GHz at 0, 0.1 and 0.2 nH a pin (least K 1.38, 1.68 and 1.62), and
-not at 0.5 nH (K of -0.53), so 0.2 nH is the largest return of those run
-that keeps the amplifier unconditionally stable. The values between 0.2 and
-0.5 nH were not run.
+benches at the four corners, 0 to 1 nH a pin, extracted core,
+`doc/ground_return.rst`). The largest return at which K stays above 1 and
+abs(Delta) below 1 from 0.1 to 40 GHz is given below for each corner. At
+every corner that is 0.2 nH a pin, the package's own value, so the
+single-ended core has no margin to the ground return.
+
+| Corner  | Largest return | K at the next return (0.1 nH higher) |
+|---------|----------------|--------------------------------------|
+| tt      | 0.2 nH         | 0.59                                 |
+| ss_hot  | 0.3 nH         | 0.23                                 |
+| ss_cold | 0.2 nH         | 0.72                                 |
+| ff_cold | 0.2 nH         | 0.15                                 |
+
+With the other pins at 0.2 nH, 0.5 nH on one pin gives K of -0.10 (tt) and
+-0.31 (ff_cold) on `vss` and 0.58 at ff_cold on `vss_byp`, while `vss_cas`
+(1.11) and `vss_out` (1.45) hold.
 
 The crossings of the ranges were run once on the extracted core in the
 package by `make crossings`, and `doc/crossings.rst` records every figure.
@@ -132,7 +144,116 @@ are a noise figure of 2.54 dB and 0.354 V across M1 (fs at 1.62 V and
 passives), S11 of -10.28 dB (ff at 1.62 V and 105 C with low passives), and
 K of 1.51 to 40 GHz (sf at 1.98 V and -40 C).
 
-## 3 Layout
+## 3 Differential version
+
+The differential version is two halves of the same merged-stack cascode, p
+and n, each a stack of 96 pairs of the same pair cell at 2.52 mA, with one
+bias generator and one cascode divider shared by both. The two halves'
+sources meet through their source coils at `vss_src`, a pin of its own, so
+the differential mode sees every ground pin, the supply and the cascode gate
+as a virtual ground. The common mode sees each of them carry both halves'
+currents, and a first estimate gave it as much gain as the differential mode.
+It was designed first. The stabiliser is 60 ohm in parallel with 1.2 pF from
+the supply to the drain coils' centre tap `ctap`, inside the core. In the
+common mode each half sees twice this in series with its drain coil, so the
+tank collapses in band, and the differential mode does not see it. Each
+drain also has a snubber of 508 ohm and 27 fF to the supply, because the
+drain-source wiring makes the drains slightly active from 11 to 20 GHz once
+vcas is a virtual ground (design failure 21).
+
+```
+                    VDD (package: 1 nH + 0.2 ohm), 20 pF bypass damped to vss_byp
+                     |
+                 Rcm 60 ohm || Ccm 1.2 pF
+                     |
+                   ctap ----------------------------.
+                     |                              |
+                    Ldp 5.5 nH                     Ldn 5.5 nH
+                     |                              |
+ rfinp -- Lgp -- Rg -- inp -- Cblk --+ vgp     drnp -- Cser --+-- rfoutp (50 ohm)
+                                     | half p (96 pairs)      Csh -- vss_out
+                           Rfeed from vb    vcas (shared, Cdec damped to vss_cas)
+ rfinn -- Lgn -- Rg -- inn -- Cblk --+ vgn     drnn -- Cser --+-- rfoutn (50 ohm)
+                                     | half n (96 pairs)      Csh -- vss_out
+            srcp -- Lsp --+-- Lsn -- srcn       each drain: 508 ohm + 27 fF snubber to VDD
+                          |
+                       vss_src
+ iref --> one mirror and an 8-pair replica (vb), shared; substrate, bulks and bias on vss
+```
+
+The blocks of the differential version are listed below. `lna_pair` and
+`lna_cas_bias` are the single-ended blocks as signed off, and every other
+single-ended block is left as it is. The coil values and each half's gate
+resistance are in `ip/lna_diff_coils.spice` (Lg 10.8 nH, Ls 0.7 nH, Ld 5.5 nH,
+each with a Q of 12).
+
+| Block         | File                   | Ports                                                                               |
+|---------------|------------------------|-------------------------------------------------------------------------------------|
+| lna_half_stack | ip/lna_half_stack.spice | g1 s1 vcas d2 vss                                                                |
+| lna_diff_bias | ip/lna_diff_bias.spice | vdd iref vcas vb vss                                                                |
+| lna_diff_core | ip/lna_diff_core.spice | vdd vss vss_cas vss_out vss_byp iref inp inn srcp srcn drnp drnn outp outn ctap     |
+| lna_diff      | ip/lna_diff.spice      | vdd vss vss_cas vss_out vss_byp vss_src iref rfinp rfinn rfoutp rfoutn              |
+
+The pins keep the single-ended core's reasons. `vss_out` takes both halves'
+Csh, `ctap` is the drain coils' centre tap, and `vss_src` is the source
+coils' centre, which returns to the board through its own down-bond. The
+pair count and the half current were chosen together by `make sizing`, a
+sweep of 64 to 128 pairs and 2.50 to 3.00 mA a half at ss_hot
+(`doc/sizing.rst`). 96 pairs at 2.50 mA meets the noise, gain and power bars
+of that sweep with 1 dB more gain than 112 pairs.
+
+The figures below come from the same CI run (commit 9db4abe), `signoff run
+signoff/lenkor_diff.toml`. They are simulated on the schematic of
+`lna_diff_core` with wire loads estimated from the single-ended core's
+extraction (scaled by 96/128 for each half's nets), inside the package. The
+balun of the benches is two E sources of plus and minus 0.5, each through
+50 ohm, so the noise figure is referred to a 100 ohm differential source at
+290 K, the image of 50 ohm through a lossless balun.
+
+| Figure                              | Bench      | Source    | tt             | Worst corner     | Specification  | Unit |
+|-------------------------------------|------------|-----------|----------------|------------------|----------------|------|
+| Noise figure, band maximum          | noise_diff | schematic | 2.04           | 2.71 (ss_hot)    | 3.0 tt, 4.0    | dB   |
+| Cascode noise share, 2.48 GHz       | noise_diff | schematic | 6.38           | 8.42 (ss_hot)    | 10             | %    |
+| Sdd21, band minimum                 | sp_diff    | schematic | 16.81          | 15.09 (ss_hot)   | 12             | dB   |
+| Sdd11, band maximum                 | sp_diff    | schematic | -14.90         | -13.85 (ff_cold) | -8 (-10)       | dB   |
+| Kdd, 0.1 to 10 GHz                  | sp_diff    | schematic | 2.51           | 2.14 (ff_cold)   | above 1        |      |
+| Kdd, 0.1 to 40 GHz                  | sp_diff    | schematic | 2.11           | 1.67 (ff_cold)   | above 1 (own)  |      |
+| abs(Delta_dd), 0.1 to 40 GHz        | sp_diff    | schematic | 0.9990         | 0.9992 (ss_cold) | below 1 (own)  |      |
+| Kcc, 0.1 to 10 GHz                  | sp_diff    | schematic | 2.61           | 2.44 (ss_cold)   | above 1        |      |
+| Kcc, 0.1 to 40 GHz                  | sp_diff    | schematic | 1.43           | 1.41 (ss_hot)    | above 1 (own)  |      |
+| abs(Delta_cc), 0.1 to 40 GHz        | sp_diff    | schematic | 0.9908         | 0.9916 (ff_cold) | below 1 (own)  |      |
+| Half circuit's K, 0.1 to 40 GHz     | sp_cm      | schematic | 1.43           | 1.41 (ss_hot)    | above 1 (own)  |      |
+| Sdd21 over Scc21, band minimum      | sp_diff    | schematic | 12.81          | 12.53 (ss_cold)  | 10 (own)       | dB   |
+| Transducer gain, -40 dBm tone       | tran_diff  | schematic | 17.12          | 15.46 (ss_hot)   | 12             | dB   |
+| Supply power, 20 mismatch samples   | power_diff | schematic | 8.46 to 10.31  | tt only          | 12             | mW   |
+| Gain between the outputs, 20 samples | balance   | schematic | 0.023 at most  | tt only          | 0.3 (own)      | dB   |
+| Phase from 180 degrees, 20 samples  | balance    | schematic | 0.072 at most  | tt only          | 3 (own)        | deg  |
+| Input P1dB, 2.44 GHz                | p1db_diff  | schematic | -11.46         | tt only          | -22 (stretch)  | dBm  |
+| M1 drain-source voltage, lower half | bias_diff  | schematic | 0.515          | 0.327 (ss_cold)  | 0.25 (own)     | V    |
+| Voltage left at iref                | bias_diff  | schematic | 0.641          | 0.356 (ss_cold)  | 0.3 (own)      | V    |
+
+`signoff/lenkor_diff.toml` ends with SIGNOFF OPEN. Every row is met on the
+schematic at every corner, and its planted fault (the centre tap decoupled
+to the bypass pin, which shorts the stabiliser) is caught by the rejection
+row. The one open row is `model_nf`, because the model's differential half
+circuit is not built yet. It stands in `signoff/pending` with the drawn
+differential core and its layout fault. On the symmetric schematic Sdc21 and
+Scd21 sit at the -200 dB floor of the measurement, and H2 of the
+differential output is -117 dBc or less against about -60 dBc on one
+output, so mode conversion and balance have to be judged again on the drawn
+core.
+
+The common mode's ground return was swept by `make common_mode_return`
+(`doc/common_mode_return.rst`) on the common-mode half circuit
+(`bench/cm_half.spice`), in which every part the halves share takes twice
+its L and R and half its C. The half circuit's K was first checked against
+the four-port's Kcc at tt and ff_cold at 0.2 nH, and agrees within 0.6%.
+From 0 to 1 nH a pin at the four corners Kcc stays above 1 and abs(Delta_cc)
+below 1 from 0.1 to 40 GHz. At 0.5 nH a pin Kcc is 1.09 at tt, ss_hot and
+ss_cold and 1.088 at ff_cold, and at 1 nH it is 1.026 or more. The
+differential figures do not move with the return.
+
+## 4 Layout
 
 The core is drawn by `layout/lna_core.tcl` in Magic. The stack and the
 replica are painted directly, with uncontacted islands and poly bars joining
@@ -149,7 +270,7 @@ which 28.7 fF is the side coupling of the contact strips inside the fingers
 
 `make picture` draws this PNG from the built GDS with `layout/picture.py`.
 
-## 4 Use
+## 5 Use
 
 The tools needed are ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under
 `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and the
@@ -159,30 +280,35 @@ signed off.
 Two commands do all the work on a fresh machine:
 
 ```
-make          # the core drawn, then sp, noise, tran, power and the model at tt, with their figures
+make          # the core drawn, then both amplifiers' main benches at tt, with their figures
 make check    # what CI runs: layout, extraction, tests, signoff run on each configuration, then signoff/pending
 ```
 
 `make layout` builds the core's GDS into `build/layout`, and `make extract`
 runs the LVS match and writes `build/extracted/lna_core.spice`. Outside CI,
-`make p1db` runs the compression sweep at tt and records it in
-`doc/p1db.rst`, `make crossings` runs the crossings into `doc/crossings.rst`,
-`make ground_return` runs the sp and noise benches at tt from 0 to 1 nH of
-package return into `doc/ground_return.rst`, `make touchstone` writes one
+`make p1db` and `make p1db_diff` run the compression sweeps at tt and record
+them in `doc/p1db.rst` and `doc/p1db_diff.rst`, `make crossings` runs the
+crossings into `doc/crossings.rst`, `make ground_return` runs the sp and
+noise benches at the four corners from 0 to 1 nH of package return, and one
+pin at a time, into `doc/ground_return.rst`, `make common_mode_return` checks
+the common-mode half circuit against the four-port and sweeps its return into
+`doc/common_mode_return.rst`, `make sizing` runs the differential sizing
+sweep into `doc/sizing.rst`, `make touchstone` writes one
 `.s2p` file a corner into `build/touchstone`, and `make plots` draws the
 datasheet's plots into `doc/plots` from the last `signoff run` of the
 amplifier. `.ci/run` checks that the tools are installed, runs `make check`
 and prints its time.
 
-## 5 Layout of the project
+## 6 Layout of the project
 
 | Folder     | Contents                                                        |
 |------------|-----------------------------------------------------------------|
 | ip/        | the blocks, one subcircuit a file, and the coil values          |
-| bench/     | ngspice testbenches: sp, noise, tran, power, p1db, the core with its coils, and the package |
+| bench/     | ngspice testbenches of both amplifiers, the cores with their coils, the common-mode half circuit and the package |
 | layout/    | the core's Magic script, the label step and the picture script  |
 | lenkor/    | ngspice output and netlist reading, figures, bench scripts, the small-signal model, the cascode-node bench, records and plots |
 | tests/     | pytest cases, their inputs and the planted faults in `tests/cases/` |
 | signoff/   | sign-off configurations, locked limits, open items              |
 | crossings/ | the configuration of the crossings, run outside CI              |
-| doc/       | datasheet and its plots, design review, design failures, records of the crossings, the compression sweep and the ground return |
+| sweeps/    | the configuration of the differential sizing sweep, run outside CI |
+| doc/       | datasheet and its plots, design review, design failures, records of the crossings, the compression sweeps, the ground returns and the sizing sweep |
