@@ -469,7 +469,9 @@ and every ground pin are virtual grounds. In the common mode each of them
 carries both halves' currents. The common-mode stabiliser, 60 ohm in
 parallel with 1.2 pF from the supply to ``ctap``, collapses the common-mode
 tank in band and keeps the common mode stable with up to 1 nH on each pin.
-Its 0.33 V drop leaves M2 0.95 V at ss_cold. Each drain's snubber (508 ohm
+Its 0.33 V drop leaves M2 0.95 V of drain-source voltage at ss_cold (a copy of
+the ``power_diff`` bench that also saves the drain, run once outside CI on
+the schematic). Each drain's snubber (508 ohm
 and 27 fF to the supply) holds Kdd above 1 from 10 to 20 GHz, where the
 drain-source wiring would make the drains slightly active (design failures
 21 and 22).

@@ -8,7 +8,7 @@ Lenkor Design Failures
 Each failure below is given with the run that showed it, its cause and its
 fix. Sections 1 and 2 were met on the schematic at the typical corner (tt,
 1.8 V, 27 C), sections 3 to 6 on the schematic at the corners, sections 16
-to 18 on the extracted core in the package, sections 21 and 22 on the
+to 18 on the extracted core in the package, sections 21 to 23 on the
 differential schematic in the package, and the rest in the drawn core's DRC,
 LVS and extraction and in the model.
 
@@ -425,3 +425,22 @@ Fix
    rejection at the four corners, with Kcc of 1.41 or more to 40 GHz at
    0.2 nH and 1.09 or more at 0.5 nH. Its 0.33 V drop costs only M2's
    headroom. The differential mode does not see it.
+
+23 Half current over the sizing sweep's power bar
+-------------------------------------------------
+
+The first cut of the differential core ran each half at 2.76 mA (mirror of
+11.5 times the reference). It met every row on the schematic, and its 20
+power samples at tt gave 9.24 to 11.20 mW, but ``make sizing`` put 96 pairs
+at 2.75 mA at 10.53 mW for the whole core, over the 10.5 mW mean that the
+power budget's worst sample of 11.5 mW allows.
+
+Cause
+   The plan's half current was set before the sweep, and the mirror and
+   replica mismatch, which both halves share, spreads the power with a
+   sigma of 0.45 mW.
+
+Fix
+   The mirror gives 10.5 times the reference (42 fingers of 5/1), so each
+   half runs at 2.52 mA. The 20 samples give 8.46 to 10.31 mW, for 0.05 dB
+   more noise figure and 0.3 dB less gain at ss_hot.

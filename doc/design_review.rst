@@ -337,7 +337,7 @@ on its schematic.
      - Serious
      - The stabiliser is on the drain side, inside ``lna_diff_core``, with
        the centre tap ``ctap`` as a port. It carries no source current, so
-       the replica needs no image. Its 0.33 V drop leaves M2 about 0.9 V at
-       ss_cold.
+       the replica needs no image. Its 0.33 V drop leaves M2 0.95 V at ss_cold
+       (a copy of ``power_diff`` saving the drain, run once outside CI).
      - Rows ``vds_stack`` and ``iref_compliance`` at every corner.
        Planted fault ``centre_tap_decoupled.patch``.
