@@ -75,8 +75,9 @@ and 0.641 V at tt, so the sink must work with 0.3 V across it.
 The figures below come from one run of `bash .ci/run` on a clean clone of
 commit 9db4abe (734 s on 8 cores), which runs `signoff run` on
 `signoff/lenkor.toml`, `signoff/lna_core.toml` and `signoff/lenkor_diff.toml`.
-The single-ended figures are the same as those of the earlier clean-clone
-runs of commits 2f21594 and f2599af. Every bench includes
+The last clean-clone run, of commit a544ba4, took 882 s and gave the same
+figures. The single-ended figures are the same as those of the earlier
+clean-clone runs of commits 2f21594 and f2599af. Every bench includes
 `bench/package.spice`: VDD through 1 nH and 0.2 ohm, each ground pin through
 0.2 nH and 0.05 ohm, and the ports, pads and source coil on the board.
 Every figure marked extracted is simulated on the extracted netlist of the
