@@ -83,6 +83,16 @@ XRdamp12 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRdamp13 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRdamp14 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
+* substrate pin damped to the bypass pin, 5 units of 102 ohm give 20 ohm
+* The stacks' bulk and the substrate under the input wiring close a
+* common-mode loop through the vss down-bond alone. 20 ohm to vss_byp
+* spreads that pin's return and damps it; vss_out would make it worse.
+XRvss1 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRvss2 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRvss3 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRvss4 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRvss5 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+
 * wire loads of each half: gate bus, stack drain and source wiring, MIM
 * bottom plates (single-ended extraction scaled by 96/128)
 Cwvgcp  vgp  vcas 51f
