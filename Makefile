@@ -128,23 +128,32 @@ touchstone: deps layout
 	done
 	$(PYTHON) -m lenkor.touchstone $(TOUCHSTONE_RUNS)
 
-# drawn core, GDS into build/layout
-layout: build/layout/lna_core.gds
+# drawn cores, GDS into build/layout
+layout: build/layout/lna_core.gds build/layout/lna_diff_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.tcl layout/diffusion_labels.py
+build/layout/lna_core.gds: layout/lna_core.tcl layout/painters.tcl layout/diffusion_labels.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p build/layout
 	@rm -f build/layout/lna_core_raw.gds $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
 	klayout -b -r layout/diffusion_labels.py -rd source=build/layout/lna_core_raw.gds -rd target=$@
 
-# LVS match and the extracted netlist the tests read
+build/layout/lna_diff_core.gds: layout/lna_diff_core.tcl layout/painters.tcl layout/diffusion_labels.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p build/layout
+	@rm -f build/layout/lna_diff_core_raw.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_diff_core.tcl < /dev/null
+	klayout -b -r layout/diffusion_labels.py -rd source=build/layout/lna_diff_core_raw.gds -rd target=$@
+
+# LVS match and the extracted netlists the tests read
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/lna_diff_core.toml lna_diff_core
 
-# picture of the drawn core for the documents
+# pictures of the drawn cores for the documents
 picture: layout
 	klayout -b -r layout/picture.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
+	klayout -b -r layout/picture.py -rd gds=build/layout/lna_diff_core.gds -rd png=doc/lna_diff_core_layout.png
 
 # datasheet plots from the last signoff run of the amplifier
 plots: deps

@@ -4,8 +4,6 @@
 * Halves p and n are mirror images. Every node they share (vdd, ctap, vcas,
 * vb and the ground pins) is a virtual ground in the differential mode and
 * carries both halves' currents in the common mode.
-* The wire loads are the single-ended core's extracted net capacitances,
-* scaled by 96/128 for the nets of one half, until this core is drawn.
 
 .subckt lna_diff_core vdd vss vss_cas vss_out vss_byp iref inp inn srcp srcn
 + drnp drnn outp outn ctap
@@ -92,36 +90,5 @@ XRvss2 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRvss3 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRvss4 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRvss5 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-
-* wire loads of each half: gate bus, stack drain and source wiring, MIM
-* bottom plates (single-ended extraction scaled by 96/128)
-Cwvgcp  vgp  vcas 51f
-Cwvgsp  vgp  vss  34f
-Cwvgrp  vgp  srcp 13f
-Cwvgdp  vgp  drnp 4f
-Cwdrsp  drnp srcp 25f
-Cwdrcp  drnp vcas 16f
-Cwdrvp  drnp vss  11f
-Cwsrcp  srcp vcas 19f
-Cwsrvp  srcp vss  12f
-Cwinp   inp  vss  38f
-Cwoutp  outp vss  18f
-Cwvgcn  vgn  vcas 51f
-Cwvgsn  vgn  vss  34f
-Cwvgrn  vgn  srcn 13f
-Cwvgdn  vgn  drnn 4f
-Cwdrsn  drnn srcn 25f
-Cwdrcn  drnn vcas 16f
-Cwdrvn  drnn vss  11f
-Cwsrcn  srcn vcas 19f
-Cwsrvn  srcn vss  12f
-Cwinn   inn  vss  38f
-Cwoutn  outn vss  18f
-
-* wire loads of the shared nets (single-ended extraction as it is)
-Cwcas   vcas vss  40f
-Cwvb    vb   vss  116f
-Cwbyp   nbyp vss  179f
-Cwvdd   vdd  vss  165f
 
 .ends lna_diff_core

@@ -97,6 +97,7 @@ namespace eval stack {
     variable source_lane  {-1.67 -0.92}  ;# metal3 over the vg bus and half the row gap
     variable drain_lane   {-0.83 -0.10}  ;# metal4 over the cascode bus
     variable drain_reach  -0.48          ;# metal3 under the via3
+    variable strip_trim   0.0            ;# strip metal1 cut back at the other net's end
 
     variable origin_x 0
     variable origin_y 0
@@ -181,6 +182,7 @@ proc stack::draw_row {x y units {source_end ""}} {
     variable via3_span
     variable source_lane
     variable drain_reach
+    variable strip_trim
 
     set saved_x $origin_x
     set saved_y $origin_y
@@ -214,14 +216,26 @@ proc stack::draw_row {x y units {source_end ""}} {
     set contact_top    [expr {$finger - $cut_inset}]
     set metal_bottom   [expr {$contact_bottom - 0.06}]
     set metal_top      [expr {$contact_top + 0.06}]
-    foreach centre [concat $source_centres $drain_centres] {
-        set left  [expr {$centre - $cut / 2.0}]
-        set right [expr {$centre + $cut / 2.0}]
-        rect ndc $left $contact_bottom $right $contact_top
-        rect li $left [expr {$contact_bottom - 0.08}] $right [expr {$contact_top + 0.08}]
-        rect mcon $left $contact_bottom $right $contact_top
-        rect metal1 [expr {$centre - $pad / 2.0}] $metal_bottom \
-                    [expr {$centre + $pad / 2.0}] $metal_top
+    # Each strip's metal1 can be cut back at the end where the other net
+    # climbs, away from that net's via landings.
+    set source_trim ""
+    set drain_trim  ""
+    if {$source_end ne "" && $strip_trim > 0} {
+        set drain_trim  $source_end
+        set source_trim [expr {$source_end eq "bottom" ? "top" : "bottom"}]
+    }
+    foreach centres [list $source_centres $drain_centres] trim [list $source_trim $drain_trim] {
+        set low  [expr {$trim eq "bottom" ? $strip_trim : 0.0}]
+        set high [expr {$trim eq "top" ? $strip_trim : 0.0}]
+        foreach centre $centres {
+            set left  [expr {$centre - $cut / 2.0}]
+            set right [expr {$centre + $cut / 2.0}]
+            rect ndc $left $contact_bottom $right $contact_top
+            rect li $left [expr {$contact_bottom - 0.08}] $right [expr {$contact_top + 0.08}]
+            rect mcon $left [expr {$contact_bottom + $low}] $right [expr {$contact_top - $high}]
+            rect metal1 [expr {$centre - $pad / 2.0}] [expr {$metal_bottom + $low}] \
+                        [expr {$centre + $pad / 2.0}] [expr {$metal_top - $high}]
+        }
     }
 
     # strip ends up to the lanes, or the replica's two stripes
