@@ -98,12 +98,13 @@ class Branch:
     inductance: float = 0.0
     capacitance: float = 0.0
     noisy: bool = True
+    scale: float = 1.0                    # admittance factor, for a branch folded into a half circuit
 
     def admittance(self, frequency: float) -> complex:
         omega = 2 * math.pi * frequency
         if self.capacitance:
-            return 1j * omega * self.capacitance
-        return 1 / complex(self.resistance, omega * self.inductance)
+            return 1j * omega * self.capacitance * self.scale
+        return self.scale / complex(self.resistance, omega * self.inductance)
 
 
 @dataclass
@@ -278,10 +279,12 @@ class Circuit:
     branches: list[Branch]
     groups: list[FingerGroup]
     coils: dict[str, str]
-    probes: dict[str, tuple[str, str]]     # ngspice value probe to branch and attribute
+    probes: dict[str, list[tuple[str, str]]]   # ngspice value probe to branches and attribute
     kit_parts: dict[str, tuple[str, str]]  # branch to kit cell and its parameters
     island: str                            # labelled island net, for the bias
     geometry: dict[str, str]               # single-finger size and junctions
+    kit_ends: dict[str, tuple[tuple[str, str], int]] = field(default_factory=dict)   # shunt branch to
+                                           # a kit resistor and the end (0 or 1) whose capacitance it takes
 
 
 def value_probe(path: tuple[str, ...]) -> tuple[str, str]:
@@ -299,7 +302,7 @@ def _mean(values: list[float], what: str) -> float:
     return sum(values) / len(values)
 
 
-def _finger_geometry(fingers: dict[str, list], found: list) -> dict[str, str]:
+def finger_geometry(fingers: dict[str, list], stack: list) -> dict[str, str]:
     """Size of each role's finger, its strip junction and the island's summed junction."""
     geometry = {}
     for role in ("input", "cascode"):
@@ -319,7 +322,6 @@ def _finger_geometry(fingers: dict[str, list], found: list) -> dict[str, str]:
         geometry[f"{role}_strip_area"] = _mean(areas, f"{role} junctions")
         geometry[f"{role}_strip_perimeter"] = _mean(perimeters, f"{role} junctions")
 
-    stack = [island for island in found if island.input_gate == "vg"]
     geometry["island_area"] = _mean([island.area_um2 for island in stack], "stack islands")
     geometry["island_edge"] = _mean([island.edge_um for island in stack], "stack islands")
     return geometry
@@ -383,7 +385,7 @@ def read_circuit(netlist: Netlist) -> Circuit:
             branches.append(Branch(name, a, b))
         elif kind in "rlc":
             probe, attribute = value_probe(path)
-            probes[probe] = (name, attribute)
+            probes[probe] = [(name, attribute)]
             noisy = element.params.get("noisy", "1").lower() not in ("0", "false")
             branches.append(Branch(name, a, b, noisy=noisy))
         else:
@@ -401,23 +403,24 @@ def read_circuit(netlist: Netlist) -> Circuit:
             raise MeasureError(f"coil {name} is not an inductor in series with a resistor")
         for kind in ("l", "r"):
             probe, attribute = value_probe(parts[kind][1])
-            probes[probe] = (name, attribute)
+            probes[probe] = [(name, attribute)]
         branches.append(Branch(name, node(ends[0]), node(ends[1])))
 
+    stack = [island for island in found if island.input_gate == "vg"]
     return Circuit(branches, list(groups.values()), coils, probes, kit_parts, probe_net(found),
-                   _finger_geometry(fingers, found))
+                   finger_geometry(fingers, stack))
 
 
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
 
-def bench_body() -> list[str]:
+def bench_body(bench: Path = NOISE_BENCH) -> list[str]:
     """The noise bench's sources, ports and pads, without its includes and control block."""
-    if not NOISE_BENCH.is_file():
-        raise MeasureError(f"the noise bench {NOISE_BENCH} is missing")
+    if not bench.is_file():
+        raise MeasureError(f"the noise bench {bench} is missing")
     body = []
-    for line in NOISE_BENCH.read_text().splitlines()[1:]:
+    for line in bench.read_text().splitlines()[1:]:
         word = line.strip().lower()
         if word.startswith(".control"):
             break
@@ -427,23 +430,31 @@ def bench_body() -> list[str]:
     return body
 
 
-def amplifier_deck(header: Path, netlist_path: Path, control: list[str]) -> str:
+def amplifier_deck(header: Path, netlist_path: Path, control: list[str],
+                   amplifier: Path = AMPLIFIER, bench: Path = NOISE_BENCH) -> str:
     lines = ["Model, amplifier noise at 2.44 GHz",
-             f'.include "{header}"', f'.include "{netlist_path}"', f'.include "{AMPLIFIER}"']
-    lines += bench_body()
+             f'.include "{header}"', f'.include "{netlist_path}"', f'.include "{amplifier}"']
+    lines += bench_body(bench)
     if control:
         lines += [".control", "set num_threads=1"] + control + [".endc"]
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def element_deck(header: Path, parts: list[tuple[str, str]]) -> str:
-    """Each kit passive alone, driven by 1 A at 2.44 GHz."""
+def element_deck(header: Path, parts: list[tuple[str, str]], ended: tuple = ()) -> str:
+    """Each kit passive alone, driven by 1 A at 2.44 GHz, and the resistors of ended
+    also from their second end."""
     lines = ["Model, kit passives at 2.44 GHz", f'.include "{header}"', ""]
+    probes = []
     for number, (cell, params) in enumerate(parts):
         ground = "0 0" if "__res_" in cell else "0"
         lines += [f"X{number} e{number} {ground} {cell} {params}",
                   f"I{number} 0 e{number} dc 0 ac 1"]
-    probes = " ".join(f"v(e{number})" for number in range(len(parts)))
+        probes.append(f"v(e{number})")
+        if (cell, params) in ended:
+            lines += [f"X{number}r 0 e{number}r 0 {cell} {params}",
+                      f"I{number}r 0 e{number}r dc 0 ac 1"]
+            probes.append(f"v(e{number}r)")
+    probes = " ".join(probes)
     lines += ["", ".control", "set num_threads=1", "set filetype=ascii",
               f"ac lin 1 {F0:g} {F0:g}", f"write elements.raw {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -557,14 +568,18 @@ def read_finger(folder: Path, kind: str, temperature: float) -> Finger:
     return Finger(conductance, capacitance, frequency, drain, source, drain_series, gamma, shares)
 
 
-def read_elements(folder: Path, parts: list[tuple[str, str]]) -> dict[tuple[str, str], complex]:
-    plot = read_plot(folder / "elements.raw", [f"v(e{number})" for number in range(len(parts))])
+def read_elements(folder: Path, parts: list[tuple[str, str]],
+                  ended: tuple = ()) -> dict[tuple[tuple[str, str], int], complex]:
+    """Admittance of each part driven at its first end (0), and at its second (1) for ended."""
+    names = {(part, 0): f"v(e{number})" for number, part in enumerate(parts)}
+    names.update({(part, 1): f"v(e{number}r)" for number, part in enumerate(parts) if part in ended})
+    plot = read_plot(folder / "elements.raw", list(names.values()))
     values = {}
-    for number, part in enumerate(parts):
-        voltage = complex(plot.vector(f"v(e{number})")[0])
+    for key, name in names.items():
+        voltage = complex(plot.vector(name)[0])
         if voltage == 0:
-            raise MeasureError(f"elements.raw: {part[0]} shows no impedance")
-        values[part] = 1 / voltage
+            raise MeasureError(f"elements.raw: {key[0][0]} shows no impedance")
+        values[key] = 1 / voltage
     return values
 
 
@@ -612,10 +627,63 @@ def write_curves(folder: Path, amplifier: Amplifier, k: np.ndarray, delta: np.nd
 # Bench
 # ---------------------------------------------------------------------------
 
-def measure(folder: Path, header: Path, netlist_path: Path, temperature_c: float) -> dict[str, float]:
+def check_inputs(header: Path, netlist_path: Path) -> None:
     for path, what in ((header, "header"), (netlist_path, "netlist")):
         if not path.is_file():
             raise MeasureError(f"the run's {what} {path} is missing")
+
+
+def fill_values(folder: Path, header: Path, circuit: Circuit, values: dict[str, float]) -> None:
+    """Plain values from the amplifier run, and each kit passive simulated alone."""
+    branches = {branch.name: branch for branch in circuit.branches}
+    for probe, targets in circuit.probes.items():
+        for name, attribute in targets:
+            setattr(branches[name], attribute, values[probe])
+
+    parts = sorted(set(circuit.kit_parts.values()))
+    if not parts:
+        return
+    ended = tuple(sorted({part for part, _ in circuit.kit_ends.values()}))
+    run_deck(folder, "model_elements", element_deck(header, parts, ended))
+    admittances = read_elements(folder, parts, ended)
+    for name, part in circuit.kit_parts.items():
+        if "cap_mim" in part[0]:
+            branches[name].capacitance = admittances[part, 0].imag / (2 * math.pi * F0)
+        else:
+            branches[name].resistance = 1 / admittances[part, 0].real
+
+    # A kit resistor's parasitic to its body sits at each end, and its series part is real.
+    for name, (part, end) in circuit.kit_ends.items():
+        branches[name].capacitance = admittances[part, end].imag / (2 * math.pi * F0)
+    silent = {name for name in circuit.kit_ends if branches[name].capacitance == 0}
+    circuit.branches[:] = [branch for branch in circuit.branches if branch.name not in silent]
+
+
+def finger_models(folder: Path, header: Path, biases: dict[str, dict[str, float]],
+                  geometry: dict[str, str], temperature: float) -> dict[str, Finger]:
+    """One finger of each kind at the amplifier's own bias."""
+    run_deck(folder, "model_finger", finger_deck(header, biases, geometry))
+    return {kind: read_finger(folder, kind, temperature) for kind in FINGER_BIAS}
+
+
+def model_figures(folder: Path, amplifier: Amplifier) -> dict[str, float]:
+    """K, the cascode node, the coils' Q sensitivities and the input fingers, beside the noise figure."""
+    k, delta = stability(amplifier)
+    write_curves(folder, amplifier, k, delta)
+
+    result = {"k_model_min": float(np.min(k)), "delta_model_max": float(np.max(delta)),
+              "cx_ff": node_capacitance_ff(amplifier, STACK_ISLAND)}
+    result.update({f"nf_per_q_{coil}_db": q_sensitivity(amplifier, coil) for coil in ("lg", "ls", "ld")})
+    inputs = next(group.count for group in amplifier.groups if group.role == "input")
+    fingers = amplifier.fingers
+    result.update({"gm_input_ms": 1e3 * inputs * fingers["input"].gm,
+                   "gamma_input": fingers["input"].gamma,
+                   "flicker_input_pct": fingers["input"].shares["1overf"]})
+    return result
+
+
+def measure(folder: Path, header: Path, netlist_path: Path, temperature_c: float) -> dict[str, float]:
+    check_inputs(header, netlist_path)
     temperature = temperature_c + KELVIN
 
     # netlist read through the deck that will run
@@ -633,38 +701,14 @@ def measure(folder: Path, header: Path, netlist_path: Path, temperature_c: float
     values = printed_values(log, printed + ["inoise_spectrum"], "model_amplifier.log")
     nf_transistor = 10 * math.log10(float(noise_factor(values["inoise_spectrum"])))
 
-    branches = {branch.name: branch for branch in circuit.branches}
-    for probe, (name, attribute) in circuit.probes.items():
-        setattr(branches[name], attribute, values[probe])
-
-    # kit passives, each once
-    parts = sorted(set(circuit.kit_parts.values()))
-    run_deck(folder, "model_elements", element_deck(header, parts))
-    admittances = read_elements(folder, parts)
-    for name, part in circuit.kit_parts.items():
-        if "cap_mim" in part[0]:
-            branches[name].capacitance = admittances[part].imag / (2 * math.pi * F0)
-        else:
-            branches[name].resistance = 1 / admittances[part].real
-
-    # one finger of each kind at the amplifier's own bias
+    fill_values(folder, header, circuit, values)
     biases = {kind: {terminal: values[voltages[net]] for terminal, net in bias.items()}
               for kind, bias in FINGER_BIAS.items()}
-    run_deck(folder, "model_finger", finger_deck(header, biases, circuit.geometry))
-    fingers = {kind: read_finger(folder, kind, temperature) for kind in FINGER_BIAS}
+    fingers = finger_models(folder, header, biases, circuit.geometry, temperature)
 
     amplifier = Amplifier(circuit.branches, circuit.groups, fingers, temperature, circuit.coils)
-    k, delta = stability(amplifier)
-    write_curves(folder, amplifier, k, delta)
-
     result = agreement(noise_figure_db(amplifier, F0), nf_transistor)
-    result.update({"k_model_min": float(np.min(k)), "delta_model_max": float(np.max(delta)),
-                   "cx_ff": node_capacitance_ff(amplifier, STACK_ISLAND)})
-    result.update({f"nf_per_q_{coil}_db": q_sensitivity(amplifier, coil) for coil in ("lg", "ls", "ld")})
-    inputs = next(group.count for group in circuit.groups if group.role == "input")
-    result.update({"gm_input_ms": 1e3 * inputs * fingers["input"].gm,
-                   "gamma_input": fingers["input"].gamma,
-                   "flicker_input_pct": fingers["input"].shares["1overf"]})
+    result.update(model_figures(folder, amplifier))
     return result
 
 

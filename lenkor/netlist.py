@@ -22,6 +22,8 @@ CASCODE_WIDTH_UM  = 320.0
 DIFF_CORE_CELL    = "lna_diff_core"
 DIFF_DRAINS       = ("drnp", "drnn")
 DIFF_WIDTH_UM     = 480.0                # 2 halves x 96 pairs x 2.5 um
+DIFF_HALF_PAIRS   = 96
+DIFF_INPUT_GATES  = ("vgp", "vgn", "vb")   # half p, half n, replica
 WIDTH_TOLERANCE   = 0.005
 KIT_TRANSISTOR    = re.compile(r"sky130_fd_pr__[np]fet\w*")
 KIT_PREFIX        = "sky130_"
@@ -35,6 +37,7 @@ REPLICA_ISLANDS   = 8
 INPUT_GATES       = {"vg", "xbias.vb", "xbias_vb"}
 CASCODE_GATES     = {"vcas"}
 PROBES            = ("xstack.x1.x", "xstack_x1_x")
+DIFF_PROBES       = ("xhalfp.x1.x", "xhalfp_x1_x")
 
 
 # ---------------------------------------------------------------------------
@@ -447,15 +450,15 @@ def _geometry(terminal: Terminal, key: str, to_um: float) -> float:
     return kit_units(terminal.params[key], to_um, f"{key} of {terminal.device}")
 
 
-def islands(netlist: Netlist) -> list[Island]:
+def islands(netlist: Netlist, cell: str = CORE_CELL, input_gates=INPUT_GATES) -> list[Island]:
     """Nets joining one input finger's diffusion to one cascode finger's and touching nothing else."""
-    if CORE_CELL not in netlist.subcircuits:
-        raise MeasureError(f"netlist defines no subcircuit {CORE_CELL}")
-    ports = set(netlist.subcircuits[CORE_CELL].ports)
+    if cell not in netlist.subcircuits:
+        raise MeasureError(f"netlist defines no subcircuit {cell}")
+    ports = set(netlist.subcircuits[cell].ports)
 
     touches: dict[str, list[Terminal | None]] = {}
-    for event in flatten(netlist, netlist.subcircuits[CORE_CELL].elements, (), {port: port for port in ports},
-                         1.0, (CORE_CELL,)):
+    for event in flatten(netlist, netlist.subcircuits[cell].elements, (), {port: port for port in ports},
+                         1.0, (cell,)):
         if event[0] == "leaf" and event[2].name[0] != "c":
             for net in event[3]:
                 touches.setdefault(net, []).append(None)
@@ -473,7 +476,7 @@ def islands(netlist: Netlist) -> list[Island]:
     for net, terminals in touches.items():
         if net in ports or len(terminals) != 2 or None in terminals:
             continue
-        inputs = [terminal for terminal in terminals if terminal.gate in INPUT_GATES]
+        inputs = [terminal for terminal in terminals if terminal.gate in input_gates]
         cascodes = [terminal for terminal in terminals if terminal.gate in CASCODE_GATES]
         if len(inputs) != 1 or len(cascodes) != 1:
             continue
@@ -492,7 +495,21 @@ def check_islands(netlist: Netlist, stack: int = STACK_ISLANDS, replica: int = R
     if (in_stack, len(found) - in_stack) != (stack, replica):
         raise MeasureError(f"{CORE_CELL} has {in_stack} island nets in the stack and "
                            f"{len(found) - in_stack} in the replica, expected {stack} and {replica}")
+    return _require_junctions(found)
 
+
+def check_diff_islands(netlist: Netlist, half: int = DIFF_HALF_PAIRS,
+                       replica: int = REPLICA_ISLANDS) -> list[Island]:
+    """Islands of both halves and the replica of the differential core, with their junctions."""
+    found = islands(netlist, DIFF_CORE_CELL, DIFF_INPUT_GATES)
+    counts = [sum(island.input_gate == gate for island in found) for gate in DIFF_INPUT_GATES]
+    if counts != [half, half, replica]:
+        raise MeasureError(f"{DIFF_CORE_CELL} has {counts[0]} island nets in half p, {counts[1]} in half n "
+                           f"and {counts[2]} in the replica, expected {half}, {half} and {replica}")
+    return _require_junctions(found)
+
+
+def _require_junctions(found: list[Island]) -> list[Island]:
     bad = []
     for island in found:
         area_off = abs(island.area_um2 - ISLAND_AREA_UM2) > ISLAND_TOLERANCE * ISLAND_AREA_UM2
@@ -508,10 +525,10 @@ def check_islands(netlist: Netlist, stack: int = STACK_ISLANDS, replica: int = R
     return found
 
 
-def probe_net(found: list[Island]) -> str:
+def probe_net(found: list[Island], probes: tuple[str, ...] = PROBES) -> str:
     nets = {island.net for island in found}
-    for probe in PROBES:
+    for probe in probes:
         if probe in nets:
             return probe
-    raise MeasureError(f"no island is named {' or '.join(PROBES)}, so the labelled island "
+    raise MeasureError(f"no island is named {' or '.join(probes)}, so the labelled island "
                        f"of the first pair cannot be probed")
