@@ -6,7 +6,6 @@
 * reach the board through package.spice, and the source coil returns to the
 * board directly.
 
-.param package_share=1
 .include package.spice
 .include ../ip/coil.spice
 .include ../ip/lna_coils.spice

@@ -5,7 +5,6 @@
 * it keep their names. The source coils meet at vss_src, which returns to
 * the board through its own down-bond in package.spice.
 
-.param package_share=1
 .include package.spice
 .include ../ip/coil.spice
 .include ../ip/lna_diff_coils.spice

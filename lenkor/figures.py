@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import math
+import re
 
 import numpy as np
 import skrf
@@ -164,6 +165,7 @@ def sp_diff_figures(plot: Plot) -> dict[str, float]:
 
     sdd11, sdd12, sdd21, sdd22 = mode_two_port(s, "dd")
     scc21 = s[:, 3, 2]
+    scc22 = s[:, 3, 3]
     sdc21 = s[:, 1, 2]
     scd21 = s[:, 3, 0]
 
@@ -175,10 +177,17 @@ def sp_diff_figures(plot: Plot) -> dict[str, float]:
         "sdd22_max_db":    float(np.max(floored_decibels(sdd22[band]))),
         "sdd12_max_db":    float(np.max(floored_decibels(sdd12[band]))),
         "scc21_max_db":    float(np.max(floored_decibels(scc21[band]))),
+        "scc22_max_db":    float(np.max(floored_decibels(scc22[band]))),
         "cm_rejection_db": float(np.min(floored_decibels(sdd21[band]) - floored_decibels(scc21[band]))),
         "sdc21_max_db":    float(np.max(floored_decibels(sdc21[band]))),
         "scd21_max_db":    float(np.max(floored_decibels(scd21[band]))),
     }
+
+    # mode conversion
+    # On the symmetric schematic both conversions sit at the floor, so the
+    # margin reads about 217 dB there rather than failing.
+    conversion = np.maximum(floored_decibels(sdc21[band]), floored_decibels(scd21[band]))
+    figures["mode_conversion_db"] = float(np.min(floored_decibels(sdd21[band]) - conversion))
 
     # stability of each mode
     k, delta = {}, {}
@@ -195,6 +204,81 @@ def sp_diff_figures(plot: Plot) -> dict[str, float]:
             figures[f"k_{mode}_min{suffix}"] = float(np.min(k[mode][points]))
             figures[f"delta_{mode}_max{suffix}"] = float(np.max(delta[mode][points]))
     return figures
+
+
+# ---------------------------------------------------------------------------
+# Layout symmetry
+# ---------------------------------------------------------------------------
+
+# nets of half p and their images in half n
+HALF_NETS         = {"vgp": "vgn", "inp": "inn", "srcp": "srcn", "drnp": "drnn", "outp": "outn", "snp": "snn"}
+HALF_PREFIXES     = {"xhalfp": "xhalfn"}
+DRAIN_SOURCE      = {"p": ("drnp", "srcp"), "n": ("drnn", "srcn")}
+SYMMETRY_SHARE    = 0.02
+SYMMETRY_FLOOR_FF = 1.0                  # fF
+POSITION_NAME     = re.compile(r"(?:^|[./])[a-z]+_n?\d+_n?\d+#?$")
+
+
+def net_image(net: str) -> str | None:
+    """The net's image in the other half, itself for a shared net, None for a
+    net named by its position alone."""
+    images = {**HALF_NETS, **{n: p for p, n in HALF_NETS.items()}}
+    if net in images:
+        return images[net]
+    for first, second in (*HALF_PREFIXES.items(), *((n, p) for p, n in HALF_PREFIXES.items())):
+        for separator in "._/":
+            if net.startswith(first + separator):
+                return second + net[len(first):]
+    if "#" in net or POSITION_NAME.search(net):
+        return None
+    return net
+
+
+def symmetry_figures(capacitances: dict[tuple[str, str], float]) -> tuple[dict[str, float], str]:
+    """Drain-source coupling of each half and the A against B comparison of every
+    pair of nets, from capacitances in fF between pairs of the core's nets, with
+    the worst pair in words."""
+    figures = {}
+    for half, pair in DRAIN_SOURCE.items():
+        key = tuple(sorted(pair))
+        if key not in capacitances:
+            raise MeasureError(f"no capacitor couples {pair[0]} and {pair[1]}, so the netlist "
+                               f"carries no wiring of half {half}", figures)
+        figures[f"drain_source_{half}_ff"] = capacitances[key]
+    figures["drain_source_max_ff"] = max(figures["drain_source_p_ff"], figures["drain_source_n_ff"])
+
+    unmapped = {net for pair in capacitances for net in pair if net_image(net) is None}
+    figures["ab_unmapped_nets"] = float(len(unmapped))
+
+    # each pair against its image, once
+    compared, missing = [], []
+    seen = set()
+    for pair, value in sorted(capacitances.items()):
+        if pair in seen or any(net in unmapped for net in pair):
+            continue
+        image = tuple(sorted(net_image(net) for net in pair))
+        if image == pair:
+            continue
+        seen.update((pair, image))
+        if image not in capacitances:
+            missing.append(f"{pair[0]}-{pair[1]} ({value:.4g} fF) against {image[0]}-{image[1]}")
+            continue
+        other = capacitances[image]
+        allowance = max(SYMMETRY_SHARE * max(value, other), SYMMETRY_FLOOR_FF)
+        compared.append((abs(value - other) / allowance, value - other, pair, image))
+
+    if missing:
+        raise MeasureError(f"{len(missing)} capacitances have no image in the other half, first "
+                           f"{', '.join(missing[:3])}", figures)
+    if not compared:
+        raise MeasureError("no pair of nets with an image in the other half carries a capacitor, "
+                           "so the halves cannot be compared", figures)
+    ratio, difference, pair, image = max(compared, key=lambda item: item[0])
+    figures["ab_capacitance_ratio"] = ratio
+    figures["ab_capacitance_difference_ff"] = abs(difference)
+    worst = (f"{pair[0]}-{pair[1]} {capacitances[pair]:.4g} fF against "
+             f"{image[0]}-{image[1]} {capacitances[image]:.4g} fF")
+    return figures, worst
 
 
 # ---------------------------------------------------------------------------

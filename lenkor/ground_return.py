@@ -63,8 +63,10 @@ class Point:
     figures: dict[str, float] = field(default_factory=dict)
     failures: list[str] = field(default_factory=list)
 
-    # bench whose K and abs(Delta) to 40 GHz judge the point
-    stability_bench = "sp"
+    # bench whose K and abs(Delta) to 40 GHz judge the point, and the figures
+    stability_bench   = "sp"
+    stability_figures = {"k_min_40ghz": "K", "delta_max_40ghz": "abs(Delta)"}
+    condition         = "K is above 1 and abs(Delta) below 1"
 
     @property
     def parameter(self) -> str:
@@ -103,12 +105,16 @@ class Point:
 
     @property
     def stable(self) -> bool | None:
-        """K above 1 and abs(Delta) below 1 to 40 GHz, or None where the sp run did not complete."""
-        k, delta = self.figures.get("k_min_40ghz"), self.figures.get("delta_max_40ghz")
+        """Every K above 1 and every abs(Delta) below 1 to 40 GHz, or None where the
+        judging run did not complete."""
+        values = {name: self.figures.get(name) for name in self.stability_figures}
         run = self.runs.get(self.stability_bench)
-        if self.failures or run is None or run.failures or k is None or delta is None:
+        if self.failures or run is None or run.failures or None in values.values():
             return None
-        return k > 1 and delta < 1
+        return all(value > 1 if name.startswith("k_") else value < 1 for name, value in values.items())
+
+    def stability_text(self) -> str:
+        return ", ".join(f"{label} {figure_text(self, name)}" for name, label in self.stability_figures.items())
 
 
 def sweep_points(corners: list[str]) -> list[Point]:
@@ -261,10 +267,15 @@ class Held:
     unknown: list[Point] = field(default_factory=list)
 
 
+def returns_of(points: list[Point]) -> list[str]:
+    """Return values of the points, smallest first."""
+    return sorted(dict.fromkeys(point.value for point in points), key=lambda value: spice_number(value, PARAMETER)[0])
+
+
 def largest_held(sweep: list[Point], corners: list[str]) -> Held:
     """Largest return up to which every return run holds at the corners, and what stopped it."""
     held = Held(None)
-    for value in RETURNS:
+    for value in returns_of(sweep):
         points = [point for point in sweep if point.value == value and point.corner in corners]
         held.failed = [point for point in points if point.stable is False]
         held.unknown = [point for point in points if point.stable is None]
@@ -279,7 +290,7 @@ def largest_held(sweep: list[Point], corners: list[str]) -> Held:
 # Writing the record
 # ---------------------------------------------------------------------------
 
-CONDITION = "K is above 1 and abs(Delta) below 1"
+CONDITION = Point.condition
 
 
 def range_text(limits: tuple[float, float]) -> str:
@@ -304,8 +315,9 @@ def sweep_corners(sweep: list[Point]) -> list[str]:
 
 def stability_sentence(sweep: list[Point]) -> str:
     held = largest_held(sweep, sweep_corners(sweep))
+    condition = sweep[0].condition if sweep else CONDITION
     if held.stop is None:
-        return (f"At every corner, {CONDITION} from {range_text(SWEEP_RANGE)} at every return run, up to "
+        return (f"At every corner, {condition} from {range_text(SWEEP_RANGE)} at every return run, up to "
                 f"{nanohenry(held.largest)} nH.")
     if held.largest is None:
         words = ["No return holds at every corner."]
@@ -327,8 +339,7 @@ def next_return(held: Held) -> str:
     if held.stop is None:
         return "every return holds"
     if held.failed:
-        point = held.failed[0]
-        return f"K {figure_text(point, 'k_min_40ghz')}, abs(Delta) {figure_text(point, 'delta_max_40ghz')}"
+        return held.failed[0].stability_text()
     return f"{held.unknown[0].stability_bench} run did not complete" if held.unknown else "not run"
 
 

@@ -12,9 +12,10 @@ from pathlib import Path
 
 from lenkor.figures import (BIAS_VOLTAGES, FOUR_PORT, balance_figures, bias_diff_figures, bias_figures,
                             cascode_share, noise_diff_figures, noise_figures, p1db_diff_figures, p1db_figures,
-                            power_diff_figures, power_figures, sp_diff_figures, sp_figures, tran_diff_figures,
-                            tran_figures)
-from lenkor.netlist import DIFF_WIDTH_UM, cascode_devices, diff_cascode_devices, read_netlist
+                            power_diff_figures, power_figures, sp_diff_figures, sp_figures, symmetry_figures,
+                            tran_diff_figures, tran_figures)
+from lenkor.netlist import (DIFF_WIDTH_UM, cascode_devices, core_capacitances, diff_cascode_devices,
+                            read_netlist)
 from lenkor.spice_output import MeasureError, read_plot
 
 # ---------------------------------------------------------------------------
@@ -58,13 +59,17 @@ def measure_p1db(folder: Path) -> dict[str, float]:
 DIFF_BIAS = ["time", "vgp", "vgn", "vcas"]
 
 
-def measure_sp_diff(folder: Path) -> dict[str, float]:
-    return sp_diff_figures(read_plot(Path(folder) / "sp_diff.raw", ["frequency", *FOUR_PORT]))
+def measure_sp_diff(folder: Path, pdk_root: str | Path | None = None) -> dict[str, float]:
+    folder = Path(folder)
+    figures = sp_diff_figures(read_plot(folder / "sp_diff.raw", ["frequency", *FOUR_PORT]))
 
-
-def measure_sp_cm(folder: Path) -> dict[str, float]:
-    return sp_figures(read_plot(Path(folder) / "sp_cm.raw",
-                                ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"]))
+    # The wiring figures are read from the netlist that this run simulated.
+    try:
+        symmetry, worst = symmetry_figures(core_capacitances(read_netlist(folder / "run.sp", pdk_root)))
+    except MeasureError as error:
+        raise MeasureError(str(error), {**figures, **error.figures}) from error
+    print(f"measure sp_diff: worst pair of halves {worst}", file=sys.stderr)
+    return {**figures, **symmetry}
 
 
 def measure_noise_diff(folder: Path, pdk_root: str | Path | None = None,
@@ -107,7 +112,6 @@ BENCHES = {
     "bias":       measure_bias,
     "p1db":       measure_p1db,
     "sp_diff":    measure_sp_diff,
-    "sp_cm":      measure_sp_cm,
     "noise_diff": measure_noise_diff,
     "tran_diff":  measure_tran_diff,
     "power_diff": measure_power_diff,

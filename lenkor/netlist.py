@@ -515,3 +515,38 @@ def probe_net(found: list[Island]) -> str:
             return probe
     raise MeasureError(f"no island is named {' or '.join(PROBES)}, so the labelled island "
                        f"of the first pair cannot be probed")
+
+
+# ---------------------------------------------------------------------------
+# Wiring capacitance
+# ---------------------------------------------------------------------------
+
+def core_capacitances(netlist: Netlist, cell: str = DIFF_CORE_CELL) -> dict[tuple[str, str], float]:
+    """Capacitance in fF between every pair of the cell's nets, summed over its capacitors
+    and named as inside the cell (ports by their own names, inner nets by their path)."""
+    if cell not in netlist.subcircuits:
+        raise MeasureError(f"netlist defines no subcircuit {cell}")
+    core = netlist.subcircuits[cell]
+    ports = {port: port for port in core.ports}
+
+    found: dict[tuple[str, str], float] = {}
+    for event in flatten(netlist, core.elements, (), ports, 1.0, (cell,)):
+        if event[0] != "leaf" or event[2].name[0] != "c":
+            continue
+        element, nets = event[2], event[3]
+
+        # A kit capacitor written as a C line is a device, like the X instances.
+        if len(element.nodes) == 3 and element.nodes[2].startswith(KIT_PREFIX):
+            continue
+        unknown = set(element.params) - {"m"}
+        if len(element.nodes) != 3 or unknown:
+            raise MeasureError(f"{element.where}: capacitor {element.name} is not read as "
+                               f"two nodes and a value")
+        value, _ = spice_number(element.nodes[2], f"value of capacitor {element.name}")
+        value *= _multiplier(element, ("m",))
+        first, second = nets[0], nets[1]
+        if first == second:
+            continue
+        pair = (first, second) if first < second else (second, first)
+        found[pair] = found.get(pair, 0.0) + value * 1e15
+    return found
