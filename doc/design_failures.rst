@@ -444,3 +444,36 @@ Fix
    The mirror gives 10.5 times the reference (42 fingers of 5/1), so each
    half runs at 2.52 mA. The 20 samples give 8.46 to 10.31 mW, for 0.05 dB
    more noise figure and 0.3 dB less gain at ss_hot.
+
+NN Differential core's ports shorted in LVS
+-------------------------------------------
+
+The first cut of the drawn differential core failed LVS with the ports inp
+and inn shorted and outp and outn shorted.
+
+Cause
+   Half n's passives are drawn in half p's frame and mirrored, and hand
+   their geometry back in half p's frame. The port labels of the inputs and
+   outputs took that geometry as it was, so inn and outn were placed on
+   half p's nets.
+
+Fix
+   The input and output labels are mirrored to their own side like every
+   other rectangle of half n.
+
+NN Cascode decoupling damping left open
+---------------------------------------
+
+With the labels mirrored, LVS found 9 resistors against 10 in the
+schematic, and the Cdec top plates (xcas/ndec) on a net of their own with
+no resistor.
+
+Cause
+   The divider's damping pair climbs to a metal4 line that stops at the
+   divider's height. In the single-ended core the vcas route runs across
+   that height and joins both, but the differential core takes vcas up on
+   metal5 and nothing crossed the gap.
+
+Fix
+   A metal4 line at the divider's height joins the damping's line to the
+   divider's vcas pad. LVS matches.

@@ -118,14 +118,12 @@ proc mirror::climb {x0 x1 y from to} {
     return [list $layer [expr {min($a, $b)}] $py0 [expr {max($a, $b)}] $py1]
 }
 
-proc mirror::label {text layer x0 y0 x1 y1} {
+# A rectangle given in half p's frame, placed on the current side
+proc mirror::box {r} {
+    lassign $r layer x0 y0 x1 y1
     set a [x $x0]
     set b [x $x1]
-    box values [on_grid [expr {min($a, $b)}]] [on_grid $y0] [on_grid [expr {max($a, $b)}]] [on_grid $y1]
-    ::label placeholder c $layer
-    select area label
-    setlabel text $text
-    select clear
+    return [list $layer [expr {min($a, $b)}] $y0 [expr {max($a, $b)}] $y1]
 }
 
 # Generator cells of half n are drawn at the mirrored place and turned, and
@@ -672,6 +670,10 @@ proc shared::draw {core} {
     # cascode divider, vcas up the centre line
     set div [passives::divider {*}$divider_at]
     lassign [lrange [dict get $div vcas] 1 4] ax0 ay0 ax1 ay1
+
+    # The damping's vcas line stops at the divider's height, so it is
+    # joined across on metal4 here.
+    paint_rect metal4 [lindex [dict get $div damping] 1] $ay0 $ax1 $ay1
     set vx [expr {$ax0 + 1.0}]
     paint_via 4 $vx [expr {$ay0 + 0.32}] [expr {$vx + 1.18}] [expr {$ay0 + 1.5}]
     paint_rect metal5 [expr {$vx - 0.32}] $ay0 [expr {$vx + 1.5}] -50.0
@@ -757,7 +759,8 @@ proc ports {core halves bias shared} {
         vss_byp metal3 $bx $by [expr {$bx + 3.0}] [expr {$by + 3.0}] \
         iref    {*}[dict get $bias iref]]
     foreach name {inp inn} side {p n} {
-        lappend labels $name {*}[dict get $halves $side input]
+        set mirror::side $side
+        lappend labels $name {*}[mirror::box [dict get $halves $side input]]
     }
     foreach name {srcp srcn} side {p n} {
         set mirror::side $side
@@ -769,7 +772,8 @@ proc ports {core halves bias shared} {
         lappend labels $name metal4 [mirror::x $x0] $y0 [mirror::x [expr {$x0 + 1.0}]] $y1
     }
     foreach name {outp outn} side {p n} {
-        lappend labels $name {*}[dict get $halves $side output]
+        set mirror::side $side
+        lappend labels $name {*}[mirror::box [dict get $halves $side output]]
     }
     lappend labels ctap {*}[dict get $shared ctap]
     set mirror::side p

@@ -627,7 +627,7 @@ namespace eval passives {
         set pad [lindex [dict get $damp bottom] 0]
         lassign [climb [expr {[lindex $pad 1] + 0.1}] [expr {[lindex $pad 3] - 0.1}] \
             [expr {[lindex $pad 2] + 0.1}] 1 4] - dx0 - dx1 dy1
-        rect metal4 $dx0 $vy0 $dx1 $dy1
+        set damping [rect metal4 $dx0 $vy0 $dx1 $dy1]
 
         # ndec across to the second unit's top plate
         set pad   [lindex [dict get $damp top] end]
@@ -649,7 +649,7 @@ namespace eval passives {
         set vdd [rect metal2 [dict get $div x0] [expr {[lindex $first 2] + 0.2}] \
             [expr {[lindex $first 3]}] [expr {[lindex $first 4] - 0.2}]]
 
-        return [dict create vdd $vdd vcas $vcas vss $vss vss_cas $vss_cas]
+        return [dict create vdd $vdd vcas $vcas damping $damping vss $vss vss_cas $vss_cas]
     }
 
 }
