@@ -477,3 +477,25 @@ Cause
 Fix
    A metal4 line at the divider's height joins the damping's line to the
    divider's vcas pad. LVS matches.
+
+NN Slips found by DRC in the differential core
+----------------------------------------------
+
+Once LVS matched, the kit's DRC found three faults in the differential
+core: metal3 at 0.1 um from half p's src bar (met3.2, 16 markers), metal3
+within 1.34 um of the replica decoupling's capm (capm.11 and capm.2b_a, 36
+markers) and a metal1 spacing next to wide metal1 under the mirror
+(met1.3a, 2 markers).
+
+Cause
+   The replica decoupling's bottom-plate route took its x from the wrong
+   field of the src bar and ran under the bar. The vb lead climbed to the
+   top plates on a metal3 pad between the two units, and a short metal3
+   bridge joined their bottom plates 0.1 um from the capm edge. One vdd
+   tap under the mirror output ended 0.19 um from a source strip's stub.
+
+Fix
+   The route runs 0.9 um beyond the src bar's end. The vb lead climbs above
+   the units and its metal4 comes down between them, and the bottom plates
+   are joined over their whole height as in the bypass. The vdd taps under
+   the mirror moved 0.3 um, mirrored about the centre line. DRC is clean.

@@ -565,7 +565,7 @@ proc shared::bias {core feed_bottom} {
     }
     set bar_bottom [expr {$row - 0.3}]
     paint_rect metal1 $x0 $bar_bottom $x1 $ry1
-    foreach x [list [expr {$x0 + 1.0}] [expr {$centre - 12.5}] [expr {$centre + 7.5}] [expr {$x1 - 6.0}]] {
+    foreach x [list [expr {$x0 + 1.0}] [expr {$centre - 12.8}] [expr {$centre + 7.8}] [expr {$x1 - 6.0}]] {
         paint_rect metal1 $x [expr {$bar_bottom - 6.0}] [expr {$x + 5.0}] $ry1
         climb [expr {$x + 0.5}] [expr {$x + 4.5}] [expr {$bar_bottom - 5.8}] 1 4
         paint_rect metal4 [expr {$x + 0.4}] -47.0 [expr {$x + 4.6}] [expr {$bar_bottom - 3.0}]
@@ -607,21 +607,26 @@ proc shared::bias {core feed_bottom} {
 
         # bottom plate to the ring beside the src bar
         lassign [dict get $core ring] ring_bottom ring_top
-        set sx [expr {[lindex [dict get $core src_bar] 3] + 0.9}]
+        set sx [expr {[lindex [dict get $core src_bar] 2] + 0.9}]
         mirror::rect via1 [expr {$sx + 0.27}] [expr {$ring_bottom + 0.075}] \
                           [expr {$sx + 0.53}] [expr {$ring_bottom + 0.335}]
         mirror::rect metal2 [expr {$sx + 0.1}] -0.7 [expr {$sx + 0.7}] [expr {$ring_bottom + 0.41}]
         mirror::via 2 [expr {$sx + 0.26}] -0.6 [expr {$sx + 0.54}] -0.2
-        mirror::rect metal3 $sx [expr {[dict get $cvb y1] - 0.3}] [expr {$sx + 0.8}] -0.1
+        mirror::rect metal3 $sx [expr {[dict get $cvb y1] - 1.5}] [expr {$sx + 0.8}] -0.1
     }
     set mirror::side p
-    climb [expr {$centre - 0.3}] [expr {$centre + 0.3}] [expr {$mid - 0.9}] 2 4
-    paint_rect metal3 [expr {$centre - 1.3}] [expr {[dict get $cvb y0] + 1.0}] \
-                      [expr {$centre + 1.3}] [expr {[dict get $cvb y0] + 3.0}]
+
+    # The vb lead climbs above the units, because a metal3 pad between
+    # them would sit within 1.34 um of their capm.
+    set pad [climb [expr {$centre - 0.3}] [expr {$centre + 0.3}] [expr {[dict get $cvb y1] + 1.4}] 2 4]
+    paint_rect metal4 [expr {$centre - 0.5}] $mid [expr {$centre + 0.5}] [lindex $pad 4]
+
+    # bottom plates joined over their whole height, as in the bypass
+    paint_rect metal3 [expr {$centre - 1.1}] [dict get $cvb y0] [expr {$centre + 1.1}] [dict get $cvb y1]
 
     return [dict create iref $iref vdd_bottom [expr {$bar_bottom - 6.0}] \
-        vss [list metal3 [expr {$centre - 1.3}] [expr {[dict get $cvb y0] + 1.0}] \
-                         [expr {$centre + 1.3}] [expr {[dict get $cvb y0] + 3.0}]]]
+        vss [list metal3 [expr {$centre - 1.1}] [expr {[dict get $cvb y0] + 1.0}] \
+                         [expr {$centre + 1.1}] [expr {[dict get $cvb y0] + 3.0}]]]
 }
 
 # ---------------------------------------------------------------------------
