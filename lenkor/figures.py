@@ -216,7 +216,8 @@ HALF_PREFIXES     = {"xhalfp": "xhalfn"}
 DRAIN_SOURCE      = {"p": ("drnp", "srcp"), "n": ("drnn", "srcn")}
 SYMMETRY_SHARE    = 0.02
 SYMMETRY_FLOOR_FF = 1.0                  # fF
-POSITION_NAME     = re.compile(r"(?:^|[./])[a-z]+_n?\d+_n?\d+#?$")
+# Magic's a_12_34# and signoff's net_13_62_10_26 (x 13.62, y 10.26)
+POSITION_NAME     = re.compile(r"(?:^|[./_])(?:[a-z]+_n?\d+_n?\d+#|net(?:_n?\d+){2,4})$")
 
 
 def net_image(net: str) -> str | None:

@@ -10,7 +10,7 @@ import pytest
 from helpers import (ACTIVE_OUTPUT, ACTIVE_OUTPUT_DELTA, ACTIVE_OUTPUT_K, LOW_MARGIN, LOW_MARGIN_DELTA,
                      LOW_MARGIN_K, SP_GRID, STABLE, STABLE_DELTA, STABLE_K, UNSTABLE, UNSTABLE_DELTA,
                      UNSTABLE_K, parse_figures, run_measure, run_ngspice, write_raw, write_sp)
-from lenkor.figures import F0, rollett_k
+from lenkor.figures import F0, net_image, rollett_k
 from lenkor.measure import measure_bias, measure_p1db, measure_power, measure_sp, measure_tran
 from lenkor.spice_output import MeasureError
 
@@ -365,3 +365,16 @@ def test_p1db_needs_four_steps(tmp_path):
     write_raw(tmp_path / "p1db.raw", compression_run([0.0, 0.5, 1.5]))
     with pytest.raises(MeasureError, match="at least 4"):
         measure_p1db(tmp_path)
+
+
+@pytest.mark.parametrize("net, image", [
+    ("vgp", "vgn"),
+    ("xhalfn_x1_x", "xhalfp_x1_x"),
+    ("vcas", "vcas"),
+    ("xbias_xrep1_x", "xbias_xrep1_x"),
+    ("a_10_5#", None),
+    ("net_13_62_10_26", None),
+    ("net_n1_5_2", None),
+])
+def test_net_images_of_both_extractions(net, image):
+    assert net_image(net) == image
