@@ -86,6 +86,33 @@ class Halves:
             node = GROUND if side == "shared" else STACK_ISLAND
             self.places[f"{CORE}.{island.net}"] = Place(side, node)
 
+    def add_unlabelled(self, netlist: Netlist) -> None:
+        """Nets under position names that reach only shared nets through resistors and
+        transistors, such as the joints of a divider split differently in the drawing,
+        are shared too."""
+        links: dict[str, set[str]] = {}
+        for event in flatten(netlist, netlist.top, (), {}, 1.0, ()):
+            if event[0] == "transistor":
+                nets = [event[1].gate, event[1].drain, event[1].source, event[1].bulk]
+            elif event[0] == "leaf" and event[2].name[0] != "c" and "cap_mim" not in event[2].cell:
+                nets = event[3]
+            else:
+                continue
+            for net in nets:
+                links.setdefault(net, set()).update(other for other in nets if other != net)
+
+        unplaced = {net for net in links if net not in self.places}
+        changed = True
+        while changed:
+            changed = False
+            for net in sorted(unplaced):
+                reached = links[net] - {net}
+                if all(other in unplaced or self.places[other].side == "shared" for other in reached) \
+                        and any(other not in unplaced for other in reached):
+                    self.places[net] = Place("shared", GROUND)
+                    unplaced.discard(net)
+                    changed = True
+
     def place(self, net: str, where: str = "") -> Place:
         if net not in self.places:
             raise MeasureError(f"{where + ': ' if where else ''}net {net} is in neither half and is no "
@@ -236,6 +263,7 @@ def read_half_circuit(netlist: Netlist) -> Circuit:
     found = check_diff_islands(netlist)
     halves = Halves(HALF_NETS, SHARED | SOURCES)
     halves.add_islands(found)
+    halves.add_unlabelled(netlist)
     folded = fold(netlist, halves)
 
     groups = {role: FingerGroup(role, 0, *nodes) for role, nodes in HALF_ROLES.items()}

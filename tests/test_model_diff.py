@@ -229,6 +229,22 @@ def test_extracted_core_folds(tmp_path):
     assert not [name for name in names if name in ("xcore.x441", "xcore.x455")]
 
 
+def test_unlabelled_divider_joints_are_shared(tmp_path):
+    cells = tmp_path / "cells.spice"
+    text = (CASES / "extracted_diff" / "cells.spice").read_text()
+    cells.write_text(text.replace("xcas_nlow1", "net_n55_39_n125_575").replace("xcas_nlow2", "net_n57_28_n146_175"))
+    circuit = model_diff.read_half_circuit(read_netlist(amplifier_deck(tmp_path, cells)))
+    assert {group.role: group.count for group in circuit.groups} == {"input": 96, "cascode": 96}
+
+
+def test_unlabelled_net_of_a_half_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    text = (CASES / "extracted_diff" / "cells.spice").read_text()
+    cells.write_text(text.replace("X405 vcas xcas_nlow1", "X405 vgp xcas_nlow1").replace("xcas_nlow1", "net_n55_39_n125_575"))
+    with pytest.raises(MeasureError, match="net_n55_39_n125_575 is in neither half"):
+        model_diff.read_half_circuit(read_netlist(amplifier_deck(tmp_path, cells)))
+
+
 def test_core_with_a_pair_missing_fails(tmp_path):
     cells = tmp_path / "cells.spice"
     text = (CASES / "extracted_diff" / "cells.spice").read_text()
