@@ -182,11 +182,10 @@ def test_schematic_folds_into_half_p(tmp_path):
     assert circuit.island == "xhalfp.x1.x"
     assert circuit.geometry["island_area"] == pytest.approx(0.525)
 
+    # the drawn core's schematic carries no wire loads
     names = {branch.name: branch for branch in circuit.branches}
-    assert (names["xcore.cwvgcp"].a, names["xcore.cwvgcp"].b) == ("vg", GROUND)
-    assert (names["xcore.cwdrsp"].a, names["xcore.cwdrsp"].b) == ("drn", "src")
+    assert not [name for name in names if name.startswith("xcore.cw")]
     assert (names["xldp"].a, names["xldp"].b) == (GROUND, "drn")
-    assert not [name for name in names if name.endswith("n") and name.startswith("xcore.cw")]
     assert not [name for name in names if "xrdamp" in name or "xrcm" in name or "xcas" in name]
 
     # the feed's end on vb is shared, so only its end on vg keeps its parasitic
@@ -194,22 +193,6 @@ def test_schematic_folds_into_half_p(tmp_path):
     assert circuit.kit_ends["xcore.xrfeedp#end1"] == (feed, 1)
     assert (names["xcore.xrfeedp#end1"].a, names["xcore.xrfeedp#end1"].b) == ("vg", GROUND)
     assert "xcore.xrfeedp#end0" not in names
-
-
-def test_schematic_without_wire_loads_folds(tmp_path):
-    bench = tmp_path / "bench"
-    shutil.copytree(ROOT / "bench", bench)
-    ip = tmp_path / "ip"
-    shutil.copytree(ROOT / "ip", ip)
-    core = ip / "lna_diff_core.spice"
-    text = core.read_text()
-    lines = [line for line in text.splitlines() if not line.startswith("Cw")]
-    assert len(lines) == len(text.splitlines()) - 26
-    core.write_text("\n".join(lines) + "\n")
-
-    circuit = model_diff.read_half_circuit(read_netlist(amplifier_deck(tmp_path, bench=bench)))
-    assert not [branch for branch in circuit.branches if branch.name.startswith("xcore.cw")]
-    assert sum(group.count for group in circuit.groups) == 192
 
 
 def test_extracted_core_folds(tmp_path):
