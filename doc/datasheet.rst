@@ -411,16 +411,18 @@ and must turn a passing row or check into a failing one. The patches are in
 ``tests/cases/faults/`` and their first lines say that they are deliberate
 test bugs.
 
-==================================== ====================== ================ ===================
-Fault                                File patched           Configuration    Fails
-==================================== ====================== ================ ===================
-Ls written as 5.5 nH for 0.55 nH     ip/lna_coils.spice     lenkor.toml      row s11
-Rg_est left at one finger's value    ip/lna_coils.spice     lenkor.toml      row nf_model
-Cascode decoupling's damping shorted ip/lna_cas_bias.spice  lenkor.toml      row k_factor_40ghz
+==================================== ======================== ================== ===================
+Fault                                File patched             Configuration      Fails
+==================================== ======================== ================== ===================
+Ls written as 5.5 nH for 0.55 nH     ip/lna_coils.spice       lenkor.toml        row s11
+Rg_est left at one finger's value    ip/lna_coils.spice       lenkor.toml        row nf_model
+Cascode decoupling's damping shorted ip/lna_cas_bias.spice    lenkor.toml        row k_factor_40ghz
                                      layout/lna_core.tcl
-G2 bar pads run on to the vg bus     layout/lna_core.tcl    lna_core.toml    check lvs
-Centre tap decoupled to vss_byp      ip/lna_diff_core.spice lenkor_diff.toml row cm_rejection
-==================================== ====================== ================ ===================
+G2 bar pads run on to the vg bus     layout/lna_core.tcl      lna_core.toml      check lvs
+Centre tap decoupled to vss_byp      ip/lna_diff_core.spice   lenkor_diff.toml   row cm_rejection
+Half n's vg lead painted unmirrored  layout/lna_diff_core.tcl lna_diff_core.toml check lvs
+Half n's strips left untrimmed       layout/lna_diff_core.tcl lenkor_diff.toml   row ab_capacitance
+==================================== ======================== ================== ===================
 
 The second fault moves the model. With Rg_est at one finger's 163 ohm, the
 model reads 8.55 dB at tt against the transistors' 8.56 dB, both far above
@@ -461,8 +463,8 @@ Cblk, output match and drain snubber, and each half's stack runs at 2.52 mA.
 The halves' source coils meet at ``vss_src``, and their drain coils at the
 centre tap ``ctap``. The core ``lna_diff_core`` holds every kit device, and
 the coils (Lg 10.8 nH, Ls 0.7 nH, Ld 5.5 nH a half, Q of 12) and each half's
-Rg_est sit outside it. The core is not drawn yet, so its schematic carries
-wire loads scaled by 96/128 from the single-ended core's extraction.
+Rg_est sit outside it. The core is drawn (section 12.5), and every
+differential bench now simulates its extraction.
 
 In the differential mode the supply, ``ctap``, ``vcas``, ``vb``, ``vss_src``
 and every ground pin are virtual grounds. In the common mode each of them
@@ -505,7 +507,8 @@ about 1 dB more gain than 112 pairs at the same current.
 ~~~~~~~~~~~~~~~~
 
 Every figure below comes from ``signoff run signoff/lenkor_diff.toml`` in
-the CI run of section 11, on the schematic with its wire loads, inside the
+the CI run of section 11, before the core was drawn, on the schematic with
+wire loads scaled by 96/128 from the single-ended core's extraction, inside the
 package of section 3 with ``vss_src`` on a down-bond of its own. The benches'
 balun is two E sources of plus and minus 0.5 of the EMF, each through 50 ohm
 (noiseless in the noise bench), so the noise figure is referred to a 100 ohm
@@ -602,6 +605,63 @@ node. That shorts the stabiliser in band, and in the CI run of section 11
 the rejection row ``cm_rejection`` read 1.62 to 2.63 dB over the four
 corners on the patched copy, against its 10 dB, so the fault was caught. The configuration ends with
 SIGNOFF OPEN on one row, ``model_nf``, because the model's differential half
-circuit is not built yet. ``signoff/pending`` also lists the drawn
-differential core (DRC, LVS and extraction in every differential bench) and
-its layout fault.
+circuit is not built yet.
+
+12.5 Drawn core
+~~~~~~~~~~~~~~~
+
+The differential core is drawn by ``layout/lna_diff_core.tcl`` with the
+painting procedures of ``layout/painters.tcl``, which the single-ended core
+uses as well. Half p is drawn on the left and half n is its mirror image
+about the vertical centre line, with the 8-pair replica on that line, so
+each net of one half meets the same wiring as its image in the other. Each
+half's stack is 4 rows of 12 two-pair units. The sources climb to metal3
+lanes at one end of each row and leave on the half's outer side, and the
+drains climb to metal4 lanes at the other end and are collected on a
+metal4 strap on the inner side and a bar along the array's top edge. The
+gate strap of each half runs on metal1 on the outer side, away from vcas
+and the source lanes. The substrate's pin is damped to ``vss_byp`` by five
+res_high_po units of 5.73 by 0.51 um beside the bypass damping.
+
+The core is clean in the kit's DRC deck and LVS matches
+(``signoff run signoff/lna_diff_core.toml --only drc,lvs``), and
+``signoff/lenkor_diff.toml`` simulates its extraction, capacitance only, in
+every differential bench. The following table gives the figures on the
+extracted layout from ``signoff sim signoff/lenkor_diff.toml sp_diff`` at
+tt and ff_cold and ``noise_diff`` at tt, run once on this drawing outside
+CI. K is the least from 0.1 to 40 GHz.
+
+========================================= ======= ======= ========= ====
+Figure                                    tt      ff_cold Limit     Unit
+========================================= ======= ======= ========= ====
+Sdd21, least in band                      16.79   18.31   12 min    dB
+Sdd11, greatest in band                   -16.36  -14.98  -8 max    dB
+Rejection of the common mode              12.67   12.62   10 min    dB
+Mode conversion, Sdd21 over Sdc21, Scd21  123.9   124.3   40 min    dB
+Kdd, 0.2 nH a pin                         2.59    2.28    1 min
+Kcc, 0.2 nH a pin                         1.56    1.53    1 min
+Kcc, 0.5 nH on vss alone                  1.51    1.47    1 min
+Kcc, 0.5 nH on every pin                  1.10    1.09    1 min
+Drain to source, larger half              16.73   16.73   25 max    fF
+A against B, worst pair over its margin   0.00027 0.00027 1 max
+Noise figure, greatest in band            2.02            3.0 max   dB
+========================================= ======= ======= ========= ====
+
+Kdd does not move with the package's return. Summed from the capacitors of
+the extracted netlist (``make extract``), each half's gate net couples
+82.5 fF to the AC grounds (51.9 fF to vcas, 29.6 fF to vss and 1.0 fF to
+vdd and vb), under the 100 fF budget of the gate bus.
+
+Two planted faults aim at the drawing (section 10). The first paints half
+n's vg lead in half p's place, which LVS catches. The second draws half n's
+rows without the strip trim, so LVS still matches. On a patched copy
+(``signoff run signoff/lenkor_diff.toml --only faults``, run once while the
+fault was written) half n's drain-source coupling rose to 25.63 fF and the
+A against B row read 8.89 at the four corners. ``sp_diff`` on the same
+copy at tt gave 49.0 dB of mode conversion, still above its 40 dB, so only
+the A against B row holds the halves to their 2%.
+
+The picture below is drawn by ``make picture``.
+
+.. image:: lna_diff_core_layout.png
+   :alt: Drawn differential core

@@ -499,3 +499,26 @@ Fix
    the units and its metal4 comes down between them, and the bottom plates
    are joined over their whole height as in the bypass. The vdd taps under
    the mirror moved 0.3 um, mirrored about the centre line. DRC is clean.
+
+NN A against B figure refused the first extracted run
+-----------------------------------------------------
+
+The first ``sp_diff`` run on the extracted core (``signoff sim
+signoff/lenkor_diff.toml sp_diff --corner tt``) printed no figure at all,
+because its post script stopped on 694 capacitances without an image in
+the other half, the first drnn to net_28_86_15_34 (0.00145 fF) against
+drnp to the same net.
+
+Cause
+   The symmetry figures skip nets named by their position, but knew only
+   Magic's form (a_12_34#). signoff names an unlabelled net of the
+   extraction by its x and y instead (net_28_86_15_34 for 28.86 and
+   15.34 um), so the replica's islands near the centre line were taken
+   for shared nets. The replica unit is not itself a mirror image, so a
+   coupling of 0.00145 fF to drnn with none to drnp counted against the
+   halves.
+
+Fix
+   Both forms are taken as position names and left out of the comparison.
+   On the drawn core the worst pair is then inp to vdd against inn to vdd
+   (2.529 fF each), a ratio of 0.0003.

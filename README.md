@@ -17,8 +17,8 @@ supply bypass never return through the substrate's pin, and it is
 unconditionally stable from 0.1 to 40 GHz on a package of 0.2 nH a ground pin.
 The core is drawn by one Magic script, and every figure below is simulated
 on its extracted netlist inside that package. A differential version of the
-same merged-stack cascode (section 3) is built on transistors and signed off
-on its schematic, and is not drawn yet. The datasheet,
+same merged-stack cascode (section 3) is built on transistors, and its core
+is drawn too. Its tables below are still from the schematic. The datasheet,
 `doc/datasheet.rst`, gives every figure at every corner with its source, the
 package, the model against the transistors, the compression point, the
 layout and the planted faults.
@@ -237,12 +237,10 @@ balun of the benches is two E sources of plus and minus 0.5, each through
 schematic at every corner, and its planted fault (the centre tap decoupled
 to the bypass pin, which shorts the stabiliser) is caught by the rejection
 row. The one open row is `model_nf`, because the model's differential half
-circuit is not built yet. It stands in `signoff/pending` with the drawn
-differential core and its layout fault. On the symmetric schematic Sdc21 and
-Scd21 sit at the -200 dB floor of the measurement, and H2 of the
-differential output is -117 dBc or less against about -60 dBc on one
-output, so mode conversion and balance have to be judged again on the drawn
-core.
+circuit is not built yet. On the symmetric schematic Sdc21 and Scd21 sit at
+the -200 dB floor of the measurement, and H2 of the differential output is
+-117 dBc or less against about -60 dBc on one output, so mode conversion and
+balance have to be judged again on the drawn core.
 
 The common mode's ground return was swept by `make common_mode_return`
 (`doc/common_mode_return.rst`) on the common-mode half circuit
@@ -270,6 +268,19 @@ which 28.7 fF is the side coupling of the contact strips inside the fingers
 ![Drawn core](doc/lna_core_layout.png)
 
 `make picture` draws this PNG from the built GDS with `layout/picture.py`.
+
+The differential core is drawn by `layout/lna_diff_core.tcl` with the same
+painting procedures (`layout/painters.tcl`). Half n is the mirror image of
+half p about the vertical centre line, and the replica sits on that line.
+Each half's sources leave on its outer side on metal3, and its drains are
+collected on metal4 on the inner side and along the array's top edge. It is
+clean in DRC and LVS (`signoff/lna_diff_core.toml`), and its extraction
+gives 16.7 fF from drain to source in each half, and the worst difference
+between the halves is 0.0003 of its allowance of 2% or 1 fF (`signoff sim
+signoff/lenkor_diff.toml sp_diff --corner tt`, run once outside CI). The
+datasheet's section 12.5 gives its figures.
+
+![Drawn differential core](doc/lna_diff_core_layout.png)
 
 ## 5 Use
 
