@@ -596,16 +596,18 @@ Kcc stays above 1 and abs(Delta_cc) below 1 at every return run, up to
 1 nH a pin, at every corner. The differential figures do not depend on the
 return, because every pin is a virtual ground in the differential mode.
 
-12.4 Planted fault and open items
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+12.4 Planted faults and open items
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The configuration's fault, ``tests/cases/faults/centre_tap_decoupled.patch``,
-decouples the centre tap to ``vss_byp`` with 7.2 pF as if it were a supply
-node. That shorts the stabiliser in band, and in the CI run of section 11
-the rejection row ``cm_rejection`` read 1.62 to 2.63 dB over the four
-corners on the patched copy, against its 10 dB, so the fault was caught. The configuration ends with
-SIGNOFF OPEN on one row, ``model_nf``, because the model's differential half
-circuit is not built yet.
+The configuration's first fault,
+``tests/cases/faults/centre_tap_decoupled.patch``, decouples the centre tap
+to ``vss_byp`` with 7.2 pF as if it were a supply node. That shorts the
+stabiliser in band, and in the CI run of section 11 the rejection row
+``cm_rejection`` read 1.62 to 2.63 dB over the four corners on the patched
+copy, against its 10 dB, so the fault was caught. Its second fault is in
+the drawing (section 12.5). The configuration ends with SIGNOFF OPEN on one
+row, ``model_nf``, because the model's differential half circuit is not
+built yet.
 
 12.5 Drawn core
 ~~~~~~~~~~~~~~~
