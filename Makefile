@@ -6,7 +6,7 @@ PYTHON       ?= python3
 CONFIG       := signoff/lenkor.toml
 BENCHES      := sp noise tran power model
 DIFF_CONFIG  := signoff/lenkor_diff.toml
-DIFF_BENCHES := sp_diff sp_cm noise_diff tran_diff power_diff
+DIFF_BENCHES := sp_diff noise_diff tran_diff power_diff
 
 CROSSINGS_CONFIG := crossings/lenkor_crossings.toml
 CROSSINGS_RUNS   := build/crossings
@@ -104,8 +104,8 @@ ground_return: deps layout
 
 COMMON_RETURN_RUNS := build/common_mode_return
 
-# half circuit checked against the four-port, then its ground returns at
-# every corner, recorded in doc/common_mode_return.rst
+# four-port's ground returns at every corner, every pin together and each
+# pin alone, recorded in doc/common_mode_return.rst
 common_mode_return: deps
 	@rm -rf $(COMMON_RETURN_RUNS) && mkdir -p $(COMMON_RETURN_RUNS)
 	@$(PYTHON) -m lenkor.common_mode_return --list > $(COMMON_RETURN_RUNS).list

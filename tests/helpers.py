@@ -185,5 +185,10 @@ def four_port_vectors(frequency, s):
     return vectors
 
 
-def write_four_port(folder, frequency, s, name="sp_diff.raw"):
+def write_four_port(folder, frequency, s, name="sp_diff.raw", netlist=CASES / "symmetry"):
+    """A four-port raw file and, since the bench reads the wiring from the run's deck, the
+    netlist of a symmetric core beside it."""
+    if netlist is not None:
+        for part in ("run.sp", "cells.spice"):
+            shutil.copy(Path(netlist) / part, Path(folder) / part)
     return write_raw(Path(folder) / name, four_port_vectors(frequency, s), "SP Analysis")

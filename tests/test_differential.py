@@ -12,16 +12,18 @@ import pytest
 from helpers import (ACTIVE_OUTPUT, ACTIVE_OUTPUT_K, CASES, LOW_MARGIN, LOW_MARGIN_DELTA,
                      LOW_MARGIN_K, SP_GRID, STABLE, STABLE_DELTA, STABLE_K, UNSTABLE, UNSTABLE_DELTA, UNSTABLE_K,
                      four_port_vectors, from_mixed_mode, parse_figures, raw_text, run_measure, run_ngspice,
-                     two_port_matrix, uncoupled_halves, write_four_port, write_raw, write_sp)
+                     two_port_matrix, uncoupled_halves, write_four_port, write_raw)
 from lenkor.figures import mixed_mode, noise_diff_figures
-from lenkor.measure import measure_balance, measure_noise_diff, measure_sp, measure_sp_cm, measure_sp_diff
+from lenkor.measure import measure_balance, measure_noise_diff, measure_sp_diff
 from lenkor.netlist import diff_cascode_devices, read_netlist
 from lenkor.spice_output import MeasureError, read_plot
 
 SP_DIFF_FIGURES = ["sdd21_min_db", "sdd11_max_db", "sdd22_max_db", "sdd12_max_db", "scc21_max_db",
-                   "cm_rejection_db", "sdc21_max_db", "scd21_max_db",
+                   "scc22_max_db", "cm_rejection_db", "sdc21_max_db", "scd21_max_db", "mode_conversion_db",
                    "k_dd_min", "delta_dd_max", "k_cc_min", "delta_cc_max",
-                   "k_dd_min_40ghz", "delta_dd_max_40ghz", "k_cc_min_40ghz", "delta_cc_max_40ghz"]
+                   "k_dd_min_40ghz", "delta_dd_max_40ghz", "k_cc_min_40ghz", "delta_cc_max_40ghz",
+                   "drain_source_p_ff", "drain_source_n_ff", "drain_source_max_ff", "ab_unmapped_nets",
+                   "ab_capacitance_ratio", "ab_capacitance_difference_ff"]
 
 KIT_ROOT  = os.environ.get("PDK_ROOT")
 assert KIT_ROOT, "PDK_ROOT is not set, so the kit's install folder is unknown"
@@ -64,6 +66,8 @@ def test_identical_halves_give_the_two_port(tmp_path, two_port, k, delta):
     assert figures["cm_rejection_db"] == pytest.approx(0.0, abs=1e-9)
     assert figures["sdc21_max_db"] == -200
     assert figures["scd21_max_db"] == -200
+    assert figures["mode_conversion_db"] == pytest.approx(db(s21) + 200, rel=1e-5)
+    assert figures["scc22_max_db"] == pytest.approx(db(s22), rel=1e-5)
     for mode in ("dd", "cc"):
         for suffix in ("", "_40ghz"):
             assert figures[f"k_{mode}_min{suffix}"] == pytest.approx(k, rel=1e-5)
@@ -123,6 +127,8 @@ def test_coupled_mixed_mode_by_hand(tmp_path):
     assert figures["cm_rejection_db"] == pytest.approx(db(1.65 / 1.95), abs=1e-9)
     assert figures["sdc21_max_db"] == pytest.approx(db(0.25), abs=1e-9)
     assert figures["scd21_max_db"] == pytest.approx(db(0.15), abs=1e-9)
+    assert figures["mode_conversion_db"] == pytest.approx(db(1.65 / 0.25), abs=1e-9)
+    assert figures["scc22_max_db"] == pytest.approx(db(0.26), abs=1e-9)
     for suffix in ("", "_40ghz"):
         assert figures[f"k_dd_min{suffix}"] == pytest.approx(COUPLED_K_DD, abs=1e-9)
         assert figures[f"delta_dd_max{suffix}"] == pytest.approx(COUPLED_DELTA_DD, abs=1e-9)
@@ -194,6 +200,7 @@ def test_worst_points_of_each_mode(tmp_path, dd_case, cc_case):
     assert figures["cm_rejection_db"] == pytest.approx(db(dd_band[2]) - db(cc_band[2]), abs=1e-9)
     assert figures["sdc21_max_db"] == pytest.approx(db(0.25), abs=1e-9)
     assert figures["scd21_max_db"] == pytest.approx(db(0.15), abs=1e-9)
+    assert figures["mode_conversion_db"] == pytest.approx(db(dd_band[2]) - db(0.25), abs=1e-9)
 
 
 def test_rejection_is_least_at_one_point(tmp_path):
@@ -282,25 +289,40 @@ def test_zero_common_mode_feedback_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Common-mode half circuit
+# Mode conversion
 # ---------------------------------------------------------------------------
 
-def test_common_mode_half_reads_as_two_port(tmp_path):
-    write_sp(tmp_path, SP_GRID, *UNSTABLE)
-    figures = measure_sp(tmp_path)
-    (tmp_path / "sp.raw").rename(tmp_path / "sp_cm.raw")
-    assert measure_sp_cm(tmp_path) == figures
-    assert figures["k_min"] == pytest.approx(UNSTABLE_K, abs=1e-9)
-
-    result = run_measure("sp_cm", tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert list(parse_figures(result.stdout)) == list(figures)
+def conversion_stack(points):
+    """Mixed-mode conversion blocks on SP_GRID, zero but for S21 at the given frequencies."""
+    blocks = np.zeros((SP_GRID.size, 2, 2), dtype=complex)
+    for frequency, value in points.items():
+        blocks[int(np.argmin(np.abs(SP_GRID - frequency))), 1, 0] = value
+    return blocks
 
 
-def test_common_mode_half_missing_fails(tmp_path):
-    write_sp(tmp_path, SP_GRID, *STABLE)
-    with pytest.raises(MeasureError, match="sp_cm.raw is missing"):
-        measure_sp_cm(tmp_path)
+@pytest.mark.parametrize("swap", [False, True])
+def test_mode_conversion_takes_the_larger_at_the_worst_band_point(tmp_path, swap):
+    # Sdd21 is 2 (6.02 dB) everywhere. In band one conversion reaches 0.02
+    # (-33.98 dB) at 2.44 GHz and the other 0.01 at 2.40 GHz; the 0.5 at
+    # 5 GHz lies outside the band.
+    first = conversion_stack({2.44e9: 0.02, 5e9: 0.5})
+    second = conversion_stack({2.40e9: 0.01j})
+    dc, cd = (second, first) if swap else (first, second)
+    flat = stack(STABLE, STABLE, 2.44e9)
+    write_four_port(tmp_path, SP_GRID, from_mixed_mode(flat, flat, dc, cd))
+    figures = measure_sp_diff(tmp_path)
+    assert figures["mode_conversion_db"] == pytest.approx(db(2) - db(0.02), abs=1e-9)
+    assert figures["mode_conversion_db"] == pytest.approx(40.0, abs=1e-9)
+    assert max(figures["sdc21_max_db"], figures["scd21_max_db"]) == pytest.approx(db(0.02), abs=1e-9)
+
+
+def test_mode_conversion_follows_sdd21_across_the_band(tmp_path):
+    # Sdd21 falls to 1 at 2.48 GHz, where Sdc21 is 0.01: 40 dB there,
+    # against 46 dB at 2.40 GHz with the same conversion.
+    dd = stack(STABLE, (0.3, 0.1, 1.0, -0.4), 2.48e9)
+    dc = conversion_stack({2.40e9: 0.01, 2.48e9: 0.01})
+    write_four_port(tmp_path, SP_GRID, from_mixed_mode(dd, stack(STABLE, STABLE, 2.44e9), dc))
+    assert measure_sp_diff(tmp_path)["mode_conversion_db"] == pytest.approx(40.0, abs=1e-9)
 
 
 # ---------------------------------------------------------------------------
