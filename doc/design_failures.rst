@@ -444,3 +444,59 @@ Fix
    The mirror gives 10.5 times the reference (42 fingers of 5/1), so each
    half runs at 2.52 mA. The 20 samples give 8.46 to 10.31 mW, for 0.05 dB
    more noise figure and 0.3 dB less gain at ss_hot.
+
+NN Common mode on the substrate pin alone
+-----------------------------------------
+
+With every other pin at 0.2 nH, 0.5 nH on ``vss`` alone made the common
+mode unstable on the four-port (DR33). Kcc from 0.1 to 40 GHz was 0.88 at
+tt, 0.49 at ff_cold, 0.84 at ss_cold and 0.79 at fs_cold, 0.82 at ff_cold
+already at 0.4 nH, and 0.09 to 0.24 at 1 nH with its minimum near 3.5 GHz.
+Every pin together at 1 nH still held, and the record of that time raised
+every pin together, so it could not see this.
+
+Cause
+   The stacks' bulk takes the drains' and sources' junction currents into
+   ``vss``, and the substrate under the input and gate wiring (38 fF and
+   34 fF a half) carries that pin's voltage back into the gates. The other
+   pins each held alone to 2 nH (Kcc 1.21 or more).
+
+Fix
+   20 ohm of res_high_po (five units of 102 ohm) from ``vss`` to
+   ``vss_byp`` inside ``lna_diff_core`` spreads the pin's return and damps
+   the loop. The following table gives the tries on the schematic with its
+   estimated wire loads, each run once with ``signoff sim
+   signoff/lenkor_diff.toml sp_diff --at`` at the return named. The figure
+   is Kcc from 0.1 to 40 GHz at ff_cold (tt in parentheses).
+
+   ================= ================ ================ ===========================
+   Path from vss     vss at 0.5 nH    Every pin 0.5 nH Other pins alone at 0.5 nH
+   ================= ================ ================ ===========================
+   none              0.487
+   10 ohm to vss_cas 1.336 (1.336)    1.066 (1.065)    vss_cas 1.302 (1.292),
+                                                       vss_out 1.423, vss_byp
+                                                       1.210, vss_src 1.41
+   10 ohm to vss_byp 1.316            1.083            vss_byp 1.265
+   5 ohm to vss_byp  1.290            1.079
+   20 ohm to vss_byp 1.345            1.087
+   ================= ================ ================ ===========================
+
+   With 10 ohm to ``vss_cas``, 1 nH on ``vss`` gave 1.311. Every try left
+   the differential mode as it was (Sdd21 18.295 dB, Sdd11 -13.85 dB,
+   Sdd22 -12.4 dB and Kdd 1.674 at ff_cold). 20 ohm to ``vss_byp`` gave
+   the highest Kcc both with ``vss`` alone and with every pin at 0.5 nH,
+   and ``vss_byp`` already carries the bypass damping. A path to
+   ``vss_out`` makes it worse, because that pin carries Csh's current
+   (10 ohm gave Kcc of -0.15 at ff_cold, DR37). A shield under the input
+   was not taken either. It raises ``inp`` from 38 fF to about 150 fF a
+   half, which gives Sdd11 of -5.96 dB against the -8 dB limit and a noise
+   figure of 2.61 dB at tt (DR39).
+
+   In the record of ``make common_mode_return`` (``doc/common_mode_return.rst``,
+   schematic with estimated wire loads) every pin alone and every pin
+   together now hold to 1 nH at the four corners. With ``vss`` alone at
+   0.5 nH Kcc is 1.331 to 1.345, at 1 nH 1.321 to 1.331, and with every pin
+   at 0.5 nH 1.087 to 1.094. The path costs some margin at the package's
+   own 0.2 nH a pin. Kcc there is 1.383 at tt and 1.393 at ff_cold, against
+   1.433 and 1.444 on a copy of the schematic without the path (``signoff
+   sim signoff/lenkor_diff.toml sp_diff --corner tt,ff_cold``, run once).

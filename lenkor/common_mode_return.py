@@ -118,17 +118,19 @@ def _next_text(held: Held) -> str:
 
 def largest_sentence(sweep: list[ModePoint], pins: list[ModePoint]) -> str:
     """Largest return of each pin alone and of every pin together, smallest first."""
-    groups: dict[str | None, list[str]] = {}
+    groups: dict[tuple[str | None, bool], list[str]] = {}
     for pin in (*PINS, None):
-        groups.setdefault(pin_held(sweep, pins, pin).largest, []).append(pin or "every pin together")
+        held = pin_held(sweep, pins, pin)
+        groups.setdefault((held.largest, held.stop is None), []).append(pin or "every pin together")
     words = []
-    for largest in sorted(groups, key=lambda value: -1.0 if value is None else float(nanohenry(value))):
-        names = listed(groups[largest])
+    for largest, last in sorted(groups, key=lambda key: (-1.0 if key[0] is None else float(nanohenry(key[0])), key[1])):
+        names = groups[largest, last]
         if largest is None:
-            words.append(f"With {names}, no return run holds at every corner.")
-        else:
-            words.append(f"Up to {nanohenry(largest)} nH, {names} {'holds' if len(groups[largest]) == 1 else 'hold'} "
-                         f"at every corner.")
+            words.append(f"With {listed(names)}, no return run holds at every corner.")
+            continue
+        verb = "holds" if len(names) == 1 else "hold"
+        end = ", the largest return run" if last else ""
+        words.append(f"Up to {nanohenry(largest)} nH{end}, {listed(names)} {verb} at every corner.")
     return " ".join(words)
 
 

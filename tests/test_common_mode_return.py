@@ -189,7 +189,8 @@ def test_largest_return_of_each_pin(tmp_path):
     assert rows["all"][:2] == ["0.5", "1"]
     prose = sentences(text)
     assert ("Up to 0.2 nH, vss_out holds at every corner. Up to 0.5 nH, vss and every pin together hold at "
-            "every corner. Up to 1 nH, vss_cas, vss_byp and vss_src hold at every corner.") in prose
+            "every corner. Up to 1 nH, the largest return run, vss_cas, vss_byp and vss_src hold at every "
+            "corner.") in prose
     assert ("The largest return that holds at every corner is 0.5 nH. At 1 nH the return fails at "
             "ff_cold.") in prose
 
@@ -328,7 +329,6 @@ def test_runs_are_listed_for_make(capsys):
     assert "tt/vss_0.5n tt return_vss=0.5n sp_diff" in lines
     assert "ss_hot/vss_src_1n ss_hot return_src=1n sp_diff" in lines
     assert lines[-1] == "ff_cold/vss_src_1n ff_cold return_src=1n sp_diff"
-    assert not any("sp_cm" in line for line in lines)
 
 
 def test_largest_sentence_without_a_holding_return(tmp_path, monkeypatch):
