@@ -532,7 +532,6 @@ abs(Delta_dd), 0.1 to 40 GHz, most  sp_diff    0.9990  0.9992  0.9992  0.9989  b
 Kcc, 0.1 to 10 GHz, least           sp_diff    2.613   2.521   2.443   2.802   above 1
 abs(Delta_cc), 0.1 to 40 GHz, most  sp_diff    0.9908  0.9896  0.9894  0.9916  below 1 (own)
 Kcc, 0.1 to 40 GHz, least           sp_diff    1.433   1.414   1.430   1.444   above 1 (own)
-Half circuit's K, 0.1 to 40 GHz     sp_cm      1.429   1.410   1.426   1.440   above 1 (own)
 Gain of a -40 dBm tone              tran_diff  17.12   15.46   16.62   18.52   12               dB
 H2 of the differential output       tran_diff  -136.6  -117.3  -119.2  -144.8                   dBc
 H2 of one output                    tran_diff  -59.1   -61.3   -61.8   -56.6                    dBc
@@ -568,30 +567,52 @@ about 1 dB below the single-ended figure, because each half runs at half the
 single-ended stack's current into a tank of twice the impedance, so the
 output compresses first.
 
-12.3 Common mode on the ground return
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+12.3 Stability on the ground return
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The common-mode half circuit (``bench/cm_half.spice``) keeps one half's
-parts as they are and gives every part both halves share twice its L and R
-and half its C, the package included. Its K agrees with the four-port's Kcc
-within 0.6% at tt and ff_cold with 0.2 nH a pin, so ``make
-common_mode_return`` uses it to sweep the return at the four corners
-(``doc/common_mode_return.rst``). The following table gives Kcc from 0.1 to
-40 GHz from that record.
+Each ground pin and the source coils' centre return to the board through a
+down-bond of the package. ``make common_mode_return`` runs the four-port
+bench ``sp_diff`` at the four corners with every pin at 0 to 1 nH, and with
+one pin at 0.5 and 1 nH and the others at 0.2 nH
+(``doc/common_mode_return.rst``). Its figures below come from the schematic
+of ``lna_diff_core`` with the estimated wire loads. The following table
+gives Kcc from 0.1 to 40 GHz with every pin on the same return.
 
 =========== ======= ======= ======= =======
 Return (nH) tt      ss_hot  ss_cold ff_cold
 =========== ======= ======= ======= =======
-0           2.542   2.477   2.332   2.212
-0.2         1.429   1.410   1.426   1.440
-0.3         1.220   1.218   1.224   1.218
-0.5         1.092   1.094   1.096   1.088
-1           1.027   1.028   1.028   1.026
+0           2.537   2.472   2.328   2.209
+0.2         1.383   1.365   1.380   1.393
+0.3         1.209   1.207   1.212   1.206
+0.5         1.091   1.093   1.094   1.087
+1           1.028   1.029   1.029   1.027
 =========== ======= ======= ======= =======
 
-Kcc stays above 1 and abs(Delta_cc) below 1 at every return run, up to
-1 nH a pin, at every corner. The differential figures do not depend on the
-return, because every pin is a virtual ground in the differential mode.
+The following table gives the least Kcc from 0.1 to 40 GHz over the four
+corners with one pin's return raised alone. ss_hot is the worst corner for
+every pin.
+
+======= ====== ======
+Pin     0.5 nH 1 nH
+======= ====== ======
+vss     1.331  1.321
+vss_cas 1.238  1.198
+vss_out 1.365  1.365
+vss_byp 1.248  1.229
+vss_src 1.362  1.360
+======= ====== ======
+
+Every pin alone and every pin together hold to 1 nH at the four corners,
+with abs(Delta) of both modes below 1. Kdd does not move with the return,
+because every pin is a virtual ground in the differential mode. The core's
+damped path of 20 ohm from ``vss`` to ``vss_byp`` is what lets ``vss``
+hold alone, where 0.5 nH gave Kcc of 0.49 at ff_cold without it (design
+failure "Common mode on the substrate pin alone"). The path came after the
+run of section 11 and lowers Kcc at 0.2 nH a pin, 1.383 at tt against the
+1.433 of section 12.2. Rows of the project's own hold Kdd and Kcc above 1
+and abs(Delta) of both modes below 1 from 0.1 to 40 GHz with 0.5 nH on
+``vss`` alone and on every pin, at every corner. The records run again on
+the extraction once the core is drawn.
 
 12.4 Planted fault and open items
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

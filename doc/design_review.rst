@@ -246,10 +246,9 @@ on its schematic.
        1.41 or more to 40 GHz at 0.2 nH and 1.09 or more at 0.5 nH, and
        the common-mode gain is at least 12.5 dB below the differential gain.
      - Rows ``k_common``, ``delta_common``, ``k_common_40ghz``,
-       ``delta_common_40ghz``, ``k_common_half_40ghz`` and
-       ``cm_rejection`` at every corner. ``make common_mode_return``
-       records 0 to 1 nH at the four corners
-       (``doc/common_mode_return.rst``). Planted fault
+       ``delta_common_40ghz`` and ``cm_rejection`` at every corner.
+       ``make common_mode_return`` records 0 to 1 nH on the four-port at
+       the four corners (``doc/common_mode_return.rst``). Planted fault
        ``centre_tap_decoupled.patch``.
    * - DR23
      - A balun gain left open moves the differential noise figure by 3 to
@@ -325,12 +324,14 @@ on its schematic.
      - A common-mode half circuit with only the source return doubled is
        optimistic.
      - Serious
-     - ``bench/cm_half.spice`` doubles every shared L and R and halves
-       every shared C, the package by ``package_share``. Its K agrees with
-       the four-port's Kcc within 0.6% at tt and ff_cold, and only then
-       does it give the 0 to 1 nH record.
-     - ``make common_mode_return``, whose record fails the check at 2%.
-       Test ``test_check_at_two_percent``. Row ``k_common_half_40ghz``.
+     - The half circuit that doubled every shared L and R and halved
+       every shared C agreed with the four-port's Kcc within 0.6% at tt
+       and ff_cold. It never instantiated ``lna_diff_core``, so it could
+       not take the extraction and was retired (DR38). The record now runs
+       on the four-port itself, at seconds a run.
+     - ``make common_mode_return`` on ``sp_diff``
+       (``doc/common_mode_return.rst``). Tests of
+       ``test_common_mode_return.py``.
    * - DR32
      - A stabiliser off the drawn core would be neither drawn nor in LVS,
        and a resistor at the sources' centre moves the bias by 12 to 41%.

@@ -223,7 +223,6 @@ balun of the benches is two E sources of plus and minus 0.5, each through
 | Kcc, 0.1 to 10 GHz                  | sp_diff    | schematic | 2.61           | 2.44 (ss_cold)   | above 1        |      |
 | Kcc, 0.1 to 40 GHz                  | sp_diff    | schematic | 1.43           | 1.41 (ss_hot)    | above 1 (own)  |      |
 | abs(Delta_cc), 0.1 to 40 GHz        | sp_diff    | schematic | 0.9908         | 0.9916 (ff_cold) | below 1 (own)  |      |
-| Half circuit's K, 0.1 to 40 GHz     | sp_cm      | schematic | 1.43           | 1.41 (ss_hot)    | above 1 (own)  |      |
 | Sdd21 over Scc21, band minimum      | sp_diff    | schematic | 12.81          | 12.53 (ss_cold)  | 10 (own)       | dB   |
 | Transducer gain, -40 dBm tone       | tran_diff  | schematic | 17.12          | 15.46 (ss_hot)   | 12             | dB   |
 | Supply power, 20 mismatch samples   | power_diff | schematic | 8.46 to 10.31  | tt only          | 12             | mW   |
@@ -244,15 +243,17 @@ differential output is -117 dBc or less against about -60 dBc on one
 output, so mode conversion and balance have to be judged again on the drawn
 core.
 
-The common mode's ground return was swept by `make common_mode_return`
-(`doc/common_mode_return.rst`) on the common-mode half circuit
-(`bench/cm_half.spice`), in which every part the halves share takes twice
-its L and R and half its C. The half circuit's K was first checked against
-the four-port's Kcc at tt and ff_cold at 0.2 nH, and agrees within 0.6%.
-From 0 to 1 nH a pin at the four corners Kcc stays above 1 and abs(Delta_cc)
-below 1 from 0.1 to 40 GHz. At 0.5 nH a pin Kcc is 1.09 at tt, ss_hot and
-ss_cold and 1.088 at ff_cold, and at 1 nH it is 1.026 or more. The
-differential figures do not move with the return.
+The ground return of both modes was recorded by `make common_mode_return`
+(`doc/common_mode_return.rst`) on the four-port at the four corners, with
+every pin at 0 to 1 nH and with each pin alone at 0.5 and 1 nH. On the
+schematic with its estimated wire loads, every pin alone and every pin
+together hold to 1 nH: Kcc from 0.1 to 40 GHz is 1.087 or more with every
+pin at 0.5 nH, 1.027 or more at 1 nH, and 1.198 or more with any one pin
+alone at 1 nH. The differential figures do not move with the return. The
+`vss` pin holds alone only through the core's damped path of 20 ohm to
+`vss_byp`, which lowers Kcc at 0.2 nH a pin from the table's 1.43 to 1.38
+at tt. Rows of the project's own hold both modes with 0.5 nH on `vss` alone
+and on every pin at every corner.
 
 ## 4 Layout
 
@@ -291,9 +292,9 @@ runs the LVS match and writes `build/extracted/lna_core.spice`. Outside CI,
 them in `doc/p1db.rst` and `doc/p1db_diff.rst`, `make crossings` runs the
 crossings into `doc/crossings.rst`, `make ground_return` runs the sp and
 noise benches at the four corners from 0 to 1 nH of package return, and one
-pin at a time, into `doc/ground_return.rst`, `make common_mode_return` checks
-the common-mode half circuit against the four-port and sweeps its return into
-`doc/common_mode_return.rst`, `make sizing` runs the differential sizing
+pin at a time, into `doc/ground_return.rst`, `make common_mode_return` runs
+the four-port at the four corners with every pin and each pin alone raised,
+into `doc/common_mode_return.rst`, `make sizing` runs the differential sizing
 sweep into `doc/sizing.rst`, `make touchstone` writes one
 `.s2p` file a corner into `build/touchstone`, and `make plots` draws the
 datasheet's plots into `doc/plots` from the last `signoff run` of the
@@ -305,7 +306,7 @@ and prints its time.
 | Folder     | Contents                                                        |
 |------------|-----------------------------------------------------------------|
 | ip/        | the blocks, one subcircuit a file, and the coil values          |
-| bench/     | ngspice testbenches of both amplifiers, the cores with their coils, the common-mode half circuit and the package |
+| bench/     | ngspice testbenches of both amplifiers, the cores with their coils and the package |
 | layout/    | the core's Magic script, the label step and the picture script  |
 | lenkor/    | ngspice output and netlist reading, figures, bench scripts, the small-signal model, the cascode-node bench, records and plots |
 | tests/     | pytest cases, their inputs and the planted faults in `tests/cases/` |
