@@ -216,7 +216,8 @@ HALF_PREFIXES     = {"xhalfp": "xhalfn"}
 DRAIN_SOURCE      = {"p": ("drnp", "srcp"), "n": ("drnn", "srcn")}
 SYMMETRY_SHARE    = 0.02
 SYMMETRY_FLOOR_FF = 1.0                  # fF
-POSITION_NAME     = re.compile(r"(?:^|[./])[a-z]+_n?\d+_n?\d+#?$")
+POSITION_NAME     = re.compile(r"(?:^|[./])[a-z]+(?:_n?\d+){2,4}#?$")
+UNLABELLED        = "(unlabelled)"
 
 
 def net_image(net: str) -> str | None:
@@ -225,6 +226,8 @@ def net_image(net: str) -> str | None:
     images = {**HALF_NETS, **{n: p for p, n in HALF_NETS.items()}}
     if net in images:
         return images[net]
+    if net == UNLABELLED:
+        return net
     for first, second in (*HALF_PREFIXES.items(), *((n, p) for p, n in HALF_PREFIXES.items())):
         for separator in "._/":
             if net.startswith(first + separator):
@@ -249,6 +252,16 @@ def symmetry_figures(capacitances: dict[tuple[str, str], float]) -> tuple[dict[s
 
     unmapped = {net for pair in capacitances for net in pair if net_image(net) is None}
     figures["ab_unmapped_nets"] = float(len(unmapped))
+
+    # Nets under position names (the islands of an extraction) are pooled, so
+    # that each named net's coupling to them all is compared with its image's.
+    pooled: dict[tuple[str, str], float] = {}
+    for pair, value in capacitances.items():
+        first, second = (UNLABELLED if net in unmapped else net for net in pair)
+        if first != second:
+            key = (first, second) if first < second else (second, first)
+            pooled[key] = pooled.get(key, 0.0) + value
+    capacitances, unmapped = pooled, set()
 
     # each pair against its image, once
     compared, missing = [], []

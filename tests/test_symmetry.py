@@ -111,6 +111,23 @@ def test_position_names_are_counted_and_left_out(tmp_path):
     assert figures["ab_capacitance_ratio"] == 0.0
 
 
+@pytest.mark.parametrize("name", ["a_120_n40#", "net_28_86_15_34", "net_n55_39_n125_575"])
+def test_position_names_are_left_to_no_half(name):
+    assert net_image(name) is None
+
+
+def test_unlabelled_nets_are_compared_pooled(tmp_path):
+    islands = "Cwcas  vcas vss  20f\nCip net_1_2_3_4 drnp 3f\nCin net_5_6_7_8 drnn 3f"
+    figures, _ = symmetry_figures(capacitances(core_copy(tmp_path, "Cwcas  vcas vss  20f", islands)))
+    assert figures["ab_unmapped_nets"] == 2.0
+    assert figures["ab_capacitance_ratio"] == 0.0
+
+    slip = islands.replace("drnn 3f", "drnn 3f\nCjn net_9_9_9_9 drnn 2f")
+    figures, worst = symmetry_figures(capacitances(core_copy(tmp_path / "slip", "Cwcas  vcas vss  20f", slip)))
+    assert figures["ab_capacitance_ratio"] == pytest.approx(2.0)
+    assert worst == "(unlabelled)-drnn 5 fF against (unlabelled)-drnp 3 fF"
+
+
 def test_core_without_wiring_fails():
     with pytest.raises(MeasureError, match="no capacitor couples drnp and srcp"):
         symmetry_figures({})
