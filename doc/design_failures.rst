@@ -575,6 +575,7 @@ Cause
    halves.
 
 Fix
-   Both forms are taken as position names and left out of the comparison.
-   On the drawn core the worst pair is then inp to vdd against inn to vdd
-   (2.529 fF each), a ratio of 0.0003.
+   Both forms are taken as position names, and the nets under them are
+   pooled, so each named net's coupling to all of them is compared with its
+   image's. On the drawn core the worst pair is then inp to vdd against inn
+   to vdd (2.529 fF each), a ratio of 0.0003.
