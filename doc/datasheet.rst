@@ -641,18 +641,22 @@ each net of one half meets the same wiring as its image in the other. Each
 half's stack is 4 rows of 12 two-pair units. The sources climb to metal3
 lanes at one end of each row and leave on the half's outer side, and the
 drains climb to metal4 lanes at the other end and are collected on a
-metal4 strap on the inner side and a bar along the array's top edge. The
+metal4 strap on the inner side and a bar along the array's top edge. Each
+contact strip's metal1 is cut back by 0.8 um at the end where the other
+net climbs (the strip trim), away from that net's landings. The
 gate strap of each half runs on metal1 on the outer side, away from vcas
 and the source lanes. The substrate's pin is damped to ``vss_byp`` by five
 res_high_po units of 5.73 by 0.51 um beside the bypass damping.
 
-The core is clean in the kit's DRC deck and LVS matches
-(``signoff run signoff/lna_diff_core.toml --only drc,lvs``), and
-``signoff/lenkor_diff.toml`` simulates its extraction, capacitance only, in
-every differential bench. The following table gives the figures on the
-extracted layout from ``signoff sim signoff/lenkor_diff.toml sp_diff`` at
-tt and ff_cold and ``noise_diff`` at tt, run once on this drawing outside
-CI. K is the least from 0.1 to 40 GHz.
+The core is clean in the kit's DRC deck, LVS matches, and
+``signoff run signoff/lna_diff_core.toml`` ends with SIGNOFF PASS, its
+noise figure row reading 1.49 to 2.68 dB over the four corners (run once
+outside CI). ``signoff/lenkor_diff.toml`` simulates the extraction,
+capacitance only, in every differential bench. The following table gives
+the figures on the extracted layout from ``signoff sim
+signoff/lenkor_diff.toml sp_diff`` at tt and ff_cold and ``noise_diff`` at
+tt, run once on this drawing outside CI. K is the least from 0.1 to
+40 GHz.
 
 ========================================= ======= ======= ========= ====
 Figure                                    tt      ff_cold Limit     Unit
@@ -681,8 +685,8 @@ rows without the strip trim, so LVS still matches. On a patched copy
 (``signoff run signoff/lenkor_diff.toml --only faults``, run once while the
 fault was written) half n's drain-source coupling rose to 25.63 fF and the
 A against B row read 8.89 at the four corners. ``sp_diff`` on the same
-copy at tt gave 49.0 dB of mode conversion, still above its 40 dB, so only
-the A against B row holds the halves to their 2%.
+copy at tt gave 49.0 dB of mode conversion, still above its 40 dB, so the
+mode conversion row alone would not have caught it.
 
 The picture below is drawn by ``make picture``.
 
