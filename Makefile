@@ -106,7 +106,7 @@ COMMON_RETURN_RUNS := build/common_mode_return
 
 # four-port's ground returns at every corner, every pin together and each
 # pin alone, recorded in doc/common_mode_return.rst
-common_mode_return: deps
+common_mode_return: deps layout
 	@rm -rf $(COMMON_RETURN_RUNS) && mkdir -p $(COMMON_RETURN_RUNS)
 	@$(PYTHON) -m lenkor.common_mode_return --list > $(COMMON_RETURN_RUNS).list
 	@while read name corner setting benches; do \
