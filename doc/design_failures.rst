@@ -445,7 +445,7 @@ Fix
    half runs at 2.52 mA. The 20 samples give 8.46 to 10.31 mW, for 0.05 dB
    more noise figure and 0.3 dB less gain at ss_hot.
 
-NN Common mode on the substrate pin alone
+24 Common mode on the substrate pin alone
 -----------------------------------------
 
 With every other pin at 0.2 nH, 0.5 nH on ``vss`` alone made the common
@@ -501,7 +501,7 @@ Fix
    1.433 and 1.444 on a copy of the schematic without the path (``signoff
    sim signoff/lenkor_diff.toml sp_diff --corner tt,ff_cold``, run once).
 
-NN Differential core's ports shorted in LVS
+25 Differential core's ports shorted in LVS
 -------------------------------------------
 
 The first cut of the drawn differential core failed LVS with the ports inp
@@ -517,7 +517,7 @@ Fix
    The input and output labels are mirrored to their own side like every
    other rectangle of half n.
 
-NN Cascode decoupling damping left open
+26 Cascode decoupling damping left open
 ---------------------------------------
 
 With the labels mirrored, LVS found 9 resistors against 10 in the
@@ -534,7 +534,7 @@ Fix
    A metal4 line at the divider's height joins the damping's line to the
    divider's vcas pad. LVS matches.
 
-NN Slips found by DRC in the differential core
+27 Slips found by DRC in the differential core
 ----------------------------------------------
 
 Once LVS matched, the kit's DRC found three faults in the differential
@@ -556,7 +556,7 @@ Fix
    are joined over their whole height as in the bypass. The vdd taps under
    the mirror moved 0.3 um, mirrored about the centre line. DRC is clean.
 
-NN A against B figure refused the first extracted run
+28 A against B figure refused the first extracted run
 -----------------------------------------------------
 
 The first ``sp_diff`` run on the extracted core (``signoff sim
@@ -579,3 +579,22 @@ Fix
    pooled, so each named net's coupling to all of them is compared with its
    image's. On the drawn core the worst pair is then inp to vdd against inn
    to vdd (2.529 fF each), a ratio of 0.0003.
+
+29 Model refused the drawn divider's joints
+-------------------------------------------
+
+The first ``model_diff`` run on the extracted core (``signoff sim
+signoff/lenkor_diff.toml model_diff --corner tt``) stopped on the net
+``net_n55_39_n125_575``, which the half circuit placed in neither half.
+
+Cause
+   The cascode divider's three res_high_po units are joined by two nets
+   that no label names, so the extraction gives them position names in
+   place of ``xcas_nlow1`` and ``xcas_nlow2``. The half circuit knew only
+   the schematic's names for the shared nets.
+
+Fix
+   A net under a position name that reaches only shared nets through
+   resistors and transistors is shared too, and one that reaches a net of
+   either half still fails. The model then reads 2.003 dB against the
+   transistors' 2.004 dB at tt on the extraction.
