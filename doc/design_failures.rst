@@ -598,3 +598,21 @@ Fix
    resistors and transistors is shared too, and one that reaches a net of
    either half still fails. The model then reads 2.003 dB against the
    transistors' 2.004 dB at tt on the extraction.
+
+30 Planted fault lost with the drawn core
+-----------------------------------------
+
+The first ``signoff run signoff/lenkor_diff.toml`` on the extracted core
+failed its faults check: the centre tap decoupled to ``vss_byp`` no longer
+moved the rejection row.
+
+Cause
+   The patch added the decoupling to ``ip/lna_diff_core.spice``. Once the
+   cell has its layout, every bench simulates the extraction of the GDS,
+   so a change to the core's schematic alone never reaches a bench.
+
+Fix
+   The patch puts the same 7.2 pF where the drain coils meet ``ctap`` in
+   the amplifier around the core (``bench/amplifier_diff.spice``). There it
+   gives 2.28 dB of rejection at tt against the row's 10 dB (``signoff sim
+   signoff/lenkor_diff.toml sp_diff --corner tt`` on a patched copy).
