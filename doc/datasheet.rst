@@ -506,129 +506,157 @@ about 1 dB more gain than 112 pairs at the same current.
 12.2 Performance
 ~~~~~~~~~~~~~~~~
 
-Every figure below comes from ``signoff run signoff/lenkor_diff.toml`` in
-the CI run of section 11, before the core was drawn, on the schematic with
-wire loads scaled by 96/128 from the single-ended core's extraction, inside the
-package of section 3 with ``vss_src`` on a down-bond of its own. The benches'
-balun is two E sources of plus and minus 0.5 of the EMF, each through 50 ohm
-(noiseless in the noise bench), so the noise figure is referred to a 100 ohm
-differential source at 290 K and the tone of -40 dBm is 8.944 mV peak of
-differential EMF. The mixed-mode figures come from the four-port's
-S-parameters by scikit-rf, with 100 ohm differential and 25 ohm common-mode
-references. Rows marked own are the project's.
+Every figure below is simulated on the extracted layout of
+``lna_diff_core`` (section 12.5, capacitance only), inside the package of
+section 3 with ``vss_src`` on a down-bond of its own. The figures come from
+``signoff run signoff/lenkor_diff.toml`` on commit 7f8c5c4 (section 11).
+The benches' balun is two E sources of plus and minus 0.5 of the EMF, each
+through 50 ohm (noiseless in the noise bench), so the noise figure is
+referred to a 100 ohm differential source at 290 K and the tone of -40 dBm
+is 8.944 mV peak of differential EMF. The mixed-mode figures come from the
+four-port's S-parameters by scikit-rf, with 100 ohm differential and 25 ohm
+common-mode references. Rows marked own are the project's.
 
 =================================== ========== ======= ======= ======= ======= ================ ====
 Figure                              Bench      tt      ss_hot  ss_cold ff_cold Limit            Unit
 =================================== ========== ======= ======= ======= ======= ================ ====
-Noise figure, band maximum          noise_diff 2.041   2.712   1.680   1.499   4.0 (3.0 at tt)  dB
-Cascode noise share, 2.48 GHz       noise_diff 6.38    8.42    5.96    4.91    10               %
-Sdd21, band minimum                 sp_diff    16.81   15.09   16.26   18.29   12               dB
-Sdd11, band maximum                 sp_diff    -14.90  -15.92  -15.45  -13.85  -8 (-10 stretch) dB
-Sdd22, band maximum                 sp_diff    -7.72   -5.17   -5.37   -12.41                   dB
-Sdd12, band maximum                 sp_diff    -32.98  -33.98  -34.37  -32.43                   dB
-Scc21, band maximum                 sp_diff    4.20    2.73    3.89    5.77                     dB
-Sdd21 over Scc21, band minimum      sp_diff    12.81   12.54   12.53   12.72   10 (own)         dB
-Kdd, 0.1 to 10 GHz, least           sp_diff    2.508   2.809   2.776   2.139   above 1
-abs(Delta_dd), 0.1 to 10 GHz, most  sp_diff    0.9945  0.9950  0.9947  0.9938  below 1
-Kdd, 0.1 to 40 GHz, least           sp_diff    2.112   2.454   2.446   1.674   above 1 (own)
-abs(Delta_dd), 0.1 to 40 GHz, most  sp_diff    0.9990  0.9992  0.9992  0.9989  below 1 (own)
-Kcc, 0.1 to 10 GHz, least           sp_diff    2.613   2.521   2.443   2.802   above 1
-abs(Delta_cc), 0.1 to 40 GHz, most  sp_diff    0.9908  0.9896  0.9894  0.9916  below 1 (own)
-Kcc, 0.1 to 40 GHz, least           sp_diff    1.433   1.414   1.430   1.444   above 1 (own)
-Gain of a -40 dBm tone              tran_diff  17.12   15.46   16.62   18.52   12               dB
-H2 of the differential output       tran_diff  -136.6  -117.3  -119.2  -144.8                   dBc
-H2 of one output                    tran_diff  -59.1   -61.3   -61.8   -56.6                    dBc
+Noise figure, band maximum          noise_diff 2.020   2.683   1.661   1.486   4.0 (3.0 at tt)  dB
+Cascode noise share, 2.48 GHz       noise_diff 6.60    8.71    6.16    5.07    10               %
+Sdd21, band minimum                 sp_diff    16.79   15.07   16.22   18.31   12               dB
+Sdd11, band maximum                 sp_diff    -16.36  -17.81  -16.85  -14.98  -8 (-10 stretch) dB
+Sdd22, band maximum                 sp_diff    -7.13   -4.89   -5.07   -11.00                   dB
+Sdd12, band maximum                 sp_diff    -32.70  -33.67  -34.10  -32.13                   dB
+Scc21, band maximum                 sp_diff    4.29    2.84    3.99    5.87                     dB
+Scc22, band maximum                 sp_diff    -2.40   -2.37   -2.38   -2.53                    dB
+Sdd21 over Scc21, band minimum      sp_diff    12.67   12.36   12.36   12.62   10 (own)         dB
+Sdc21, band maximum                 sp_diff    -106.7  -108.0  -107.1  -105.7                   dB
+Scd21, band maximum                 sp_diff    -120.5  -121.7  -121.0  -119.0                   dB
+Sdd21 over Sdc21 and Scd21, least   sp_diff    123.9   123.7   124.0   124.3   40 (own)         dB
+Kdd, 0.1 to 10 GHz, least           sp_diff    2.589   2.989   2.798   2.280   above 1
+abs(Delta_dd), 0.1 to 10 GHz, most  sp_diff    0.9944  0.9949  0.9946  0.9937  below 1
+Kdd, 0.1 to 40 GHz, least           sp_diff    2.589   2.989   2.798   2.280   above 1 (own)
+abs(Delta_dd), 0.1 to 40 GHz, most  sp_diff    0.9991  0.9993  0.9992  0.9990  below 1 (own)
+Kcc, 0.1 to 10 GHz, least           sp_diff    3.001   2.900   2.772   2.856   above 1
+abs(Delta_cc), 0.1 to 40 GHz, most  sp_diff    0.9904  0.9890  0.9889  0.9912  below 1 (own)
+Kcc, 0.1 to 40 GHz, least           sp_diff    1.562   1.587   1.591   1.534   above 1 (own)
+Gain of a -40 dBm tone              tran_diff  17.10   15.43   16.58   18.55   12               dB
+H2 of the differential output       tran_diff  -132.6  -115.3  -117.2  -149.6                   dBc
+H2 of one output                    tran_diff  -59.6   -61.0   -61.6   -57.4                    dBc
 M1 drain-source voltage, lower half bias_diff  0.515   0.384   0.327   0.657   0.25 (own)       V
-Replica drain-source voltage        bias_diff  0.478   0.363   0.309   0.597                    V
-Voltage left at iref                bias_diff  0.641   0.557   0.356   0.743   0.3 (own)        V
+Replica drain-source voltage        bias_diff  0.478   0.364   0.309   0.597                    V
+Voltage left at iref                bias_diff  0.641   0.556   0.356   0.743   0.3 (own)        V
+Model against transistors, NF       model_diff 0.0018  0.0026  0.0020  0.0011  0.3              dB
 =================================== ========== ======= ======= ======= ======= ================ ====
 
-Sdd22 is not matched, since the output match was set for gain. The
-abs(Delta_cc) to 10 GHz equals the figure to 40 GHz at every corner. The
-symmetric schematic gives Sdc21 and Scd21 at the measurement's -200 dB
-floor and cancels H2 at the differential output, so mode conversion, H2 and
-the balance below can show a fault only on mismatch samples or on the drawn
-core. The drift of vgp and vgn over the last 50 ns before the tone is
-0.38 mV or less, under the 1 mV that the benches allow.
+Sdd22 is not matched, since the output match was set for gain, so a load
+other than 50 ohm a side moves the gain. The abs(Delta_cc) to 10 GHz equals
+the figure to 40 GHz at every corner, and Kdd is least below 10 GHz. The
+mode conversion of the drawn core is more than 80 dB beyond its row,
+because the halves are mirror images (section 12.5). H2 of the
+differential output cancels for the same reason. The drift of vgp and vgn
+over the last 50 ns before the tone is 0.47 mV or less, under the 1 mV that
+the benches allow.
 
 The following table gives the figures over 20 fixed-seed mismatch samples at
-tt (``power_diff`` and ``balance`` benches). The balance is the greatest
-over the band in each sample.
+tt (``power_diff`` and ``balance`` benches) on the extraction. The balance
+is the greatest over the band in each sample.
 
 ============================================ ======= ======= ======= ====== ========= ====
 Figure                                       Least   Mean    Most    Sigma  Limit     Unit
 ============================================ ======= ======= ======= ====== ========= ====
-Supply power                                 8.462   9.522   10.308  0.427  12        mW
-Gain between the outputs                     0.0002  0.0107  0.0230  0.0082 0.3 (own) dB
-Phase between the outputs, from 180 degrees  0.003   0.032   0.072   0.024  3 (own)   deg
+Supply power                                 8.720   9.457   10.241  0.381  12        mW
+Gain between the outputs                     0.0002  0.0111  0.0233  0.0072 0.3 (own) dB
+Phase between the outputs, from 180 degrees  0.004   0.030   0.058   0.014  3 (own)   deg
 ============================================ ======= ======= ======= ====== ========= ====
 
-The input 1 dB compression point at 2.44 GHz and tt is -11.46 dBm of power
-available from 100 ohm, with 17.12 dB of small-signal gain (``p1db_diff``
-bench, recorded by ``make p1db_diff`` in ``doc/p1db_diff.rst``). It lies
-about 1 dB below the single-ended figure, because each half runs at half the
-single-ended stack's current into a tank of twice the impedance, so the
-output compresses first.
+The input 1 dB compression point at 2.44 GHz and tt is -11.44 dBm of power
+available from 100 ohm in the same run (``p1db_diff`` bench). The sweep
+recorded by ``make p1db_diff`` in ``doc/p1db_diff.rst`` was run on the
+schematic before the core was drawn and gave -11.46 dBm with 17.12 dB of
+small-signal gain. It lies about 1 dB below the single-ended figure,
+because each half runs at half the single-ended stack's current into a
+tank of twice the impedance, so the output compresses first.
+
+The model's differential half circuit (``lenkor/model_diff.py``, bench
+``model_diff``) folds the run's netlist into half p with every net that
+both halves share on ground and half the 100 ohm source. An element
+between a net of half p and its image in half n doubles to ground, and one
+between a net of half p and the image of another couples the two half
+nodes with the sign reversed. Its noise figure at 2.44 GHz is within
+0.003 dB of the extracted transistors' at every corner (2.002 dB against
+2.004 dB at tt), against the 0.3 dB of the ``model_nf`` row.
 
 12.3 Stability on the ground return
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each ground pin and the source coils' centre return to the board through a
 down-bond of the package. ``make common_mode_return`` runs the four-port
-bench ``sp_diff`` at the four corners with every pin at 0 to 1 nH, and with
-one pin at 0.5 and 1 nH and the others at 0.2 nH
-(``doc/common_mode_return.rst``). Its figures below come from the schematic
-of ``lna_diff_core`` with the estimated wire loads. The following table
-gives Kcc from 0.1 to 40 GHz with every pin on the same return.
+bench ``sp_diff`` on the extracted core at the four corners with every pin
+at 0 to 1 nH, and with one pin at 0.5 and 1 nH and the others at 0.2 nH
+(``doc/common_mode_return.rst``, run outside CI on commit 7f8c5c4). The
+following table gives Kcc from 0.1 to 40 GHz with every pin on the same
+return.
 
 =========== ======= ======= ======= =======
 Return (nH) tt      ss_hot  ss_cold ff_cold
 =========== ======= ======= ======= =======
-0           2.537   2.472   2.328   2.209
-0.2         1.383   1.365   1.380   1.393
-0.3         1.209   1.207   1.212   1.206
-0.5         1.091   1.093   1.094   1.087
-1           1.028   1.029   1.029   1.027
+0           2.537   2.472   2.329   2.330
+0.2         1.562   1.587   1.591   1.534
+0.3         1.267   1.283   1.283   1.250
+0.5         1.096   1.099   1.100   1.093
+1           1.026   1.026   1.027   1.027
 =========== ======= ======= ======= =======
 
 The following table gives the least Kcc from 0.1 to 40 GHz over the four
-corners with one pin's return raised alone. ss_hot is the worst corner for
-every pin.
+corners with one pin's return raised alone.
 
-======= ====== ======
-Pin     0.5 nH 1 nH
-======= ====== ======
-vss     1.331  1.321
-vss_cas 1.238  1.198
-vss_out 1.365  1.365
-vss_byp 1.248  1.229
-vss_src 1.362  1.360
-======= ====== ======
+======= ================ ================
+Pin     0.5 nH           1 nH
+======= ================ ================
+vss     1.474 (ff_cold)  1.457 (ff_cold)
+vss_cas 1.242 (ss_hot)   1.185 (ss_hot)
+vss_out 1.534 (ff_cold)  1.534 (ff_cold)
+vss_byp 1.411 (ff_cold)  1.386 (ff_cold)
+vss_src 1.525 (ff_cold)  1.520 (ff_cold)
+======= ================ ================
 
-Every pin alone and every pin together hold to 1 nH at the four corners,
-with abs(Delta) of both modes below 1. Kdd does not move with the return,
-because every pin is a virtual ground in the differential mode. The core's
-damped path of 20 ohm from ``vss`` to ``vss_byp`` is what lets ``vss``
-hold alone, where 0.5 nH gave Kcc of 0.49 at ff_cold without it (design
-failure "Common mode on the substrate pin alone"). The path came after the
-run of section 11 and lowers Kcc at 0.2 nH a pin, 1.383 at tt against the
-1.433 of section 12.2. Rows of the project's own hold Kdd and Kcc above 1
-and abs(Delta) of both modes below 1 from 0.1 to 40 GHz with 0.5 nH on
-``vss`` alone and on every pin, at every corner. The records run again on
-the extraction once the core is drawn.
+Every pin alone and every pin together hold to 1 nH, the largest return
+run, at the four corners, with abs(Delta) of both modes below 1. The
+largest return that holds at every corner is therefore at least 1 nH on
+each pin alone and on every pin together. Kdd does not move with the return, because every pin is a
+virtual ground in the differential mode. The core's damped path of 20 ohm
+from ``vss`` to ``vss_byp`` is what lets ``vss`` hold alone. Without it,
+0.5 nH on ``vss`` gave Kcc of 0.49 at ff_cold on the schematic (design
+failure 24). Rows of the project's own hold Kdd and Kcc above 1 and
+abs(Delta) of both modes below 1 from 0.1 to 40 GHz with 0.5 nH on ``vss``
+alone and on every pin, at every corner, in CI. A second down-bond on
+``vss`` is not needed.
 
-12.4 Planted faults and open items
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+12.4 Planted faults
+~~~~~~~~~~~~~~~~~~~
 
-The configuration's first fault,
-``tests/cases/faults/centre_tap_decoupled.patch``, decouples the centre tap
-to ``vss_byp`` with 7.2 pF as if it were a supply node. That shorts the
-stabiliser in band, and in the CI run of section 11 the rejection row
-``cm_rejection`` read 1.62 to 2.63 dB over the four corners on the patched
-copy, against its 10 dB, so the fault was caught. Its second fault is in
-the drawing (section 12.5). The configuration ends with SIGNOFF OPEN on one
-row, ``model_nf``, because the model's differential half circuit is not
-built yet.
+Three faults are planted in the differential version, each as a patch on a
+copy of the project. The following table gives them and what caught them.
+
+============================== ===================== ============================================
+Patch                          Configuration, check  Caught by
+============================== ===================== ============================================
+centre_tap_decoupled.patch     lenkor_diff, spec     ``cm_rejection``, 2.28 dB at tt against 10
+strip_trim_one_half.patch      lenkor_diff, spec     ``ab_capacitance``, 8.89 at every corner
+vg_lead_unmirrored.patch       lna_diff_core, lvs    LVS, half n's gate cut off from its feed
+============================== ===================== ============================================
+
+The first decouples the centre tap to ``vss_byp`` with 7.2 pF where the
+drain coils meet it, as if it were a supply node, which shorts the
+stabiliser in band. The second draws half n's rows without the strip trim,
+so LVS still matches while half n's drain-source coupling rises to
+25.63 fF. ``sp_diff`` on that copy at tt gave 49.0 dB of mode conversion,
+still above its 40 dB, so the A against B row is what catches a one-sided
+slip of this size. The third paints half n's vg lead in half p's place.
+The figures of the first come from ``signoff sim signoff/lenkor_diff.toml
+sp_diff --corner tt`` on a patched copy, and those of the second from
+``signoff run signoff/lenkor_diff.toml --only faults``, each run once while
+the fault was written. Nothing of the differential version is open.
 
 12.5 Drawn core
 ~~~~~~~~~~~~~~~
@@ -643,50 +671,54 @@ lanes at one end of each row and leave on the half's outer side, and the
 drains climb to metal4 lanes at the other end and are collected on a
 metal4 strap on the inner side and a bar along the array's top edge. Each
 contact strip's metal1 is cut back by 0.8 um at the end where the other
-net climbs (the strip trim), away from that net's landings. The
-gate strap of each half runs on metal1 on the outer side, away from vcas
-and the source lanes. The substrate's pin is damped to ``vss_byp`` by five
-res_high_po units of 5.73 by 0.51 um beside the bypass damping.
+net climbs (the strip trim), away from that net's landings. The gate strap
+of each half runs on metal1 on the outer side, away from vcas and the
+source lanes. The substrate's pin is damped to ``vss_byp`` by five
+res_high_po units of 5.73 by 0.51 um beside the bypass damping. The core
+measures 71,497 um2 by signoff's area figure.
 
-The core is clean in the kit's DRC deck, LVS matches, and
-``signoff run signoff/lna_diff_core.toml`` ends with SIGNOFF PASS, its
-noise figure row reading 1.49 to 2.68 dB over the four corners (run once
-outside CI). ``signoff/lenkor_diff.toml`` simulates the extraction,
-capacitance only, in every differential bench. The following table gives
-the figures on the extracted layout from ``signoff sim
-signoff/lenkor_diff.toml sp_diff`` at tt and ff_cold and ``noise_diff`` at
-tt, run once on this drawing outside CI. K is the least from 0.1 to
-40 GHz.
+The core is clean in the kit's DRC deck and LVS matches. ``signoff run
+signoff/lna_diff_core.toml`` ends with SIGNOFF PASS, its noise figure row
+reading 1.49 to 2.68 dB over the four corners on the extraction (run on
+commit 7f8c5c4, section 11).
 
-========================================= ======= ======= ========= ====
-Figure                                    tt      ff_cold Limit     Unit
-========================================= ======= ======= ========= ====
-Sdd21, least in band                      16.79   18.31   12 min    dB
-Sdd11, greatest in band                   -16.36  -14.98  -8 max    dB
-Rejection of the common mode              12.67   12.62   10 min    dB
-Mode conversion, Sdd21 over Sdc21, Scd21  123.9   124.3   40 min    dB
-Kdd, 0.2 nH a pin                         2.59    2.28    1 min
-Kcc, 0.2 nH a pin                         1.56    1.53    1 min
-Kcc, 0.5 nH on vss alone                  1.51    1.47    1 min
-Kcc, 0.5 nH on every pin                  1.10    1.09    1 min
-Drain to source, larger half              16.73   16.73   25 max    fF
-A against B, worst pair over its margin   0.00027 0.00027 1 max
-Noise figure, greatest in band            2.02            3.0 max   dB
-========================================= ======= ======= ========= ====
+The following table gives the extracted wiring capacitance between the
+nets of half p and their images in half n, read by
+``lenkor.netlist.core_capacitances`` from the netlist of the ``sp_diff``
+run at tt of section 12.2. Nets that no label names (the islands of the
+stacks, the divider's joints) are pooled as unlabelled. The row
+``ab_capacitance`` allows 2% of the larger value or 1 fF, and its worst
+pair reads 0.00027 of that allowance (inp to vdd against inn to vdd).
 
-Kdd does not move with the package's return. Summed from the capacitors of
-the extracted netlist (``make extract``), each half's gate net couples
-82.5 fF to the AC grounds (51.9 fF to vcas, 29.6 fF to vss and 1.0 fF to
-vdd and vb), under the 100 fF budget of the gate bus.
+=================== ======== ======== ==========
+Net pair of half p  Half p   Half n   Difference
+=================== ======== ======== ==========
+inp to vgp          133.880  133.880  0.000
+vgp to vcas         51.940   51.940   0.000
+outp to vss_out     45.637   45.637   0.000
+drnp to outp        41.801   41.801   0.000
+vgp to vss          29.559   29.559   0.000
+inp to vss          28.326   28.326   0.000
+srcp to vcas        18.624   18.624   0.000
+drnp to srcp        16.733   16.733   0.000
+drnp to vcas        14.087   14.087   0.000
+srcp to vgp         11.225   11.225   0.000
+outp to vss         10.805   10.805   0.000
+drnp to vss         4.876    4.876    0.000
+srcp to vss         4.825    4.825    0.000
+drnp to vgp         3.887    3.887    0.000
+srcp to unlabelled  3.316    3.316    0.000
+drnp to unlabelled  2.956    2.956    0.000
+inp to vdd          2.529    2.529    0.000
+=================== ======== ======== ==========
 
-Two planted faults aim at the drawing (section 10). The first paints half
-n's vg lead in half p's place, which LVS catches. The second draws half n's
-rows without the strip trim, so LVS still matches. On a patched copy
-(``signoff run signoff/lenkor_diff.toml --only faults``, run once while the
-fault was written) half n's drain-source coupling rose to 25.63 fF and the
-A against B row read 8.89 at the four corners. ``sp_diff`` on the same
-copy at tt gave 49.0 dB of mode conversion, still above its 40 dB, so the
-mode conversion row alone would not have caught it.
+All values are in fF. Each half's drain-source coupling is 16.73 fF against
+the 25 fF row (``drain_source_coupling``) that the drain snubbers were sized
+for. Each half's gate net couples 82.5 fF to the AC grounds (51.9 fF to
+vcas, 29.6 fF to vss and 1.0 fF to vdd and vb), under the 100 fF budget of
+the gate bus, and the noise figure at tt is 2.020 dB against the 2.041 dB of
+the schematic with its estimated wire loads. The inp to vgp coupling lies
+across Cblk's plates and adds to its 3.0 pF.
 
 The picture below is drawn by ``make picture``.
 

@@ -10,17 +10,20 @@ Lenkor Design Review
 
 The plan was reviewed against the specification, the kit's model files and
 the sign-off tool's manual before any circuit was designed. DR13 to DR19
-came from a second round on the first cut and the plan to draw it, and
-DR20 to DR26 from a third round, which ran the signed-off core on a package
+came from a second round on the first cut and the plan to draw it, and DR20
+to DR26 from a third round, which ran the signed-off core on a package
 ground return and to 60 GHz and reviewed the plan of the differential
 version. DR27 to DR32 came from a fourth round, which ran the core on the
-package at eight corners and crossings and read the differential plan
-again. Every finding is listed below with its failing case, its severity, the fix now in the design
+package at eight corners and crossings and read the differential plan again.
+DR33 to DR40 came from a fifth round, which ran the differential version one
+ground pin at a time and read the plan to draw its core. Every finding is
+listed below with its failing case, its severity, the fix now in the design
 and the test or run that covers it. Tests are the pytest cases under
 ``tests/``. Runs are benches of ``signoff run signoff/lenkor.toml``, and
 checks are those of ``signoff run signoff/lna_core.toml``. Runs of the
 differential version are benches of ``signoff run signoff/lenkor_diff.toml``
-on its schematic.
+on the extraction of its drawn core, and checks are those of ``signoff run
+signoff/lna_diff_core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -242,9 +245,10 @@ on its schematic.
      - The common mode was designed first, on the four-port and on a
        common-mode half circuit at the four corners. The stabiliser is
        60 ohm in parallel with 1.2 pF from the supply to the drain coils'
-       centre tap, inside ``lna_diff_core`` (design failure 22). Kcc is
-       1.41 or more to 40 GHz at 0.2 nH and 1.09 or more at 0.5 nH, and
-       the common-mode gain is at least 12.5 dB below the differential gain.
+       centre tap, inside ``lna_diff_core`` (design failure 22). On the
+       extraction Kcc is 1.53 or more to 40 GHz at 0.2 nH and 1.09 or more
+       at 0.5 nH a pin, and the common-mode gain is at least 12.3 dB below
+       the differential gain.
      - Rows ``k_common``, ``delta_common``, ``k_common_40ghz``,
        ``delta_common_40ghz`` and ``cm_rejection`` at every corner.
        ``make common_mode_return`` records 0 to 1 nH on the four-port at
@@ -269,18 +273,18 @@ on its schematic.
        ``lna_diff_bias`` and ``lna_diff_core`` of its own and shares only
        ``lna_pair`` and ``lna_cas_bias``. Both configurations run in the
        same landing.
-     - ``signoff run`` on ``signoff/lenkor.toml``, ``signoff/lna_core.toml``
-       and ``signoff/lenkor_diff.toml`` in CI.
+     - ``signoff run`` on ``signoff/lenkor.toml``, ``signoff/lna_core.toml``,
+       ``signoff/lenkor_diff.toml`` and ``signoff/lna_diff_core.toml`` in CI.
    * - DR25
      - Halves in rows ordered A B B A cannot be wired symmetrically, which
        shows only as mode conversion after extraction.
      - Serious
-     - Halves mirrored about the array's vertical centre line, or a
-       cross-quad with equal crossings. The ``sp_diff`` bench already
-       prints Sdc21 and Scd21.
-     - Not drawn yet (``signoff/pending``). On the symmetric schematic the
-       conversion is at the -200 dB floor, so only the drawn core can
-       show it.
+     - The drawn core's halves are mirrored about the array's vertical
+       centre line with the replica on it. On the extraction Sdc21 and
+       Scd21 are 123.7 dB or more below Sdd21 at the four corners.
+     - Rows ``mode_conversion`` and ``ab_capacitance`` at every corner on
+       the extraction. Planted faults ``strip_trim_one_half.patch`` and
+       ``vg_lead_unmirrored.patch``.
    * - DR26
      - 64 pairs a half need Lg of about 16 nH, 1.5 dB of noise figure from
        Lg alone.
@@ -301,10 +305,12 @@ on its schematic.
    * - DR28
      - The gate bus's wiring costs 0.2 dB of noise figure.
      - Minor
-     - The differential schematic carries the single-ended core's
-       extracted loads scaled by 96/128, the gate bus's 130 fF among them.
-       The bus is to be drawn away from vcas when the cores are drawn.
-     - Runs ``noise_diff`` at every corner. Drawing not built yet.
+     - In the drawn differential core each half's gate strap runs on the
+       outer side, away from vcas and the source lanes, and couples
+       82.5 fF to the AC grounds a half on the extraction. The noise
+       figure at tt is 2.020 dB against 2.041 dB with the estimated loads.
+     - Runs ``noise_diff`` at every corner on the extraction, and the
+       ``nf`` row of ``signoff/lna_diff_core.toml``.
    * - DR29
      - The differential gain was budgeted from a gain that the ground
        return lends to the single-ended core.
@@ -342,3 +348,78 @@ on its schematic.
        (a copy of ``power_diff`` saving the drain, run once outside CI).
      - Rows ``vds_stack`` and ``iref_compliance`` at every corner.
        Planted fault ``centre_tap_decoupled.patch``.
+   * - DR33
+     - With the other pins at 0.2 nH, 0.5 nH on ``vss`` alone gives Kcc of
+       0.88 at tt and 0.49 at ff_cold, while every pin raised together
+       holds to 1 nH, so the record of that time could not see it.
+     - Serious
+     - 20 ohm of res_high_po from ``vss`` to ``vss_byp`` inside
+       ``lna_diff_core``, drawn and extracted (design failure 24). On the
+       extraction Kcc to 40 GHz is 1.47 or more with ``vss`` alone at
+       0.5 nH and 1.09 or more with every pin at 0.5 nH at the four
+       corners, and Kdd does not move.
+     - Rows ``k_factor_40ghz_vss_0p5nh``, ``delta_40ghz_vss_0p5nh``,
+       ``k_common_40ghz_vss_0p5nh``, ``delta_common_40ghz_vss_0p5nh`` and
+       the four ``_all_0p5nh`` rows at every corner. ``make
+       common_mode_return`` runs each pin alone at 0.5 and 1 nH.
+   * - DR34
+     - In the single-ended core the same pin's path is the stack's bulk
+       alone (K of -0.31 at tt with 0.5 nH on ``vss``).
+     - Serious
+     - Not fixed in the single-ended core yet. The datasheet states 0.2 nH
+       as the largest return that holds there at every corner.
+     - ``make ground_return`` (``doc/ground_return.rst``).
+   * - DR35
+     - The differential output is not matched (Sdd22 -7.7 dB at tt), and
+       no figure gave it.
+     - Minor
+     - ``sp_diff`` prints Sdd22 and Scc22, and the datasheet gives both at
+       the four corners (Sdd22 -7.13 dB at tt and -4.89 dB at ss_hot on
+       the extraction).
+     - Tests ``test_identical_halves_give_the_two_port`` and
+       ``test_coupled_mixed_mode_by_hand``. No row.
+   * - DR36
+     - The mirrored rows leave each half one outer side, and Kdd to 40 GHz
+       at ff_cold falls below 1 at about 32 fF of drain-source coupling.
+     - Serious
+     - The sources leave on the outer side, the drains are collected on
+       metal4 on the inner side and along the array's top edge, and each
+       contact strip's metal1 is cut back at the other net's end. The
+       extraction gives 16.73 fF a half and Kdd of 2.28 at ff_cold.
+     - Row ``drain_source_coupling`` at every corner. Tests of
+       ``test_symmetry.py``.
+   * - DR37
+     - The rule for the damped path admitted ``vss_out``, which makes the
+       common mode worse (Kcc -0.15 at ff_cold).
+     - Serious
+     - The path goes to ``vss_byp``. The tries to ``vss_cas`` and
+       ``vss_byp`` at 5 to 20 ohm are in design failure 24.
+     - The ``vss`` rows of DR33.
+   * - DR38
+     - ``bench/cm_half.spice`` never instantiates ``lna_diff_core``, so it
+       cannot take the extraction.
+     - Serious
+     - The half circuit, its bench ``sp_cm`` and its row
+       ``k_common_half_40ghz`` are retired, and the record and the rows
+       run on the four-port with ``at``.
+     - ``make common_mode_return`` (``doc/common_mode_return.rst``). Tests
+       of ``test_common_mode_return.py``.
+   * - DR39
+     - A shield under the input raises ``inp`` about sevenfold and breaks
+       Sdd11 and noise figure.
+     - Minor
+     - No shield is drawn. The damped path costs nothing in the
+       differential mode.
+     - Rows ``s11`` and ``nf`` at every corner on the extraction.
+   * - DR40
+     - A 25 dB mode-conversion bar trips only at about 30 fF on one gate,
+       so a one-sided 20 fF slip would pass every row.
+     - Minor
+     - The A against B difference of every net pair's extracted
+       capacitance is a row (2%, or 1 fF on a net below 50 fF), and Sdc21
+       and Scd21 are held 40 dB below Sdd21. The drawn core reads 0.00027
+       and 123.7 dB.
+     - Rows ``ab_capacitance`` and ``mode_conversion`` at every corner.
+       Planted fault ``strip_trim_one_half.patch``, which the A against B
+       row catches at 8.89 while mode conversion stays at 49 dB. Tests of
+       ``test_symmetry.py``.

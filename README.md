@@ -17,8 +17,8 @@ supply bypass never return through the substrate's pin, and it is
 unconditionally stable from 0.1 to 40 GHz on a package of 0.2 nH a ground pin.
 The core is drawn by one Magic script, and every figure below is simulated
 on its extracted netlist inside that package. A differential version of the
-same merged-stack cascode (section 3) is built on transistors, and its core
-is drawn too. Its tables below are still from the schematic. The datasheet,
+same merged-stack cascode (section 3) is drawn too, and its figures are
+simulated on its extracted core in the same package. The datasheet,
 `doc/datasheet.rst`, gives every figure at every corner with its source, the
 package, the model against the transistors, the compression point, the
 layout and the planted faults.
@@ -203,55 +203,65 @@ sweep of 64 to 128 pairs and 2.50 to 3.00 mA a half at ss_hot
 (`doc/sizing.rst`). 96 pairs at 2.50 mA meets the noise, gain and power bars
 of that sweep with 1 dB more gain than 112 pairs.
 
-The figures below come from the same CI run (commit 9db4abe), `signoff run
-signoff/lenkor_diff.toml`. They are simulated on the schematic of
-`lna_diff_core` with wire loads estimated from the single-ended core's
-extraction (scaled by 96/128 for each half's nets), inside the package. The
-balun of the benches is two E sources of plus and minus 0.5, each through
-50 ohm, so the noise figure is referred to a 100 ohm differential source at
-290 K, the image of 50 ohm through a lossless balun.
+The core `lna_diff_core` is drawn (section 4), and every differential bench
+simulates its extraction, capacitance only, inside the package. The figures
+below come from `signoff run signoff/lenkor_diff.toml` on commit 7f8c5c4,
+run on this machine before the clean-clone CI run of section 2.
+The balun of the benches is two E sources of plus and minus 0.5, each
+through 50 ohm, so the noise figure is referred to a 100 ohm differential
+source at 290 K, the image of 50 ohm through a lossless balun.
 
 | Figure                              | Bench      | Source    | tt             | Worst corner     | Specification  | Unit |
 |-------------------------------------|------------|-----------|----------------|------------------|----------------|------|
-| Noise figure, band maximum          | noise_diff | schematic | 2.04           | 2.71 (ss_hot)    | 3.0 tt, 4.0    | dB   |
-| Cascode noise share, 2.48 GHz       | noise_diff | schematic | 6.38           | 8.42 (ss_hot)    | 10             | %    |
-| Sdd21, band minimum                 | sp_diff    | schematic | 16.81          | 15.09 (ss_hot)   | 12             | dB   |
-| Sdd11, band maximum                 | sp_diff    | schematic | -14.90         | -13.85 (ff_cold) | -8 (-10)       | dB   |
-| Kdd, 0.1 to 10 GHz                  | sp_diff    | schematic | 2.51           | 2.14 (ff_cold)   | above 1        |      |
-| Kdd, 0.1 to 40 GHz                  | sp_diff    | schematic | 2.11           | 1.67 (ff_cold)   | above 1 (own)  |      |
-| abs(Delta_dd), 0.1 to 40 GHz        | sp_diff    | schematic | 0.9990         | 0.9992 (ss_cold) | below 1 (own)  |      |
-| Kcc, 0.1 to 10 GHz                  | sp_diff    | schematic | 2.61           | 2.44 (ss_cold)   | above 1        |      |
-| Kcc, 0.1 to 40 GHz                  | sp_diff    | schematic | 1.43           | 1.41 (ss_hot)    | above 1 (own)  |      |
-| abs(Delta_cc), 0.1 to 40 GHz        | sp_diff    | schematic | 0.9908         | 0.9916 (ff_cold) | below 1 (own)  |      |
-| Sdd21 over Scc21, band minimum      | sp_diff    | schematic | 12.81          | 12.53 (ss_cold)  | 10 (own)       | dB   |
-| Transducer gain, -40 dBm tone       | tran_diff  | schematic | 17.12          | 15.46 (ss_hot)   | 12             | dB   |
-| Supply power, 20 mismatch samples   | power_diff | schematic | 8.46 to 10.31  | tt only          | 12             | mW   |
-| Gain between the outputs, 20 samples | balance   | schematic | 0.023 at most  | tt only          | 0.3 (own)      | dB   |
-| Phase from 180 degrees, 20 samples  | balance    | schematic | 0.072 at most  | tt only          | 3 (own)        | deg  |
-| Input P1dB, 2.44 GHz                | p1db_diff  | schematic | -11.46         | tt only          | -22 (stretch)  | dBm  |
-| M1 drain-source voltage, lower half | bias_diff  | schematic | 0.515          | 0.327 (ss_cold)  | 0.25 (own)     | V    |
-| Voltage left at iref                | bias_diff  | schematic | 0.641          | 0.356 (ss_cold)  | 0.3 (own)      | V    |
+| Noise figure, band maximum          | noise_diff | extracted | 2.02           | 2.68 (ss_hot)    | 3.0 tt, 4.0    | dB   |
+| Cascode noise share, 2.48 GHz       | noise_diff | extracted | 6.60           | 8.71 (ss_hot)    | 10             | %    |
+| Sdd21, band minimum                 | sp_diff    | extracted | 16.79          | 15.07 (ss_hot)   | 12             | dB   |
+| Sdd11, band maximum                 | sp_diff    | extracted | -16.36         | -14.98 (ff_cold) | -8 (-10)       | dB   |
+| Sdd22, band maximum                 | sp_diff    | extracted | -7.13          | -4.89 (ss_hot)   |                | dB   |
+| Kdd, 0.1 to 10 GHz                  | sp_diff    | extracted | 2.59           | 2.28 (ff_cold)   | above 1        |      |
+| Kdd, 0.1 to 40 GHz                  | sp_diff    | extracted | 2.59           | 2.28 (ff_cold)   | above 1 (own)  |      |
+| abs(Delta_dd), 0.1 to 40 GHz        | sp_diff    | extracted | 0.9991         | 0.9993 (ss_hot)  | below 1 (own)  |      |
+| Kcc, 0.1 to 10 GHz                  | sp_diff    | extracted | 3.00           | 2.77 (ss_cold)   | above 1        |      |
+| Kcc, 0.1 to 40 GHz                  | sp_diff    | extracted | 1.56           | 1.53 (ff_cold)   | above 1 (own)  |      |
+| Kcc to 40 GHz, 0.5 nH on vss alone  | sp_diff    | extracted | 1.51           | 1.47 (ff_cold)   | above 1 (own)  |      |
+| Kcc to 40 GHz, 0.5 nH on every pin  | sp_diff    | extracted | 1.10           | 1.09 (ff_cold)   | above 1 (own)  |      |
+| abs(Delta_cc), 0.1 to 40 GHz        | sp_diff    | extracted | 0.9904         | 0.9912 (ff_cold) | below 1 (own)  |      |
+| Sdd21 over Scc21, band minimum      | sp_diff    | extracted | 12.67          | 12.36 (ss_cold)  | 10 (own)       | dB   |
+| Sdd21 over Sdc21 and Scd21          | sp_diff    | extracted | 123.9          | 123.7 (ss_hot)   | 40 (own)       | dB   |
+| Drain-source coupling, larger half  | sp_diff    | extracted | 16.73          | same at every corner | 25 (own)   | fF   |
+| A against B capacitance, worst pair over its allowance | sp_diff | extracted | 0.00027 | same at every corner | 1 (own) |  |
+| Transducer gain, -40 dBm tone       | tran_diff  | extracted | 17.10          | 15.43 (ss_hot)   | 12             | dB   |
+| Supply power, 20 mismatch samples   | power_diff | extracted | 8.72 to 10.24  | tt only          | 12             | mW   |
+| Gain between the outputs, 20 samples | balance   | extracted | 0.023 at most  | tt only          | 0.3 (own)      | dB   |
+| Phase from 180 degrees, 20 samples  | balance    | extracted | 0.058 at most  | tt only          | 3 (own)        | deg  |
+| Input P1dB, 2.44 GHz                | p1db_diff  | extracted | -11.44         | tt only          | -22 (stretch)  | dBm  |
+| M1 drain-source voltage, lower half | bias_diff  | extracted | 0.515          | 0.327 (ss_cold)  | 0.25 (own)     | V    |
+| Voltage left at iref                | bias_diff  | extracted | 0.641          | 0.356 (ss_cold)  | 0.3 (own)      | V    |
+| Model against transistors, NF       | model_diff | model     | 0.0018         | 0.0026 (ss_hot)  | 0.3            | dB   |
 
-`signoff/lenkor_diff.toml` ends with SIGNOFF OPEN. Every row is met on the
-schematic at every corner, and its planted fault (the centre tap decoupled
-to the bypass pin, which shorts the stabiliser) is caught by the rejection
-row. The one open row is `model_nf`, because the model's differential half
-circuit is not built yet. On the symmetric schematic Sdc21 and Scd21 sit at
-the -200 dB floor of the measurement, and H2 of the differential output is
--117 dBc or less against about -60 dBc on one output, so mode conversion and
-balance have to be judged again on the drawn core.
+`signoff/lenkor_diff.toml` and `signoff/lna_diff_core.toml` end with
+SIGNOFF PASS, and `signoff/pending` is empty. The model's differential half
+circuit (`lenkor/model_diff.py`) folds the run's netlist into half p with
+every shared net on ground, and its noise figure is within 0.003 dB of the
+extracted transistors' at every corner. Three planted faults guard the
+differential version: the centre tap decoupled to the bypass pin (caught by
+the rejection row), half n's rows drawn without the strip trim (caught by
+the A against B row at 8.89, while mode conversion stays at 49 dB), and
+half n's gate lead painted in half p's place (caught by LVS). Sdd22 is not
+matched, since the output match was set for gain, so a load other than
+50 ohm a side moves the gain.
 
-The ground return of both modes was recorded by `make common_mode_return`
-(`doc/common_mode_return.rst`) on the four-port at the four corners, with
-every pin at 0 to 1 nH and with each pin alone at 0.5 and 1 nH. On the
-schematic with its estimated wire loads, every pin alone and every pin
-together hold to 1 nH: Kcc from 0.1 to 40 GHz is 1.087 or more with every
-pin at 0.5 nH, 1.027 or more at 1 nH, and 1.198 or more with any one pin
-alone at 1 nH. The differential figures do not move with the return. The
+The ground return of both modes is recorded by `make common_mode_return`
+(`doc/common_mode_return.rst`) on the four-port with the extracted core at
+the four corners, with every pin at 0 to 1 nH and with each pin alone at
+0.5 and 1 nH (run outside CI on commit 7f8c5c4). Each pin alone and every pin together hold to 1 nH,
+the largest return run, at every corner. Kcc from 0.1 to 40 GHz is 1.09 or
+more with every pin at 0.5 nH, 1.03 or more at 1 nH, and 1.19 or more with
+any one pin alone at 1 nH (`vss_cas` at ss_hot). The
 `vss` pin holds alone only through the core's damped path of 20 ohm to
-`vss_byp`, which lowers Kcc at 0.2 nH a pin from the table's 1.43 to 1.38
-at tt. Rows of the project's own hold both modes with 0.5 nH on `vss` alone
-and on every pin at every corner.
+`vss_byp`. Without it, 0.5 nH on `vss` gave Kcc of 0.49 at ff_cold on the
+schematic (design failure 24). The differential figures do not move with
+the return.
 
 ## 4 Layout
 
@@ -275,11 +285,10 @@ painting procedures (`layout/painters.tcl`). Half n is the mirror image of
 half p about the vertical centre line, and the replica sits on that line.
 Each half's sources leave on its outer side on metal3, and its drains are
 collected on metal4 on the inner side and along the array's top edge. It is
-clean in DRC and LVS (`signoff/lna_diff_core.toml`), and its extraction
-gives 16.7 fF from drain to source in each half, and the worst difference
-between the halves is 0.0003 of its allowance of 2% or 1 fF (`signoff sim
-signoff/lenkor_diff.toml sp_diff --corner tt`, run once outside CI). The
-datasheet's section 12.5 gives its figures.
+clean in DRC and LVS (`signoff/lna_diff_core.toml`). Its extraction gives
+16.7 fF from drain to source in each half, and the worst difference between
+the halves is 0.0003 of its allowance of 2% or 1 fF, in the run of section
+3. The datasheet's section 12.5 gives its A against B capacitance table.
 
 ![Drawn differential core](doc/lna_diff_core_layout.png)
 
@@ -293,12 +302,13 @@ signed off.
 Two commands do all the work on a fresh machine:
 
 ```
-make          # the core drawn, then both amplifiers' main benches at tt, with their figures
+make          # both cores drawn, then both amplifiers' main benches at tt, with their figures
 make check    # what CI runs: layout, extraction, tests, signoff run on each configuration, then signoff/pending
 ```
 
-`make layout` builds the core's GDS into `build/layout`, and `make extract`
-runs the LVS match and writes `build/extracted/lna_core.spice`. Outside CI,
+`make layout` builds both cores' GDS into `build/layout`, and `make extract`
+runs their LVS matches and writes `build/extracted/lna_core.spice` and
+`build/extracted/lna_diff_core.spice`. Outside CI,
 `make p1db` and `make p1db_diff` run the compression sweeps at tt and record
 them in `doc/p1db.rst` and `doc/p1db_diff.rst`, `make crossings` runs the
 crossings into `doc/crossings.rst`, `make ground_return` runs the sp and
@@ -318,7 +328,7 @@ and prints its time.
 |------------|-----------------------------------------------------------------|
 | ip/        | the blocks, one subcircuit a file, and the coil values          |
 | bench/     | ngspice testbenches of both amplifiers, the cores with their coils and the package |
-| layout/    | the core's Magic script, the label step and the picture script  |
+| layout/    | both cores' Magic scripts, their shared painting procedures, the label step and the picture script |
 | lenkor/    | ngspice output and netlist reading, figures, bench scripts, the small-signal model, the cascode-node bench, records and plots |
 | tests/     | pytest cases, their inputs and the planted faults in `tests/cases/` |
 | signoff/   | sign-off configurations, locked limits, open items              |
