@@ -616,3 +616,25 @@ Fix
    the amplifier around the core (``bench/amplifier_diff.spice``). There it
    gives 2.28 dB of rejection at tt against the row's 10 dB (``signoff sim
    signoff/lenkor_diff.toml sp_diff --corner tt`` on a patched copy).
+
+31 Planted faults of the single-ended core lost their target
+-------------------------------------------------------------
+
+The first clean-clone CI run after the stack painter moved to
+``layout/painters.tcl`` failed the faults checks of
+``signoff/lenkor.toml`` and ``signoff/lna_core.toml``: the patches
+``cascode_decoupling_undamped.patch`` and ``cascode_pad_on_vg_bus.patch``
+no longer applied.
+
+Cause
+   Both patches edited ``layout/lna_core.tcl`` at code that now sits, as it
+   was, in ``layout/painters.tcl``, which both cores source. The single-ended
+   GDS was checked unchanged by XOR after the move, but the patches were not
+   applied again.
+
+Fix
+   Both patches edit the same lines in ``layout/painters.tcl``. On patched
+   copies rebuilt with ``make -B layout``, the first gives K to 40 GHz of
+   -2.66 at tt (``signoff sim signoff/lenkor.toml sp --corner tt``), and the
+   second fails LVS of ``lna_core`` with vg and vcas merged (``signoff
+   extract signoff/lna_core.toml lna_core``).
