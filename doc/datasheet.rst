@@ -438,10 +438,15 @@ at tt.
 11 Runs
 -------
 
-The figures of sections 4, 6, 7, 8 and 12 come from one CI run, ``bash
+The figures of sections 4, 6, 7 and 8 come from one CI run, ``bash
 .ci/run`` on a clean clone of commit 9db4abe (see the README for its time),
 which runs ``signoff run`` on ``signoff/lenkor.toml``,
-``signoff/lna_core.toml`` and ``signoff/lenkor_diff.toml``. The plots were
+``signoff/lna_core.toml`` and ``signoff/lenkor_diff.toml``. The figures of
+section 12 come from ``signoff run`` on ``signoff/lenkor_diff.toml`` and
+``signoff/lna_diff_core.toml`` on commit 7f8c5c4, with the differential core
+drawn and extracted. The clean-clone CI run of commit 09969c8 (1023 s), which
+runs all four configurations, gave the same values for every row of both
+versions and ended with SIGNOFF PASS in each. The plots were
 drawn by ``make plots`` (``lenkor/plots.py``) from an earlier CI run whose
 single-ended figures are the same. Section 5 comes from ``make crossings``,
 section 7's record from ``make p1db``, the ground-return tables of section 3
