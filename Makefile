@@ -131,19 +131,12 @@ touchstone: deps layout
 # drawn cores, GDS into build/layout
 layout: build/layout/lna_core.gds build/layout/lna_diff_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.tcl layout/painters.tcl layout/diffusion_labels.py
+build/layout/%.gds: layout/%.tcl layout/painters.tcl layout/diffusion_labels.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p build/layout
-	@rm -f build/layout/lna_core_raw.gds $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
-	klayout -b -r layout/diffusion_labels.py -rd source=build/layout/lna_core_raw.gds -rd target=$@
-
-build/layout/lna_diff_core.gds: layout/lna_diff_core.tcl layout/painters.tcl layout/diffusion_labels.py
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	@mkdir -p build/layout
-	@rm -f build/layout/lna_diff_core_raw.gds $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_diff_core.tcl < /dev/null
-	klayout -b -r layout/diffusion_labels.py -rd source=build/layout/lna_diff_core_raw.gds -rd target=$@
+	@rm -f build/layout/$*_raw.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	klayout -b -r layout/diffusion_labels.py -rd source=build/layout/$*_raw.gds -rd target=$@
 
 # LVS match and the extracted netlists the tests read
 extract: layout

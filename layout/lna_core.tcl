@@ -215,27 +215,7 @@ proc stack::draw {x0 y0} {
               [expr {$stack_right - 0.2}] [expr {$height - 0.2}]
 
     # ptap ring
-    set ring_lines [list \
-        [list 0 $ring_bottom $width [expr {$ring_bottom + $ring}]] \
-        [list 0 $ring_top $width [expr {$ring_top + $ring}]] \
-        [list 0 $ring_bottom $ring [expr {$ring_top + $ring}]] \
-        [list [expr {$width - $ring}] $ring_bottom $width [expr {$ring_top + $ring}]]]
-    foreach line $ring_lines {
-        rect psubdiff {*}$line
-        rect li {*}$line
-        rect metal1 {*}$line
-    }
-    set inset [expr {($ring - $cut) / 2.0}]
-    set along [expr {$ring + 0.30}]
-    foreach {x1 y1 x2 y2} [list \
-        $along [expr {$ring_bottom + $inset}] [expr {$width - $along}] [expr {$ring_bottom + $ring - $inset}] \
-        $along [expr {$ring_top + $inset}] [expr {$width - $along}] [expr {$ring_top + $ring - $inset}] \
-        $inset [expr {$ring_bottom + $along}] [expr {$ring - $inset}] [expr {$ring_top + $ring - $along}] \
-        [expr {$width - $ring + $inset}] [expr {$ring_bottom + $along}] \
-        [expr {$width - $inset}] [expr {$ring_top + $ring - $along}]] {
-        rect psc $x1 $y1 $x2 $y2
-        rect mcon $x1 $y1 $x2 $y2
-    }
+    ptap_ring $width $ring_bottom $ring_top $ring
 
     # names for extraction
     foreach {name left base} [list \

@@ -141,6 +141,22 @@ proc mirror::shift {r dx} {
     return [list $layer [expr {$a + $dx}] $y0 [expr {$b + $dx}] $y1]
 }
 
+# A generator's geometry moved by dx: coordinates under the first keys,
+# lists of rectangles under the others
+proc mirror::moved {shape dx coordinates rectangles} {
+    foreach key $coordinates {
+        dict set shape $key [expr {[dict get $shape $key] + $dx}]
+    }
+    foreach key $rectangles {
+        set shifted {}
+        foreach r [dict get $shape $key] {
+            lappend shifted [shift $r $dx]
+        }
+        dict set shape $key $shifted
+    }
+    return $shape
+}
+
 proc mirror::turn {r x0 x1} {
     lassign $r layer a y0 b y1
     return [list $layer [expr {$x0 + $x1 - $b}] $y0 [expr {$x0 + $x1 - $a}] $y1]
@@ -158,17 +174,7 @@ proc mirror::mim {name edge units x y {flip 0}} {
         sideways
         select clear
     }
-    set dx [expr {$x - $real}]
-    foreach key {x0 x1 centre strip} {
-        dict set column $key [expr {[dict get $column $key] + $dx}]
-    }
-    foreach key {plates bottoms} {
-        set moved {}
-        foreach r [dict get $column $key] {
-            lappend moved [shift $r $dx]
-        }
-        dict set column $key $moved
-    }
+    set column [moved $column [expr {$x - $real}] {x0 x1 centre strip} {plates bottoms}]
     if {$flip} {
         set x0 [dict get $column x0]
         set x1 [dict get $column x1]
@@ -187,18 +193,7 @@ proc mirror::res {name width length units x y args} {
     set outer [lindex [passives::res_size $width $length $units] 0]
     set real [place_x $x $outer]
     set row [passives::res_row $name $width $length $units $real $y {*}$args]
-    set dx [expr {$x - $real}]
-    foreach key {x0 x1} {
-        dict set row $key [expr {[dict get $row $key] + $dx}]
-    }
-    foreach key {top bottom} {
-        set moved {}
-        foreach r [dict get $row $key] {
-            lappend moved [shift $r $dx]
-        }
-        dict set row $key $moved
-    }
-    return $row
+    return [moved $row [expr {$x - $real}] {x0 x1} {top bottom}]
 }
 
 # ---------------------------------------------------------------------------
@@ -364,28 +359,7 @@ proc array::draw {} {
                     [expr {$centre + 0.13}] [expr {$ring_top + $ring - 0.075}]
 
     # ptap ring
-    set ring_lines [list \
-        [list 0 $ring_bottom $width [expr {$ring_bottom + $ring}]] \
-        [list 0 $ring_top $width [expr {$ring_top + $ring}]] \
-        [list 0 $ring_bottom $ring [expr {$ring_top + $ring}]] \
-        [list [expr {$width - $ring}] $ring_bottom $width [expr {$ring_top + $ring}]]]
-    foreach line $ring_lines {
-        paint_rect psubdiff {*}$line
-        paint_rect li {*}$line
-        paint_rect metal1 {*}$line
-    }
-    set cut $stack::cut
-    set inset [expr {($ring - $cut) / 2.0}]
-    set along [expr {$ring + 0.30}]
-    foreach {x1 y1 x2 y2} [list \
-        $along [expr {$ring_bottom + $inset}] [expr {$width - $along}] [expr {$ring_bottom + $ring - $inset}] \
-        $along [expr {$ring_top + $inset}] [expr {$width - $along}] [expr {$ring_top + $ring - $inset}] \
-        $inset [expr {$ring_bottom + $along}] [expr {$ring - $inset}] [expr {$ring_top + $ring - $along}] \
-        [expr {$width - $ring + $inset}] [expr {$ring_bottom + $along}] \
-        [expr {$width - $inset}] [expr {$ring_top + $ring - $along}]] {
-        paint_rect psc $x1 $y1 $x2 $y2
-        paint_rect mcon $x1 $y1 $x2 $y2
-    }
+    stack::ptap_ring $width $ring_bottom $ring_top $ring
 
     # names for extraction
     set island_left [expr {$stack_left + $strip + $gate}]

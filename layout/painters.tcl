@@ -128,6 +128,32 @@ proc stack::label_at {text layer x1 y1 x2 y2} {
 
 # Rectangle at one end of a row. Coordinates are given for the bottom end
 # (y below the diffusion) and mirrored about the row's middle for the top.
+# Substrate tap ring round the array, contacted along each side
+proc stack::ptap_ring {width ring_bottom ring_top ring} {
+    variable cut
+    set ring_lines [list \
+        [list 0 $ring_bottom $width [expr {$ring_bottom + $ring}]] \
+        [list 0 $ring_top $width [expr {$ring_top + $ring}]] \
+        [list 0 $ring_bottom $ring [expr {$ring_top + $ring}]] \
+        [list [expr {$width - $ring}] $ring_bottom $width [expr {$ring_top + $ring}]]]
+    foreach line $ring_lines {
+        rect psubdiff {*}$line
+        rect li {*}$line
+        rect metal1 {*}$line
+    }
+    set inset [expr {($ring - $cut) / 2.0}]
+    set along [expr {$ring + 0.30}]
+    foreach {x1 y1 x2 y2} [list \
+        $along [expr {$ring_bottom + $inset}] [expr {$width - $along}] [expr {$ring_bottom + $ring - $inset}] \
+        $along [expr {$ring_top + $inset}] [expr {$width - $along}] [expr {$ring_top + $ring - $inset}] \
+        $inset [expr {$ring_bottom + $along}] [expr {$ring - $inset}] [expr {$ring_top + $ring - $along}] \
+        [expr {$width - $ring + $inset}] [expr {$ring_bottom + $along}] \
+        [expr {$width - $inset}] [expr {$ring_top + $ring - $along}]] {
+        rect psc $x1 $y1 $x2 $y2
+        rect mcon $x1 $y1 $x2 $y2
+    }
+}
+
 proc stack::end_rect {layer side x1 y1 x2 y2} {
     variable finger
     if {$side eq "top"} {

@@ -15,6 +15,7 @@ from lenkor.figures import SWEEP_RANGE
 from lenkor.ground_return import (NOMINAL, PARAMETER, Held, Point, corner_conditions, corner_table,
                                   failure_section, figure_text, largest_held, listed, lock_corners, nanohenry,
                                   problems, range_text, read_point, run_lines, run_tables, stability_sentence)
+from lenkor.ground_return import PINS as SINGLE_ENDED_PINS
 from lenkor.runs import ROOT, RunError, complain, config_layouts, generated_document, prose, quoted, relative, rst_table
 
 CONFIG       = "signoff/lenkor_diff.toml"
@@ -26,14 +27,8 @@ RETURNS      = ("0n", "0.2n", "0.3n", "0.5n", "1n")
 PIN_RETURNS  = ("0.5n", "1n")
 WORST_PAIR   = "measure sp_diff: worst pair of halves "
 
-# each ground pin and the parameter of its own return
-PINS = {
-    "vss":     "return_vss",
-    "vss_cas": "return_cas",
-    "vss_out": "return_out",
-    "vss_byp": "return_byp",
-    "vss_src": "return_src",
-}
+# the single-ended core's pins, and the source coils' centre on a down-bond of its own
+PINS = {**SINGLE_ENDED_PINS, "vss_src": "return_src"}
 
 # figures of the four-port to 40 GHz, in the order of the tables
 FIGURES = {

@@ -261,13 +261,13 @@ def symmetry_figures(capacitances: dict[tuple[str, str], float]) -> tuple[dict[s
         if first != second:
             key = (first, second) if first < second else (second, first)
             pooled[key] = pooled.get(key, 0.0) + value
-    capacitances, unmapped = pooled, set()
+    capacitances = pooled
 
     # each pair against its image, once
     compared, missing = [], []
     seen = set()
     for pair, value in sorted(capacitances.items()):
-        if pair in seen or any(net in unmapped for net in pair):
+        if pair in seen:
             continue
         image = tuple(sorted(net_image(net) for net in pair))
         if image == pair:

@@ -701,6 +701,12 @@ def measure(folder: Path, header: Path, netlist_path: Path, temperature_c: float
     values = printed_values(log, printed + ["inoise_spectrum"], "model_amplifier.log")
     nf_transistor = 10 * math.log10(float(noise_factor(values["inoise_spectrum"])))
 
+    return model_result(folder, header, circuit, values, voltages, temperature, nf_transistor)
+
+
+def model_result(folder: Path, header: Path, circuit: Circuit, values: dict[str, float],
+                 voltages: dict[str, str], temperature: float, nf_transistor: float) -> dict[str, float]:
+    """The model at the run's bias and element values, against the transistors' noise figure."""
     fill_values(folder, header, circuit, values)
     biases = {kind: {terminal: values[voltages[net]] for terminal, net in bias.items()}
               for kind, bias in FINGER_BIAS.items()}
@@ -712,20 +718,25 @@ def measure(folder: Path, header: Path, netlist_path: Path, temperature_c: float
     return result
 
 
-def main() -> int:
+def bench_main(bench: str, measure_run) -> int:
+    """A command bench's entry: the run that signoff describes in its environment, measured."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        print(f"model: {', '.join(missing)} not set, so there is no run to model", file=sys.stderr)
+        print(f"{bench}: {', '.join(missing)} not set, so there is no run to model", file=sys.stderr)
         return 2
     try:
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except ValueError:
-        print(f"model: SIGNOFF_TEMP '{os.environ['SIGNOFF_TEMP']}' is no temperature", file=sys.stderr)
+        print(f"{bench}: SIGNOFF_TEMP '{os.environ['SIGNOFF_TEMP']}' is no temperature", file=sys.stderr)
         return 2
-    return print_figures("model", lambda: measure(Path(os.environ["SIGNOFF_DIR"]),
-                                                 Path(os.environ["SIGNOFF_HEADER"]),
-                                                 Path(os.environ["SIGNOFF_NETLIST"]), temperature))
+    return print_figures(bench, lambda: measure_run(Path(os.environ["SIGNOFF_DIR"]),
+                                                    Path(os.environ["SIGNOFF_HEADER"]),
+                                                    Path(os.environ["SIGNOFF_NETLIST"]), temperature))
+
+
+def main() -> int:
+    return bench_main("model", measure)
 
 
 if __name__ == "__main__":

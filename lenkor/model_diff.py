@@ -5,15 +5,13 @@
 from __future__ import annotations
 
 import math
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from lenkor import model
 from lenkor.figures import F0, RS_DIFF, noise_factor
-from lenkor.measure import print_figures
-from lenkor.model import GROUND, STACK_ISLAND, Amplifier, Branch, Circuit, FingerGroup
+from lenkor.model import GROUND, STACK_ISLAND, Branch, Circuit, FingerGroup
 from lenkor.netlist import (DIFF_HALF_PAIRS, DIFF_PROBES, Island, Netlist, check_diff_islands, flatten,
                             probe_net, read_netlist)
 from lenkor.spice_output import MeasureError, run_deck
@@ -302,12 +300,6 @@ def read_half_circuit(netlist: Netlist) -> Circuit:
 # Bench
 # ---------------------------------------------------------------------------
 
-def agreement(nf_model: float, nf_transistor: float) -> dict[str, float]:
-    figures = model.agreement(nf_model, nf_transistor)
-    figures["nf_error_signed_db"] = figures.pop("nf_model_offset_db")
-    return figures
-
-
 def transistor_nf_db(log: str) -> float:
     """Differential noise figure of the transistors' run, 100 ohm at 290 K."""
     inoise = model.printed_values(log, ["inoise_spectrum"], "model_diff_amplifier.log")["inoise_spectrum"]
@@ -341,31 +333,11 @@ def measure(folder: Path, header: Path, netlist_path: Path, temperature_c: float
     nf_transistor = transistor_nf_db(log)
 
     # half p at its own bias
-    model.fill_values(folder, header, circuit, values)
-    biases = {kind: {terminal: values[voltages[net]] for terminal, net in bias.items()}
-              for kind, bias in model.FINGER_BIAS.items()}
-    fingers = model.finger_models(folder, header, biases, circuit.geometry, temperature)
-
-    half = Amplifier(circuit.branches, circuit.groups, fingers, temperature, circuit.coils)
-    result = agreement(model.noise_figure_db(half, F0), nf_transistor)
-    result.update(model.model_figures(folder, half))
-    return result
+    return model.model_result(folder, header, circuit, values, voltages, temperature, nf_transistor)
 
 
 def main() -> int:
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"model_diff: {', '.join(missing)} not set, so there is no run to model", file=sys.stderr)
-        return 2
-    try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except ValueError:
-        print(f"model_diff: SIGNOFF_TEMP '{os.environ['SIGNOFF_TEMP']}' is no temperature", file=sys.stderr)
-        return 2
-    return print_figures("model_diff", lambda: measure(Path(os.environ["SIGNOFF_DIR"]),
-                                                      Path(os.environ["SIGNOFF_HEADER"]),
-                                                      Path(os.environ["SIGNOFF_NETLIST"]), temperature))
+    return model.bench_main("model_diff", measure)
 
 
 if __name__ == "__main__":

@@ -249,11 +249,10 @@ def row_limit(name):
 
 @pytest.mark.parametrize("nf_model, sign", [(2.9, -1), (4.1, 1)])
 def test_model_off_by_0p6_fails_either_way(nf_model, sign):
-    figures = model_diff.agreement(nf_model, 3.5)
+    figures = model.agreement(nf_model, 3.5)
     assert figures["nf_error_db"] == pytest.approx(0.6)
     assert figures["nf_error_db"] > row_limit("model_nf")
-    assert figures["nf_error_signed_db"] == pytest.approx(sign * 0.6)
-    assert "nf_model_offset_db" not in figures
+    assert figures["nf_model_offset_db"] == pytest.approx(sign * 0.6)
 
 
 def test_transistor_figure_read_from_the_run():
