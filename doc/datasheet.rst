@@ -444,7 +444,7 @@ which runs ``signoff run`` on ``signoff/lenkor.toml``,
 ``signoff/lna_core.toml`` and ``signoff/lenkor_diff.toml``. The figures of
 section 12 come from ``signoff run`` on ``signoff/lenkor_diff.toml`` and
 ``signoff/lna_diff_core.toml`` on commit 7f8c5c4, with the differential core
-drawn and extracted. The clean-clone CI run of commit 09969c8 (1023 s), which
+drawn and extracted. The clean-clone CI run of commit 1cc588b (1108 s), which
 runs all four configurations, gave the same values for every row of both
 versions and ended with SIGNOFF PASS in each. The plots were
 drawn by ``make plots`` (``lenkor/plots.py``) from an earlier CI run whose

@@ -75,7 +75,7 @@ and 0.641 V at tt, so the sink must work with 0.3 V across it.
 The figures below come from one run of `bash .ci/run` on a clean clone of
 commit 9db4abe (734 s on 8 cores), which runs `signoff run` on
 `signoff/lenkor.toml`, `signoff/lna_core.toml` and `signoff/lenkor_diff.toml`.
-The last clean-clone run, of commit 09969c8, took 1023 s, ran
+The last clean-clone run, of commit 1cc588b, took 1108 s, ran
 `signoff/lna_diff_core.toml` as well, ended with SIGNOFF PASS in all four
 configurations and gave the same single-ended figures. The single-ended figures are the same as those of the earlier
 clean-clone runs of commits 2f21594 and f2599af. Every bench includes
@@ -207,7 +207,7 @@ of that sweep with 1 dB more gain than 112 pairs.
 The core `lna_diff_core` is drawn (section 4), and every differential bench
 simulates its extraction, capacitance only, inside the package. The figures
 below come from `signoff run signoff/lenkor_diff.toml` on commit 7f8c5c4,
-and the clean-clone CI run of commit 09969c8 (section 2) gave the same
+and the clean-clone CI run of commit 1cc588b (section 2) gave the same
 values for every row.
 The balun of the benches is two E sources of plus and minus 0.5, each
 through 50 ohm, so the noise figure is referred to a 100 ohm differential
