@@ -59,4 +59,14 @@ XRdamp12 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRdamp13 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRdamp14 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
+* substrate link, 5 units of 102 ohm give 20 ohm from vss to vss_byp
+* The stack's bulk and the substrate close a loop through the vss down-bond
+* alone. The link spreads that pin's return and damps it. It never goes to
+* vss_out or vss_cas, which carry Csh's and Cdec's currents.
+XRvss1 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRvss2 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRvss3 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRvss4 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRvss5 vss vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+
 .ends lna_core

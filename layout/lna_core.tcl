@@ -28,6 +28,13 @@ namespace eval stack {
     variable side_strap   {1.30  4.70}   ;# from the stack's outer edge, src left, drn right
 }
 
+# Trimmed strips keep metal1 clear of the other net's via landings. The G2
+# bars and the cascode bus are drawn at the drain end alone, and the vg bus
+# narrows to 0.30 um, 0.44 um from the G2 pads, so vcas keeps away from vg.
+set stack::strip_trim   0.80
+set stack::cascode_ends drain
+set stack::gate_bus_gap 0.44
+
 # ---------------------------------------------------------------------------
 # Stack, replica, ring and terminals
 # ---------------------------------------------------------------------------
@@ -65,6 +72,9 @@ proc stack::draw {x0 y0} {
     variable drain_lane
     variable side_strap
     variable gate_bus
+    variable gate_bus_gap
+    variable extension
+    variable bar
 
     set stack_length   [expr {$row_units * $pitch + $strip}]
     set replica_length [expr {$pitch + $strip}]
@@ -110,15 +120,19 @@ proc stack::draw {x0 y0} {
         draw_row $replica_right $base 1
     }
 
-    # cascode buses, full width to the straps over the ring
-    foreach base $row_base {
-        foreach {near far} [list [expr {$base - 0.13}] [expr {$base - 0.83}] \
-                                 [expr {$base + $finger + 0.13}] [expr {$base + $finger + 0.83}]] {
-            rect metal2 0 $near $width $far
-            foreach x [list 0 [expr {$width - $strap}]] {
-                rect via2 [expr {$x + 0.06}] [expr {min($near, $far) + 0.06}] \
-                          [expr {$x + $strap - 0.06}] [expr {max($near, $far) - 0.06}]
-            }
+    # cascode buses at the drain ends, full width to the straps over the ring
+    foreach base $row_base source_end $source_ends {
+        if {$source_end eq "top"} {
+            set near [expr {$base - 0.83}]
+            set far  [expr {$base - 0.13}]
+        } else {
+            set near [expr {$base + $finger + 0.13}]
+            set far  [expr {$base + $finger + 0.83}]
+        }
+        rect metal2 0 $near $width $far
+        foreach x [list 0 [expr {$width - $strap}]] {
+            rect via2 [expr {$x + 0.06}] [expr {$near + 0.06}] \
+                      [expr {$x + $strap - 0.06}] [expr {$far - 0.06}]
         }
     }
     set first_bus [expr {[lindex $row_base 0] - $row_end}]
@@ -134,9 +148,10 @@ proc stack::draw {x0 y0} {
         rect metal1 [expr {$centre - $strap_half}] $lead_bottom \
                     [expr {$centre + $strap_half}] $last_bus
     }
+    set row_bus [expr {$row_end - $extension - $bar - 0.02 - $gate_bus_gap}]
     foreach base $row_base {
-        foreach {near far} [list [expr {$base - $row_end}] [expr {$base - $row_end + $gate_bus}] \
-                                 [expr {$base + $finger + $row_end - $gate_bus}] \
+        foreach {near far} [list [expr {$base - $row_end}] [expr {$base - $row_end + $row_bus}] \
+                                 [expr {$base + $finger + $row_end - $row_bus}] \
                                  [expr {$base + $finger + $row_end}]] {
             rect metal1 [lindex $vg_straps 0] $near [lindex $vg_straps 1] $far
         }
@@ -145,6 +160,22 @@ proc stack::draw {x0 y0} {
     rect metal2 0 $lead_bottom [expr {$vg_left + $strap_half}] $lead_top
     rect via1 [expr {$vg_left - $strap_half + 0.05}] [expr {$lead_bottom + 0.05}] \
               [expr {$vg_left + $strap_half - 0.05}] [expr {$lead_top - 0.05}]
+
+    # The replica's G2 pads are contacted at both ends, so its via1 at the
+    # stack rows' source ends get metal2 of their own.
+    foreach r $replica_rows {
+        set base [lindex $row_base $r]
+        if {[lindex $source_ends $r] eq "top"} {
+            set near [expr {$base + $finger + 0.13}]
+            set far  [expr {$base + $finger + 0.83}]
+        } else {
+            set near [expr {$base - 0.83}]
+            set far  [expr {$base - 0.13}]
+        }
+        foreach left [list $replica_left $replica_right] {
+            rect metal2 $left $near [expr {$left + $replica_length}] $far
+        }
+    }
 
     # replica vb, outer straps and the middle line
     set vb_straps [list [expr {$replica_left - $vb_offset}] \
@@ -287,6 +318,9 @@ namespace eval passives {
     variable rdec_w         5.73
     variable rdec_l         0.51
     variable rdec_units     2
+    variable rvss_w         5.73
+    variable rvss_l         0.51
+    variable rvss_units     5
 
     # The generator draws the body 0.16 um shorter than l. At l = 0.5 the
     # 0.34 um body breaks Magic's xhrpoly width rule, so 0.51 is the
@@ -447,6 +481,7 @@ namespace eval core {
     variable match_at   {82.7 66}
     variable divider_at {176  0}
     variable bypass_at  {222  0}
+    variable rvss_at    {230  -11.53}  ;# under the vss_byp bar
 }
 
 # ---------------------------------------------------------------------------
@@ -519,6 +554,20 @@ proc core::route {} {
 }
 
 # ---------------------------------------------------------------------------
+# Substrate link
+# ---------------------------------------------------------------------------
+# The row sits under the vss_byp bar, and its vss pads climb to the vss bar
+# on metal5, which runs on from the divider to meet them.
+
+proc core::link {vss_byp} {
+    variable rvss_at
+    set link [passives::substrate_link {*}$rvss_at $vss_byp]
+    lassign [lrange [dict get $link vss] 1 4] x0 y0 x1 y1
+    set pad [climb [expr {$x1 - 4.0}] [expr {$x1 - 1.0}] [expr {$y0 + 0.05}] 1 5]
+    paint_rect metal5 190.0 -9.0 [lindex $pad 3] -5.0
+}
+
+# ---------------------------------------------------------------------------
 # Ports, in the schematic's order
 # ---------------------------------------------------------------------------
 
@@ -560,7 +609,8 @@ stack::draw {*}$core::stack_at
 passives::bias    {*}$core::bias_at
 passives::match   {*}$core::match_at
 passives::divider {*}$core::divider_at
-passives::bypass  {*}$core::bypass_at
+set bypass [passives::bypass {*}$core::bypass_at]
+core::link [dict get $bypass vss_byp]
 core::route
 core::ports
 

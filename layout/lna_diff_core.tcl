@@ -617,13 +617,6 @@ namespace eval shared {
     variable rcm_at      {-104.0 -110.0}
 }
 
-# Joined pads of a res_row, climbed from metal1
-proc shared::pads {row side} {
-    set first [lindex [dict get $row $side] 0]
-    set last  [lindex [dict get $row $side] end]
-    return [paint_rect metal1 [lindex $first 1] [lindex $first 2] [lindex $last 3] [lindex $last 4]]
-}
-
 proc shared::draw {core} {
     variable vdd_bar
     variable vcas_bar
@@ -679,22 +672,10 @@ proc shared::draw {core} {
     set byp [passives::bypass {*}$bypass_at]
 
     # substrate damping to vss_byp beside the bypass damping
-    set rvss [passives::res_row byp_rvss $passives::rvss_w $passives::rvss_l \
-        $passives::rvss_units {*}$rvss_at]
-    set upper [pads $rvss top]
-    set lower [pads $rvss bottom]
-    lassign [lrange $upper 1 4] ux0 uy0 ux1 uy1
+    set link [passives::substrate_link {*}$rvss_at [dict get $byp vss_byp]]
+    lassign [lrange [dict get $link vss] 1 4] ux0 uy0 ux1 uy1
     set pad [climb [expr {$ux1 - 4.0}] [expr {$ux1 - 1.0}] [expr {$uy0 + 0.05}] 1 3]
     paint_rect metal3 [lindex $pad 1] [lindex $pad 2] [expr {$centre + 0.6}] [lindex $pad 4]
-    lassign [lrange $lower 1 4] lx0 ly0 lx1 ly1
-    set bar_top [expr {[dict get $rvss y0] - 0.6}]
-    lassign [lrange [dict get $byp vss_byp] 1 4] bx0 by0 bx1 by1
-    paint_rect metal3 $lx0 $by0 $bx1 $by1
-    for {set leg [expr {$lx0 + 2.0}]} {$leg < $lx1 - 4.0} {set leg [expr {$leg + 10.0}]} {
-        paint_rect via1 $leg [expr {$ly0 + 0.3}] [expr {$leg + 2.0}] [expr {$ly1 - 0.3}]
-        paint_rect metal2 [expr {$leg - 0.1}] [expr {$bar_top - 3.5}] [expr {$leg + 2.1}] $ly1
-        paint_rect via2 $leg [expr {$bar_top - 3.4}] [expr {$leg + 2.0}] [expr {$bar_top - 0.4}]
-    }
 
     # common-mode stabiliser, capacitor turned so its vdd strip faces out
     set ccm [passives::mim_column cm_c $passives::ccm_side 1 {*}$ccm_at]
@@ -705,8 +686,8 @@ proc shared::draw {core} {
     set ex1 [dict get $ccm x1]
     paint_rect metal4 $ex0 [expr {[dict get $ccm y1] - 1.0}] [expr {$ex0 + 0.52}] $vy1
     set rcm [passives::res_row cm_r $passives::rcm_w $passives::rcm_l 2 {*}$rcm_at]
-    set upper [pads $rcm top]
-    set lower [pads $rcm bottom]
+    set upper [passives::joined_pads $rcm top]
+    set lower [passives::joined_pads $rcm bottom]
     set pad [climb [expr {[lindex $lower 1] + 1.0}] [expr {[lindex $lower 3] - 1.0}] \
         [expr {[lindex $lower 2] + 0.05}] 1 4]
     set plate_right [expr {$ex0 + $ex1 - [lindex [lindex [dict get $ccm plates] 0] 1]}]
@@ -715,7 +696,7 @@ proc shared::draw {core} {
         [expr {[lindex $upper 2] + 0.05}] 1 4]
     paint_rect metal4 [expr {[lindex $pad 1] + 4.0}] [lindex $pad 2] [expr {[lindex $pad 1] + 7.0}] $vy1
 
-    return [dict create vss_cas [dict get $div vss_cas] vss_byp [list metal3 $bx0 $by0 $bx1 $by1] \
+    return [dict create vss_cas [dict get $div vss_cas] vss_byp [dict get $byp vss_byp] \
         ctap $ctap]
 }
 

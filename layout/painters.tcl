@@ -98,6 +98,7 @@ namespace eval stack {
     variable drain_lane   {-0.83 -0.10}  ;# metal4 over the cascode bus
     variable drain_reach  -0.48          ;# metal3 under the via3
     variable strip_trim   0.0            ;# strip metal1 cut back at the other net's end
+    variable cascode_ends both           ;# G2 bars at both ends, or at the drain end only
 
     variable origin_x 0
     variable origin_y 0
@@ -209,6 +210,7 @@ proc stack::draw_row {x y units {source_end ""}} {
     variable source_lane
     variable drain_reach
     variable strip_trim
+    variable cascode_ends
 
     set saved_x $origin_x
     set saved_y $origin_y
@@ -308,7 +310,12 @@ proc stack::draw_row {x y units {source_end ""}} {
     set bus_near [expr {$pad_far - $gate_bus_gap}]
     set bus_far  [expr {-$row_end}]
     foreach side {bottom top} {
-        foreach centre [concat $source_centres $drain_centres] {
+        # G2 bars left out at the source end keep vcas away from the vg bus.
+        set contacted [concat $source_centres $drain_centres]
+        if {$source_end eq $side && $cascode_ends eq "drain"} {
+            set contacted $source_centres
+        }
+        foreach centre $contacted {
             set reach [expr {$strip / 2.0 + $gate}]
             end_rect poly $side [expr {$centre - $reach}] $bar_near \
                                 [expr {$centre + $reach}] $bar_far
@@ -322,7 +329,7 @@ proc stack::draw_row {x y units {source_end ""}} {
             end_rect metal1 $side [expr {$centre - $pad / 2.0}] $pad_near \
                                   [expr {$centre + $pad / 2.0}] $bus_far
         }
-        foreach centre $drain_centres {
+        foreach centre [lrange $contacted [llength $source_centres] end] {
             end_rect metal1 $side [expr {$centre - $pad / 2.0}] $pad_near \
                                   [expr {$centre + $pad / 2.0}] $pad_far
             end_rect via1 $side [expr {$centre - 0.13}] [expr {$pad_near - 0.035}] \
@@ -504,6 +511,29 @@ namespace eval passives {
             ring [list [expr {$ring + 0.15}] [expr {$ring + 0.38}]]]
     }
 
+    # Joined pads of one side of a res_row
+    proc joined_pads {row side} {
+        set first [lindex [dict get $row $side] 0]
+        set last  [lindex [dict get $row $side] end]
+        return [rect metal1 [lindex $first 1] [lindex $first 2] [lindex $last 3] [lindex $last 4]]
+    }
+
+    # Legs every 10 um on metal2 from joined pads over the guard ring to a
+    # metal3 bar whose near edge is at edge
+    proc bar_legs {pads edge} {
+        lassign [lrange $pads 1 4] x0 y0 x1 y1
+        for {set leg [expr {$x0 + 2.0}]} {$leg < $x1 - 4.0} {set leg [expr {$leg + 10.0}]} {
+            rect via1 $leg [expr {$y0 + 0.3}] [expr {$leg + 2.0}] [expr {$y1 - 0.3}]
+            if {$edge < $y0} {
+                rect metal2 [expr {$leg - 0.1}] [expr {$edge - 3.5}] [expr {$leg + 2.1}] $y1
+                rect via2 $leg [expr {$edge - 3.4}] [expr {$leg + 2.0}] [expr {$edge - 0.4}]
+            } else {
+                rect metal2 [expr {$leg - 0.1}] $y0 [expr {$leg + 2.1}] [expr {$edge + 3.5}]
+                rect via2 $leg [expr {$edge + 0.4}] [expr {$leg + 2.0}] [expr {$edge + 3.4}]
+            }
+        }
+    }
+
     # -----------------------------------------------------------------------
     # Group 1  Supply bypass with its damping
     # -----------------------------------------------------------------------
@@ -521,24 +551,14 @@ namespace eval passives {
 
         # damping row
         set damp [res_row byp_rdamp $rdamp_w $rdamp_l $rdamp_units $x $y viagb 100]
-        set first [lindex [dict get $damp top] 0]
-        set last  [lindex [dict get $damp top] end]
-        set bx0 [lindex $first 1]
-        set bx1 [lindex $last 3]
-        lassign [lrange $first 2 4] ty0 - ty1
-        set nbyp_bar [rect metal1 $bx0 $ty0 $bx1 $ty1]
-        lassign [lrange [lindex [dict get $damp bottom] 0] 2 4] by0 - by1
-        rect metal1 $bx0 $by0 $bx1 $by1
+        lassign [lrange [joined_pads $damp top] 1 4] bx0 ty0 bx1 ty1
+        set lower [joined_pads $damp bottom]
 
         # The guard ring is a substrate tap, so vss_byp leaves over it on
         # metal2 and never touches its metal1.
         set bar_top [expr {[dict get $damp y0] - 0.6}]
         set vss_byp [rect metal3 $bx0 [expr {$bar_top - 4.0}] $bx1 $bar_top]
-        for {set leg [expr {$bx0 + 2.0}]} {$leg < $bx1 - 4.0} {set leg [expr {$leg + 10.0}]} {
-            rect via1 $leg [expr {$by0 + 0.3}] [expr {$leg + 2.0}] [expr {$by1 - 0.3}]
-            rect metal2 [expr {$leg - 0.1}] [expr {$bar_top - 3.5}] [expr {$leg + 2.1}] $by1
-            rect via2 $leg [expr {$bar_top - 3.4}] [expr {$leg + 2.0}] [expr {$bar_top - 0.4}]
-        }
+        bar_legs $lower $bar_top
 
         # capacitor columns
         set columns [expr {($cbyp_units + $cbyp_rows - 1) / $cbyp_rows}]
@@ -583,6 +603,37 @@ namespace eval passives {
         rect metal3 $bx0 [expr {$ty0 + 1.0}] $bx1 [expr {[lindex $bottom 2] + 1.0}]
 
         return [dict create vdd $vdd vss_byp $vss_byp]
+    }
+
+    # -----------------------------------------------------------------------
+    # Substrate link from vss to vss_byp
+    # -----------------------------------------------------------------------
+
+    # A res_high_po row beside the bypass damping. The side facing the
+    # bypass's vss_byp bar legs on to it, and the bar is run on over the
+    # row. Returns the row, the joined pads of the vss side and the bar.
+    proc substrate_link {x y bar} {
+        variable rvss_w
+        variable rvss_l
+        variable rvss_units
+
+        set row [res_row byp_rvss $rvss_w $rvss_l $rvss_units $x $y]
+        set upper [joined_pads $row top]
+        set lower [joined_pads $row bottom]
+        lassign [lrange $bar 1 4] bx0 by0 bx1 by1
+        if {$by1 < [dict get $row y0]} {
+            set legged $lower
+            set vss $upper
+            set edge [expr {[dict get $row y0] - 0.6}]
+        } else {
+            set legged $upper
+            set vss $lower
+            set edge [expr {[dict get $row y1] + 0.6}]
+        }
+        lassign [lrange $legged 1 4] lx0 - lx1 -
+        set bar [rect metal3 [expr {min($lx0, $bx0)}] $by0 [expr {max($lx1, $bx1)}] $by1]
+        bar_legs $legged $edge
+        return [dict create row $row vss $vss vss_byp $bar]
     }
 
     # -----------------------------------------------------------------------
