@@ -207,6 +207,41 @@ def sp_diff_figures(plot: Plot) -> dict[str, float]:
 
 
 # ---------------------------------------------------------------------------
+# Single-ended wiring
+# ---------------------------------------------------------------------------
+
+STACK_DRAIN_SOURCE = ("drn", "src")
+GATE_NET           = "vg"
+
+# The gate bus's AC grounds are the ground pins, the supply and the cascode
+# and replica gates, which their decoupling holds at ground in band. src is
+# left out because it follows the gate through Ls, so its coupling adds to
+# Cgs, and rfi is left out because it carries Cblk's own plate overlap.
+AC_GROUNDS = {"vss", "vss_cas", "vss_out", "vss_byp", "vdd", "vcas", "xbias.vb", "xbias_vb"}
+
+
+def wiring_figures(capacitances: dict[tuple[str, str], float]) -> dict[str, float]:
+    """Drain-source coupling of the stack and the gate bus's capacitance to AC
+    grounds, from capacitances in fF between pairs of the core's nets."""
+    drain, source = STACK_DRAIN_SOURCE
+    pair = tuple(sorted(STACK_DRAIN_SOURCE))
+    if pair not in capacitances:
+        raise MeasureError(f"no capacitor couples {drain} and {source}, so the netlist carries "
+                           f"no wiring of the stack")
+    figures = {"drain_source_ff": capacitances[pair]}
+
+    grounds = {other: value for (first, second), value in capacitances.items()
+               for net, other in ((first, second), (second, first))
+               if net == GATE_NET and other in AC_GROUNDS}
+    if not grounds:
+        raise MeasureError(f"no capacitor couples {GATE_NET} to an AC ground "
+                           f"({', '.join(sorted(AC_GROUNDS))}), so the netlist carries no gate bus",
+                           figures)
+    figures["gate_bus_ff"] = sum(grounds.values())
+    return figures
+
+
+# ---------------------------------------------------------------------------
 # Layout symmetry
 # ---------------------------------------------------------------------------
 

@@ -13,18 +13,25 @@ from pathlib import Path
 from lenkor.figures import (BIAS_VOLTAGES, FOUR_PORT, balance_figures, bias_diff_figures, bias_figures,
                             cascode_share, noise_diff_figures, noise_figures, p1db_diff_figures, p1db_figures,
                             power_diff_figures, power_figures, sp_diff_figures, sp_figures, symmetry_figures,
-                            tran_diff_figures, tran_figures)
-from lenkor.netlist import (DIFF_WIDTH_UM, cascode_devices, core_capacitances, diff_cascode_devices,
-                            read_netlist)
+                            tran_diff_figures, tran_figures, wiring_figures)
+from lenkor.netlist import (CORE_CELL, DIFF_WIDTH_UM, cascode_devices, core_capacitances,
+                            diff_cascode_devices, read_netlist)
 from lenkor.spice_output import MeasureError, read_plot
 
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
 
-def measure_sp(folder: Path) -> dict[str, float]:
-    return sp_figures(read_plot(Path(folder) / "sp.raw",
-                                ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"]))
+def measure_sp(folder: Path, pdk_root: str | Path | None = None) -> dict[str, float]:
+    folder = Path(folder)
+    figures = sp_figures(read_plot(folder / "sp.raw", ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"]))
+
+    # The wiring figures are read from the netlist that this run simulated.
+    try:
+        wiring = wiring_figures(core_capacitances(read_netlist(folder / "run.sp", pdk_root), CORE_CELL))
+    except MeasureError as error:
+        raise MeasureError(str(error), {**figures, **error.figures}) from error
+    return {**figures, **wiring}
 
 
 def measure_noise(folder: Path, pdk_root: str | Path | None = None) -> dict[str, float]:

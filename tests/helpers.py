@@ -99,7 +99,12 @@ def sp_vectors(frequency, s11, s12, s21, s22):
                for name, value in (("s_1_1", s11), ("s_1_2", s12), ("s_2_1", s21), ("s_2_2", s22))}}
 
 
-def write_sp(folder, frequency, *two_port):
+def write_sp(folder, frequency, *two_port, netlist=None):
+    """A two-port raw file and, for the sp bench's post, which reads the wiring from the
+    run's deck, a netlist beside it."""
+    if netlist is not None:
+        for part in ("run.sp", "cells.spice"):
+            shutil.copy(Path(netlist) / part, Path(folder) / part)
     return write_raw(folder / "sp.raw", sp_vectors(frequency, *two_port), "SP Analysis")
 
 

@@ -5,7 +5,7 @@
 import pytest
 
 import lenkor.crossings as crossings
-from helpers import SP_GRID, STABLE, parse_figures, run_measure, write_sp
+from helpers import CASES, SP_GRID, STABLE, parse_figures, run_measure, write_sp
 from lenkor.crossings import RecordError, compare_figures, missed, read_crossing, render, row_names
 
 CONFIG  = "crossings/lenkor_crossings.toml"
@@ -185,8 +185,12 @@ def test_figure_missing_at_one_crossing_is_reported(tmp_path):
 def test_sp_figures_of_the_whole_sweep_are_recorded(tmp_path):
     out, log = crossing_runs(tmp_path)
     folder = out / "spec" / "sp" / "fs_hot"
-    write_sp(folder, SP_GRID, *STABLE)
-    result = run_measure("sp", folder)
+
+    # The post runs beside a netlist of its own, so the crossing's cells stay as they are.
+    post = tmp_path / "post"
+    post.mkdir()
+    write_sp(post, SP_GRID, *STABLE, netlist=CASES / "wiring")
+    result = run_measure("sp", post)
     assert result.returncode == 0, result.stderr
     (folder / "post.log").write_text(result.stdout)
 
@@ -195,7 +199,7 @@ def test_sp_figures_of_the_whole_sweep_are_recorded(tmp_path):
     assert run.failures == []
     assert {name: float(value) for name, value in run.figures.items()} == parse_figures(result.stdout)
     assert list(run.figures) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s12_max_db",
-                                 "k_min_40ghz", "delta_max_40ghz"]
+                                 "k_min_40ghz", "delta_max_40ghz", "drain_source_ff", "gate_bus_ff"]
     assert "delta_max_40ghz   0.233238" in render([CORNER], [crossing], row_names(CONFIG), LAYOUTS)
 
 

@@ -3,20 +3,26 @@
 # ---------------------------------------------------------------------------
 
 import math
+import shutil
 
 import numpy as np
 import pytest
 
-from helpers import (ACTIVE_OUTPUT, ACTIVE_OUTPUT_DELTA, ACTIVE_OUTPUT_K, LOW_MARGIN, LOW_MARGIN_DELTA,
-                     LOW_MARGIN_K, SP_GRID, STABLE, STABLE_DELTA, STABLE_K, UNSTABLE, UNSTABLE_DELTA,
-                     UNSTABLE_K, parse_figures, run_measure, run_ngspice, write_raw, write_sp)
+from helpers import (ACTIVE_OUTPUT, ACTIVE_OUTPUT_DELTA, ACTIVE_OUTPUT_K, CASES, LOW_MARGIN,
+                     LOW_MARGIN_DELTA, LOW_MARGIN_K, SP_GRID, STABLE, STABLE_DELTA, STABLE_K, UNSTABLE,
+                     UNSTABLE_DELTA, UNSTABLE_K, parse_figures, run_measure, run_ngspice, write_raw, write_sp)
 from lenkor.figures import F0, net_image, rollett_k
 from lenkor.measure import measure_bias, measure_p1db, measure_power, measure_sp, measure_tran
 from lenkor.spice_output import MeasureError
 
 PERIOD     = 1 / F0
 SP_FIGURES = ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s12_max_db", "k_min_40ghz",
-              "delta_max_40ghz"]
+              "delta_max_40ghz", "drain_source_ff", "gate_bus_ff"]
+WIRING     = CASES / "wiring"
+
+# hand sums of the wiring case's capacitors, in its header
+WIRING_DRAIN_SOURCE_FF = 15.0
+WIRING_GATE_BUS_FF     = 45.5
 
 
 def as_given(two_port):
@@ -51,7 +57,7 @@ def with_point(background, point, frequency):
     (swapped(UNSTABLE), UNSTABLE_K, UNSTABLE_DELTA),
 ])
 def test_stability_against_hand_values(tmp_path, two_port, k, delta):
-    write_sp(tmp_path, SP_GRID, *two_port)
+    write_sp(tmp_path, SP_GRID, *two_port, netlist=WIRING)
     figures = measure_sp(tmp_path)
     assert list(figures) == SP_FIGURES
     assert figures["k_min"] == pytest.approx(k, abs=1e-9)
@@ -77,7 +83,7 @@ def test_stability_takes_worst_point_inside_range(tmp_path):
         column[inside] = unstable
         column[[0, past_range, -1]] = outside
         columns.append(column)
-    write_sp(tmp_path, frequency, *columns)
+    write_sp(tmp_path, frequency, *columns, netlist=WIRING)
     figures = measure_sp(tmp_path)
     assert figures["k_min"] == pytest.approx(UNSTABLE_K, abs=1e-9)
     assert figures["delta_max"] == pytest.approx(UNSTABLE_DELTA, abs=1e-9)
@@ -88,7 +94,7 @@ def test_stability_takes_worst_point_inside_range(tmp_path):
 @pytest.mark.parametrize("order", [as_given, swapped])
 @pytest.mark.parametrize("frequency, in_range", [(10e9, True), (10.01e9, False), (25e9, False), (40e9, False)])
 def test_stable_point_at_10_ghz_and_above(tmp_path, order, frequency, in_range):
-    write_sp(tmp_path, SP_GRID, *with_point(order(STABLE), order(LOW_MARGIN), frequency))
+    write_sp(tmp_path, SP_GRID, *with_point(order(STABLE), order(LOW_MARGIN), frequency), netlist=WIRING)
     figures = measure_sp(tmp_path)
     assert figures["k_min_40ghz"] == pytest.approx(LOW_MARGIN_K, abs=1e-9)
     assert figures["delta_max_40ghz"] == pytest.approx(LOW_MARGIN_DELTA, abs=1e-9)
@@ -100,7 +106,7 @@ def test_stable_point_at_10_ghz_and_above(tmp_path, order, frequency, in_range):
 @pytest.mark.parametrize("frequency, in_range", [(5e9, True), (25e9, False)])
 def test_active_port(tmp_path, order, frequency, in_range):
     # Swapped, the input port is the active one
-    write_sp(tmp_path, SP_GRID, *with_point(order(STABLE), order(ACTIVE_OUTPUT), frequency))
+    write_sp(tmp_path, SP_GRID, *with_point(order(STABLE), order(ACTIVE_OUTPUT), frequency), netlist=WIRING)
     figures = measure_sp(tmp_path)
     assert figures["k_min_40ghz"] == pytest.approx(ACTIVE_OUTPUT_K, abs=1e-9)
     assert figures["delta_max_40ghz"] == pytest.approx(ACTIVE_OUTPUT_DELTA, abs=1e-9)
@@ -110,7 +116,7 @@ def test_active_port(tmp_path, order, frequency, in_range):
 
 
 def test_zero_feedback_above_10_ghz_fails(tmp_path):
-    write_sp(tmp_path, SP_GRID, *with_point(STABLE, (0.3, 0.0, 2j, -0.4), 30e9))
+    write_sp(tmp_path, SP_GRID, *with_point(STABLE, (0.3, 0.0, 2j, -0.4), 30e9), netlist=WIRING)
     with pytest.raises(MeasureError, match="not finite"):
         measure_sp(tmp_path)
 
@@ -131,7 +137,7 @@ def test_band_uses_inclusive_band_points(tmp_path):
     offset = np.minimum(np.abs(SP_GRID / 1e9 - 2.44), 0.1)
     s21 = 10 ** ((15 - 100 * offset) / 20)
     s11 = 10 ** ((-12 + 50 * offset) / 20)
-    write_sp(tmp_path, SP_GRID, s11, 0.01, s21, 0.1)
+    write_sp(tmp_path, SP_GRID, s11, 0.01, s21, 0.1, netlist=WIRING)
     figures = measure_sp(tmp_path)
     assert figures["s21_min_db"] == pytest.approx(11.0, abs=1e-6)
     assert figures["s11_max_db"] == pytest.approx(-10.0, abs=1e-6)
@@ -145,7 +151,7 @@ def test_s12_uses_inclusive_band_points(tmp_path, order, s12_max_db, s21_min_db,
     # S12 is -30 dB at 2.44 GHz, -26 dB at the band edges and -25 dB one step outside
     offset = np.minimum(np.abs(SP_GRID / 1e9 - 2.44), 0.1)
     s12 = 10 ** ((-30 + 100 * offset) / 20)
-    write_sp(tmp_path, SP_GRID, *order((0.1, s12, 4.0, 0.2)))
+    write_sp(tmp_path, SP_GRID, *order((0.1, s12, 4.0, 0.2)), netlist=WIRING)
     figures = measure_sp(tmp_path)
     assert figures["s12_max_db"] == pytest.approx(s12_max_db, abs=1e-6)
     assert figures["s21_min_db"] == pytest.approx(s21_min_db, abs=1e-6)
@@ -155,7 +161,9 @@ def test_s12_uses_inclusive_band_points(tmp_path, order, s12_max_db, s21_min_db,
 def test_sp_from_ngspice_pad(tmp_path):
     # Resistive pi pad with a 40 ohm series arm, so both ports are slightly mismatched
     shunt, series, z0 = 150.0, 40.0, 50.0
+    shutil.copy(WIRING / "cells.spice", tmp_path)
     (tmp_path / "run.sp").write_text(f"""Resistive pad, S-parameters
+.include cells.spice
 V1 in  0   dc 0 ac 1 portnum 1 z0 50
 V2 out 0   dc 0 ac 0 portnum 2 z0 50
 R1 in  0   {shunt}
@@ -186,6 +194,59 @@ write sp.raw all
     assert figures["delta_max_40ghz"] == pytest.approx(figures["delta_max"], rel=1e-6)
 
 
+# ---------------------------------------------------------------------------
+# Wiring read from the run's netlist
+# ---------------------------------------------------------------------------
+
+def wiring_copy(tmp_path, *removed):
+    """The wiring case in a run folder beside a stable two-port, less the named lines."""
+    write_sp(tmp_path, SP_GRID, *STABLE, netlist=WIRING)
+    cells = tmp_path / "cells.spice"
+    lines = cells.read_text().splitlines()
+    kept = [line for line in lines if line.split()[:1] not in [[name] for name in removed]]
+    assert len(lines) - len(kept) == len(removed)
+    cells.write_text("\n".join(kept) + "\n")
+    return tmp_path
+
+
+def test_wiring_figures_by_hand(tmp_path):
+    figures = measure_sp(wiring_copy(tmp_path))
+    assert figures["drain_source_ff"] == pytest.approx(WIRING_DRAIN_SOURCE_FF, abs=1e-9)
+    assert figures["gate_bus_ff"] == pytest.approx(WIRING_GATE_BUS_FF, abs=1e-9)
+    assert figures["k_min"] == pytest.approx(STABLE_K, abs=1e-9)
+
+
+def test_wiring_without_drain_source_coupling_fails(tmp_path):
+    # A schematic without wire loads couples no drain to source: that is no figure, never zero.
+    with pytest.raises(MeasureError, match="no capacitor couples drn and src") as error:
+        measure_sp(wiring_copy(tmp_path, "Cwds", "Cwsd"))
+    assert "drain_source_ff" not in error.value.figures
+    assert error.value.figures["k_min"] == pytest.approx(STABLE_K, abs=1e-9)
+
+
+def test_wiring_without_gate_bus_fails(tmp_path):
+    folder = wiring_copy(tmp_path, "Cwgs", "Cwgd", "Cwgb", "Cwgo", "Cwgc", "Cwgk", "Cgc", "Cvb")
+    with pytest.raises(MeasureError, match="no capacitor couples vg to an AC ground") as error:
+        measure_sp(folder)
+    assert error.value.figures["drain_source_ff"] == pytest.approx(WIRING_DRAIN_SOURCE_FF, abs=1e-9)
+
+
+def test_wiring_without_core_fails(tmp_path):
+    folder = wiring_copy(tmp_path)
+    cells = folder / "cells.spice"
+    cells.write_text(cells.read_text().replace("lna_core", "lna_other_core"))
+    with pytest.raises(MeasureError, match="no subcircuit lna_core"):
+        measure_sp(folder)
+
+
+def test_wiring_missing_netlist_fails_on_the_command_line(tmp_path):
+    write_sp(tmp_path, SP_GRID, *STABLE)
+    result = run_measure("sp", tmp_path)
+    assert result.returncode != 0
+    assert "run.sp is missing" in result.stderr
+    assert "drain_source_ff" not in parse_figures(result.stdout)
+
+
 @pytest.mark.parametrize("low, high, uncovered", [
     (0.1e9, 2.45e9, "2.4 to 2.48"),
     (2.41e9, 40e9, "2.4 to 2.48"),
@@ -197,7 +258,7 @@ write sp.raw all
 ])
 def test_sp_grid_must_cover_every_range(tmp_path, low, high, uncovered):
     frequency = np.arange(low, high + 1, 10e6)
-    write_sp(tmp_path, frequency, *STABLE)
+    write_sp(tmp_path, frequency, *STABLE, netlist=WIRING)
     with pytest.raises(MeasureError, match=f"does not cover {uncovered} GHz"):
         measure_sp(tmp_path)
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from helpers import (SP_GRID, STABLE, STABLE_K, parse_figures, raw_text, run_measure, sp_vectors,
+from helpers import (CASES, SP_GRID, STABLE, STABLE_K, parse_figures, raw_text, run_measure, sp_vectors,
                      write_raw, write_sp)
 
 # ---------------------------------------------------------------------------
@@ -13,11 +13,12 @@ from helpers import (SP_GRID, STABLE, STABLE_K, parse_figures, raw_text, run_mea
 # ---------------------------------------------------------------------------
 
 def test_cli_prints_figures_from_signoff_dir(tmp_path):
-    write_sp(tmp_path, SP_GRID, *STABLE)
+    write_sp(tmp_path, SP_GRID, *STABLE, netlist=CASES / "wiring")
     result = run_measure("sp", signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s12_max_db", "k_min_40ghz", "delta_max_40ghz"]
+    assert list(figures) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s12_max_db", "k_min_40ghz",
+                             "delta_max_40ghz", "drain_source_ff", "gate_bus_ff"]
     assert figures["k_min"] == pytest.approx(STABLE_K, rel=1e-5)
 
 
