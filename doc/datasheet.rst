@@ -358,8 +358,8 @@ The core is drawn by ``layout/lna_core.tcl`` in Magic. The stack and replica
 are painted directly, with uncontacted islands and poly bars joining the
 gates at both ends, and the resistors, MIM capacitors and PMOS mirror come
 from Magic's device generators for the kit. It is clean in the kit's KLayout
-DRC deck and in Magic's full rules, and LVS matches 315 devices and 10 ports
-(``signoff run signoff/lna_core.toml``). Its size is given below.
+DRC deck and in Magic's full rules, and LVS matches 320 devices and 10 ports
+(``signoff run signoff/lna_core.toml --only drc,lvs``). Its size is given below.
 
 ============== ======== ====
 Figure         Value    Unit
@@ -380,25 +380,49 @@ metal1.
 The stack's contact strips climb only at their own end of each row, the
 sources to metal3 lanes over the vg bus and the drains to metal4 lanes over
 the cascode bus, and rows 2 and 3 are turned so that like ends face each
-other. All source lanes leave to the left and all drain lanes to the right,
-so the two nets never run side by side. The extraction couples drn to src
-by 33.9 fF, which the following table accounts for (design failure 18).
-Each part was found by extracting copies of the script with one group of
-layers left out.
+other. All source lanes leave to the left and all drain lanes to the right.
+As in the differential core, each strip's metal1 stops 0.80 um short of the
+end where the other net climbs. The G2 bars, their contacts and the metal2
+cascode bus are drawn at each row's drain end only, and the vg bus there is
+0.30 um wide and 0.44 um from the G2 pads. The substrate link (five
+res_high_po units, 20 ohm from vss to vss_byp) lies under the vss_byp bar,
+and its vss side climbs to the vss bar on metal5.
 
-=============================================== ===== ====
-Part of the drain-source coupling               Value Unit
-=============================================== ===== ====
-Neighbouring contact strips inside the fingers  28.7  fF
-Source landings beside drain strips             1.9   fF
-Drain landings beside source strips             1.9   fF
-Lanes, straps and bars of the two nets          1.6   fF
-Total                                           33.9  fF
-=============================================== ===== ====
+The sp bench prints the stack's wiring from the extracted netlist that it
+simulates. The following table compares the drawing of 1cc588b with this
+one (``signoff sim signoff/lenkor.toml sp --corner tt`` and the same for
+``noise``, run once on each extraction). The gate bus is vg's capacitance to vss, the other ground pins,
+vdd, vcas and the replica's gate.
 
-The contact strips' part is the side coupling of metal1 0.53 um apart and li
-0.62 um apart between 128 source and drain strips, which any multi-finger
-device has. The drawn core is shown below (``make picture``).
+=============================== ======= ========= ====
+Figure of the extraction        1cc588b This core Unit
+=============================== ======= ========= ====
+Drain to source (drn, src)      33.9    22.2      fF
+Gate bus to AC grounds          117.2   85.1      fF
+vg to vcas                      68.2    31.7      fF
+vg to vss                       45.7    50.2      fF
+Noise figure at tt              1.955   1.822     dB
+=============================== ======= ========= ====
+
+The vg to vcas coupling of the drawing of 1cc588b was split by extracting one
+row of 32 pairs, drawn by the stack painter, in four variants with the
+sign-off's Magic set-up (poly fingers alone, fingers and bars, the row
+without its cascode bus, the whole row), each run once. The part outside
+the rows is what the core's extraction holds beyond four rows. The
+following table gives the split for 128 pairs.
+
+=================================================== ====== ====
+Part of vg to vcas, drawing of 1cc588b              Value  Unit
+=================================================== ====== ====
+G1 and G2 fingers across the islands                2.9    fF
+Poly bars at the finger ends                        11.9   fF
+Bar contacts, pads and vg bus beside the G2 pads    28.0   fF
+Metal2 cascode bus over the row ends                20.2   fF
+Straps and routes outside the rows                  5.1    fF
+Total                                               68.2   fF
+=================================================== ====== ====
+
+The drawn core is shown below (``make picture``).
 
 .. image:: lna_core_layout.png
    :alt: Drawn core of the amplifier
@@ -417,8 +441,8 @@ Fault                                File patched             Configuration     
 Ls written as 5.5 nH for 0.55 nH     ip/lna_coils.spice       lenkor.toml        row s11
 Rg_est left at one finger's value    ip/lna_coils.spice       lenkor.toml        row nf_model
 Cascode decoupling's damping shorted ip/lna_cas_bias.spice    lenkor.toml        row k_factor_40ghz
-                                     layout/lna_core.tcl
-G2 bar pads run on to the vg bus     layout/lna_core.tcl      lna_core.toml      check lvs
+                                     layout/painters.tcl
+G2 bar pads run on to the vg bus     layout/painters.tcl      lna_core.toml      check lvs
 Centre tap decoupled to vss_byp      ip/lna_diff_core.spice   lenkor_diff.toml   row cm_rejection
 Half n's vg lead painted unmirrored  layout/lna_diff_core.tcl lna_diff_core.toml check lvs
 Half n's strips left untrimmed       layout/lna_diff_core.tcl lenkor_diff.toml   row ab_capacitance
@@ -430,10 +454,9 @@ the 4.0 dB of the model's row. These two figures come from ``signoff sim
 signoff/lenkor.toml model --corner tt`` on a patched copy, run once while
 the fault was written. The third runs the vcas line on into the top plates
 of Cdec in both the schematic and the drawing, so LVS still matches and the
-damping resistors are shorted. On a patched copy (``signoff sim
-signoff/lenkor.toml sp``, run once while the fault was written) K to 40 GHz
-fell to -2.66 at tt and -3.67 at ss_hot, while K to 10 GHz stayed at 1.35
-at tt.
+damping resistors are shorted. On a patched copy of the redrawn core
+(``signoff sim signoff/lenkor.toml sp --corner tt``, run once) K to 40 GHz
+fell to -7.62 at tt, while K to 10 GHz stayed at 2.85.
 
 11 Runs
 -------
