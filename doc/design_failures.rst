@@ -638,3 +638,117 @@ Fix
    -2.66 at tt (``signoff sim signoff/lenkor.toml sp --corner tt``), and the
    second fails LVS of ``lna_core`` with vg and vcas merged (``signoff
    extract signoff/lna_core.toml lna_core``).
+
+32 Substrate link alone broke the input match at 0.5 nH
+-------------------------------------------------------
+
+The first try at 0.5 nH a pin put an ideal resistor from ``vss`` to
+``vss_byp`` beside the extraction of the 1cc588b drawing (``signoff sim
+signoff/lenkor.toml sp --corner tt,ff_cold --at ground_return=0.5n --at
+rlink=10,20,40,80`` on a scratch copy of ``bench/amplifier.spice``). The
+link closed the loop, but no value held K and S11 together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Link
+     - K to 40 GHz, ff_cold
+     - S11, ff_cold
+     - K to 40 GHz, tt
+     - S11, tt
+   * - 10 ohm
+     - 1.14
+     - -7.68 dB
+     - 1.15
+     - -7.95 dB
+   * - 20 ohm
+     - 1.13
+     - -8.04 dB
+     - 1.15
+     - -8.35 dB
+   * - 40 ohm
+     - 0.96
+     - -8.87 dB
+     - 1.09
+     - -9.13 dB
+   * - 80 ohm
+     - 0.70
+     - -9.61 dB
+     - 0.85
+     - -9.81 dB
+
+Cause
+   The match was centred but shallow. The input's real part was 22 ohm
+   with the 20 ohm link and 28 ohm without it, against 50 ohm, because
+   the cascode gate's signal reached the input gate through the 68 fF from
+   vg to vcas. The link adds the tank's return bounce to that path.
+
+Fix
+   A larger Ls restored the match but cost noise figure: with the 20 ohm
+   link, Ls of 0.7, 0.85 and 1.0 nH gave S11 of -9.58, -10.40 and -10.55 dB
+   at ff_cold (Lg 8.1 nH) and 0.02 to 0.12 dB of noise figure at tt. The
+   design instead holds the cascode gate to vdd with a MIM (section 34),
+   which raises the input's real part to about 40 ohm, and then returns to
+   a smaller Ls (0.5 nH) and Lg (7.6 nH).
+
+33 Cascode gate mode bared by the redraw
+----------------------------------------
+
+With the strips trimmed, the G2 bars and the cascode bus kept to the drain
+ends, and no substrate link yet, K at ff_cold fell from 1.39 to 0.915 at
+7.7 GHz on the extraction (``signoff sim signoff/lenkor.toml sp --corner
+tt,ff_cold``).
+
+Cause
+   The redraw removed 32 fF of vg to vcas, which had damped the cascode
+   gate's mode near 7.7 GHz through the input. On a copy of that extracted
+   netlist, 31.7 fF added back from vcas to vg gave K of 1.386, 16.2 fF from
+   vcas to src 1.045 and 8.9 fF from vcas to vss 0.890. The trimmed strips
+   alone gave 1.445.
+
+Fix
+   The 20 ohm link from ``vss`` to ``vss_byp``, drawn in the same change,
+   gives K of 1.470 at ff_cold and 1.689 at tt.
+
+34 Damping noise on the cascode gate
+------------------------------------
+
+On the extraction of the 1cc588b drawing, noise figure at tt was 1.955 dB,
+and about 0.2 dB of it was the 51 ohm damping of Cdec reaching the input
+gate through vg to vcas (design review, DR41). The review's tries with a
+second, undamped or lightly damped capacitor from vcas to ``vss_cas`` broke
+K (-2.36 undamped, 0.23 and 0.75 with 10 and 20 ohm in series).
+
+Cause
+   Every return to ``vss_cas`` passes the pin's inductance, which resonates
+   with a quiet capacitor and turns the cascode gate inductive above the
+   band. The damping that stops it is the noise source.
+
+Fix
+   The quiet capacitor goes to vdd, which the 20 pF bypass, its 7.3 ohm
+   damping and the 1 nH supply bond hold in band and damp above it. Ideal
+   capacitors from vcas to vdd beside the extraction (link 20 ohm, Ls
+   0.7 nH, Lg 8.1 nH) gave, at tt, noise figures of 1.816 and 1.795 dB for
+   2 and 5 pF direct (1.833 and 1.823 dB with 10 ohm in series), against
+   1.982 dB without, and K to 40 GHz of 1.08 or more at ff_cold and tt with
+   every pin at 0.5 nH. The input's real part rose from 28 to about 40 ohm,
+   so S21 fell by about 1.5 dB. Ls 0.55 nH left 12.89 dB at ss_hot, so Ls
+   went to 0.5 nH and Lg to 7.6 nH (12.9 dB at ss_hot rose to 13.25 dB, and
+   noise figure at tt fell to 1.732 dB with 3 pF). The differential core
+   does not gain: its ``noise_diff`` at tt read 2.0202 dB with 0, 3 and
+   5 pF from vcas to vdd beside its extraction, because its vcas noise is
+   common mode.
+
+35 Replica vias left without metal2
+-----------------------------------
+
+The first DRC after the source-end cascode bus was removed failed KLayout's
+m2.5 (8 markers) and Magic's met2.5 (32 markers) at the replica's G2 via1
+near x 113.3 and 145.2 um.
+
+Cause
+   The replica's G2 bars are contacted at both ends, and the full-width bus
+   that covered their vias at the stack rows' source ends was gone.
+
+Fix
+   A metal2 patch covers each replica unit at those ends. DRC is clean.
