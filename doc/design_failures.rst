@@ -679,9 +679,11 @@ link closed the loop, but no value held K and S11 together.
 
 Cause
    The match was centred but shallow. The input's real part was 22 ohm
-   with the 20 ohm link and 28 ohm without it, against 50 ohm, because
-   the cascode gate's signal reached the input gate through the 68 fF from
-   vg to vcas. The link adds the tank's return bounce to that path.
+   with the 20 ohm link and 28 ohm without it, against 50 ohm. Holding
+   vcas in band raised it to about 40 ohm (section 34), so most of the
+   shortfall came from the cascode gate's signal reaching the input gate
+   through the 68 fF from vg to vcas, and the link adds the tank's return
+   bounce to that path.
 
 Fix
    A larger Ls restored the match but cost noise figure: with the 20 ohm
