@@ -59,6 +59,15 @@ XRdamp12 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRdamp13 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRdamp14 nbyp vss_byp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
+* cascode gate hold, 2.7 pF to vdd
+* vdd is held in band by the 20 pF bypass and the bond wire. Without this
+* hold, the 51 ohm that keeps Cdec's gate resistive above the band on the
+* vss_cas pin would put its thermal noise on vcas and, through vg to vcas,
+* on the input gate. The bottom plate (second terminal) goes on vcas, where
+* its substrate parasitic only adds to the hold.
+XCq1 vdd vcas sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCq2 vdd vcas sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+
 * substrate link, 5 units of 102 ohm give 20 ohm from vss to vss_byp
 * The stack's bulk and the substrate close a loop through the vss down-bond
 * alone. The link spreads that pin's return and damps it. It never goes to

@@ -305,6 +305,8 @@ namespace eval passives {
     variable cvb_units      2
     variable cdec_side      27.5
     variable cdec_units     3
+    variable cq_side        26.0
+    variable cq_units       2
 
     # res_high_po units
     variable rfeed_w        0.69
@@ -482,6 +484,7 @@ namespace eval core {
     variable divider_at {176  0}
     variable bypass_at  {222  0}
     variable rvss_at    {230  -11.53}  ;# under the vss_byp bar
+    variable hold_at    {186  87.3}    ;# abutting Cdec, top plate stubs 3.5 um apart
 }
 
 # ---------------------------------------------------------------------------
@@ -568,6 +571,35 @@ proc core::link {vss_byp} {
 }
 
 # ---------------------------------------------------------------------------
+# Cascode gate hold
+# ---------------------------------------------------------------------------
+# A column on top of Cdec. The bottom plates take vcas on metal3 up from
+# the divider's pad, beside the vss_out route and under the ndec line, and
+# the top plates meet the bypass's vdd bar.
+
+proc core::hold {vcas vdd} {
+    variable hold_at
+    set column [passives::mim_column hold_cq $passives::cq_side $passives::cq_units {*}$hold_at]
+
+    # vcas to the lower bottom plate
+    lassign [lrange $vcas 1 4] vx0 vy0
+    set bottom [lindex [dict get $column bottoms] 0]
+    set join [expr {[lindex $bottom 2] + 0.5}]
+    paint_rect metal3 [expr {$vx0 + 0.2}] $vy0 [expr {$vx0 + 1.2}] [expr {$join + 1.0}]
+    paint_rect metal3 [expr {$vx0 + 0.2}] $join [expr {[lindex $bottom 1] + 0.5}] [expr {$join + 1.0}]
+
+    # The bottom plates' metal4 strip runs up the column's right side, so
+    # vdd leaves the upper top plate on the left and crosses on metal5.
+    set plate [lindex [dict get $column plates] end]
+    lassign [lrange $vdd 1 4] bx0 by0 - by1
+    set exit [expr {[lindex $plate 1] - 4.0}]
+    paint_rect metal4 $exit $by0 [expr {[lindex $plate 1] + 1.0}] $by1
+    paint_via 4 [expr {$exit + 0.5}] [expr {$by0 + 0.4}] [expr {$exit + 1.7}] [expr {$by1 - 0.4}]
+    paint_via 4 [expr {$bx0 + 1.0}] [expr {$by0 + 0.4}] [expr {$bx0 + 2.2}] [expr {$by1 - 0.4}]
+    paint_rect metal5 [expr {$exit + 0.18}] [expr {$by0 + 0.08}] [expr {$bx0 + 2.52}] [expr {$by1 - 0.08}]
+}
+
+# ---------------------------------------------------------------------------
 # Ports, in the schematic's order
 # ---------------------------------------------------------------------------
 
@@ -608,9 +640,10 @@ units microns
 stack::draw {*}$core::stack_at
 passives::bias    {*}$core::bias_at
 passives::match   {*}$core::match_at
-passives::divider {*}$core::divider_at
-set bypass [passives::bypass {*}$core::bypass_at]
+set divider [passives::divider {*}$core::divider_at]
+set bypass  [passives::bypass {*}$core::bypass_at]
 core::link [dict get $bypass vss_byp]
+core::hold [dict get $divider vcas] [dict get $bypass vdd]
 core::route
 core::ports
 
