@@ -754,3 +754,21 @@ Cause
 
 Fix
    A metal2 patch covers each replica unit at those ends. DRC is clean.
+
+36 Cascode gate hold shorted vcas to vdd
+----------------------------------------
+
+The first drawing of the hold capacitor ran a metal4 bar from its column's
+upper top plate straight across to the bypass's vdd bar. LVS found 150 nets
+in the layout against 151 in the schematic, with port vdd holding the 136
+cascode gates.
+
+Cause
+   The bar crossed the metal4 strip that Magic's MIM generator draws up the
+   column's right side to contact the bottom plates, which carry vcas.
+
+Fix
+   vdd leaves the top plate on its left side, climbs to metal5 to cross the
+   column and drops onto the bypass bar with a via4. A MIM column is left
+   from its top plate on the side away from the bottom-plate strip, or
+   above the column's top, never across the strip.
