@@ -16,7 +16,11 @@ ground return and to 60 GHz and reviewed the plan of the differential
 version. DR27 to DR32 came from a fourth round, which ran the core on the
 package at eight corners and crossings and read the differential plan again.
 DR33 to DR40 came from a fifth round, which ran the differential version one
-ground pin at a time and read the plan to draw its core. Every finding is
+ground pin at a time and read the plan to draw its core. DR41 to DR47 came
+from a sixth round, which ran both extracted cores to 60 GHz with 0.5 and
+1 nH on the ground pins and read the plan for the single-ended fix, the
+power-down mode and the views. DR43 to DR47 concern the power-down mode and
+the views, which are not built yet, and are listed as planned. Every finding is
 listed below with its failing case, its severity, the fix now in the design
 and the test or run that covers it. Tests are the pytest cases under
 ``tests/``. Runs are benches of ``signoff run signoff/lenkor.toml``, and
@@ -366,9 +370,15 @@ signoff/lna_diff_core.toml``.
      - In the single-ended core the same pin's path is the stack's bulk
        alone (K of -0.31 at tt with 0.5 nH on ``vss``).
      - Serious
-     - Not fixed in the single-ended core yet. The datasheet states 0.2 nH
-       as the largest return that holds there at every corner.
-     - ``make ground_return`` (``doc/ground_return.rst``).
+     - 20 ohm of res_high_po from ``vss`` to ``vss_byp`` inside
+       ``lna_core``, drawn and extracted, with the cascode gate held to vdd
+       (DR42). On the extraction K to 40 GHz is 1.57 or more with ``vss``
+       alone at 0.5 nH and 1.11 or more with every pin at 0.5 nH at the
+       four corners.
+     - Rows ``k_factor_40ghz_vss_0p5nh``, ``delta_40ghz_vss_0p5nh``,
+       ``s11_vss_0p5nh``, ``s21_vss_0p5nh`` and the same rows for
+       ``vss_byp`` alone and every pin, at every corner. ``make
+       ground_return`` (``doc/ground_return.rst``).
    * - DR35
      - The differential output is not matched (Sdd22 -7.7 dB at tt), and
        no figure gave it.
@@ -423,3 +433,66 @@ signoff/lna_diff_core.toml``.
        Planted fault ``strip_trim_one_half.patch``, which the A against B
        row catches at 8.89 while mode conversion stays at 49 dB. Tests of
        ``test_symmetry.py``.
+   * - DR41
+     - At tt on the extraction, noise figure was 1.955 dB, of which about
+       0.2 dB was the 51 ohm cascode damping's noise reaching the input gate
+       through 68 fF from vg to vcas. An undamped or lightly damped second
+       capacitor to ``vss_cas`` broke K (-2.36, 0.23, 0.75 at ff_cold).
+     - Serious
+     - The redraw keeps the G2 bars and the cascode bus at the drain ends,
+       so vg to vcas is 31.7 fF. The cascode gate is held to vdd by 2.7 pF
+       of MIM, because vdd is held by the bypass and damped above the band
+       (design failure 34). On the extraction noise figure at tt is
+       1.682 dB, and the cascode damping carries 0.18% of the output noise.
+       The differential core was run with 3 and 5 pF from vcas to vdd
+       beside its extraction and read 2.0202 dB at tt either way, so it
+       keeps its drawing.
+     - Row ``nf_typical_drawn`` (1.80 dB at tt). ``python3 -m
+       lenkor.noise_budget`` on the ``noise`` run. Tests of
+       ``test_noise_budget.py``.
+   * - DR42
+     - 20 ohm from ``vss`` to ``vss_byp`` with every pin at 0.5 nH gave S11
+       of -7.92 dB at ff_cold, and 10 ohm to ``vss_cas`` left K at 0.21.
+     - Serious
+     - The link goes to ``vss_byp`` only. The hold to vdd raises the
+       input's real part from about 28 to 40 ohm, and Ls is 0.5 nH with
+       Lg 7.6 nH (design failure 32). With every pin at 0.5 nH the
+       extraction gives S11 of -10.70 dB and S21 of 14.24 dB at the worst
+       corners.
+     - Rows ``s11_all_0p5nh``, ``s21_all_0p5nh`` and those of each pin
+       alone at every corner. ``make ground_return``.
+   * - DR43
+     - An xschem symbol of the hand-written core cannot agree with the
+       extracted bench (S21 0.38 dB and S11 4 dB apart at 2.44 GHz).
+     - Serious
+     - Planned: the symbol binds to the extracted netlist and the check
+       runs after extraction. Not built yet.
+     - None yet.
+   * - DR44
+     - A power-down fault that moves the vb switch to vg's side of the
+       feed changes neither the off current nor the wake-up.
+     - Serious
+     - Planned: the fault is the vb switch gated by ``en`` instead of its
+       complement, or the ``iref`` pull-up left out. Not built yet.
+     - None yet.
+   * - DR45
+     - In the off state vcas rises to VDD, so M2 stays on and each island
+       sits near VDD less a threshold.
+     - Minor
+     - Planned: the mode-change check is written for that state. Not built
+       yet.
+     - None yet.
+   * - DR46
+     - The bench's 10 Mohm at ``iref`` draws 0.18 to 0.20 uA through the
+       pull-up, a fifth of the 1 uA off-current budget.
+     - Minor
+     - Planned: the off bench keeps it, where it also shows a missing
+       pull-up. Not built yet.
+     - None yet.
+   * - DR47
+     - A LEF written from the GDS makes the internal label ``xbias/vb`` an
+       eleventh pin.
+     - Minor
+     - Planned: the LEF step makes exactly the subcircuit's ports pins and
+       checks them against the ``.subckt`` line. Not built yet.
+     - None yet.
