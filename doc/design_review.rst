@@ -373,7 +373,7 @@ signoff/lna_diff_core.toml``.
      - 20 ohm of res_high_po from ``vss`` to ``vss_byp`` inside
        ``lna_core``, drawn and extracted, with the cascode gate held to vdd
        (DR42). On the extraction K to 40 GHz is 1.57 or more with ``vss``
-       alone at 0.5 nH and 1.11 or more with every pin at 0.5 nH at the
+       alone at 0.5 nH and 1.105 or more with every pin at 0.5 nH at the
        four corners.
      - Rows ``k_factor_40ghz_vss_0p5nh``, ``delta_40ghz_vss_0p5nh``,
        ``s11_vss_0p5nh``, ``s21_vss_0p5nh`` and the same rows for
