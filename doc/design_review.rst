@@ -296,12 +296,14 @@ signoff/lna_diff_core.toml``.
        0.3 nH a pin K falls below 1 near 6 GHz at tt, ss_cold and ff_cold,
        and 0.5 nH on ``vss`` alone gives K of -0.10 at tt.
      - Serious
-     - The record now runs 0 to 1 nH with 0.3 and 0.4 nH at the four
-       corners, and one pin at 0.5 nH at tt and ff_cold. The datasheet
-       states 0.2 nH as the largest return that holds at every corner. The
-       fix of the ``vss`` path is later work.
+     - The record runs 0 to 1 nH with 0.3 and 0.4 nH on every pin, and
+       each pin alone at 0.5 and 1 nH, at the four corners, and gives for
+       each pin and for every pin together the largest return that holds
+       K and S11 at every corner. The datasheet states 0.2 nH as the
+       largest return that holds at every corner. The fix of the ``vss``
+       path is later work.
      - ``make ground_return`` (``doc/ground_return.rst``). Tests of
-       ``test_ground_return.py``.
+       ``test_records.py``.
    * - DR28
      - The gate bus's wiring costs 0.2 dB of noise figure.
      - Minor
@@ -336,8 +338,7 @@ signoff/lna_diff_core.toml``.
        not take the extraction and was retired (DR38). The record now runs
        on the four-port itself, at seconds a run.
      - ``make common_mode_return`` on ``sp_diff``
-       (``doc/common_mode_return.rst``). Tests of
-       ``test_common_mode_return.py``.
+       (``doc/common_mode_return.rst``). Tests of ``test_records.py``.
    * - DR32
      - A stabiliser off the drawn core would be neither drawn nor in LVS,
        and a resistor at the sources' centre moves the bias by 12 to 41%.
@@ -403,7 +404,7 @@ signoff/lna_diff_core.toml``.
        ``k_common_half_40ghz`` are retired, and the record and the rows
        run on the four-port with ``at``.
      - ``make common_mode_return`` (``doc/common_mode_return.rst``). Tests
-       of ``test_common_mode_return.py``.
+       of ``test_records.py``.
    * - DR39
      - A shield under the input raises ``inp`` about sevenfold and breaks
        Sdd11 and noise figure.

@@ -22,7 +22,7 @@ from lenkor.figures import (BAND, COMPRESSION_DB, F0, STABILITY_RANGE, SWEEP_RAN
                             decibels, determinant, frequency_grid, noise_factor, p1db_steps,
                             range_points, rollett_k)
 from lenkor.model import COIL_Q
-from lenkor.runs import RunError, config_corners, read_config, run_cells
+from lenkor.runner import RunError, config_corners, read_config, run_cells
 from lenkor.spice_output import MeasureError, read_plot
 
 # ---------------------------------------------------------------------------

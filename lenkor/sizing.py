@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# sizing.py  Pair count and half current sweep, and its record
+# sizing.py  Pair count and half current sweep of the differential half
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -9,10 +9,8 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
-from datetime import datetime
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -20,10 +18,7 @@ import numpy as np
 from lenkor.figures import BAND, F0, RS, decibels, frequency_grid, nearest_point, noise_factor, range_points
 from lenkor.measure import format_figures
 from lenkor.model import printed_values
-from lenkor.p1db_record import TIME_FORMAT
-from lenkor.runs import (FIGURE, ROOT, Cells, Log, RunError, complain, config_corners, generated_document,
-                         prose, quoted, read_log, read_status, read_tail, read_text, relative, rst_table,
-                         run_cells, run_folder)
+from lenkor.runner import ROOT
 from lenkor.spice_output import MeasureError, read_plot, run_deck
 
 # ---------------------------------------------------------------------------
@@ -31,7 +26,6 @@ from lenkor.spice_output import MeasureError, read_plot, run_deck
 # ---------------------------------------------------------------------------
 
 CONFIG            = "sweeps/lenkor_sizing.toml"
-OUTPUT            = Path("doc/sizing.rst")
 BENCH             = "sizing"
 CORNER            = "ss_hot"
 COMPARISON        = "tt"
@@ -336,389 +330,21 @@ def run_sweep(out: Path, header: Path, netlist: Path) -> int:
 
 
 # ---------------------------------------------------------------------------
-# Reading the runs
-# ---------------------------------------------------------------------------
-
-@dataclass
-class PointRun:
-    point: Point
-    folder: Path
-    figures: dict[str, float] = field(default_factory=dict)
-    failures: list[str] = field(default_factory=list)
-
-    @property
-    def complete(self) -> bool:
-        return not self.failures
-
-
-@dataclass
-class CornerRun:
-    corner: dict
-    folder: Path
-    cells: Cells | None = None
-    tail: list[str] = field(default_factory=list)
-    points: list[PointRun] = field(default_factory=list)
-    failures: list[str] = field(default_factory=list)
-
-    @property
-    def failed(self) -> bool:
-        return bool(self.failures) or any(not run.complete for run in self.points)
-
-
-@dataclass
-class Sweep:
-    out: Path
-    log: Log | None = None
-    started: str = ""
-    status: int | None = None
-    corners: dict[str, CornerRun] = field(default_factory=dict)
-    failures: list[str] = field(default_factory=list)
-
-    @property
-    def failed(self) -> bool:
-        return bool(self.failures) or any(run.failed for run in self.corners.values())
-
-
-def read_point(folder: Path, point: Point) -> PointRun:
-    run = PointRun(point, Path(folder) / "points" / point.name)
-    path = run.folder / "figures.txt"
-    if not path.is_file():
-        failure = run.folder / "failure.txt"
-        if failure.is_file() and failure.read_text(errors="replace").strip():
-            run.failures.append(failure.read_text(errors="replace").strip())
-        else:
-            run.failures.append(f"{relative(path)} is missing")
-        return run
-
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = FIGURE.match(line.strip())
-        try:
-            value = float(match[2]) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not match or not math.isfinite(value):
-            run.failures.append(f"{relative(path)}, line {number}: garbled figure '{line.strip()[:50]}'")
-            continue
-        run.figures[match[1]] = value
-
-    missing = [name for name in FIGURES if name not in run.figures]
-    if missing:
-        run.failures.append(f"{relative(path)} gives no {', '.join(missing)}")
-    elif run.figures["pairs"] != point.pairs or abs(run.figures["half_current_ma"] - point.half_ma) > 1e-9:
-        run.failures.append(f"{relative(path)} holds {run.figures['pairs']:g} pairs at "
-                            f"{run.figures['half_current_ma']:g} mA, not the point of its folder")
-    return run
-
-
-def read_corner(out: Path, corner: dict) -> CornerRun:
-    run = CornerRun(corner, run_folder(out, BENCH, corner["name"]))
-    if not run.folder.is_dir():
-        run.failures.append(f"{relative(run.folder)} is missing, so the corner never ran")
-        run.points = [PointRun(point, run.folder / "points" / point.name, failures=["never ran"])
-                      for point in GRID]
-        return run
-    try:
-        run.cells = run_cells(run.folder)
-    except RunError as error:
-        run.failures.append(f"netlist unknown: {error}")
-    try:
-        run.tail = read_tail(run.folder / "command.log")
-    except RunError as error:
-        run.failures.append(f"{error}, so the command never ran")
-    run.points = [read_point(run.folder, point) for point in GRID]
-    return run
-
-
-def read_sweep(out: Path, config: str = CONFIG) -> Sweep:
-    sweep = Sweep(Path(out))
-    try:
-        sweep.log = read_log(sweep.out / "sim.log")
-    except RunError as error:
-        sweep.failures.append(f"{error}, so the sweep was never run")
-    try:
-        sweep.started = read_text(sweep.out / "started", "start time")
-        datetime.strptime(sweep.started, TIME_FORMAT)
-    except RunError as error:
-        sweep.failures.append(str(error))
-    except ValueError:
-        sweep.failures.append(f"{relative(sweep.out / 'started')} holds '{sweep.started[:30]}', not a UTC time")
-        sweep.started = ""
-    try:
-        sweep.status = read_status(sweep.out / "status")
-        if sweep.status:
-            sweep.failures.append(f"signoff sim exited with status {sweep.status}")
-    except RunError as error:
-        sweep.failures.append(str(error))
-
-    corners = {corner["name"]: corner for corner in config_corners(config)}
-    for name in (CORNER, COMPARISON):
-        if name not in corners:
-            raise RunError(f"{config} has no corner {name}")
-        sweep.corners[name] = read_corner(sweep.out, corners[name])
-    return sweep
-
-
-# ---------------------------------------------------------------------------
-# Choice
-# ---------------------------------------------------------------------------
-
-def shortfalls(figures: dict[str, float], point: Point) -> list[str]:
-    """The bars that a point misses, its noise and gain at the sizing corner."""
-    missed = []
-    if figures["nf_max_db"] > NF_BUDGET_DB:
-        missed.append("NF")
-    if figures["ga_min_db"] < GA_BUDGET_DB:
-        missed.append("G_A")
-    if core_power_mw(point) > POWER_BUDGET_MW:
-        missed.append("power")
-    return missed
-
-
-def _point_text(point: Point) -> str:
-    return f"{point.pairs} pairs at {point.half_ma:.2f} mA"
-
-
-def _listed(words: list[str]) -> str:
-    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
-
-
-def choice_sentences(runs: list[PointRun]) -> str:
-    complete = [run for run in runs if run.complete]
-    failed = len(runs) - len(complete)
-    counts = {
-        "NF":    sum(run.figures["nf_max_db"] <= NF_BUDGET_DB for run in complete),
-        "G_A":   sum(run.figures["ga_min_db"] >= GA_BUDGET_DB for run in complete),
-        "power": sum(core_power_mw(run.point) <= POWER_BUDGET_MW for run in complete),
-    }
-    text = (f"At {CORNER}, {counts['NF']} of the {len(runs)} points have a band maximum noise "
-            f"figure of {NF_BUDGET_DB:g} dB or less, {counts['G_A']} a band minimum available gain "
-            f"of {GA_BUDGET_DB:g} dB or more, and {counts['power']} a whole core at tt of "
-            f"{POWER_BUDGET_MW:g} mW or less.")
-    if failed == 1:
-        text += " The point that failed is counted in none of these."
-    elif failed:
-        text += f" The {failed} points that failed are counted in none of these."
-
-    meeting = [run for run in complete if not shortfalls(run.figures, run.point)]
-    if not meeting:
-        return text + " No point meets all three."
-    names = _listed([_point_text(run.point) for run in meeting])
-    text += f" The points that meet all three are {names}." if len(meeting) > 1 else \
-            f" The one point that meets all three is {names}."
-    if len(meeting) > 1:
-        lowest = min(meeting, key=lambda run: (core_power_mw(run.point), run.figures["nf_max_db"]))
-        quietest = min(meeting, key=lambda run: (run.figures["nf_max_db"], core_power_mw(run.point)))
-        text += (f" Of these, {_point_text(lowest.point)} draws the least power "
-                 f"({core_power_mw(lowest.point):.2f} mW) and {_point_text(quietest.point)} has the "
-                 f"lowest noise figure ({quietest.figures['nf_max_db']:.2f} dB).")
-    return text
-
-
-# ---------------------------------------------------------------------------
-# Writing the record
-# ---------------------------------------------------------------------------
-
-def _corner_text(corner: dict) -> str:
-    passives = ""
-    if corner.get("res") or corner.get("cap"):
-        passives = f", res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
-    return (f"{corner['name']} (process {corner['process']}, {corner['vdd']:g} V, "
-            f"{corner['temp']:g} C{passives})")
-
-
-def _opening(sweep: Sweep) -> list[str]:
-    corners = _listed([_corner_text(run.corner) for run in sweep.corners.values()])
-    text = ("The pair count and the current of each half of the differential amplifier are chosen "
-            "together by this sweep. In the differential mode every node shared by the two halves "
-            "is a virtual ground, so the differential noise figure and gain are those of one half "
-            "with its shared nodes at AC ground, driven from 50 ohm. Each point of the sweep is "
-            "such a half, simulated on the transistors from the schematic, with its input matched "
-            "at 2.44 GHz and its output left unmatched. The figures below were made by "
-            f"``make sizing`` at {corners}, the second for comparison only")
-    if sweep.started:
-        text += f". The run started at {sweep.started}"
-    if sweep.log is None:
-        return prose(text + ". The command it ran is not known.")
-    return prose(text + ", with the command below.") + quoted([sweep.log.command])
-
-
-def _circuit_section() -> list[str]:
-    lines = ["1 Half circuit", "--------------", ""]
-    lines += prose(f"The stack is N instances of lna_pair, one a pair, and the replica is "
-                   f"{REPLICA_PAIRS} more, diode-connected. An ideal reference current of the half "
-                   f"current times {REPLICA_PAIRS}/N into the replica's gate is a bench fixture, so "
-                   f"every point sits at its intended current density. The supply, the cascode "
-                   f"gate, the replica's gate and every ground pin are ideal grounds in band. The "
-                   f"following table gives the other elements.")
-    loads = ", ".join(f"{a} to {'vss' if b == '0' else b} {load:g} fF" for (a, b), load in WIRE_LOADS_FF.items())
-    body = [
-        ["Gate feed Rfeed", "res_high_po, 0.69 by 31 um (15 kohm)"],
-        ["DC block Cblk", "2 cap_mim_m3_1 of 27.5 by 27.5 um (3 pF)"],
-        ["Cascode gate divider", "lna_cas_bias, at three quarters of VDD"],
-        ["Gate resistance", "Rg_est of one finger over N fingers"],
-        ["Wire loads", f"{loads}, each times N/{CORE_PAIRS}"],
-        ["Lg, Ls", f"coil, Q of {COIL_Q:g}, values from the input match"],
-        ["Ld", f"coil, {DRAIN_COIL_NH:g} nH, Q of {COIL_Q:g}, drain to AC ground"],
-        ["Output port", f"50 ohm at the drain through an ideal {IDEAL_FARAD * 1e6:g} uF DC block"],
-    ]
-    lines += rst_table(["Element", "Value"], body) + [""]
-    lines += prose(f"The input is matched at {F0 / 1e9:g} GHz by ngspice AC runs. The impedance "
-                   f"behind Lg is simulated at Ls from {LS_GRID_NH[0]:g} to {LS_GRID_NH[-1]:g} nH, "
-                   f"Ls is interpolated to where its real part and the loss of the Lg that cancels "
-                   f"its reactance add to 50 ohm, and the interpolation is repeated with each new "
-                   f"run until the sum is within {MATCH_TOLERANCE:g} ohm of 50 ohm, in at most "
-                   f"{MATCH_ROUNDS} rounds. The available gain G_A is abs(S21)^2 / (1 - abs(S22)^2) "
-                   f"with the 50 ohm source, which a lossless output match reaches. The noise figure "
-                   f"comes from .noise with noiseless port resistors and the source counted at "
-                   f"290 K. F-1 from Lg is the part of F-1 at {F0 / 1e9:g} GHz that Lg's loss "
-                   f"resistor makes.")
-    return lines
-
-
-def _runs_section(sweep: Sweep) -> list[str]:
-    lines = ["2 Runs", "------", ""]
-    lines += prose("The following table gives each corner's run folder, the cells simulated, as "
-                   "its cells.spice gives them, and the points that completed.")
-    body = []
-    for name, run in sweep.corners.items():
-        cells = ", ".join(f"{cell} {source}" for cell, source in run.cells.sources.items()) \
-            if run.cells else "not known"
-        done = sum(point.complete for point in run.points)
-        body.append([name, relative(run.folder), cells, f"{done} of {len(run.points)}"])
-    lines += rst_table(["Corner", "Run folder", "Cells", "Points completed"], body) + [""]
-    status = "not known" if sweep.status is None else str(sweep.status)
-    return lines + prose(f"signoff sim exited with status {status}.")
-
-
-def _figure_table(run: CornerRun, judged: bool) -> list[str]:
-    header = ["Pairs", "Set (mA)", "Half (mA)", "Lg (nH)", "Ls (nH)", "NF (dB)", "F-1 from Lg",
-              "Lg share (%)", "G_A (dB)", "S11 (dB)", "Core at tt (mW)"]
-    if judged:
-        header.append("Misses")
-    body = []
-    for point_run in run.points:
-        point = point_run.point
-        cells = [str(point.pairs), f"{point.half_ma:.2f}"]
-        if point_run.complete:
-            figures = point_run.figures
-            cells += [f"{figures['i_half_ma']:.3f}", f"{figures['lg_nh']:.2f}", f"{figures['ls_nh']:.3f}",
-                      f"{figures['nf_max_db']:.2f}", f"{figures['f_lg_2440']:.3f}",
-                      f"{figures['lg_share_pct']:.1f}", f"{figures['ga_min_db']:.2f}",
-                      f"{figures['s11_max_db']:.1f}"]
-        else:
-            cells += ["failed"] + ["none"] * 7
-        cells.append(f"{core_power_mw(point):.2f}")
-        if judged:
-            cells.append(" ".join(shortfalls(point_run.figures, point)) or "none"
-                         if point_run.complete else "not known")
-        body.append(cells)
-    return rst_table(header, body) + [""]
-
-
-def _figure_section(sweep: Sweep) -> list[str]:
-    run = sweep.corners[CORNER]
-    lines = [f"3 Figures at {CORNER}", "-" * len(f"3 Figures at {CORNER}"), ""]
-    lines += prose(f"The following table gives every point's figures at {_corner_text(run.corner)}, "
-                   f"as the point's figures.txt in the run folder gives them. Set is the half "
-                   f"current that the reference sets and Half the current that the half draws at "
-                   f"the operating point. NF is the band maximum and G_A the band minimum from "
-                   f"{BAND[0] / 1e9:.2f} to {BAND[1] / 1e9:.2f} GHz, and S11 is the band maximum "
-                   f"after the input match. Core at tt is {TT_VDD:g} V times the current of two "
-                   f"halves at the set current, the replica at their current density and "
-                   f"{OTHER_MA:g} mA for the divider and the reference. Misses names the bars "
-                   f"missed: NF above {NF_BUDGET_DB:g} dB, G_A below {GA_BUDGET_DB:g} dB, and the "
-                   f"core above {POWER_BUDGET_MW:g} mW.")
-    return lines + _figure_table(run, judged=True)
-
-
-def _comparison_section(sweep: Sweep) -> list[str]:
-    run = sweep.corners[COMPARISON]
-    title = f"4 Figures at {COMPARISON}"
-    lines = [title, "-" * len(title), ""]
-    lines += prose(f"The following table gives the same figures at {_corner_text(run.corner)}, "
-                   f"each point matched again at this corner. They are for comparison and judge "
-                   f"no bar.")
-    return lines + _figure_table(run, judged=False)
-
-
-def _failure_section(sweep: Sweep) -> list[str]:
-    lines = ["5 Runs that failed", "------------------", ""]
-    if not sweep.failed:
-        return lines + prose("Every point completed at both corners.")
-    lines += prose("The following table gives each run or point that gave no result, with its cause.")
-    body = [["", "", failure] for failure in sweep.failures]
-    for name, run in sweep.corners.items():
-        body += [[name, "", failure] for failure in run.failures]
-        body += [[name, point.point.name, failure] for point in run.points for failure in point.failures]
-    lines += rst_table(["Corner", "Point", "Failure"], body) + [""]
-    for name, run in sweep.corners.items():
-        if run.failed and run.tail:
-            lines += prose(f"The last lines of {relative(run.folder / 'command.log')} were as follows.")
-            lines += quoted(run.tail)
-    if sweep.log is not None and sweep.failures:
-        lines += prose(f"The last lines of {relative(sweep.log.path)} were as follows.")
-        lines += quoted(sweep.log.tail())
-    return lines
-
-
-def _choice_section(sweep: Sweep) -> list[str]:
-    lines = ["6 Points that meet", "------------------", ""]
-    return lines + prose(choice_sentences(sweep.corners[CORNER].points))
-
-
-def render(sweep: Sweep) -> str:
-    lines = [*_opening(sweep), *_circuit_section(), *_runs_section(sweep), *_figure_section(sweep),
-             *_comparison_section(sweep), *_failure_section(sweep), *_choice_section(sweep)]
-    return generated_document("sizing.rst", "Pair count and half current of the differential half",
-                              "lenkor/sizing.py", "the run of make sizing",
-                              "Lenkor Differential Half Sizing", lines)
-
-
-# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m lenkor.sizing",
-                                     description="Run the sizing sweep at one corner, or write its record.")
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("run", help="simulate every point, from a signoff command bench")
-    record = commands.add_parser("record", help="write the record from the --out folder of signoff sim")
-    record.add_argument("runs")
-    record.add_argument("--config", default=CONFIG)
-    record.add_argument("--output", default=str(OUTPUT))
-    arguments = parser.parse_args(argv)
-
-    if arguments.command == "run":
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            print(f"sizing: {', '.join(missing)} not set, so there is no run to simulate", file=sys.stderr)
-            return 2
-        return run_sweep(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                         Path(os.environ["SIGNOFF_NETLIST"]))
-
-    try:
-        sweep = read_sweep(ROOT / arguments.runs, arguments.config)
-    except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        complain("sizing", str(error))
-        return 1
-    output = ROOT / arguments.output
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(render(sweep))
-    print(f"{relative(output)} written")
-    print(choice_sentences(sweep.corners[CORNER].points))
-    for failure in sweep.failures:
-        complain("sizing", failure)
-    for name, run in sweep.corners.items():
-        for failure in run.failures:
-            complain(f"sizing {name}", failure)
-        for point in run.points:
-            for failure in point.failures:
-                complain(f"sizing {name} {point.point.name}", failure)
-    return 1 if sweep.failed else 0
+                                     description="Run the sizing sweep at one corner, from a signoff command bench.")
+    parser.add_argument("command", choices=["run"], help="simulate every point")
+    parser.parse_args(argv)
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"sizing: {', '.join(missing)} not set, so there is no run to simulate", file=sys.stderr)
+        return 2
+    return run_sweep(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                     Path(os.environ["SIGNOFF_NETLIST"]))
 
 
 if __name__ == "__main__":

@@ -192,3 +192,55 @@ def write_four_port(folder, frequency, s, name="sp_diff.raw", netlist=CASES / "s
         for part in ("run.sp", "cells.spice"):
             shutil.copy(Path(netlist) / part, Path(folder) / part)
     return write_raw(Path(folder) / name, four_port_vectors(frequency, s), "SP Analysis")
+
+
+# ---------------------------------------------------------------------------
+# Calls of the records
+# ---------------------------------------------------------------------------
+
+TITLES = {"tt": "tt, 1.8 V, 27 C", "ss_hot": "ss, 1.62 V, 105 C, res high, cap high",
+          "ss_cold": "ss, 1.62 V, -40 C, res high, cap high", "ff_cold": "ff, 1.98 V, -40 C, res low, cap low"}
+CELLS_TEXT = "* The cells of bench {bench}\n* {cell}, extracted by Magic\n.subckt {cell} vdd vss\n.ends {cell}\n"
+ROW_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+PACKAGE    = (".param ground_return=0.2n\n"
+              ".param return_vss={ground_return} return_cas={ground_return} return_out={ground_return}\n"
+              ".param return_byp={ground_return} return_src={ground_return}\n")
+
+
+def write_call(runs, call, figures, titles=TITLES, rows=(), status=None, cell="lna_core",
+               started="2026-01-01T00:00:00Z", commands=()):
+    """A call's folder as the runner and signoff sim leave it, without raw files.
+
+    figures maps each bench to the lines of its post.log, rows are the lines of
+    spec/table.md, and a bench in commands is a command bench."""
+    out = Path(runs) / call.name
+    (out / "spec").mkdir(parents=True)
+    (out / "spec" / "table.md").write_text(ROW_HEADER + "".join(f"{row}\n" for row in rows))
+    missed = [row for row in rows if "| met" not in row and "(stretch)" not in row]
+    (out / "sim.log").write_text(f"$ {' '.join(call.command(out, 1))}\nNot a sign-off.\n")
+    (out / "started").write_text(f"{started}\n")
+    (out / "status").write_text(f"{int(bool(missed)) if status is None else status}\n")
+    settings = "".join(f".param {parameter}={value}\n" for parameter, value in call.settings)
+    for corner in call.corners:
+        for bench in call.benches:
+            folder = out / "spec" / bench / call.folder(corner)
+            folder.mkdir(parents=True)
+            (folder / "cells.spice").write_text(CELLS_TEXT.format(bench=bench, cell=cell))
+            if bench in commands:
+                (folder / "command.log").write_text("sweep done\n")
+                continue
+            (folder / "run.log").write_text(f"Circuit: * run at {titles[corner]}\n\nNo. of Data Rows : 3991\n")
+            (folder / "run.sp").write_text(f"* run at {titles[corner]}\n{settings}{PACKAGE}.include cells.spice\n"
+                                           f"{settings}.end\n")
+            lines = figures[bench] if isinstance(figures[bench], (list, tuple)) else \
+                [f"{name} = {value}" for name, value in figures[bench].items()]
+            (folder / "post.log").write_text("".join(f"{line}\n" for line in lines))
+    return out
+
+
+def bench_folder(runs, call, bench, corner=None):
+    return Path(runs) / call.name / "spec" / bench / call.folder(corner or call.corners[0])
+
+
+def remove_tree(path):
+    shutil.rmtree(path)

@@ -314,15 +314,23 @@ runs their LVS matches and writes `build/extracted/lna_core.spice` and
 `make p1db` and `make p1db_diff` run the compression sweeps at tt and record
 them in `doc/p1db.rst` and `doc/p1db_diff.rst`, `make crossings` runs the
 crossings into `doc/crossings.rst`, `make ground_return` runs the sp and
-noise benches at the four corners from 0 to 1 nH of package return, and one
-pin at a time, into `doc/ground_return.rst`, `make common_mode_return` runs
-the four-port at the four corners with every pin and each pin alone raised,
-into `doc/common_mode_return.rst`, `make sizing` runs the differential sizing
-sweep into `doc/sizing.rst`, `make touchstone` writes one
-`.s2p` file a corner into `build/touchstone`, and `make plots` draws the
-datasheet's plots into `doc/plots` from the last `signoff run` of the
-amplifier. `.ci/run` checks that the tools are installed, runs `make check`
-and prints its time.
+noise benches at the four corners from 0 to 1 nH of package return on every
+pin, and on each pin alone at 0.5 and 1 nH, into `doc/ground_return.rst`,
+`make common_mode_return` runs the four-port at the four corners with every
+pin and each pin alone raised, into `doc/common_mode_return.rst`,
+`make sizing` runs the differential sizing sweep into `doc/sizing.rst`,
+`make touchstone` writes one `.s2p` file a corner into `build/touchstone`,
+and `make plots` draws the datasheet's plots into `doc/plots` from the last
+`signoff run` of the amplifier. `.ci/run` checks that the tools are
+installed, runs `make check` and prints its time.
+
+Every record is run by `python3 -m lenkor.runner RECORD -j CORES`, which
+starts the record's `signoff sim` calls side by side on the cores given, keeps
+each call's log, start time and exit status beside its run folders under
+`build/RECORD`, and writes the record from them (`--write` writes it again
+from the calls already run, `--list` prints the calls). A record is defined
+in `lenkor/records.py` by its calls (configuration, benches, corners and
+`--at` settings) and its table's columns.
 
 ## 6 Layout of the project
 
@@ -331,7 +339,7 @@ and prints its time.
 | ip/        | the blocks, one subcircuit a file, and the coil values          |
 | bench/     | ngspice testbenches of both amplifiers, the cores with their coils and the package |
 | layout/    | both cores' Magic scripts, their shared painting procedures, the label step and the picture script |
-| lenkor/    | ngspice output and netlist reading, figures, bench scripts, the small-signal model, the cascode-node bench, records and plots |
+| lenkor/    | ngspice output and netlist reading, figures, bench scripts, the small-signal model, the cascode-node bench, the records and their runner, plots |
 | tests/     | pytest cases, their inputs and the planted faults in `tests/cases/` |
 | signoff/   | sign-off configurations, locked limits, open items              |
 | crossings/ | the configuration of the crossings, run outside CI              |
