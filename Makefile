@@ -15,14 +15,10 @@ RECORD       := $(PYTHON) -m lenkor.runner
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# both amplifiers at typical, nominal sample
+# both amplifiers at typical, nominal sample, each in one call
 all: deps layout
-	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
-	@for bench in $(DIFF_BENCHES); do \
-	    signoff sim $(DIFF_CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	signoff sim -j $(CORES) $(CONFIG) $(BENCHES) --corner tt --samples 0
+	signoff sim -j $(CORES) $(DIFF_CONFIG) $(DIFF_BENCHES) --corner tt --samples 0
 
 # Records, each written by lenkor/records.py from its calls' run folders
 # under build/RECORD. The calls of a record share $(CORES) cores.

@@ -308,8 +308,10 @@ make          # both cores drawn, then both amplifiers' main benches at tt, with
 make check    # what CI runs: layout, extraction, tests, signoff run on each configuration, then signoff/pending
 ```
 
-`make layout` builds both cores' GDS into `build/layout`, and `make extract`
-runs their LVS matches and writes `build/extracted/lna_core.spice` and
+`make` runs each amplifier's benches in one `signoff sim` call on all the
+machine's cores (`make CORES=3` takes fewer). `make layout` builds both
+cores' GDS into `build/layout`, and `make extract` runs their LVS matches and
+writes `build/extracted/lna_core.spice` and
 `build/extracted/lna_diff_core.spice`. Outside CI,
 `make p1db` and `make p1db_diff` run the compression sweeps at tt and record
 them in `doc/p1db.rst` and `doc/p1db_diff.rst`, `make crossings` runs the
