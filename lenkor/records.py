@@ -190,7 +190,8 @@ def run_name(result: CallRun, corner: str) -> str:
 
 def run_section(record: Record, results: list[CallRun], layouts: dict[str, str]) -> list[str]:
     """Each call's folder, start and status, then the cells that each bench simulated."""
-    folders = relative(results[0].out.parent) if results else "the record's folder"
+    folders = relative(results[0].out.parents[len(Path(results[0].call.name).parts) - 1]) if results \
+        else "the record's folder"
     lines = prose(f"The following table gives each call's folder under {folders}, its start time and "
                   f"the exit status of signoff sim. signoff sim exits with status 1 when a row of the "
                   f"specification is missed, and the rows missed are listed beside it. Each bench ran "

@@ -125,6 +125,7 @@ def test_ground_return_record_of_every_run(tmp_path):
     assert text.count("   signoff sim ") == 60
     assert "Every run simulated lna_core extracted by Magic from build/layout/lna_core.gds" in sentences(text)
     assert "Every run completed." in text
+    assert f"each call's folder under {tmp_path / 'ground_return'}, its start" in sentences(text)
 
     together = section(text, "Every pin together")
     assert table_rows(together, ["ss_hot", "0.3"])[0][2:] == [
