@@ -121,17 +121,21 @@ ss_cold 0.2                 0.3              0.722
 ff_cold 0.2                 0.3              0.152
 ======= =================== ================ ===========================
 
-The same record raises one pin at a time to 0.5 nH with the others at
-0.2 nH, at tt and ff_cold. The following table gives K to 40 GHz.
+The same record raises one pin at a time to 0.5 and 1 nH with the others at
+0.2 nH, at the four corners. The following table gives, for each pin alone
+and for every pin together, the largest return at which K and abs(Delta)
+hold from 0.1 to 40 GHz and S11 stays at or below -8 dB in band at every
+corner, and K to 40 GHz at the next return where it fails.
 
-======= ======= =======
-Pin     tt      ff_cold
-======= ======= =======
-vss     -0.104  -0.306
-vss_cas 1.384   1.112
-vss_out 1.649   1.452
-vss_byp 1.257   0.581
-======= ======= =======
+======= =================== ================ ===================================
+Pins    Largest return (nH) Next return (nH) K to 40 GHz at the next one
+======= =================== ================ ===================================
+vss     0.2                 0.5              -0.306 (ff_cold) to 0.201 (ss_hot)
+vss_cas 0.5                 1                0.769 (ff_cold)
+vss_out 0.5                 1                0.811 (ff_cold)
+vss_byp 0.2                 0.5              0.581 (ff_cold)
+all     0.2                 0.3              0.152 (ff_cold) to 0.722 (ss_cold)
+======= =================== ================ ===================================
 
 At tt S21 is 14.22 dB at 0 nH and 15.40 dB at 0.2 nH, while the noise
 figure stays near 1.96 dB. The return lends the amplifier gain by a

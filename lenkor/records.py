@@ -582,7 +582,8 @@ class Returns(Record):
         pins = prose(f"The following table gives the same figures with one pin's return raised and every other "
                      f"pin at {nanohenry(NOMINAL)} nH.")
         pins += rst_table(["Pin", "Return (nH)", "Corner", *headings, "Misses"],
-                          self.figure_rows(alone, limits, lambda result: [*result.call.labels[1:], result.call.corners[0]]))
+                          self.figure_rows(alone, limits,
+                                           lambda result: [*result.call.labels[1:], result.call.corners[0]]))
 
         largest = prose(f"The following table gives, for each pin alone and for every pin together, the largest "
                         f"return up to which every run holds at every corner, and the figures that missed "

@@ -17,7 +17,6 @@ from lenkor.spice_output import read_plot
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LAYOUTS = {"lna_core": "build/layout/lna_core.gds"}
-K_ROW   = "| Rollett K on the package, least from 0.1 to 40 GHz (above 1) | at least 1 | 0.5 |  | tt | 0.5 | 0.5 | missed |"
 
 
 def sentences(text):
@@ -283,16 +282,21 @@ def test_common_mode_record(tmp_path):
 # ---------------------------------------------------------------------------
 
 CROSSINGS = RECORDS["crossings"]
-CROSSING_TITLES = {"ff_hot_low": "ff, 1.62 V, 105 C, res low, cap low", "ss_hot_low": "ss, 1.62 V, 105 C, res low, cap low",
-                   "ff_cold_high": "ff, 1.98 V, -40 C, res high, cap high", "fs_hot": "fs, 1.62 V, 105 C",
-                   "sf_cold": "sf, 1.98 V, -40 C"}
+CROSSING_TITLES = {"ff_hot_low":   "ff, 1.62 V, 105 C, res low, cap low",
+                   "ss_hot_low":   "ss, 1.62 V, 105 C, res low, cap low",
+                   "ff_cold_high": "ff, 1.98 V, -40 C, res high, cap high",
+                   "fs_hot":       "fs, 1.62 V, 105 C",
+                   "sf_cold":      "sf, 1.98 V, -40 C"}
 POSTS = {"sp": {"s21_min_db": "11.5", "k_min_40ghz": "1.3"}, "noise": {"nf_max_db": "3.2"},
          "bias": {"vg_drift_mv": "1.7", "vds_stack_v": "0.3"}}
 ROWS = [
-    "| S21 between 50 ohm ports, 2.40 to 2.48 GHz | at least 12 | 11.5 | dB | fs_hot | 11.5 | 11.5 | missed on the extracted lna_core |",
-    "| Noise figure at typical, 2.40 to 2.48 GHz, 50 ohm source at 290 K | at most 3 | 3.2 | dB | fs_hot | 3.2 | 3.2 | missed on the extracted lna_core |",
+    "| S21 between 50 ohm ports, 2.40 to 2.48 GHz | at least 12 | 11.5 | dB | fs_hot | 11.5 | 11.5 "
+    "| missed on the extracted lna_core |",
+    "| Noise figure at typical, 2.40 to 2.48 GHz, 50 ohm source at 290 K | at most 3 | 3.2 | dB | fs_hot | 3.2 "
+    "| 3.2 | missed on the extracted lna_core |",
     "| S11, 2.40 to 2.48 GHz (stretch) | at most -10 | -9.8 | dB | fs_hot | -9.8 | -9.8 | missed (stretch) |",
-    "| Noise figure, 2.40 to 2.48 GHz, 50 ohm source at 290 K, from .noise | at most 4 | 3.2 | dB | fs_hot | 3.2 | 3.2 | met on the extracted lna_core |",
+    "| Noise figure, 2.40 to 2.48 GHz, 50 ohm source at 290 K, from .noise | at most 4 | 3.2 | dB | fs_hot | 3.2 "
+    "| 3.2 | met on the extracted lna_core |",
 ]
 
 

@@ -9,14 +9,15 @@ import threading
 import pytest
 
 from helpers import bench_folder, write_call
-from lenkor.runner import (Call, Reading, RunError, call_cores, compare_figures, config_corners, read_call,
-                           read_log, read_table, run_call, run_cells)
+from lenkor.runner import (Call, Reading, RunError, call_cores, compare_figures, config_corners, main, read_call,
+                           read_log, read_table, run_call, run_calls, run_cells)
 
 EXTRACTED = ("* The cells of bench sp\n* lna_core, extracted by Magic\n"
              ".subckt lna_core vdd vss\n.ends lna_core\n")
 SCHEMATIC = ("* The cells of bench sp\n* lna_core\n.subckt lna_pair g1 s1\n.ends lna_pair\n"
              ".subckt lna_core vdd vss\n* decoupling\n.ends lna_core\n")
-K_ROW     = "| Rollett K on the package, least from 0.1 to 40 GHz (above 1) | at least 1 | 0.5 |  | tt | 0.5 | 0.5 | missed |"
+K_ROW     = ("| Rollett K on the package, least from 0.1 to 40 GHz (above 1) | at least 1 | 0.5 |  | tt | 0.5 | 0.5 "
+             "| missed |")
 NF_ROW    = ("| Noise figure at typical, 2.40 to 2.48 GHz, 50 ohm source at 290 K | at most 3 | 3.2 | dB | ss_hot "
              "| 3.2 | 3.2 | missed |")
 S11_ROW   = "| S11, 2.40 to 2.48 GHz | at most -8 | -11 | dB | tt | -11 | -11 | met |"
@@ -81,6 +82,19 @@ def test_call_leaves_its_log_start_and_status(tmp_path, monkeypatch, capsys):
     assert (out / "spec" / "table.md").is_file()
     assert not (runs / "tt" / "vss_0.5n.log").exists()
     assert "sp tt: k_min=1.6" in capsys.readouterr().out
+
+
+def test_calls_run_side_by_side_into_a_fresh_folder(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, 0)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    runs = tmp_path / "runs"
+    (runs / "stale").mkdir(parents=True)
+    calls = [Call(f"tt/{value}", "signoff/lenkor.toml", ("sp",), ("tt",), (("ground_return", value),))
+             for value in ("0n", "0.5n", "1n")]
+    run_calls(calls, runs, 2)
+    assert sorted(path.name for path in (runs / "tt").iterdir()) == ["0.5n", "0n", "1n"]
+    assert not (runs / "stale").exists()
+    assert all(read_log(runs / call.name / "sim.log").command.startswith("signoff sim -j 1 ") for call in calls)
 
 
 def test_missing_signoff_fails_the_call(tmp_path, monkeypatch):
@@ -178,7 +192,8 @@ def test_post_script_that_never_ran_fails_with_its_deck_log(tmp_path):
 def test_note_of_a_post_script_is_no_failure(tmp_path):
     note = "measure sp_diff: worst pair of halves xa_vg and xb_vg"
     write_call(tmp_path, CALL, {**FIGURES, "sp": [note, "k_min_40ghz = 1.62"]})
-    assert read_call(CALL, tmp_path, reading()).bench("sp").failures == [f"{bench_folder(tmp_path, CALL, 'sp') / 'post.log'} reads '{note}'"]
+    post = bench_folder(tmp_path, CALL, "sp") / "post.log"
+    assert read_call(CALL, tmp_path, reading()).bench("sp").failures == [f"{post} reads '{note}'"]
     assert not read_call(CALL, tmp_path, reading(notes=("measure sp_diff: worst pair",))).failed
 
 
@@ -277,3 +292,27 @@ def test_corners_come_from_the_included_limits():
         ["tt", "ss_hot", "ss_cold", "ff_cold"]
     with pytest.raises(RunError, match="missing"):
         config_corners("signoff/no_such.toml")
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def test_calls_are_listed_with_their_share_of_cores(capsys):
+    assert main(["ground_return", "--list", "-j", "3"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 60
+    assert lines[0] == ("signoff sim -j 1 --out build/ground_return/tt/0n signoff/lenkor.toml sp noise "
+                        "--corner tt --at ground_return=0n")
+    assert main(["p1db_diff", "--list", "-j", "3"]) == 0
+    assert capsys.readouterr().out == \
+        "signoff sim -j 1 --out build/p1db_diff/tt signoff/lenkor_diff.toml p1db_diff --corner tt\n"
+
+
+def test_record_of_calls_never_made_fails(tmp_path, capsys):
+    output = tmp_path / "crossings.rst"
+    assert main(["crossings", "--write", "--runs", str(tmp_path / "none"), "--output", str(output)]) == 1
+    assert "sim.log is missing, so the call was never made" in output.read_text()
+    assert "sim.log is missing" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        main(["crossings", "-j", "0"])
