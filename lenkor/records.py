@@ -729,14 +729,11 @@ class Compression(Record):
             except MeasureError as error:
                 run.failures.append(f"measurement of {relative(raw)} failed: {error}")
 
-    def opening(self, results):
+    def made(self) -> str:
         corners = {corner["name"]: corner for corner in config_corners(self.config)}
         where = listed([corner_text(corners[name]) if name in corners else name
-                        for result in results for name in result.call.corners])
-        return prose(f"The sweep below was made by ``make {self.name}`` at corner {where}.")
-
-    def made(self) -> str:
-        return "It ran with the command below."
+                        for call in self.calls() for name in call.corners])
+        return f"The sweep below was made by ``make {self.name}`` at corner {where}, with the command below."
 
     def body(self, results, layouts):
         result = results[0]
