@@ -580,9 +580,10 @@ Phase between the outputs, from 180 degrees  0.004   0.030   0.058   0.014  3 (o
 
 The input 1 dB compression point at 2.44 GHz and tt is -11.44 dBm of power
 available from 100 ohm in the same run (``p1db_diff`` bench). The sweep
-recorded by ``make p1db_diff`` in ``doc/p1db_diff.rst`` was run on the
-schematic before the core was drawn and gave -11.46 dBm with 17.12 dB of
-small-signal gain. It lies about 1 dB below the single-ended figure,
+recorded by ``make p1db_diff`` in ``doc/p1db_diff.rst`` simulates the
+extracted core and gives the same -11.44 dBm with 17.10 dB of small-signal
+gain (the schematic before the core was drawn gave -11.46 dBm and
+17.12 dB). It lies about 1 dB below the single-ended figure,
 because each half runs at half the single-ended stack's current into a
 tank of twice the impedance, so the output compresses first.
 
