@@ -118,7 +118,8 @@ class Record:
         return []
 
     def made(self) -> str:
-        return f"The figures below were made by ``make {self.name}`` with the commands below."
+        commands = "the command" if len(self.calls()) == 1 else "the commands"
+        return f"The figures below were made by ``make {self.name}`` with {commands} below."
 
     def body(self, results: list[CallRun], layouts: dict[str, str]) -> list[tuple[str, list[str]]]:
         return []
