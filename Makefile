@@ -16,9 +16,19 @@ RECORD       := $(PYTHON) -m lenkor.runner
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # both amplifiers at typical, nominal sample, each in one call
+# The two calls run side by side, because each one's transient bench takes
+# minutes while its other benches take seconds. Their logs are printed
+# once both have ended.
 all: deps layout
-	signoff sim -j $(CORES) $(CONFIG) $(BENCHES) --corner tt --samples 0
-	signoff sim -j $(CORES) $(DIFF_CONFIG) $(DIFF_BENCHES) --corner tt --samples 0
+	@mkdir -p build
+	@echo "signoff sim of both amplifiers, logs in build/all_single.log and build/all_diff.log"
+	@signoff sim -j $(CORES) $(CONFIG) $(BENCHES) --corner tt --samples 0 > build/all_single.log 2>&1 & \
+	single=$$!; \
+	signoff sim -j $(CORES) $(DIFF_CONFIG) $(DIFF_BENCHES) --corner tt --samples 0 > build/all_diff.log 2>&1; \
+	status=$$?; \
+	wait $$single || status=1; \
+	cat build/all_single.log build/all_diff.log; \
+	exit $$status
 
 # Records, each written by lenkor/records.py from its calls' run folders
 # under build/RECORD. The calls of a record share $(CORES) cores.

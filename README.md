@@ -309,7 +309,8 @@ make check    # what CI runs: layout, extraction, tests, signoff run on each con
 ```
 
 `make` runs each amplifier's benches in one `signoff sim` call on all the
-machine's cores (`make CORES=3` takes fewer). `make layout` builds both
+machine's cores (`make CORES=3` takes fewer), the two calls side by side,
+and prints their logs when both have ended. `make layout` builds both
 cores' GDS into `build/layout`, and `make extract` runs their LVS matches and
 writes `build/extracted/lna_core.spice` and
 `build/extracted/lna_diff_core.spice`. Outside CI,
