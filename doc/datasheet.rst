@@ -121,17 +121,21 @@ ss_cold 0.2                 0.3              0.722
 ff_cold 0.2                 0.3              0.152
 ======= =================== ================ ===========================
 
-The same record raises one pin at a time to 0.5 nH with the others at
-0.2 nH, at tt and ff_cold. The following table gives K to 40 GHz.
+The same record raises one pin at a time to 0.5 and 1 nH with the others at
+0.2 nH, at the four corners. The following table gives, for each pin alone
+and for every pin together, the largest return at which K and abs(Delta)
+hold from 0.1 to 40 GHz and S11 stays at or below -8 dB in band at every
+corner, and K to 40 GHz at the next return where it fails.
 
-======= ======= =======
-Pin     tt      ff_cold
-======= ======= =======
-vss     -0.104  -0.306
-vss_cas 1.384   1.112
-vss_out 1.649   1.452
-vss_byp 1.257   0.581
-======= ======= =======
+======= =================== ================ ===================================
+Pins    Largest return (nH) Next return (nH) K to 40 GHz at the next one
+======= =================== ================ ===================================
+vss     0.2                 0.5              -0.306 (ff_cold) to 0.201 (ss_hot)
+vss_cas 0.5                 1                0.769 (ff_cold)
+vss_out 0.5                 1                0.811 (ff_cold)
+vss_byp 0.2                 0.5              0.581 (ff_cold)
+all     0.2                 0.3              0.152 (ff_cold) to 0.722 (ss_cold)
+======= =================== ================ ===================================
 
 At tt S21 is 14.22 dB at 0 nH and 15.40 dB at 0.2 nH, while the noise
 figure stays near 1.96 dB. The return lends the amplifier gain by a
@@ -599,9 +603,10 @@ Phase between the outputs, from 180 degrees  0.004   0.030   0.058   0.014  3 (o
 
 The input 1 dB compression point at 2.44 GHz and tt is -11.44 dBm of power
 available from 100 ohm in the same run (``p1db_diff`` bench). The sweep
-recorded by ``make p1db_diff`` in ``doc/p1db_diff.rst`` was run on the
-schematic before the core was drawn and gave -11.46 dBm with 17.12 dB of
-small-signal gain. It lies about 1 dB below the single-ended figure,
+recorded by ``make p1db_diff`` in ``doc/p1db_diff.rst`` simulates the
+extracted core and gives the same -11.44 dBm with 17.10 dB of small-signal
+gain (the schematic before the core was drawn gave -11.46 dBm and
+17.12 dB). It lies about 1 dB below the single-ended figure,
 because each half runs at half the single-ended stack's current into a
 tank of twice the impedance, so the output compresses first.
 
