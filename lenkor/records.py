@@ -143,13 +143,20 @@ class Record:
             lines += heading(number, title) + text
         return document(self.name, self.description, self.title, lines)
 
-    def write(self, calls: list[Call], runs: Path, output: Path | None = None) -> int:
+    def load_runs(self, calls: list[Call], runs: Path):
+        """The calls' results and the configuration's layouts, or None once the
+        reason is printed."""
         try:
-            results = self.read(calls, runs)
-            layouts = config_layouts(self.config)
+            return self.read(calls, runs), config_layouts(self.config)
         except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
             complain(self.name, str(error))
+            return None
+
+    def write(self, calls: list[Call], runs: Path, output: Path | None = None) -> int:
+        loaded = self.load_runs(calls, runs)
+        if loaded is None:
             return 1
+        results, layouts = loaded
         output = output or ROOT / "doc" / f"{self.name}.rst"
         output.parent.mkdir(parents=True, exist_ok=True)
         output.write_text(self.render(results, layouts))
@@ -1051,12 +1058,10 @@ class Touchstone(Record):
                 for corner in config_corners(self.config)]
 
     def write(self, calls, runs, output=None) -> int:
-        try:
-            results = self.read(calls, runs)
-            layouts = config_layouts(self.config)
-        except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
-            complain(self.name, str(error))
+        loaded = self.load_runs(calls, runs)
+        if loaded is None:
             return 1
+        results, layouts = loaded
         folder = output or Path(runs)
         written, failed = {}, []
         for result in results:
