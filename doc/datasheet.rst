@@ -11,8 +11,9 @@ Lenkor 2.4 GHz Cascode LNA in SKY130
 Lenkor is a low-noise amplifier for 2.40 to 2.48 GHz in the SKY130 process,
 for the receive path of an industrial wireless sensor chip. It runs from 1.62
 to 1.98 V over -40 to 105 C and draws about 10.4 mW at 1.8 V. It is
-unconditionally stable from 0.1 to 40 GHz on a package whose ground pins
-each return to the board through 0.2 nH. A differential version of the same
+unconditionally stable from 0.1 to 40 GHz and matched on a package whose
+ground pins each return to the board through 0.5 nH, and with up to 1 nH on
+any one of them. A differential version of the same
 merged-stack cascode is given in section 12.
 
 The amplifier is a single-stage cascode with inductive source degeneration,
@@ -27,6 +28,10 @@ feed, and the cascode gate sits on a res_high_po divider at three quarters of
 VDD. The cascode gate's decoupling, the output match's shunt capacitor and
 the supply bypass each return on a ground pin of their own, apart from the
 substrate's pin ``vss``, and the decoupling is damped by 51 ohm in series.
+In band the cascode gate is held to VDD by 2.7 pF of MIM, so the damping's
+noise stays off the input gate, and ``vss`` is damped to ``vss_byp`` by
+20 ohm of res_high_po, which closes the stack's bulk loop through the
+substrate pin's down-bond.
 The coils are lumped models with a Q of 12 and are not drawn. Everything
 else is kit devices in the drawn core ``lna_core``.
 
@@ -37,14 +42,16 @@ The block diagram is given below.
                    VDD (package: 1 nH + 0.2 ohm)
                     |              |
                    Ld           20 pF bypass, 7.3 ohm damping -- vss_byp
-                    |
+                    |                                               |
    rfin --pad-- Lg -- Rg_est -- rfi -- Cblk --+-- vg        drn -- Cser --+-- rfout --pad-- 50 ohm
                                              |  (stack of 128 pairs)     |
                                   Rfeed 15 kohm    cascode gate vcas    Csh -- vss_out
                                              |               |
     iref <-- 20 uA sink       replica 8 pairs (vb)   divider 3/4 VDD to vss
+                                                     2.7 pF to VDD
                                                      51 ohm + 4.5 pF -- vss_cas
                                        source -- src -- Ls -- board
+                              vss (substrate, bulk) -- 20 ohm -- vss_byp
 
 2 Ports
 -------
@@ -57,7 +64,7 @@ The amplifier ``lna`` (``ip/lna.spice``) has the ports below. The drawn core
 Port    Direction Function
 ======= ========= ==========================================================
 vdd     supply    1.62 to 1.98 V, through the bond wire
-vss     ground    substrate, the stack's bulk, bias and divider
+vss     ground    substrate, the stack's bulk, bias and divider, 20 ohm to vss_byp
 vss_cas ground    return of the cascode gate's decoupling
 vss_out ground    return of the output match's shunt capacitor
 vss_byp ground    return of the supply bypass
@@ -105,41 +112,38 @@ Source coil Ls                      returned to the board on its own
 Ports, pads, source and load        on the board
 =================================== =============================================
 
-The ground return of the four pins was swept from 0 to 1 nH by ``make
-ground_return`` (sp and noise benches at the four corners, extracted core,
-record in ``doc/ground_return.rst``). The largest return at which K stays
-above 1 and abs(Delta) below 1 from 0.1 to 40 GHz is given below for each
-corner, with K at the next return of the sweep. The largest return that
-holds at every corner is 0.2 nH a pin, the package's own value.
+The ground return of the four pins was swept by ``make ground_return`` on
+the extraction of commit 3b02c11 (sp and noise benches at the four corners,
+record in ``doc/ground_return.rst``), with every pin together at 0 to 1 nH
+and with each pin alone at 0.5 and 1 nH and the others at 0.2 nH. A return
+holds where K stays above 1 and abs(Delta) below 1 from 0.1 to 40 GHz, S11
+stays at or below -8 dB and S21 at or above 12 dB in band. The following
+table gives, for each pin alone and for every pin together, the largest
+return that holds at every corner, with the least K and the worst S11 and
+S21 there.
 
-======= =================== ================ ===========================
-Corner  Largest return (nH) Next return (nH) K to 40 GHz at the next one
-======= =================== ================ ===========================
-tt      0.2                 0.3              0.589
-ss_hot  0.3                 0.4              0.229
-ss_cold 0.2                 0.3              0.722
-ff_cold 0.2                 0.3              0.152
-======= =================== ================ ===========================
+======= =================== =============== ================= ================ =========================
+Pins    Largest return (nH) K to 40 GHz     S11 (dB)          S21 (dB)         Next return
+======= =================== =============== ================= ================ =========================
+vss     1                   1.559 (ff_cold) -10.66 (ff_cold)  13.81 (ss_hot)   none run
+vss_cas 1                   1.130 (ss_hot)  -13.51 (ff_cold)  13.72 (ss_hot)   none run
+vss_out 1                   1.630 (ff_cold) -13.88 (ff_cold)  13.74 (ss_hot)   none run
+vss_byp 1                   1.514 (ff_cold) -12.91 (ff_cold)  14.07 (ss_hot)   none run
+all     0.5                 1.105 (ff_cold) -10.70 (ff_cold)  14.24 (ss_hot)   1 nH: S11 -7.91 (ff_cold)
+======= =================== =============== ================= ================ =========================
 
-The same record raises one pin at a time to 0.5 and 1 nH with the others at
-0.2 nH, at the four corners. The following table gives, for each pin alone
-and for every pin together, the largest return at which K and abs(Delta)
-hold from 0.1 to 40 GHz and S11 stays at or below -8 dB in band at every
-corner, and K to 40 GHz at the next return where it fails.
+With every pin at 1 nH, K stays above 1 at every corner and only S11 at
+ff_cold misses. The rows of section 4 hold 0.5 nH on ``vss`` alone, on
+``vss_byp`` alone and on every pin at every corner. Before the substrate
+link and the cascode gate's hold, ``vss`` alone at 0.5 nH gave K of -0.31
+at ff_cold, ``vss_byp`` alone 0.58 and every pin -0.67 (drawing of
+1cc588b, design failures 32 to 34).
 
-======= =================== ================ ===================================
-Pins    Largest return (nH) Next return (nH) K to 40 GHz at the next one
-======= =================== ================ ===================================
-vss     0.2                 0.5              -0.306 (ff_cold) to 0.201 (ss_hot)
-vss_cas 0.5                 1                0.769 (ff_cold)
-vss_out 0.5                 1                0.811 (ff_cold)
-vss_byp 0.2                 0.5              0.581 (ff_cold)
-all     0.2                 0.3              0.152 (ff_cold) to 0.722 (ss_cold)
-======= =================== ================ ===================================
-
-At tt S21 is 14.22 dB at 0 nH and 15.40 dB at 0.2 nH, while the noise
-figure stays near 1.96 dB. The return lends the amplifier gain by a
-regenerative path, which is also why K falls as it grows.
+A scratch copy of the ``sp`` bench swept to 60 GHz was run once outside CI
+on the extraction of commit 0ef6a1d at the four corners. K stays above 1 to
+60 GHz: 1.199 or more at 0.2 nH a pin, 1.177 or more with ``vss`` or
+``vss_byp`` alone at 0.5 nH and 1.028 or more with every pin at 0.5 nH, each
+least at 60 GHz, where both ports become nearly lossless.
 
 The corners below are those of the sign-off. Mismatch is drawn at tt over
 20 fixed-seed samples.
@@ -169,32 +173,48 @@ specification's limit. Rows marked own are the project's.
 ================================ ============ ========= ======= ======= ======= ======= ================ ====
 Figure                           Bench        Source    tt      ss_hot  ss_cold ff_cold Limit            Unit
 ================================ ============ ========= ======= ======= ======= ======= ================ ====
-Noise figure, band maximum       noise        extracted 1.955   2.639   1.627   1.419   4.0 (3.0 at tt)  dB
-Noise figure at 2.44 GHz         noise        extracted 1.929   2.602   1.602   1.401                    dB
-Cascode noise share, 2.48 GHz    noise        extracted 4.88    6.39    4.83    3.98    10               %
-S21, band minimum                sp           extracted 15.40   14.51   15.61   15.96   12               dB
-S11, band maximum                sp           extracted -11.10  -10.81  -11.84  -11.28  -8 (-10 stretch) dB
-S12, band maximum                sp           extracted -30.30  -30.05  -30.33  -30.64                   dB
-Rollett K, 0.1 to 10 GHz, least  sp           extracted 1.620   1.922   1.691   1.387   above 1
+Noise figure, band maximum       noise        extracted 1.682   2.263   1.358   1.224   4.0 (3.0 at tt)  dB
+Noise figure at tt (own)         noise        extracted 1.682                           1.80             dB
+Noise figure at 2.44 GHz         noise        extracted 1.677   2.258   1.356   1.221                    dB
+Cascode noise share, 2.48 GHz    noise        extracted 4.33    5.54    4.19    3.59    10               %
+S21, band minimum                sp           extracted 14.49   13.72   14.78   15.11   12               dB
+S11, band maximum                sp           extracted -14.60  -15.12  -17.79  -13.65  -8 (-10 stretch) dB
+S12, band maximum                sp           extracted -29.87  -29.48  -29.88  -30.37                   dB
+Rollett K, 0.1 to 10 GHz, least  sp           extracted 2.027   2.189   2.091   1.837   above 1
 abs(Delta), 0.1 to 10 GHz, most  sp           extracted 0.9945  0.9949  0.9946  0.9940  below 1
-Rollett K, 0.1 to 40 GHz, least  sp           extracted 1.620   1.922   1.691   1.387   above 1 (own)
+Rollett K, 0.1 to 40 GHz, least  sp           extracted 1.700   1.767   1.763   1.630   above 1 (own)
 abs(Delta), 0.1 to 40 GHz, most  sp           extracted 0.9945  0.9949  0.9946  0.9940  below 1 (own)
-Gain of a -40 dBm tone           tran         extracted 15.43   14.58   15.69   16.04   12               dB
+K to 40 GHz, vss at 0.5 nH       sp           extracted 1.649   1.725   1.713   1.574   above 1 (own)
+S11, vss at 0.5 nH               sp           extracted -12.98  -13.44  -15.38  -12.09  -8 (own)         dB
+S21, vss at 0.5 nH               sp           extracted 14.65   13.86   14.95   15.28   12 (own)         dB
+K to 40 GHz, vss_byp at 0.5 nH   sp           extracted 1.602   1.670   1.660   1.534   above 1 (own)
+S11, vss_byp at 0.5 nH           sp           extracted -13.94  -14.68  -17.12  -12.84  -8 (own)         dB
+S21, vss_byp at 0.5 nH           sp           extracted 15.05   14.16   15.16   15.76   12 (own)         dB
+K to 40 GHz, every pin 0.5 nH    sp           extracted 1.105   1.106   1.111   1.105   above 1 (own)
+S11, every pin at 0.5 nH         sp           extracted -11.93  -12.82  -14.53  -10.70  -8 (own)         dB
+S21, every pin at 0.5 nH         sp           extracted 15.19   14.24   15.26   15.97   12 (own)         dB
+Drain to source wiring           sp           extracted 22.17   22.17   22.17   22.17   25 (own)         fF
+Gate bus to AC grounds           sp           extracted 85.05   85.05   85.05   85.05   100 (own)        fF
+Gain of a -40 dBm tone           tran         extracted 14.56   13.74   14.79   15.22   12               dB
 M1 drain-source voltage          bias         extracted 0.495   0.360   0.309   0.641   0.25 (own)       V
 Replica drain-source voltage     bias         extracted 0.449   0.329   0.282   0.572                    V
 Voltage left at iref             bias         extracted 0.641   0.556   0.356   0.743   0.3 (own)        V
-Cascode node per pair            cascode_node extracted 3.50    3.88    3.88    3.16    2.7 to 4.5 (own) fF
-Cascode node per pair            cascode_node schematic 3.38    3.77    3.75    3.03                     fF
+Cascode node per pair            cascode_node extracted 3.67    4.02    4.10    3.36    2.7 to 4.5 (own) fF
+Cascode node per pair            cascode_node schematic 3.57    3.94    4.01    3.24                     fF
 ================================ ============ ========= ======= ======= ======= ======= ================ ====
 
 The cascode noise share is the part of the amplifier's own output noise (source
 and load resistors noiseless) that comes from the 128 cascode fingers. The
 tran and bias benches power the amplifier up and wait 600 ns. The drift of
-vg over the last 50 ns is 0.61 mV or less and that of vcas below 1 uV at
+vg over the last 50 ns is 0.59 mV or less and that of vcas below 5 uV at
 every corner, under the 1 mV that the benches allow. The sp bench sweeps
-0.1 to 40 GHz in 10 MHz steps. K is least between 4.4 and 7.7 GHz at every
-corner and is 1.79 or more above 10 GHz, so the figures to 10 GHz and to
-40 GHz agree.
+0.1 to 40 GHz in 10 MHz steps. Up to 10 GHz K is least near 0.8 GHz, and
+from 0.1 to 40 GHz it is least at 40 GHz, the sweep's end, where both ports
+become nearly lossless. The rows at 0.5 nH run the same bench with one
+parameter of ``bench/package.spice`` raised (``return_vss``,
+``return_byp`` or ``ground_return``). The gate bus is vg's capacitance to
+vss, the other ground pins, vdd, vcas and the replica's gate, all AC grounds
+in band.
 
 The S-parameters at the four corners are plotted below (``sp`` bench,
 extracted core).
@@ -222,26 +242,30 @@ sweep.
 
 The crossings of the ranges (fast and hot at 1.62 V, slow transistors with
 low passives, fast with high passives, and the skewed processes) were run
-once on the extracted core in the package by ``make crossings``, outside CI.
-The record is ``doc/crossings.rst``. Every row is met there, the stretch row
-of S11 included, and the worst figures are given below.
+once on the extracted core in the package by ``make crossings`` on commit
+52125a5, outside CI. The record is ``doc/crossings.rst``. Every binding row
+is met there, the rows at 0.5 nH and the stretch row of S11 included, and the
+worst figures are given below. The row of 1.80 dB at tt is printed there but
+binds only at tt.
 
 =============================== ======== ============ =========== ====
 Figure                          Worst    Crossing     Limit       Unit
 =============================== ======== ============ =========== ====
-Noise figure, band maximum      2.542    fs_hot       4.0         dB
-S21, band minimum               14.20    ss_hot_low   12          dB
-S11, band maximum               -10.28   ff_hot_low   -8 (-10)    dB
-Rollett K, 0.1 to 40 GHz, least 1.506    sf_cold      above 1
+Noise figure, band maximum      2.244    ss_hot_low   4.0         dB
+S21, band minimum               13.41    ss_hot_low   12          dB
+S11, band maximum               -11.64   ss_hot_low   -8 (-10)    dB
+Rollett K, 0.1 to 40 GHz, least 1.568    ss_hot_low   above 1
+K to 40 GHz, every pin 0.5 nH   1.084    ss_hot_low   above 1
+S11, every pin at 0.5 nH        -9.61    ss_hot_low   -8          dB
 M1 drain-source voltage         0.354    fs_hot       0.25 (own)  V
 Voltage left at iref            0.556    ss_hot_low   0.3 (own)   V
 =============================== ======== ============ =========== ====
 
 The ``model`` bench was also run once at each crossing (``signoff sim -j 5
 --out build/crossings_model crossings/lenkor_crossings.toml model --corner``
-with the five crossings, outside CI). The model's noise figure stays within
-0.0017 dB of the transistors' (ss_hot_low), and the model's K to 10 GHz is
-1.47 or more (sf_cold).
+with the five crossings, outside CI, on commit 0ef6a1d). The model's noise
+figure stays within 0.0065 dB of the transistors' (fs_hot), and the model's
+K to 10 GHz is 1.75 or more (ff_cold_high).
 
 6 Mismatch
 ----------
@@ -253,24 +277,24 @@ it moves the stack's current. The spread is given below.
 ======================== ====== ====
 Figure                   Value  Unit
 ======================== ====== ====
-Least of 20 samples      9.497  mW
-Mean                     10.44  mW
-Greatest of 20 samples   11.37  mW
-Standard deviation       0.396  mW
+Least of 20 samples      9.899  mW
+Mean                     10.37  mW
+Greatest of 20 samples   11.41  mW
+Standard deviation       0.365  mW
 Specification, every one 12     mW
 ======================== ====== ====
 
-The standard deviation is 3.8% of the mean, as the architecture's budget
+The standard deviation is 3.5% of the mean, as the architecture's budget
 expected.
 
 7 Compression
 -------------
 
-The input 1 dB compression point at 2.44 GHz and tt is -10.50 dBm on the
-extracted core in the package, well above the -22 dBm stretch row. It comes from a transient
-tone swept in level in one run, recorded with its netlist and every step by
-``make p1db`` in ``doc/p1db.rst``. CI runs the same bench as a stretch row
-and reads -10.50 dBm as well. The curve is plotted below.
+The input 1 dB compression point at 2.44 GHz and tt is -9.44 dBm on the
+extracted core in the package, well above the -22 dBm stretch row. It comes
+from a transient tone swept in level in one run, recorded with its netlist
+and every step by ``make p1db`` (commit 0ef6a1d) in ``doc/p1db.rst``. CI
+runs the same bench as a stretch row and reads -9.44 dBm as well. The curve is plotted below.
 
 .. image:: plots/compression.png
    :alt: Transducer gain against available input power at tt
@@ -298,8 +322,9 @@ the same corner.
   mean island is split over the two fingers. The model fails unless every
   one of the 136 islands carries its area.
 - Every other element of the netlist: pads, Lg, Rg_est, Cblk, Rfeed, Cvb,
-  Ls, Ld, Cser, Csh, the bypass and its damping, the cascode divider and its
-  decoupling and its damping, the bond wire, the down-bonds of vss_cas,
+  Ls, Ld, Cser, Csh, the bypass and its damping, the cascode divider, its
+  decoupling and damping and its hold capacitor to vdd, the substrate link
+  to vss_byp, the bond wire, the down-bonds of vss_cas,
   vss_out and vss_byp, and every extracted wiring capacitor. Plain
   values are read from the amplifier run, and each kit passive is simulated
   alone. Every resistor and coil loss makes noise at the corner's
@@ -320,26 +345,26 @@ printed as ``nf_model_offset_db``.
 ================================ ======== ======== ======== ======== ========= ====
 Figure                           tt       ss_hot   ss_cold  ff_cold  Limit     Unit
 ================================ ======== ======== ======== ======== ========= ====
-Model noise figure, 2.44 GHz     1.929    2.602    1.602    1.401    4.0 (own) dB
-Transistors' noise figure        1.929    2.602    1.602    1.401              dB
-Absolute difference              0.00001  0.00004  0.00089  0.00007  0.3       dB
-Signed difference                0.00001  -0.00004 0.00089  0.00007            dB
-Model K, least, 0.1 to 10 GHz    1.510    1.700    1.530    1.380
+Model noise figure, 2.44 GHz     1.673    2.250    1.350    1.219    4.0 (own) dB
+Transistors' noise figure        1.677    2.258    1.356    1.221              dB
+Absolute difference              0.0046   0.0084   0.0056   0.0021   0.3       dB
+Signed difference                -0.0046  -0.0084  -0.0056  -0.0021            dB
+Model K, least, 0.1 to 10 GHz    2.001    2.167    2.068    1.806
 Model abs(Delta), most           0.9943   0.9947   0.9943   0.9938
-Cascode-node capacitance         457      502      506      418                fF
-Stack gm at 2.44 GHz             61.0     51.6     64.7     72.4               mS
+Cascode-node capacitance         456      501      506      417                fF
+Stack gm at 2.44 GHz             61.2     51.7     64.9     72.6               mS
 Gamma of an M1 finger            1.49     1.72     1.49     1.19
-Flicker part of M1's drain noise 9.0      4.9      10.3     18.6               %
-dNF/dQ of Lg                     -0.068   -0.078   -0.057   -0.056             dB
-dNF/dQ of Ls                     -0.0023  -0.0028  -0.0021  -0.0019            dB
-dNF/dQ of Ld                     -0.0018  -0.0024  -0.0014  -0.0014            dB
+Flicker part of M1's drain noise 9.0      4.9      10.3     18.7               %
+dNF/dQ of Lg                     -0.064   -0.074   -0.053   -0.052             dB
+dNF/dQ of Ls                     -0.0025  -0.0030  -0.0021  -0.0020            dB
+dNF/dQ of Ld                     -0.0016  -0.0022  -0.0012  -0.0012            dB
 ================================ ======== ======== ======== ======== ========= ====
 
-The model's K lies 0.01 to 0.22 below the ``sp`` bench's (section 4), on
+The model's K lies 0.02 to 0.03 below the ``sp`` bench's (section 4), on
 the safe side. Its fingers' admittance is taken at 2.44 GHz and extended as
 G + jwC, and its substrate pin is AC ground. Its cascode-node capacitance is
-the node's whole capacitance to AC ground, 3.57 fF a pair at tt against
-3.50 fF from the current injected in the ``cascode_node`` bench. The Q sensitivities are per unit of Q at Q = 12. Lg
+the node's whole capacitance to AC ground, 3.56 fF a pair at tt against
+3.67 fF from the current injected in the ``cascode_node`` bench. The Q sensitivities are per unit of Q at Q = 12. Lg
 dominates, because its loss is in series with the source, and Ls and Ld move
 the noise figure by less than 0.003 dB per unit. The noise figure against
 each coil's Q is plotted below (``model`` bench, extracted core, one coil
@@ -359,24 +384,24 @@ both port orders, and a model 0.6 dB low or 0.6 dB high fails the row.
 --------
 
 The core is drawn by ``layout/lna_core.tcl`` in Magic. The stack and replica
-are painted directly, with uncontacted islands and poly bars joining the
-gates at both ends, and the resistors, MIM capacitors and PMOS mirror come
-from Magic's device generators for the kit. It is clean in the kit's KLayout
-DRC deck and in Magic's full rules, and LVS matches 320 devices and 10 ports
+are painted directly, with uncontacted islands, and the resistors, MIM
+capacitors and PMOS mirror come from Magic's device generators for the kit.
+It is clean in the kit's KLayout DRC deck and in Magic's full rules, and LVS
+matches 322 devices and 10 ports
 (``signoff run signoff/lna_core.toml --only drc,lvs``). Its size is given below.
 
 ============== ======== ====
 Figure         Value    Unit
 ============== ======== ====
 Width          323.5    um
-Height         158.7    um
-Area (signoff) 51,349   um2
+Height         162.5    um
+Area (signoff) 52,569   um2
 ============== ======== ====
 
-Most of the area is MIM capacitance (Cblk, Cvb, Cdec, Cser, Csh and the
-20 pF bypass). The ground pins leave on their own metal: vss and vdd on the
+Most of the area is MIM capacitance (Cblk, Cvb, Cdec, the hold capacitor,
+Cser, Csh and the 20 pF bypass). The ground pins leave on their own metal: vss and vdd on the
 metal5 bars along the bottom edge, vss_cas on a metal3 strap below Cdec,
-vss_out on a metal5 strap beside rfo at the top edge, and vss_byp on a
+vss_out on a metal5 strap beside rfo near the top edge, and vss_byp on a
 metal3 bar under the bypass's damping. The damping units' guard rings are
 substrate taps, so vss_byp leaves them on metal2 and never touches their
 metal1.
@@ -390,23 +415,29 @@ end where the other net climbs. The G2 bars, their contacts and the metal2
 cascode bus are drawn at each row's drain end only, and the vg bus there is
 0.30 um wide and 0.44 um from the G2 pads. The substrate link (five
 res_high_po units, 20 ohm from vss to vss_byp) lies under the vss_byp bar,
-and its vss side climbs to the vss bar on metal5.
+and its vss side climbs to the vss bar on metal5. The hold capacitor (two
+26 x 26 um MIM units, 2.7 pF from vcas to vdd) sits on top of Cdec's column.
+Its bottom plates take vcas on metal3 from the divider, and its top plates
+reach the bypass's vdd bar on metal5, clear of Magic's bottom-plate strip
+(design failure 36).
 
 The sp bench prints the stack's wiring from the extracted netlist that it
-simulates. The following table compares the drawing of 1cc588b with this
-one (``signoff sim signoff/lenkor.toml sp --corner tt`` and the same for
-``noise``, run once on each extraction). The gate bus is vg's capacitance to vss, the other ground pins,
+simulates. The following table compares the drawing of 1cc588b with the
+redrawn stack before the hold capacitor (``signoff sim signoff/lenkor.toml
+sp --corner tt`` and the same for ``noise``, run once on each extraction,
+both with Ls 0.55 nH and Lg 8.1 nH) and with this core in the CI run of
+section 4. The gate bus is vg's capacitance to vss, the other ground pins,
 vdd, vcas and the replica's gate.
 
-=============================== ======= ========= ====
-Figure of the extraction        1cc588b This core Unit
-=============================== ======= ========= ====
-Drain to source (drn, src)      33.9    22.2      fF
-Gate bus to AC grounds          117.2   85.1      fF
-vg to vcas                      68.2    31.7      fF
-vg to vss                       45.7    50.2      fF
-Noise figure at tt              1.955   1.822     dB
-=============================== ======= ========= ====
+=============================== ======= ======= ========= ====
+Figure of the extraction        1cc588b Redrawn This core Unit
+=============================== ======= ======= ========= ====
+Drain to source (drn, src)      33.9    22.2    22.2      fF
+Gate bus to AC grounds          117.2   85.1    85.1      fF
+vg to vcas                      68.2    31.7    31.7      fF
+vg to vss                       45.7    50.2    50.2      fF
+Noise figure at tt              1.955   1.822   1.682     dB
+=============================== ======= ======= ========= ====
 
 The vg to vcas coupling of the drawing of 1cc588b was split by extracting one
 row of 32 pairs, drawn by the stack painter, in four variants with the
@@ -442,7 +473,7 @@ test bugs.
 ==================================== ======================== ================== ===================
 Fault                                File patched             Configuration      Fails
 ==================================== ======================== ================== ===================
-Ls written as 5.5 nH for 0.55 nH     ip/lna_coils.spice       lenkor.toml        row s11
+Ls written as 5 nH for 0.5 nH        ip/lna_coils.spice       lenkor.toml        row s11
 Rg_est left at one finger's value    ip/lna_coils.spice       lenkor.toml        row nf_model
 Cascode decoupling's damping shorted ip/lna_cas_bias.spice    lenkor.toml        row k_factor_40ghz
                                      layout/painters.tcl
@@ -458,27 +489,30 @@ the 4.0 dB of the model's row. These two figures come from ``signoff sim
 signoff/lenkor.toml model --corner tt`` on a patched copy, run once while
 the fault was written. The third runs the vcas line on into the top plates
 of Cdec in both the schematic and the drawing, so LVS still matches and the
-damping resistors are shorted. On a patched copy of the redrawn core
-(``signoff sim signoff/lenkor.toml sp --corner tt``, run once) K to 40 GHz
-fell to -7.62 at tt, while K to 10 GHz stayed at 2.85.
+damping resistors are shorted. On a patched copy of the stack's redraw
+before the hold capacitor (``signoff sim signoff/lenkor.toml sp --corner
+tt``, run once) K to 40 GHz fell to -7.62 at tt. The hold capacitor to vdd
+damps part of that mode, and on a patched copy of this core (``signoff sim
+signoff/lenkor.toml sp`` at the four corners, run once) K to 40 GHz is 0.858
+at ss_hot and 0.853 at ss_cold, while tt (1.116) and ff_cold (1.126) hold, so
+the row still fails at two corners.
 
 11 Runs
 -------
 
 The figures of sections 4, 6, 7 and 8 come from one CI run, ``bash
-.ci/run`` on a clean clone of commit 9db4abe (see the README for its time),
-which runs ``signoff run`` on ``signoff/lenkor.toml``,
-``signoff/lna_core.toml`` and ``signoff/lenkor_diff.toml``. The figures of
-section 12 come from ``signoff run`` on ``signoff/lenkor_diff.toml`` and
-``signoff/lna_diff_core.toml`` on commit 7f8c5c4, with the differential core
-drawn and extracted. The clean-clone CI run of commit 1cc588b (1108 s), which
-runs all four configurations, gave the same values for every row of both
-versions and ended with SIGNOFF PASS in each. The plots were
-drawn by ``make plots`` (``lenkor/plots.py``) from an earlier CI run whose
-single-ended figures are the same. Section 5 comes from ``make crossings``,
-section 7's record from ``make p1db``, the ground-return tables of section 3
-from ``make ground_return``, and section 12's records from ``make sizing``,
-``make common_mode_return`` and ``make p1db_diff``, all run outside CI.
+.ci/run`` on a clean clone of commit 0ef6a1d (1458 s), which runs ``signoff
+run`` on ``signoff/lenkor.toml``, ``signoff/lna_core.toml``,
+``signoff/lenkor_diff.toml`` and ``signoff/lna_diff_core.toml`` and ended
+with SIGNOFF PASS in each. The figures of section 12 come from ``signoff
+run`` on ``signoff/lenkor_diff.toml`` and ``signoff/lna_diff_core.toml`` on
+commit 7f8c5c4, and the CI run of commit 0ef6a1d gave the same values for
+every differential row. The plots were drawn by ``make plots``
+(``lenkor/plots.py``) from that CI run's ``signoff/lenkor.toml`` run.
+Section 5 comes from ``make crossings``, section 7's record from ``make
+p1db``, the ground-return tables of section 3 from ``make ground_return``,
+and section 12's records from ``make sizing``, ``make common_mode_return``
+and ``make p1db_diff``, all run outside CI.
 
 12 Differential version
 -----------------------
@@ -752,6 +786,14 @@ vcas, 29.6 fF to vss and 1.0 fF to vdd and vb), under the 100 fF budget of
 the gate bus, and the noise figure at tt is 2.020 dB against the 2.041 dB of
 the schematic with its estimated wire loads. The inp to vgp coupling lies
 across Cblk's plates and adds to its 3.0 pF.
+
+The single-ended core's hold capacitor from vcas to vdd was tried beside
+this extraction (ideal capacitors of 3 and 5 pF reaching ``xcore.vcas`` in
+a scratch copy of ``bench/amplifier_diff.spice``, ``signoff sim
+signoff/lenkor_diff.toml noise_diff --corner tt``, run once). The noise
+figure read 2.0202 dB with and without it, because the cascode damping's
+noise is common mode here and leaves the differential output, so the
+differential core keeps its drawing.
 
 The picture below is drawn by ``make picture``.
 

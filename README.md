@@ -11,10 +11,12 @@ inductive source degeneration. The input and cascode devices are one stack of
 128 series pairs of nfet_01v8 fingers, 2.5/0.15 um each, and every pair
 shares an uncontacted diffusion island, so the cascode node stays small. Bias
 comes from a 20 uA reference mirrored into a replica of 8 pairs of the stack,
-and the cascode gate sits on a res_high_po divider at three quarters of VDD.
-The IP has four ground pins, so that the currents of the output match and the
-supply bypass never return through the substrate's pin, and it is
-unconditionally stable from 0.1 to 40 GHz on a package of 0.2 nH a ground pin.
+and the cascode gate sits on a res_high_po divider at three quarters of VDD,
+held to VDD in band by 2.7 pF of MIM. The IP has four ground pins, so that
+the currents of the output match and the supply bypass never return through
+the substrate's pin, and the substrate pin is damped to the bypass pin by
+20 ohm. It is unconditionally stable from 0.1 to 40 GHz and matched with
+0.5 nH on every ground pin, and with up to 1 nH on any one of them.
 The core is drawn by one Magic script, and every figure below is simulated
 on its extracted netlist inside that package. A differential version of the
 same merged-stack cascode (section 3) is drawn too, and its figures are
@@ -29,20 +31,22 @@ layout and the planted faults.
                 VDD (package: 1 nH + 0.2 ohm)
                  |              |
                 Ld           20 pF bypass, 7.3 ohm damping -- vss_byp
-                 |
+                 |                                               |
 rfin --pad-- Lg -- Rg_est -- rfi -- Cblk --+-- vg         drn -- Cser --+-- rfout --pad-- 50 ohm
                                           |   (stack of 128 pairs)     |
                                Rfeed 15 kohm     cascode gate vcas    Csh -- vss_out
                                           |                |
  iref <-- 20 uA sink      replica 8 pairs (vb)   divider 3/4 VDD to vss
+                                                 2.7 pF to VDD
                                                  51 ohm + 4.5 pF -- vss_cas
                                     source -- src -- Ls -- board
+                           vss (substrate, bulk) -- 20 ohm -- vss_byp
 ```
 
 The blocks are hand-written SPICE subcircuits in `ip/`, listed in the
 following table. Everything from `lna_core` down is kit devices and is drawn.
 The coils and the gate-resistance estimate sit one level above it, and their
-values are in `ip/lna_coils.spice` (Lg 8.1 nH, Ls 0.55 nH, Ld 2.75 nH, each
+values are in `ip/lna_coils.spice` (Lg 7.6 nH, Ls 0.5 nH, Ld 2.75 nH, each
 with a Q of 12).
 
 | Block        | File                  | Ports                                                |
@@ -61,7 +65,7 @@ board on its own.
 
 | Pin     | Returns                                           | Why it is apart                                   |
 |---------|---------------------------------------------------|---------------------------------------------------|
-| vss     | substrate, the stack's bulk, bias and divider foot | the stack's bulk senses this pin's voltage       |
+| vss     | substrate, the stack's bulk, bias and divider foot, 20 ohm to vss_byp | the stack's bulk senses this pin's voltage |
 | vss_cas | cascode decoupling Cdec, through 51 ohm            | on vss it turns the cascode gate inductive       |
 | vss_out | output match shunt capacitor Csh                   | carries the output current                       |
 | vss_byp | supply bypass and its damping                      | carries the tank's current                       |
@@ -73,78 +77,122 @@ and 0.641 V at tt, so the sink must work with 0.3 V across it.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone of
-commit 9db4abe (734 s on 8 cores), which runs `signoff run` on
-`signoff/lenkor.toml`, `signoff/lna_core.toml` and `signoff/lenkor_diff.toml`.
-The last clean-clone run, of commit 1cc588b, took 1108 s, ran
-`signoff/lna_diff_core.toml` as well, ended with SIGNOFF PASS in all four
-configurations and gave the same single-ended figures. The single-ended figures are the same as those of the earlier
-clean-clone runs of commits 2f21594 and f2599af. Every bench includes
-`bench/package.spice`: VDD through 1 nH and 0.2 ohm, each ground pin through
-0.2 nH and 0.05 ohm, and the ports, pads and source coil on the board.
-Every figure marked extracted is simulated on the extracted netlist of the
-drawn core (capacitance only) with the coils and `Rg_est` around it. The
-cascode-node bench also runs the schematic of the core, for comparison.
-Each figure is given at tt (1.8 V, 27 C) and at the worst of the four corners
-tt, ss_hot, ss_cold and ff_cold. The cascode noise share is the share of the
-amplifier's own output noise at 2.48 GHz, with the source and load
-resistors noiseless, that comes from the 128 cascode fingers.
+commit 0ef6a1d (1458 s on 8 cores), which runs `signoff run` on
+`signoff/lenkor.toml`, `signoff/lna_core.toml`, `signoff/lenkor_diff.toml` and
+`signoff/lna_diff_core.toml` and ended with SIGNOFF PASS in all four. Every
+bench includes `bench/package.spice`: VDD through 1 nH and 0.2 ohm, each
+ground pin through 0.2 nH and 0.05 ohm, and the ports, pads and source coil
+on the board. Every figure marked extracted is simulated on the extracted
+netlist of the drawn core (capacitance only) with the coils and `Rg_est`
+around it. The cascode-node bench also runs the schematic of the core, for
+comparison. Each figure is given at tt (1.8 V, 27 C) and at the worst of the
+four corners tt, ss_hot, ss_cold and ff_cold. The cascode noise share is the
+share of the amplifier's own output noise at 2.48 GHz, with the source and
+load resistors noiseless, that comes from the 128 cascode fingers.
 
 | Figure                            | Bench        | Source    | tt             | Worst corner     | Specification    | Unit |
 |-----------------------------------|--------------|-----------|----------------|------------------|------------------|------|
-| Noise figure, band maximum        | noise        | extracted | 1.96           | 2.64 (ss_hot)    | 3.0 tt, 4.0      | dB   |
-| Cascode noise share, 2.48 GHz     | noise        | extracted | 4.88           | 6.39 (ss_hot)    | 10               | %    |
-| S21, band minimum                 | sp           | extracted | 15.40          | 14.51 (ss_hot)   | 12               | dB   |
-| S11, band maximum                 | sp           | extracted | -11.10         | -10.81 (ss_hot)  | -8 (-10)         | dB   |
-| S12, band maximum                 | sp           | extracted | -30.30         | -30.05 (ss_hot)  |                  | dB   |
-| Rollett K, 0.1 to 10 GHz          | sp           | extracted | 1.62           | 1.39 (ff_cold)   | above 1          |      |
+| Noise figure, band maximum        | noise        | extracted | 1.68           | 2.26 (ss_hot)    | 3.0 tt, 4.0      | dB   |
+| Noise figure at tt, band maximum  | noise        | extracted | 1.68           | tt only          | 1.80 (own)       | dB   |
+| Cascode noise share, 2.48 GHz     | noise        | extracted | 4.33           | 5.54 (ss_hot)    | 10               | %    |
+| S21, band minimum                 | sp           | extracted | 14.49          | 13.72 (ss_hot)   | 12               | dB   |
+| S11, band maximum                 | sp           | extracted | -14.60         | -13.65 (ff_cold) | -8 (-10)         | dB   |
+| S12, band maximum                 | sp           | extracted | -29.87         | -29.48 (ss_hot)  |                  | dB   |
+| Rollett K, 0.1 to 10 GHz          | sp           | extracted | 2.03           | 1.84 (ff_cold)   | above 1          |      |
 | abs(Delta), 0.1 to 10 GHz         | sp           | extracted | 0.995          | 0.995 (ss_hot)   | below 1          |      |
-| Rollett K, 0.1 to 40 GHz          | sp           | extracted | 1.62           | 1.39 (ff_cold)   | above 1 (own)    |      |
+| Rollett K, 0.1 to 40 GHz          | sp           | extracted | 1.70           | 1.63 (ff_cold)   | above 1 (own)    |      |
 | abs(Delta), 0.1 to 40 GHz         | sp           | extracted | 0.995          | 0.995 (ss_hot)   | below 1 (own)    |      |
-| Transducer gain, -40 dBm tone     | tran         | extracted | 15.43          | 14.58 (ss_hot)   | 12               | dB   |
-| Supply power, 20 mismatch samples | power        | extracted | 9.50 to 11.37  | tt only          | 12               | mW   |
-| Input P1dB, 2.44 GHz              | p1db         | extracted | -10.50         | tt only          | -22 (stretch)    | dBm  |
-| Model noise figure, 2.44 GHz      | model        | model     | 1.93           | 2.60 (ss_hot)    | 4.0 (own)        | dB   |
-| Model against transistors, 2.44 GHz | model      | model, extracted | 0.00001 | 0.0009 (ss_cold) | 0.3              | dB   |
+| K to 40 GHz, 0.5 nH on vss alone  | sp           | extracted | 1.65           | 1.57 (ff_cold)   | above 1 (own)    |      |
+| K to 40 GHz, 0.5 nH on vss_byp alone | sp        | extracted | 1.60           | 1.53 (ff_cold)   | above 1 (own)    |      |
+| K to 40 GHz, 0.5 nH on every pin  | sp           | extracted | 1.105          | 1.105 (ff_cold)  | above 1 (own)    |      |
+| S11, 0.5 nH on every pin          | sp           | extracted | -11.93         | -10.70 (ff_cold) | -8 (own)         | dB   |
+| S21, 0.5 nH on every pin          | sp           | extracted | 15.19          | 14.24 (ss_hot)   | 12 (own)         | dB   |
+| Drain-source coupling             | sp           | extracted | 22.17          | same at every corner | 25 (own)     | fF   |
+| Gate bus to AC grounds            | sp           | extracted | 85.05          | same at every corner | 100 (own)    | fF   |
+| Transducer gain, -40 dBm tone     | tran         | extracted | 14.56          | 13.74 (ss_hot)   | 12               | dB   |
+| Supply power, 20 mismatch samples | power        | extracted | 9.90 to 11.41  | tt only          | 12               | mW   |
+| Input P1dB, 2.44 GHz              | p1db         | extracted | -9.44          | tt only          | -22 (stretch)    | dBm  |
+| Model noise figure, 2.44 GHz      | model        | model     | 1.67           | 2.25 (ss_hot)    | 4.0 (own)        | dB   |
+| Model against transistors, 2.44 GHz | model      | model, extracted | 0.0046  | 0.0084 (ss_hot)  | 0.3              | dB   |
 | M1 drain-source voltage           | bias         | extracted | 0.495          | 0.309 (ss_cold)  | 0.25 (own)       | V    |
 | Voltage left at iref              | bias         | extracted | 0.641          | 0.356 (ss_cold)  | 0.3 (own)        | V    |
-| Cascode node per pair             | cascode_node | extracted | 3.50           | 3.88 (ss_hot)    | 2.7 to 4.5 (own) | fF   |
-| Cascode node per pair             | cascode_node | schematic | 3.38           | 3.77 (ss_hot)    |                  | fF   |
+| Cascode node per pair             | cascode_node | extracted | 3.67           | 4.10 (ss_cold)   | 2.7 to 4.5 (own) | fF   |
+| Cascode node per pair             | cascode_node | schematic | 3.57           | 4.01 (ss_cold)   |                  | fF   |
 
 Rows marked own are the project's, from the design review, and the model's
 noise figure is held to the specification's 4.0 dB by a row of its own. The
 model row compares the small-signal model (`lenkor/model.py`, bench `model`)
 with the transistors' `.noise` of the same extracted netlist at 2.44 GHz, as
-an absolute difference. Both configurations end with SIGNOFF PASS:
-`signoff/lenkor.toml` meets every row and catches its three planted circuit
-faults, and `signoff/lna_core.toml` is clean in DRC (the kit's KLayout deck
-and Magic's full rules), matches 315 devices and 10 ports in LVS, meets its
+an absolute difference. `signoff/lenkor.toml` meets every row and catches
+its three planted circuit faults, and `signoff/lna_core.toml` is clean in DRC
+(the kit's KLayout deck and Magic's full rules), matches in LVS, meets its
 noise row on the extraction and catches the planted layout fault.
+`signoff/pending` is empty.
 
-The package's ground return was swept by `make ground_return` (sp and noise
-benches at the four corners, 0 to 1 nH a pin, extracted core,
-`doc/ground_return.rst`). The largest return at which K stays above 1 and
-abs(Delta) below 1 from 0.1 to 40 GHz is given below for each corner. At
-every corner that is 0.2 nH a pin, the package's own value, so the
-single-ended core has no margin to the ground return.
+The rows at 0.5 nH run the `sp` bench with one parameter of
+`bench/package.spice` raised (`return_vss`, `return_byp` or `ground_return`)
+at every corner. The two loops that 0.5 nH opened in the earlier drawing are
+closed by two parts of the core. The stack's bulk loop through `vss` is
+damped by 20 ohm of res_high_po from `vss` to `vss_byp`. The cascode gate is
+held to VDD in band by 2.7 pF of MIM, because VDD is held by the bypass and
+damped above the band, while Cdec's 51 ohm damping keeps the gate resistive
+on the `vss_cas` pin above the band. The hold also takes the damping's
+noise off the input gate and raises the input's real part from about 28 to
+40 ohm, so Ls came down to 0.5 nH and Lg to 7.6 nH (design failures 32 to 34).
 
-| Corner  | Largest return | K at the next return (0.1 nH higher) |
-|---------|----------------|--------------------------------------|
-| tt      | 0.2 nH         | 0.59                                 |
-| ss_hot  | 0.3 nH         | 0.23                                 |
-| ss_cold | 0.2 nH         | 0.72                                 |
-| ff_cold | 0.2 nH         | 0.15                                 |
+The package's ground return was swept by `make ground_return` on the
+extraction of commit 3b02c11 (sp and noise benches at the four corners,
+`doc/ground_return.rst`), with every pin at 0 to 1 nH and with each pin
+alone at 0.5 and 1 nH and the others at 0.2 nH. The following table gives
+the largest return at which K stays above 1 and abs(Delta) below 1 from 0.1
+to 40 GHz, S11 at or below -8 dB and S21 at or above 12 dB in band, at every
+corner.
 
-With the other pins at 0.2 nH, 0.5 nH on one pin gives K of -0.10 (tt) and
--0.31 (ff_cold) on `vss` and 0.58 at ff_cold on `vss_byp`, while `vss_cas`
-(1.11) and `vss_out` (1.45) hold.
+| Pins               | Largest return | Least K to 40 GHz there | Worst S11 there     | At the next return        |
+|--------------------|----------------|-------------------------|---------------------|---------------------------|
+| vss alone          | 1 nH           | 1.56 (ff_cold)          | -10.66 dB (ff_cold) | none run                  |
+| vss_cas alone      | 1 nH           | 1.13 (ss_hot)           | -13.51 dB (ff_cold) | none run                  |
+| vss_out alone      | 1 nH           | 1.63 (ff_cold)          | -13.88 dB (ff_cold) | none run                  |
+| vss_byp alone      | 1 nH           | 1.51 (ff_cold)          | -12.91 dB (ff_cold) | none run                  |
+| every pin together | 0.5 nH         | 1.105 (ff_cold)         | -10.70 dB (ff_cold) | S11 -7.91 dB at 1 nH (ff_cold) |
 
-The crossings of the ranges were run once on the extracted core in the
-package by `make crossings`, and `doc/crossings.rst` records every figure.
-Every row is met there, the stretch row of S11 included. The worst figures
-are a noise figure of 2.54 dB and 0.354 V across M1 (fs at 1.62 V and
-105 C), S21 of 14.20 dB and 0.556 V at iref (ss at 1.62 V and 105 C with low
-passives), S11 of -10.28 dB (ff at 1.62 V and 105 C with low passives), and
-K of 1.51 to 40 GHz (sf at 1.98 V and -40 C).
+With every pin at 1 nH, K stays above 1 at every corner, and only S11 at
+ff_cold misses. The crossings of the ranges were run once on the extracted
+core in the package by `make crossings` on commit 52125a5, and
+`doc/crossings.rst` records every figure. Every binding row is met there,
+the rows at 0.5 nH and the stretch row of S11 included. The worst figures
+are a noise figure of 2.24 dB, S21 of 13.41 dB, S11 of -11.64 dB and, with
+every pin at 0.5 nH, K of 1.08 and S11 of -9.61 dB, all at ss at 1.62 V and
+105 C with low passives. The row of 1.80 dB at tt is printed there but binds
+only at tt.
+
+The noise figure at tt on the extraction came down from 1.955 dB in the
+earlier drawing (commit 1cc588b) to 1.822 dB with the redrawn stack and the
+link, and to 1.682 dB with the hold to VDD and the new coils. The following
+budget splits the output noise of the `noise` run at tt by block
+(`python3 -m lenkor.noise_budget` on the run folder), with the noise figure
+that the amplifier would have at 2.44 GHz without each block.
+
+| Source                          | Share of output noise (%) | Noise figure without it (dB) |
+|---------------------------------|---------------------------|------------------------------|
+| Lg coil loss                    | 42.89                     | 1.035                        |
+| input devices                   | 34.43                     | 1.170                        |
+| gate resistance estimate        | 5.64                      | 1.598                        |
+| bypass damping                  | 5.02                      | 1.607                        |
+| cascode devices                 | 4.12                      | 1.620                        |
+| gate feed                       | 3.70                      | 1.626                        |
+| Ld coil loss                    | 1.75                      | 1.653                        |
+| Ls coil loss                    | 1.56                      | 1.656                        |
+| substrate link                  | 0.49                      | 1.671                        |
+| cascode damping                 | 0.18                      | 1.675                        |
+| bias devices, package, divider  | 0.22                      | 1.676                        |
+
+The noise figure at 2.44 GHz is 1.677 dB in this run. The cascode damping,
+about 0.2 dB in the earlier drawing, now costs 0.002 dB. The bypass damping
+reaches the input through the hold capacitor and costs 0.07 dB. The
+differential core keeps its drawing, because its vcas noise is common mode:
+its `noise_diff` at tt read 2.0202 dB with 0, 3 and 5 pF from vcas to VDD
+beside its extraction.
 
 ## 3 Differential version
 
@@ -207,7 +255,7 @@ of that sweep with 1 dB more gain than 112 pairs.
 The core `lna_diff_core` is drawn (section 4), and every differential bench
 simulates its extraction, capacitance only, inside the package. The figures
 below come from `signoff run signoff/lenkor_diff.toml` on commit 7f8c5c4,
-and the clean-clone CI run of commit 1cc588b (section 2) gave the same
+and the clean-clone CI run of commit 0ef6a1d (section 2) gave the same
 values for every row.
 The balun of the benches is two E sources of plus and minus 0.5, each
 through 50 ohm, so the noise figure is referred to a 100 ohm differential
@@ -268,15 +316,18 @@ the return.
 ## 4 Layout
 
 The core is drawn by `layout/lna_core.tcl` in Magic. The stack and the
-replica are painted directly, with uncontacted islands and poly bars joining
-the gates at both ends, and the resistors, MIM capacitors and PMOS mirror
-come from Magic's device generators for the kit. Each contact strip of the
-stack climbs only at its own end of the row, sources to metal3 lanes on one
-side and drains to metal4 lanes on the other, so the drain and source wiring
-never run side by side. The extraction couples drn to src by 33.9 fF, of
-which 28.7 fF is the side coupling of the contact strips inside the fingers
-(design failure 18 of `doc/design_failures.rst`). The core measures 323.5 by
-158.7 um (51,349 um2 by signoff's area figure), most of it MIM capacitance.
+replica are painted directly, with uncontacted islands, and the resistors,
+MIM capacitors and PMOS mirror come from Magic's device generators for the
+kit. Each contact strip of the stack climbs only at its own end of the row,
+sources to metal3 lanes on one side and drains to metal4 lanes on the other,
+and each strip's metal1 stops 0.80 um short of the end where the other net
+climbs, as in the differential core. The cascode gates' poly bars and the
+metal2 cascode bus are drawn at each row's drain end only, which keeps vg to
+vcas at 31.7 fF (68.2 fF before). The extraction couples drn to src by
+22.2 fF (33.9 fF before). The substrate link lies under the `vss_byp` bar,
+and the hold capacitor sits on top of Cdec's column. The core measures
+323.5 by 162.5 um (52,569 um2 by signoff's area figure), most of it MIM
+capacitance, and LVS matches 322 devices and 10 ports.
 
 ![Drawn core](doc/lna_core_layout.png)
 
