@@ -501,14 +501,15 @@ the row still fails at two corners.
 -------
 
 The figures of sections 4, 6, 7 and 8 come from one CI run, ``bash
-.ci/run`` on a clean clone of commit 0ef6a1d (1458 s), which runs ``signoff
+.ci/run`` on a clean clone of commit cb23722 (1152 s), which runs ``signoff
 run`` on ``signoff/lenkor.toml``, ``signoff/lna_core.toml``,
 ``signoff/lenkor_diff.toml`` and ``signoff/lna_diff_core.toml`` and ended
 with SIGNOFF PASS in each. The figures of section 12 come from ``signoff
 run`` on ``signoff/lenkor_diff.toml`` and ``signoff/lna_diff_core.toml`` on
-commit 7f8c5c4, and the CI run of commit 0ef6a1d gave the same values for
+commit 7f8c5c4, and the CI run of commit cb23722 gave the same values for
 every differential row. The plots were drawn by ``make plots``
-(``lenkor/plots.py``) from that CI run's ``signoff/lenkor.toml`` run.
+(``lenkor/plots.py``) from the ``signoff/lenkor.toml`` run of the
+clean-clone CI run of commit 0ef6a1d, whose values are the same.
 Section 5 comes from ``make crossings``, section 7's record from ``make
 p1db``, the ground-return tables of section 3 from ``make ground_return``,
 and section 12's records from ``make sizing``, ``make common_mode_return``

@@ -77,9 +77,11 @@ and 0.641 V at tt, so the sink must work with 0.3 V across it.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone of
-commit 0ef6a1d (1458 s on 8 cores), which runs `signoff run` on
+commit cb23722 (1152 s on 8 cores), which runs `signoff run` on
 `signoff/lenkor.toml`, `signoff/lna_core.toml`, `signoff/lenkor_diff.toml` and
-`signoff/lna_diff_core.toml` and ended with SIGNOFF PASS in all four. Every
+`signoff/lna_diff_core.toml` and ended with SIGNOFF PASS in all four. The
+clean-clone run of commit 0ef6a1d, which has the same design, gave the same
+values for every row. Every
 bench includes `bench/package.spice`: VDD through 1 nH and 0.2 ohm, each
 ground pin through 0.2 nH and 0.05 ohm, and the ports, pads and source coil
 on the board. Every figure marked extracted is simulated on the extracted
@@ -255,7 +257,7 @@ of that sweep with 1 dB more gain than 112 pairs.
 The core `lna_diff_core` is drawn (section 4), and every differential bench
 simulates its extraction, capacitance only, inside the package. The figures
 below come from `signoff run signoff/lenkor_diff.toml` on commit 7f8c5c4,
-and the clean-clone CI run of commit 0ef6a1d (section 2) gave the same
+and the clean-clone CI run of commit cb23722 (section 2) gave the same
 values for every row.
 The balun of the benches is two E sources of plus and minus 0.5, each
 through 50 ohm, so the noise figure is referred to a 100 ohm differential
@@ -361,7 +363,8 @@ make check    # what CI runs: layout, extraction, tests, signoff run on each con
 
 `make` runs each amplifier's benches in one `signoff sim` call on all the
 machine's cores (`make CORES=3` takes fewer), the two calls side by side,
-and prints their logs when both have ended. `make layout` builds both
+and prints their logs when both have ended. On a fresh clone of commit
+cb23722 it took 4 min 52 s on 8 cores, layout included. `make layout` builds both
 cores' GDS into `build/layout`, and `make extract` runs their LVS matches and
 writes `build/extracted/lna_core.spice` and
 `build/extracted/lna_diff_core.spice`. Outside CI,
