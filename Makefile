@@ -31,26 +31,16 @@ all: deps layout
 	exit $$status
 
 # Records, each written by lenkor/records.py from its calls' run folders
-# under build/RECORD. The calls of a record share $(CORES) cores.
+# under build/RECORD, outside CI. The calls of a record share $(CORES) cores.
+#   p1db, p1db_diff       compression sweeps at typical
+#   crossings             shortest benches once at each crossing of the ranges
+#   sizing                differential half's pair count and current at ss_hot and tt
+#   ground_return         package returns, every pin together and each pin alone
+#   common_mode_return    the same on the differential four-port
+#   touchstone            sp bench at each corner, .s2p files into build/touchstone
+RECORDS := p1db p1db_diff crossings sizing ground_return common_mode_return touchstone
 
-# compression sweeps at typical, doc/p1db.rst and doc/p1db_diff.rst
-p1db p1db_diff: deps layout
-	$(RECORD) $@ -j $(CORES)
-
-# shortest benches once at each crossing of the ranges, outside CI
-crossings: deps layout
-	$(RECORD) $@ -j $(CORES)
-
-# differential half's pair count and current at ss_hot, with tt beside it
-sizing: deps
-	$(RECORD) $@ -j $(CORES)
-
-# package ground returns at every corner, every pin together and each pin alone
-ground_return common_mode_return: deps layout
-	$(RECORD) $@ -j $(CORES)
-
-# sp bench at each corner, Touchstone files into build/touchstone
-touchstone: deps layout
+$(RECORDS): deps layout
 	$(RECORD) $@ -j $(CORES)
 
 # drawn cores, GDS into build/layout

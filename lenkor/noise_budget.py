@@ -12,16 +12,15 @@ from pathlib import Path
 
 import numpy as np
 
-from lenkor.figures import F0, RS, frequency_grid, nearest_point, noise_factor
-from lenkor.netlist import flatten, read_netlist
+from lenkor.figures import F0, RS, device_noise, frequency_grid, nearest_point, noise_factor
+from lenkor.netlist import Transistor, flatten, read_netlist
 from lenkor.spice_output import MeasureError, read_raw
 
-# ngspice names a device's total after the device, and its parts with a
-# suffix (.id, .rg, _thermal, _1overf), so only the totals are summed.
-TRANSISTOR_TOTAL = re.compile(r"onoise\.m\.(.+)\.m(sky130_fd_pr__[a-z0-9_]+)$")
-RESISTOR_TOTAL   = re.compile(r"onoise_(?:r\.)?(r.+|x.+)$")
-RESISTOR_PART    = re.compile(r"_(thermal|1overf)$")
-SUM_TOLERANCE    = 0.01
+# ngspice names a resistor's total after its path, and its parts with a
+# suffix (_thermal, _1overf), so only the totals are summed.
+RESISTOR_TOTAL = re.compile(r"onoise_(?:r\.)?(r.+|x.+)$")
+RESISTOR_PART  = re.compile(r"_(thermal|1overf)$")
+SUM_TOLERANCE  = 0.01
 
 
 # ---------------------------------------------------------------------------
@@ -61,36 +60,36 @@ def resistor_group(path: tuple[str, ...], nets: list[str]) -> str:
     return "cascode divider and other core resistors"
 
 
-def element_groups(netlist) -> dict[tuple[str, ...], str]:
-    """Group of every transistor and resistor of the flattened deck, by path."""
-    groups = {}
+def element_groups(netlist) -> tuple[list[tuple[Transistor, str]], dict[tuple[str, ...], str]]:
+    """Group of every transistor, and of every resistor by its path, in the
+    flattened deck."""
+    transistors, resistors = [], {}
     for event in flatten(netlist, netlist.top, (), {}, 1.0, ()):
         if event[0] == "transistor":
             transistor = event[1]
-            groups[transistor.path] = transistor_group(transistor.gate)
+            transistors.append((transistor, transistor_group(transistor.gate)))
         elif event[0] == "leaf":
             path, element, nets = event[1], event[2], event[3]
-            cell = (element.cell or "").lower() if hasattr(element, "cell") else ""
-            if element.name[0] == "r" or "res_" in cell:
-                groups[path] = resistor_group(path, nets[:2])
-    return groups
+            if element.name[0] == "r" or "res_" in (element.cell or "").lower():
+                resistors[path] = resistor_group(path, nets[:2])
+    return transistors, resistors
 
 
 def owner(name: str, groups: dict[tuple[str, ...], str]) -> str:
-    """Group of the element that a noise total belongs to, by the longest path
+    """Group of the resistor that a noise total belongs to, by the longest path
     of the deck that the name starts with."""
     parts = tuple(name.split("."))
     for length in range(len(parts), 0, -1):
         if parts[:length] in groups:
             return groups[parts[:length]]
-    raise MeasureError(f"noise source '{name}' belongs to no transistor or resistor of the deck")
+    raise MeasureError(f"noise source '{name}' belongs to no resistor of the deck")
 
 
 # ---------------------------------------------------------------------------
 # Budget
 # ---------------------------------------------------------------------------
 
-def noise_budget(plot, groups: dict[tuple[str, ...], str], frequency: float = F0,
+def noise_budget(plot, groups, frequency: float = F0,
                  resistance: float = RS) -> tuple[float, list[tuple[str, float, float]]]:
     """Noise figure at the frequency, and each group's share of the output
     noise with the noise figure that the amplifier would have without it."""
@@ -98,19 +97,21 @@ def noise_budget(plot, groups: dict[tuple[str, ...], str], frequency: float = F0
     total = plot.real("onoise_spectrum")[point] ** 2
     excess = noise_factor(plot.real("inoise_spectrum")[point], resistance) - 1
 
+    transistors, resistors = groups
     powers: dict[str, float] = {}
+    for transistor, group in transistors:
+        values = device_noise(plot, transistor)
+        if values is None:
+            raise MeasureError(f"{plot.source} has no noise vector for {transistor.noise_name}")
+        powers[group] = powers.get(group, 0.0) + float(np.real(values[point])) ** 2
     for name in plot.names:
-        transistor = TRANSISTOR_TOTAL.fullmatch(name)
         resistor = RESISTOR_TOTAL.fullmatch(name)
-        if transistor:
-            source = transistor[1]
-        elif resistor and not RESISTOR_PART.search(name):
-            source = resistor[1]
-            # A kit resistor's parts sit in its own subcircuit (x0.rbody).
-            source = re.sub(r"\.x0\.r(body|head)$", "", source)
-        else:
+        if not resistor or RESISTOR_PART.search(name):
             continue
-        group = owner(source, groups)
+
+        # A kit resistor's parts sit in its own subcircuit (x0.rbody).
+        source = re.sub(r"\.x0\.r(body|head)$", "", resistor[1])
+        group = owner(source, resistors)
         powers[group] = powers.get(group, 0.0) + plot.real(name)[point] ** 2
 
     if not powers:

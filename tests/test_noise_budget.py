@@ -87,6 +87,12 @@ def test_missing_source_fails(tmp_path):
         budget(case(tmp_path, partial))
 
 
+def test_transistor_without_noise_fails(tmp_path):
+    partial = {name: value for name, value in SOURCES.items() if ".xm2." not in name}
+    with pytest.raises(MeasureError, match="no noise vector"):
+        budget(case(tmp_path, partial))
+
+
 def test_source_outside_the_deck_fails(tmp_path):
     stray = dict(SOURCES)
     stray["onoise_rstray"] = 1e-12
@@ -95,7 +101,7 @@ def test_source_outside_the_deck_fails(tmp_path):
 
 
 def test_plot_without_device_noise_fails(tmp_path):
-    with pytest.raises(MeasureError, match="no device"):
+    with pytest.raises(MeasureError, match="no noise vector"):
         budget(case(tmp_path, {}))
 
 

@@ -169,11 +169,14 @@ every pin at 0.5 nH, K of 1.08 and S11 of -9.61 dB, all at ss at 1.62 V and
 only at tt.
 
 The noise figure at tt on the extraction came down from 1.955 dB in the
-earlier drawing (commit 1cc588b) to 1.822 dB with the redrawn stack and the
-link, and to 1.682 dB with the hold to VDD and the new coils. The following
-budget splits the output noise of the `noise` run at tt by block
-(`python3 -m lenkor.noise_budget` on the run folder), with the noise figure
-that the amplifier would have at 2.44 GHz without each block.
+earlier drawing (the clean-clone CI run of commit 1cc588b) to 1.822 dB with
+the redrawn stack and the link (`signoff sim signoff/lenkor.toml noise
+--corner tt` on that extraction, with Ls 0.55 nH and Lg 8.1 nH, run once),
+and to 1.682 dB with the hold to VDD and the new coils (the CI run above).
+The following budget splits the output noise of that CI run's `noise` run at
+tt on the extracted core by block (`python3 -m lenkor.noise_budget` on the
+run folder), with the noise figure that the amplifier would have at
+2.44 GHz without each block.
 
 | Source                          | Share of output noise (%) | Noise figure without it (dB) |
 |---------------------------------|---------------------------|------------------------------|
@@ -190,7 +193,8 @@ that the amplifier would have at 2.44 GHz without each block.
 | bias devices, package, divider  | 0.22                      | 1.676                        |
 
 The noise figure at 2.44 GHz is 1.677 dB in this run. The cascode damping,
-about 0.2 dB in the earlier drawing, now costs 0.002 dB. The bypass damping
+about 0.2 dB in the earlier drawing (design review, DR41, with the damping
+made noiseless), now costs 0.002 dB. The bypass damping
 reaches the input through the hold capacitor and costs 0.07 dB. The
 differential core keeps its drawing, because its vcas noise is common mode:
 its `noise_diff` at tt read 2.0202 dB with 0, 3 and 5 pF from vcas to VDD
