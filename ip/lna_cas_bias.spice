@@ -5,13 +5,18 @@
 * 18 kohm in all draws 100 uA at 1.8 V and gives 3.4 kohm at vcas, a time
 * constant of about 15 ns with Cdec.
 
-.subckt lna_cas_bias vdd vcas vss vss_cas
+.subckt lna_cas_bias vdd vcas vss vss_cas en
 
 * divider units, 4.5 kohm each
 XRtop  vdd   vcas  vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 XRmid1 vcas  nlow1 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
 XRmid2 nlow1 nlow2 vss sky130_fd_pr__res_high_po w=1.41 l=18.6
-XRbot  nlow2 vss   vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+XRbot  nlow2 nfoot vss sky130_fd_pr__res_high_po w=1.41 l=18.6
+
+* foot switch, opens the divider when en is low and vcas rises to vdd
+* 8 fingers of 5 um give about 30 ohm at ss_hot, under 1% of a unit.
+XMfoot nfoot en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * decoupling, 4.5 pF holds the cascode gate at ground in band
 * It returns on a ground pin of its own, because on the substrate's pin the

@@ -4,14 +4,17 @@
 * The core carries no wire loads, because an ideal capacitor fails LVS and
 * the extraction of the drawn core gives the wiring.
 
-.subckt lna_core vdd vss vss_cas vss_out vss_byp iref rfi src drn rfo
+.subckt lna_core vdd vss vss_cas vss_out vss_byp iref rfi src drn rfo en
 
 * merged stack, 128 pairs
 xstack vg src vcas drn vss lna_stack
 
 * bias
-xbias vdd iref vcas vg vss lna_bias
-xcas  vdd vcas vss vss_cas lna_cas_bias
+xbias vdd iref vcas vg vss en enb lna_bias
+xcas  vdd vcas vss vss_cas en lna_cas_bias
+
+* enable, high is on
+xen   vdd en enb vss lna_enable
 
 * Magic's MIM generator draws units of 30 x 30 um at most, so the larger
 * capacitors are written as parallel units.

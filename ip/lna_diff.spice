@@ -9,9 +9,10 @@
 .include lna_pair.spice
 .include lna_diff_bias.spice
 .include lna_cas_bias.spice
+.include lna_enable.spice
 
-.subckt lna_diff vdd vss vss_cas vss_out vss_byp vss_src iref rfinp rfinn rfoutp rfoutn
-xcore vdd vss vss_cas vss_out vss_byp iref inp inn srcp srcn drnp drnn rfoutp rfoutn ctap
+.subckt lna_diff vdd vss vss_cas vss_out vss_byp vss_src iref rfinp rfinn rfoutp rfoutn en
+xcore vdd vss vss_cas vss_out vss_byp iref inp inn srcp srcn drnp drnn rfoutp rfoutn ctap en
 + lna_diff_core
 
 * half p

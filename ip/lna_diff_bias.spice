@@ -5,7 +5,7 @@
 * its input fingers sit at the drain voltage of the stacks' input fingers.
 * Each half takes its own gate feed from vb in the core.
 
-.subckt lna_diff_bias vdd iref vcas vb vss
+.subckt lna_diff_bias vdd iref vcas vb vss en enb
 
 * mirror reference, 4 fingers of 5/1 as in the single-ended bias, so iref
 * keeps its compliance
@@ -30,5 +30,11 @@ xrep8 vb vss vcas vb vss lna_pair
 * replica gate decoupling, 2 pF keeps mirror noise off both feeds
 XCvb1 vb vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XCvb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+
+* power-down switches, on when en is low, as in the single-ended bias
+XMpu iref en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpd vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends lna_diff_bias

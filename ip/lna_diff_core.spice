@@ -6,15 +6,18 @@
 * carries both halves' currents in the common mode.
 
 .subckt lna_diff_core vdd vss vss_cas vss_out vss_byp iref inp inn srcp srcn
-+ drnp drnn outp outn ctap
++ drnp drnn outp outn ctap en
 
 * stacks, 96 pairs a half
 xhalfp vgp srcp vcas drnp vss lna_half_stack
 xhalfn vgn srcn vcas drnn vss lna_half_stack
 
 * bias
-xbias vdd iref vcas vb vss lna_diff_bias
-xcas  vdd vcas vss vss_cas lna_cas_bias
+xbias vdd iref vcas vb vss en enb lna_diff_bias
+xcas  vdd vcas vss vss_cas en lna_cas_bias
+
+* enable, high is on
+xen   vdd en enb vss lna_enable
 
 * gate feeds, 15 kohm from vb
 XRfeedp vb vgp vss sky130_fd_pr__res_high_po w=0.69 l=31

@@ -119,7 +119,7 @@ def half_deck(title: str, header: Path, netlist: Path, point: Point, ls_nh: floa
               "Rg     ng rfi {rg_finger/pairs}", ""]
 
     # cascode gate
-    lines += ["xcas   vdd vcas 0 0 lna_cas_bias",
+    lines += ["xcas   vdd vcas 0 0 vdd lna_cas_bias",
               f"Ccas   vcas 0 {IDEAL_FARAD:g}", ""]
 
     # wire loads
