@@ -14,8 +14,9 @@
 .include ../ip/lna_pair.spice
 .include ../ip/lna_bias.spice
 .include ../ip/lna_cas_bias.spice
+.include ../ip/lna_enable.spice
 
-xcore vdd vss vss_cas vss_out vss_byp iref rfi src drn rfout lna_core
+xcore vdd vss vss_cas vss_out vss_byp iref rfi src drn rfout en lna_core
 xlg   rfin ng coil l={lg_coil}
 Rg    ng rfi {rg_est}
 xls   src 0 coil l={ls_coil}

@@ -13,8 +13,9 @@
 .include ../ip/lna_pair.spice
 .include ../ip/lna_diff_bias.spice
 .include ../ip/lna_cas_bias.spice
+.include ../ip/lna_enable.spice
 
-xcore vdd vss vss_cas vss_out vss_byp iref inp inn srcp srcn drnp drnn rfoutp rfoutn ctap
+xcore vdd vss vss_cas vss_out vss_byp iref inp inn srcp srcn drnp drnn rfoutp rfoutn ctap en
 + lna_diff_core
 
 * half p

@@ -14,6 +14,9 @@ Vdd   vsup 0 {vdd}
 Iref iref vss 20u
 Rref iref vss 10meg
 
+* enable, held high by the chip's logic
+Ren  vdd en 1k
+
 * ports and pads
 Vs    emf   0 dc 0 ac 1
 Rs    emf   rfin 50 noisy=0

@@ -16,12 +16,15 @@ Vdd   vsup 0 {vdd}
 Iref iref vss 20u
 Rref iref vss 10meg
 
+* enable, held high by the chip's logic
+Ren  vdd en 1k
+
 * balun, ports and pads
 Vs     emf    0 dc 0 ac 1
-Ep     ep     0 emf 0 0.5
-En     en     0 emf 0 -0.5
-Rsp    ep     rfinp  50 noisy=0
-Rsn    en     rfinn  50 noisy=0
+Ep     emfp   0 emf 0 0.5
+En     emfn   0 emf 0 -0.5
+Rsp    emfp   rfinp  50 noisy=0
+Rsn    emfn   rfinn  50 noisy=0
 Rlp    rfoutp 0      50 noisy=0
 Rln    rfoutn 0      50 noisy=0
 Cpinp  rfinp  0 100f

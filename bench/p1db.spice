@@ -12,6 +12,9 @@ Vdd   vsup 0 pwl(0 0 10n {vdd})
 Iref iref vss pwl(0 0 10n 0 20n 20u)
 Rref iref vss 10meg
 
+* enable, held high by the chip's logic
+Ren  vdd en 1k
+
 * tone levels, dBm available, 100 cycles each from 600 ns
 .param f0=2.44g step={100/f0} edge=1p
 .param p0=-40 p1=-28 p2=-24 p3=-21 p4=-18 p5=-15 p6=-12 p7=-10 p8=-8 p9=-6 p10=-4

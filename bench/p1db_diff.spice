@@ -12,6 +12,9 @@ Vdd   vsup 0 pwl(0 0 10n {vdd})
 Iref iref vss pwl(0 0 10n 0 20n 20u)
 Rref iref vss 10meg
 
+* enable, held high by the chip's logic
+Ren  vdd en 1k
+
 * tone levels, dBm available from 100 ohm, 100 cycles each from 600 ns
 .param f0=2.44g step={100/f0} edge=1p
 .param p0=-40 p1=-28 p2=-24 p3=-21 p4=-18 p5=-15 p6=-12 p7=-10 p8=-8 p9=-6 p10=-4
@@ -30,10 +33,10 @@ Vlevel level 0 pwl(0 0 600n 0 {600n+edge} {pdbm(p0)}
 + {t7} {pdbm(p6)} {t7+edge} {pdbm(p7)} {t8} {pdbm(p7)} {t8+edge} {pdbm(p8)}
 + {t9} {pdbm(p8)} {t9+edge} {pdbm(p9)} {t10} {pdbm(p9)} {t10+edge} {pdbm(p10)})
 Bemf   emf    0 v = v(level) * sin(2*pi*f0*(time - 600n))
-Ep     ep     0 emf 0 0.5
-En     en     0 emf 0 -0.5
-Rsp    ep     rfinp  50
-Rsn    en     rfinn  50
+Ep     emfp   0 emf 0 0.5
+En     emfn   0 emf 0 -0.5
+Rsp    emfp   rfinp  50
+Rsn    emfn   rfinn  50
 Rlp    rfoutp 0      50
 Rln    rfoutn 0      50
 Cpinp  rfinp  0 100f

@@ -12,6 +12,9 @@ Vdd   vsup 0 pwl(0 0 10n {vdd})
 Iref iref vss pwl(0 0 10n 0 20n 20u)
 Rref iref vss 10meg
 
+* enable, held high by the chip's logic
+Ren  vdd en 1k
+
 * quiet ports
 Rs    rfin  0 50
 Rl    rfout 0 50

@@ -14,6 +14,9 @@ Vdd   vsup 0 {vdd}
 Iref iref vss 20u
 Rref iref vss 10meg
 
+* enable, held high by the chip's logic
+Ren  vdd en 1k
+
 * ports and pads
 V1     rfinp  0 dc 0 ac 1 portnum 1 z0 50
 V2     rfinn  0 dc 0 ac 0 portnum 2 z0 50

@@ -14,6 +14,9 @@ Vdd   vsup 0 pwl(0 0 10n {vdd})
 Iref iref vss pwl(0 0 10n 0 20n 20u)
 Rref iref vss 10meg
 
+* enable, held high by the chip's logic
+Ren  vdd en 1k
+
 * -40 dBm available, 6.325 mV peak EMF, from 600 ns
 Vs    emf   0 sin(0 6.325m 2.44g 600n)
 Rs    emf   rfin 50

@@ -12,12 +12,15 @@ Vdd   vsup 0 pwl(0 0 10n {vdd})
 Iref iref vss pwl(0 0 10n 0 20n 20u)
 Rref iref vss 10meg
 
+* enable, held high by the chip's logic
+Ren  vdd en 1k
+
 * -40 dBm available from 100 ohm, 8.944 mV peak differential EMF, from 600 ns
 Vs     emf    0 sin(0 8.944m 2.44g 600n)
-Ep     ep     0 emf 0 0.5
-En     en     0 emf 0 -0.5
-Rsp    ep     rfinp  50
-Rsn    en     rfinn  50
+Ep     emfp   0 emf 0 0.5
+En     emfn   0 emf 0 -0.5
+Rsp    emfp   rfinp  50
+Rsn    emfn   rfinn  50
 Rlp    rfoutp 0      50
 Rln    rfoutn 0      50
 Cpinp  rfinp  0 100f

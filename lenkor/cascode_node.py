@@ -34,6 +34,7 @@ def deck_text(title: str, includes: list[Path], probe: str) -> str:
         "Vdd   vsup 0 {vdd}",
         "Iref  iref vss 20u",
         "Rref  iref vss 10meg",
+        "Ren   vdd en 1k",
         "Rs    rfin  0 50",
         "Rl    rfout 0 50",
         "Cpin  rfin  0 100f",
