@@ -430,7 +430,10 @@ namespace eval passives {
         rect metal3 [expr {$edge - 0.5}] [expr {min($wy0, $mid)}] \
             [expr {$edge + 0.5}] [expr {max($wy1, $mid)}]
 
-        return [dict create vdd $vdd iref $iref vb $vb vg $vg vss $vss]
+        # power-down switches under the mirror
+        set switches [enable 14.0 $y [expr {$by0 - 0.1}] [list $gy0 [expr {$gy1 + 0.2}]]]
+
+        return [dict create vdd $vdd iref $iref vb $vb vg $vg vss $vss switches $switches]
     }
 
     # -----------------------------------------------------------------------
@@ -544,8 +547,6 @@ proc core::route {} {
     paint_rect metal5 107.4 -9.0 109.2 14.0
     climb 26.0 29.0 40.92 3 5
     paint_rect metal5 26.5 -9.0 29.5 42.6
-    climb 183.0 186.5 1.945 3 5
-    paint_rect metal5 183.5 -9.0 186.5 3.5
 
     # vss_out, Csh's bottom plate up to the top edge beside rfo
     paint_rect metal4 170.9 80.0 175.5 84.0
@@ -554,6 +555,32 @@ proc core::route {} {
 
     # vss_cas, Cdec's bottom plates down to the bottom edge
     paint_rect metal3 200.5 -20.0 203.5 1.6
+}
+
+# ---------------------------------------------------------------------------
+# Power-down switches
+# ---------------------------------------------------------------------------
+# en runs on metal2 from the left edge under the switches, and under src
+# on metal1 to the divider's foot switch. Both vss pads drop to the vss bar.
+
+proc core::switches {switches divider} {
+    lassign [lrange [dict get $switches en] 1 4] lx0 ly0 lx1 ly1
+    lassign [lrange [dict get $divider en] 1 4] fx0 fy0 fx1 fy1
+    set run_y0 [expr {$ly0 - 1.65}]
+    set run_y1 [expr {$ly0 - 1.35}]
+    paint_via 1 [expr {$lx0 + 0.1}] [expr {$ly0 + 0.02}] [expr {$lx1 - 0.1}] [expr {$ly1 - 0.02}]
+    paint_rect metal2 $lx0 $run_y0 $lx1 $ly1
+    paint_rect metal2 0.0 $run_y0 112.5 $run_y1
+    paint_rect metal2 112.0 $run_y0 112.5 $fy1
+    paint_via 1 112.1 [expr {$fy0 + 0.02}] 112.4 [expr {$fy1 - 0.02}]
+    paint_rect metal1 112.0 $fy0 $fx1 $fy1
+
+    foreach pad [list [dict get $switches vss] [dict get $divider vss]] {
+        lassign [lrange $pad 1 4] px0 py0 px1 py1
+        set centre [expr {($px0 + $px1) / 2.0}]
+        paint_rect metal3 $px0 -9.0 $px1 $py1
+        climb [expr {$centre - 0.7}] [expr {$centre + 0.7}] -8.8 3 5
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -616,6 +643,7 @@ proc core::ports {} {
         src     metal3 122.0    -20.0  136.0    -18.0
         drn     metal4 121.9     40.0  136.1     45.0
         rfo     metal4 145.4     81.2  149.3     85.2
+        en      metal2   0.0     -6.9    1.0     -6.6
     } {
         box values $x0 $y0 $x1 $y1
         label $name c $layer
@@ -638,13 +666,14 @@ load lna_core
 
 units microns
 stack::draw {*}$core::stack_at
-passives::bias    {*}$core::bias_at
+set bias [passives::bias {*}$core::bias_at]
 passives::match   {*}$core::match_at
 set divider [passives::divider {*}$core::divider_at]
 set bypass  [passives::bypass {*}$core::bypass_at]
 core::link [dict get $bypass vss_byp]
 core::hold [dict get $divider vcas] [dict get $bypass vdd]
 core::route
+core::switches [dict get $bias switches] $divider
 core::ports
 
 select top cell

@@ -598,7 +598,11 @@ proc shared::bias {core feed_bottom} {
     # bottom plates joined over their whole height, as in the bypass
     paint_rect metal3 [expr {$centre - 1.1}] [dict get $cvb y0] [expr {$centre + 1.1}] [dict get $cvb y1]
 
-    return [dict create iref $iref vdd_bottom [expr {$bar_bottom - 6.0}] \
+    # power-down switches under the mirror's left half, clear of the legs
+    set switches [passives::enable [expr {$x0 + 7.6}] $bar_bottom [expr {$by0 - 0.1}] \
+        [list $gy0 [expr {$gy1 + 0.2}]]]
+
+    return [dict create iref $iref vdd_bottom [expr {$bar_bottom - 6.0}] switches $switches \
         vss [list metal3 [expr {$centre - 1.1}] [expr {[dict get $cvb y0] + 1.0}] \
                          [expr {$centre + 1.1}] [expr {[dict get $cvb y0] + 3.0}]]]
 }
@@ -697,7 +701,44 @@ proc shared::draw {core} {
     paint_rect metal4 [expr {[lindex $pad 1] + 4.0}] [lindex $pad 2] [expr {[lindex $pad 1] + 7.0}] $vy1
 
     return [dict create vss_cas [dict get $div vss_cas] vss_byp [dict get $byp vss_byp] \
-        ctap $ctap]
+        ctap $ctap en [dict get $div en]]
+}
+
+# ---------------------------------------------------------------------------
+# Power-down switches
+# ---------------------------------------------------------------------------
+# en leaves the switches on metal2 and runs left under the vdd bar, which
+# keeps it off half p's input block, then down beside the divider to its
+# foot switch. The switches' vss pad joins the centre line on metal3 below
+# the legs' vias.
+
+namespace eval shared {
+    variable en_x -66.3
+}
+
+proc shared::switches {core bias drawn} {
+    variable en_x
+    set switches [dict get $bias switches]
+    set low [dict get $bias vdd_bottom]
+    set run_y0 [expr {$low - 3.0}]
+    set run_y1 [expr {$low - 2.7}]
+
+    lassign [lrange [dict get $switches en] 1 4] lx0 ly0 lx1 ly1
+    paint_via 1 [expr {$lx0 + 0.1}] [expr {$ly0 + 0.02}] [expr {$lx1 - 0.1}] [expr {$ly1 - 0.02}]
+    paint_rect metal2 $lx0 $run_y0 $lx1 $ly1
+    paint_rect metal2 [expr {$en_x - 0.3}] $run_y0 $lx1 $run_y1
+    lassign [lrange [dict get $drawn en] 1 4] fx0 fy0 fx1 fy1
+    paint_rect metal2 [expr {$en_x - 0.3}] $fy0 $en_x $run_y1
+    set via [expr {$fx0 - 1.0}]
+    paint_rect metal2 [expr {$en_x - 0.3}] $fy0 [expr {$via + 0.4}] $fy1
+    paint_via 1 [expr {$via + 0.1}] [expr {$fy0 + 0.02}] [expr {$via + 0.4}] [expr {$fy1 - 0.02}]
+    paint_rect metal1 $via $fy0 $fx1 $fy1
+
+    lassign [lrange [dict get $switches vss] 1 4] vx0 vy0 vx1 vy1
+    paint_rect metal3 $vx0 [expr {$low - 1.1}] $vx1 $vy1
+    paint_rect metal3 $vx0 [expr {$low - 1.1}] [expr {[dict get $core centre] + 0.6}] [expr {$low - 0.5}]
+
+    return [list metal2 $lx0 $run_y0 $lx1 $run_y1]
 }
 
 # ---------------------------------------------------------------------------
@@ -736,6 +777,7 @@ proc ports {core halves bias shared} {
         lappend labels $name {*}[mirror::box [dict get $halves $side output]]
     }
     lappend labels ctap {*}[dict get $shared ctap]
+    lappend labels en {*}[dict get $shared en_port]
     set mirror::side p
 
     set order 1
@@ -769,6 +811,7 @@ dict set core vss_out_y [dict get $halves p vss_out]
 set bias [shared::bias $core [dict get $halves p feed_bottom]]
 dict set core vss_bridge [dict get $bias vss]
 set drawn [shared::draw $core]
+dict set drawn en_port [shared::switches $core $bias $drawn]
 ports $core $halves $bias $drawn
 
 select top cell

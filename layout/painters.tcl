@@ -371,6 +371,20 @@ namespace eval passives {
     variable mos_shift      0.18
     variable mos_ring       0.92
     variable mos_side       0.835
+
+    # switches of one finger, l = 0.15, gate contacted below the strips and
+    # the guard ring's metal on top
+    variable switch_ring    {pfet 0.92  nfet 0.895}  ;# ring past w/2
+    variable switch_shift   {pfet 0.18  nfet 0.155}  ;# strips above the centre
+    variable switch_gate    {pfet 0.205 nfet 0.16}   ;# gate pad below the strips
+
+    # foot switch, nf = 8 of 5 um at l = 0.15: the generator contacts the
+    # gates at both ends in turn, from finger 0 at the bottom
+    variable foot_size      {5.51 7.1}
+    variable foot_pitch     0.48
+    variable foot_finger    5.0
+    variable foot_fingers   8
+    variable foot_ring      2.375  ;# ring metal of the right side, from the centre
     
     # -----------------------------------------------------------------------
     # Drawing helpers
@@ -511,6 +525,53 @@ namespace eval passives {
             ring [list [expr {$ring + 0.15}] [expr {$ring + 0.38}]]]
     }
 
+
+    # A transistor of one finger at l = 0.15, placed with its top edge at
+    # top. Returns the strips, the gate pad and the ring's metal on top.
+    proc switch_fet {name type width x top} {
+        variable mos_pitch
+        variable mos_side
+        variable switch_ring
+        variable switch_shift
+        variable switch_gate
+        set length 0.15
+        set half   [expr {$width / 2.0 + [dict get $switch_ring $type]}]
+        set outerw [expr {$length + $mos_pitch + 2 * $mos_side}]
+        lassign [place $name sky130_fd_pr__${type}_01v8 $outerw [expr {2 * $half}] \
+            $x [expr {$top - 2 * $half}] \
+            w $width l $length nf 1 topc 0 botc 1 viagt 100] cx cy
+
+        set offset [expr {($length + $mos_pitch) / 2.0}]
+        set sy0 [expr {$cy + [dict get $switch_shift $type] - $width / 2.0}]
+        set sy1 [expr {$sy0 + $width}]
+        set gy1 [expr {$sy0 - [dict get $switch_gate $type]}]
+        set strips {}
+        foreach side {-1 1} {
+            set sx [expr {$cx + $side * $offset}]
+            lappend strips [list metal1 [expr {$sx - 0.115}] $sy0 [expr {$sx + 0.115}] $sy1]
+        }
+        return [dict create x0 [expr {$cx - $outerw / 2.0}] x1 [expr {$cx + $outerw / 2.0}] \
+            y0 [expr {$cy - $half}] cx $cx left [lindex $strips 0] right [lindex $strips 1] \
+            gate [list metal1 [expr {$cx - 0.145}] [expr {$gy1 - 0.23}] [expr {$cx + 0.145}] $gy1] \
+            ring [list metal1 [expr {$cx - 0.765}] [expr {$cy + $half - 0.38}] \
+                              [expr {$cx + 0.765}] [expr {$cy + $half - 0.15}]]]
+    }
+
+    # A via1 on a strip's outer edge, 0.26 um wide, with metal on both sides
+    proc strip_via {strip side y0 y1} {
+        lassign [lrange $strip 1 4] sx0 - sx1 -
+        if {$side eq "left"} {
+            set vx0 [expr {$sx1 - 0.26}]
+        } else {
+            set vx0 $sx0
+        }
+        set vx1 [expr {$vx0 + 0.26}]
+        rect metal1 $vx0 [expr {$y0 - 0.06}] $vx1 [expr {$y1 + 0.06}]
+        rect metal2 [expr {$vx0 - 0.05}] [expr {$y0 - 0.08}] [expr {$vx1 + 0.05}] [expr {$y1 + 0.08}]
+        rect via1 $vx0 $y0 $vx1 $y1
+        return [list metal2 [expr {$vx0 - 0.05}] [expr {$y0 - 0.08}] [expr {$vx1 + 0.05}] [expr {$y1 + 0.08}]]
+    }
+
     # Joined pads of one side of a res_row
     proc joined_pads {row side} {
         set first [lindex [dict get $row $side] 0]
@@ -532,6 +593,87 @@ namespace eval passives {
                 rect via2 $leg [expr {$edge + 0.4}] [expr {$leg + 2.0}] [expr {$edge + 3.4}]
             }
         }
+    }
+
+    # -----------------------------------------------------------------------
+    # Group 5  Enable inverter and the bias switches
+    # -----------------------------------------------------------------------
+
+    # The iref pull-up, the inverter and the vb pull-down in a row under the
+    # mirror, 1 um below its vdd bar, which keeps their wells 1.3 um from the
+    # mirror's. The pull-up's drain climbs to the mirror's gate bar (iref
+    # y0 y1) on metal3 over the vb bus, and the pull-down's drain meets the
+    # bus (its bottom at vb) on metal2. Returns the en line's left end and
+    # the vss pad on metal3.
+    proc enable {x vdd_bar vb iref} {
+        set top [expr {$vdd_bar - 1.0}]
+        set pu   [switch_fet bias_mpu pfet 2.0 $x $top]
+        set invp [switch_fet en_minvp pfet 2.0 [expr {$x + 3.61}] $top]
+        set invn [switch_fet en_minvn nfet 1.0 [expr {$x + 6.72}] $top]
+        set pd   [switch_fet bias_mpd nfet 1.0 [expr {$x + 9.83}] $top]
+
+        # sources to the rings
+        foreach {device side} [list $pu right $invp left $invn right $pd right] {
+            set strip [dict get $device $side]
+            rect metal1 [lindex $strip 1] [lindex $strip 4] [lindex $strip 3] \
+                [lindex [dict get $device ring] 2]
+        }
+
+        # vdd rail up to the mirror's bar, vss rail down on metal2 to a pad
+        lassign [lrange [dict get $pu ring] 1 4] rx0 ry0
+        rect metal1 $rx0 $ry0 [lindex [dict get $invp ring] 3] [expr {$vdd_bar + 0.05}]
+        lassign [lrange [dict get $invn ring] 1 4] nx0 ny0 - ny1
+        set edge [expr {[dict get $pd x1] + 0.26}]
+        rect metal1 $nx0 $ny0 [expr {$edge + 0.6}] $ny1
+        paint_via 1 [expr {$edge + 0.1}] [expr {$top - 0.75}] [expr {$edge + 0.5}] [expr {$top - 0.25}]
+        rect metal2 $edge [expr {$top - 5.1}] [expr {$edge + 0.6}] [expr {$top - 0.25}]
+        paint_via 2 [expr {$edge + 0.1}] [expr {$top - 5.0}] [expr {$edge + 0.5}] [expr {$top - 4.5}]
+        set vss [list metal3 $edge [expr {$top - 5.1}] [expr {$edge + 0.6}] [expr {$top - 4.4}]]
+
+        # en line under the row, legs up to the gates of the pull-up and
+        # the inverter
+        set line_y0 [expr {$top - 4.25}]
+        set line_y1 [expr {$top - 3.95}]
+        foreach device [list $pu $invp $invn] {
+            lassign [lrange [dict get $device gate] 1 4] gx0 - gx1 gy1
+            rect metal1 $gx0 $line_y0 $gx1 $gy1
+        }
+        rect metal1 [expr {$x - 1.0}] $line_y0 [lindex [dict get $invn gate] 3] $line_y1
+
+        # enb, inverter drains to the pull-down's gate on metal2
+        set bridge_y0 [expr {$top - 1.52}]
+        set bridge_y1 [expr {$top - 1.22}]
+        lassign [lrange [strip_via [dict get $invp right] right $bridge_y0 $bridge_y1] 1 4] px0 py0
+        lassign [lrange [strip_via [dict get $invn left] left $bridge_y0 $bridge_y1] 1 4] - - qx1 qy1
+        rect metal2 $px0 $py0 $qx1 $qy1
+        lassign [lrange [dict get $pd gate] 1 4] gx0 gy0 gx1 gy1
+        set cx [dict get $pd cx]
+        paint_via 1 [expr {$cx - 0.13}] [expr {$gy0 - 0.37}] [expr {$cx + 0.13}] [expr {$gy0 - 0.11}]
+        rect metal1 $gx0 [expr {$gy0 - 0.47}] $gx1 $gy1
+        set qx0 [expr {$qx1 - 0.36}]
+        rect metal2 $qx0 [expr {$gy0 - 0.47}] $qx1 $qy1
+        rect metal2 $qx0 [expr {$gy0 - 0.47}] [expr {$cx + 0.23}] [expr {$gy0 - 0.01}]
+
+        # pull-down's drain up to the vb bus
+        lassign [lrange [dict get $pd left] 1 4] - - - sy1
+        lassign [lrange [strip_via [dict get $pd left] left [expr {$sy1 - 0.33}] [expr {$sy1 - 0.03}]] 1 4] \
+            dx0 dy0 dx1
+        rect metal2 $dx0 $dy0 $dx1 [expr {$vb + 0.05}]
+
+        # pull-up's drain on metal3 to the gate bar
+        lassign $iref b0 b1
+        set low [strip_via [dict get $pu left] left [expr {$top - 1.52}] [expr {$top - 1.22}]]
+        lassign [lrange $low 1 4] ux0 uy0 ux1
+        set rx0 [expr {$ux1 - 0.5}]
+        rect metal2 $rx0 $uy0 $ux1 [expr {$top - 0.5}]
+        paint_via 2 [expr {$rx0 + 0.1}] [expr {$top - 0.9}] [expr {$ux1 - 0.1}] [expr {$top - 0.6}]
+        rect via1 [expr {$rx0 + 0.1}] [expr {$b0 + 0.085}] [expr {$ux1 - 0.1}] [expr {$b0 + 0.345}]
+        rect metal2 $rx0 [expr {$b0 + 0.025}] $ux1 [expr {$b1 + 0.7}]
+        paint_via 2 [expr {$rx0 + 0.1}] [expr {$b1 + 0.3}] [expr {$ux1 - 0.1}] [expr {$b1 + 0.6}]
+        rect metal3 $rx0 [expr {$top - 1.0}] $ux1 [expr {$b1 + 0.7}]
+
+        return [dict create en [list metal1 [expr {$x - 1.0}] $line_y0 [expr {$x - 0.5}] $line_y1] \
+            vss $vss]
     }
 
     # -----------------------------------------------------------------------
@@ -636,12 +778,71 @@ namespace eval passives {
         return [dict create row $row vss $vss vss_byp $bar]
     }
 
+    # The divider's foot switch with its lower-left at x y. Gate bars at
+    # both ends join on a strap at the left, where en comes in on metal1.
+    # Sources and the ring leave on metal2 below the middle to a vss pad on
+    # metal3 at the right, drains on metal2 above it. Returns the drain
+    # stripe, the vss pad and the en stub.
+    proc foot_switch {name x y} {
+        variable foot_size
+        variable foot_pitch
+        variable foot_finger
+        variable foot_fingers
+        variable foot_ring
+        lassign $foot_size fw fh
+        lassign [place $name sky130_fd_pr__nfet_01v8 $fw $fh $x $y \
+            w $foot_finger l 0.15 nf $foot_fingers topc 1 botc 1 viagr 100] cx cy
+        set pitch $foot_pitch
+        set half  [expr {$foot_finger / 2.0}]
+        set pad0  [expr {$half + 0.16}]
+        set pad1  [expr {$half + 0.39}]
+
+        # gate bars and the strap
+        set strap [expr {$cx - $fw / 2.0 - 0.645}]
+        set left  [expr {$strap - 0.4}]
+        set last  [expr {($foot_fingers / 2.0 - 0.5) * $pitch}]
+        rect metal1 $left [expr {$cy - $pad1}] [expr {$cx + $last - $pitch + 0.145}] [expr {$cy - $pad0}]
+        rect metal1 $left [expr {$cy + $pad0}] [expr {$cx + $last + 0.145}] [expr {$cy + $pad1}]
+        set stub_y0 [expr {$cy - 3.695}]
+        rect metal1 $left $stub_y0 $strap [expr {$cy + $pad1}]
+
+        # strips to the stripes, sources below the middle, drains above
+        for {set k 0} {$k <= $foot_fingers} {incr k} {
+            set sx [expr {$cx + ($k - $foot_fingers / 2.0) * $pitch}]
+            if {$k % 2 == 0} {
+                set vy0 [expr {$cy - $half + 0.2}]
+                set vy1 [expr {$cy - 0.5}]
+            } else {
+                set vy0 [expr {$cy + 0.5}]
+                set vy1 [expr {$cy + $half - 0.2}]
+            }
+            rect metal1 [expr {$sx - 0.13}] [expr {$vy0 - 0.06}] [expr {$sx + 0.13}] [expr {$vy1 + 0.06}]
+            rect via1 [expr {$sx - 0.13}] $vy0 [expr {$sx + 0.13}] $vy1
+        }
+        set span [expr {$foot_fingers / 2.0 * $pitch}]
+        set drain [rect metal2 [expr {$cx - $span + $pitch - 0.21}] [expr {$cy + 0.38}] \
+            [expr {$cx + $span - $pitch + 0.21}] [expr {$cy + $half - 0.08}]]
+
+        # ring tie and the vss pad
+        set ring [expr {$cx + $foot_ring}]
+        rect metal1 $ring [expr {$cy - $half + 0.14}] [expr {$ring + 0.345}] [expr {$cy - 0.44}]
+        rect via1 [expr {$ring + 0.045}] [expr {$cy - $half + 0.2}] [expr {$ring + 0.305}] [expr {$cy - 0.5}]
+        set far [expr {$cx + $fw / 2.0 + 1.86}]
+        rect metal2 [expr {$cx - $span - 0.18}] [expr {$cy - $half + 0.08}] $far [expr {$cy - 0.38}]
+        paint_via 2 [expr {$far - 1.1}] [expr {$cy - 1.05}] [expr {$far - 0.1}] [expr {$cy - 0.55}]
+        set vss [rect metal3 [expr {$far - 1.2}] [expr {$cy - 2.85}] $far [expr {$cy - 0.45}]]
+
+        set en [list metal1 $left $stub_y0 $strap [expr {$stub_y0 + 0.3}]]
+        return [dict create drain $drain vss $vss en $en]
+    }
+
     # -----------------------------------------------------------------------
     # Group 2  Cascode divider and its decoupling
     # -----------------------------------------------------------------------
 
     proc divider {x y} {
         units microns
+        variable foot_size
         variable rdiv_w
         variable rdiv_l
         variable rdiv_units
@@ -682,14 +883,18 @@ namespace eval passives {
             [expr {[lindex $a 2] + 0.2}] 1 4] - - vy0 - vy1
         set vcas [rect metal4 [expr {[lindex $a 1]}] $vy0 [lindex $b 3] $vy1]
 
-        # vss to the ring
+        # foot switch under the row, its drains up to the last unit
         set last [lindex $bottoms end]
-        set ring [expr {[dict get $div y0] + 0.15}]
-        rect metal1 [lindex $last 1] [expr {$ring - 2.2}] [lindex $last 3] [lindex $last 2]
-        climb [expr {[lindex $last 1] + 0.1}] [expr {[lindex $last 3] - 0.1}] \
-            [expr {$ring - 2.0}] 1 3
-        set vss [rect metal3 [expr {[lindex $last 1] - 0.1}] [expr {$ring - 1.3}] \
-            [expr {[dict get $dec x0] - 1.5}] [expr {$ring - 0.5}]]
+        lassign $foot_size fw fh
+        set foot [foot_switch div_mfoot [expr {[dict get $div x1] - $fw}] \
+            [expr {[dict get $div y0] - 1.0 - $fh}]]
+        lassign [lrange [dict get $foot drain] 1 4] - dy0
+        lassign [lrange $last 1 4] px0 py0 px1
+        set rx0 [expr {$px0 + 0.15}]
+        set rx1 [expr {min($px1, [lindex [dict get $foot drain] 3]) - 0.15}]
+        paint_via 1 [expr {$rx0 + 0.1}] [expr {$py0 + 0.15}] [expr {$rx1 - 0.1}] [expr {$py0 + 0.65}]
+        rect metal2 $rx0 $dy0 $rx1 [expr {$py0 + 0.75}]
+        set vss [dict get $foot vss]
 
         # damping row left of the divider, pads joined
         set damp [res_row div_rdec $rdec_w $rdec_l $rdec_units \
@@ -726,7 +931,8 @@ namespace eval passives {
         set vdd [rect metal2 [dict get $div x0] [expr {[lindex $first 2] + 0.2}] \
             [expr {[lindex $first 3]}] [expr {[lindex $first 4] - 0.2}]]
 
-        return [dict create vdd $vdd vcas $vcas damping $damping vss $vss vss_cas $vss_cas]
+        return [dict create vdd $vdd vcas $vcas damping $damping vss $vss vss_cas $vss_cas \
+            en [dict get $foot en]]
     }
 
 }
