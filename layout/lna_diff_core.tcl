@@ -707,21 +707,24 @@ proc shared::draw {core} {
 # ---------------------------------------------------------------------------
 # Power-down switches
 # ---------------------------------------------------------------------------
-# en leaves the switches on metal2 and runs left under the vdd bar, which
-# keeps it off half p's input block, then down beside the divider to its
-# foot switch. The switches' vss pad joins the centre line on metal3 below
-# the legs' vias.
+# en leaves the switches on metal2 and runs left below the vdd bar, then
+# down beside the divider to its foot switch. The switches' vss pad joins
+# the centre line on metal3 below the legs' vias.
 
 namespace eval shared {
-    variable en_x -66.3
+    variable en_x   -66.3
+    variable en_run {-49.0 -48.7}
 }
 
+# The run keeps more than Magic's 8 um side halo from half p's input block,
+# because en has no image in half n and the symmetry figure fails on any
+# coupling of en to inp.
 proc shared::switches {core bias drawn} {
     variable en_x
+    variable en_run
     set switches [dict get $bias switches]
     set low [dict get $bias vdd_bottom]
-    set run_y0 [expr {$low - 3.0}]
-    set run_y1 [expr {$low - 2.7}]
+    lassign $en_run run_y0 run_y1
 
     lassign [lrange [dict get $switches en] 1 4] lx0 ly0 lx1 ly1
     paint_via 1 [expr {$lx0 + 0.1}] [expr {$ly0 + 0.02}] [expr {$lx1 - 0.1}] [expr {$ly1 - 0.02}]
