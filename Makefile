@@ -11,7 +11,7 @@ DIFF_BENCHES := sp_diff noise_diff tran_diff power_diff
 CORES        ?= $(shell nproc)
 RECORD       := $(PYTHON) -m lenkor.runner
 
-.PHONY: all check deps layout extract picture plots test signoff p1db p1db_diff crossings ground_return common_mode_return touchstone sizing
+.PHONY: all check deps layout lef extract picture plots test signoff p1db p1db_diff crossings ground_return common_mode_return touchstone sizing
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -43,8 +43,10 @@ RECORDS := p1db p1db_diff crossings sizing ground_return common_mode_return touc
 $(RECORDS): deps layout
 	$(RECORD) $@ -j $(CORES)
 
-# drawn cores, GDS into build/layout
-layout: build/layout/lna_core.gds build/layout/lna_diff_core.gds
+# drawn cores, GDS into build/layout and LEF abstracts into build/lef
+CORE_CELLS := lna_core lna_diff_core
+
+layout: $(CORE_CELLS:%=build/layout/%.gds) lef
 
 build/layout/%.gds: layout/%.tcl layout/painters.tcl layout/diffusion_labels.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
@@ -52,6 +54,16 @@ build/layout/%.gds: layout/%.tcl layout/painters.tcl layout/diffusion_labels.py
 	@rm -f build/layout/$*_raw.gds $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	klayout -b -r layout/diffusion_labels.py -rd source=build/layout/$*_raw.gds -rd target=$@
+
+# Magic makes every GDS text a pin, so lef.tcl keeps the subcircuit's ports
+# alone and lef_pins fails on any other pin.
+lef: $(CORE_CELLS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/layout/%.gds ip/%.spice layout/lef.tcl lenkor/lef_pins.py
+	@mkdir -p build/lef
+	@rm -f $@
+	LEF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
+	$(PYTHON) -m lenkor.lef_pins $@ ip/$*.spice $* || { rm -f $@; exit 1; }
 
 # LVS match and the extracted netlists the tests read
 extract: layout
