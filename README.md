@@ -369,7 +369,9 @@ make check    # what CI runs: layout, extraction, tests, signoff run on each con
 machine's cores (`make CORES=3` takes fewer), the two calls side by side,
 and prints their logs when both have ended. On a fresh clone of commit
 cb23722 it took 4 min 52 s on 8 cores, layout included. `make layout` builds both
-cores' GDS into `build/layout`, and `make extract` runs their LVS matches and
+cores' GDS into `build/layout` and their LEF abstracts into `build/lef` (also
+`make lef`), whose pins are held to the ports of each core's `.subckt` line,
+and `make extract` runs their LVS matches and
 writes `build/extracted/lna_core.spice` and
 `build/extracted/lna_diff_core.spice`. Outside CI,
 `make p1db` and `make p1db_diff` run the compression sweeps at tt and record
@@ -399,8 +401,8 @@ in `lenkor/records.py` by its calls (configuration, benches, corners and
 |------------|-----------------------------------------------------------------|
 | ip/        | the blocks, one subcircuit a file, and the coil values          |
 | bench/     | ngspice testbenches of both amplifiers, the cores with their coils and the package |
-| layout/    | both cores' Magic scripts, their shared painting procedures, the label step and the picture script |
-| lenkor/    | ngspice output and netlist reading, figures, bench scripts, the small-signal model, the cascode-node bench, the records and their runner, plots |
+| layout/    | both cores' Magic scripts, their shared painting procedures, the label step, the LEF script and the picture script |
+| lenkor/    | ngspice output and netlist reading, figures, bench scripts, the small-signal model, the cascode-node bench, the records and their runner, plots, the LEF pin check |
 | tests/     | pytest cases, their inputs and the planted faults in `tests/cases/` |
 | signoff/   | sign-off configurations, locked limits, open items              |
 | crossings/ | the configuration of the crossings, run outside CI              |
