@@ -772,3 +772,21 @@ Fix
    column and drops onto the bypass bar with a via4. A MIM column is left
    from its top plate on the side away from the bottom-plate strip, or
    above the column's top, never across the strip.
+
+37 Enable line coupled to one half's input
+------------------------------------------
+
+The first drawing of the differential core's ``en`` ran on metal2 under the
+vdd bar, about 4.3 um below half p's input capacitor. The ``sp_diff`` bench
+stopped before any row with "1 capacitances have no image in the other
+half, first en-inp (0.04861 fF)".
+
+Cause
+   The line was inside the extraction's 8 um side halo of half p's input
+   block, and ``en`` has no image in half n, so the A against B check of the
+   extracted capacitances refuses any coupling to ``inp``.
+
+Fix
+   The line runs at y -49.0 to -48.7 um, more than 8 um from the input
+   block. The extraction then has no ``en`` to ``inp`` capacitance, and
+   ``sp_diff`` at tt met every row with an A against B ratio of 0.00027.
