@@ -56,8 +56,12 @@ NODES = {
     f"{CORE}.xbias.vb": "vb", f"{CORE}.xbias_vb": "vb",
     f"{CORE}.xcas.ndec": "ndec", f"{CORE}.xcas_ndec": "ndec",
     "vss_cas": "vss_cas", "nvss_cas": "nvss_cas", "vss_out": "vss_out", "nvss_out": "nvss_out",
-    "vss_byp": "vss_byp", "nvss_byp": "nvss_byp",
+    "vss_byp": "vss_byp", "nvss_byp": "nvss_byp", "en": "en",
 }
+
+# The power-down switches and the enable inverter are gated by en or its
+# complement, which hold still while the amplifier is on.
+SWITCH_GATES = {"en", f"{CORE}.enb"}
 
 # finger roles: gate, own terminal taken as drain, other diffusion
 ROLES = {
@@ -352,6 +356,8 @@ def read_circuit(netlist: Netlist) -> Circuit:
             name = ".".join(device.path)
             # The PMOS mirror feeds vb, which Cvb holds at AC ground, so it is left out.
             if device.cell.startswith("sky130_fd_pr__pfet"):
+                continue
+            if device.gate in SWITCH_GATES:
                 continue
             gate, drain, source = node(device.gate), node(device.drain), node(device.source)
             for role, (role_gate, own, other) in ROLES.items():

@@ -43,14 +43,14 @@ HALF_NETS = {
 # Each is a virtual ground in the differential mode.
 SHARED = {
     "0", "vsup", "vbond", "vdd", "ctap", "iref",
-    "vss", "nvss", "vss_cas", "nvss_cas", "vss_out", "nvss_out",
+    "en", "vss", "nvss", "vss_cas", "nvss_cas", "vss_out", "nvss_out",
     "vss_byp", "nvss_byp", "vss_src", "nvss_src",
     VCAS, f"{CORE}.vb", f"{CORE}.nbyp",
     f"{CORE}.xcas.ndec", f"{CORE}.xcas_ndec",
     f"{CORE}.xcas.nlow1", f"{CORE}.xcas_nlow1",
     f"{CORE}.xcas.nlow2", f"{CORE}.xcas_nlow2",
 }
-SOURCES = {"emf", "ep", "en"}
+SOURCES = {"emf", "emfp", "emfn"}
 
 ISLAND_SIDE = {"vgp": "p", "vgn": "n", "vb": "shared"}
 PORTS       = {"rsp": model.SOURCE_PORT, "rlp": model.LOAD_PORT}

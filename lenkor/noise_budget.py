@@ -36,6 +36,8 @@ def transistor_group(gate: str) -> str:
         return "input devices"
     if _net([gate], "vcas"):
         return "cascode devices"
+    if _net([gate], "en") or _net([gate], "enb"):
+        return "power-down switches"
     return "bias devices"
 
 
@@ -47,6 +49,8 @@ def resistor_group(path: tuple[str, ...], nets: list[str]) -> str:
         return "gate resistance estimate"
     if first == "rref":
         return "reference resistor of the bench"
+    if first == "ren":
+        return "enable resistor of the bench"
     if first == "rbond" or first.startswith("rvss"):
         return "package"
     if _net(nets, "ndec"):

@@ -8,7 +8,7 @@ from helpers import ROOT
 from lenkor.netlist import read_netlist
 
 NETLIST     = read_netlist(ROOT / "ip" / "lna.spice")
-CORE_BLOCKS = {"lna_core", "lna_stack", "lna_pair", "lna_bias", "lna_cas_bias"}
+CORE_BLOCKS = {"lna_core", "lna_stack", "lna_pair", "lna_bias", "lna_cas_bias", "lna_enable"}
 KIT_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
                "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
 TRANSISTORS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
@@ -56,13 +56,32 @@ def test_divider_is_four_equal_units():
     units = [element for element in NETLIST.subcircuits["lna_cas_bias"].elements
              if element.name.startswith("xr") and not element.name.startswith("xrdec")]
     assert [element.nodes[:2] for element in units] == [["vdd", "vcas"], ["vcas", "nlow1"],
-                                                        ["nlow1", "nlow2"], ["nlow2", "vss"]]
+                                                        ["nlow1", "nlow2"], ["nlow2", "nfoot"]]
     assert {(element.params["w"], element.params["l"]) for element in units} == {("1.41", "18.6")}
+
+
+def test_power_down_switches_take_en_and_its_complement():
+    def device(cell, name):
+        return next(element for element in NETLIST.subcircuits[cell].elements if element.name == name)
+
+    # drain, gate, source, bulk
+    assert device("lna_cas_bias", "xmfoot").nodes == ["nfoot", "en", "vss", "vss"]
+    assert device("lna_bias", "xmpu").nodes == ["iref", "en", "vdd", "vdd"]
+    assert device("lna_bias", "xmpd").nodes == ["vb", "enb", "vss", "vss"]
+    assert device("lna_enable", "xminvp").nodes == ["enb", "en", "vdd", "vdd"]
+    assert device("lna_enable", "xminvn").nodes == ["enb", "en", "vss", "vss"]
+
+    core = NETLIST.subcircuits["lna_core"]
+    assert core.ports[-1] == "en"
+    instances = {element.name: element.nodes for element in core.elements}
+    assert instances["xen"] == ["vdd", "en", "enb", "vss"]
+    assert instances["xbias"][-2:] == ["en", "enb"]
+    assert instances["xcas"][-1] == "en"
 
 
 def test_cascode_decoupling_is_damped_on_its_own_pin():
     cells = NETLIST.subcircuits["lna_cas_bias"]
-    assert cells.ports == ["vdd", "vcas", "vss", "vss_cas"]
+    assert cells.ports == ["vdd", "vcas", "vss", "vss_cas", "en"]
     damping = [element for element in cells.elements if element.name.startswith("xrdec")]
     capacitors = [element for element in cells.elements if element.name.startswith("xcdec")]
     assert len(damping) == 2 and len(capacitors) == 3
@@ -110,7 +129,8 @@ def test_every_transistor_gives_junction_geometry():
         if element.cell in TRANSISTORS:
             found += 1
             assert {"ad", "as", "pd", "ps"} <= set(element.params), element.where
-    assert found == 4    # two in the pair, two in the mirror
+    # two in the pair, two in the mirror, three switches and the inverter's two
+    assert found == 9
 
 
 def test_no_multiplier_on_own_cells():

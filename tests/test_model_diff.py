@@ -215,7 +215,8 @@ def test_extracted_core_folds(tmp_path):
 def test_unlabelled_divider_joints_are_shared(tmp_path):
     cells = tmp_path / "cells.spice"
     text = (CASES / "extracted_diff" / "cells.spice").read_text()
-    cells.write_text(text.replace("xcas_nlow1", "net_n55_39_n125_575").replace("xcas_nlow2", "net_n57_28_n146_175"))
+    cells.write_text(text.replace("xcas_nlow1", "net_n55_39_n125_575").replace("xcas_nlow2", "net_n57_28_n146_175")
+                     .replace("xcas_nfoot", "net_n58_10_n160_925"))
     circuit = model_diff.read_half_circuit(read_netlist(amplifier_deck(tmp_path, cells)))
     assert {group.role: group.count for group in circuit.groups} == {"input": 96, "cascode": 96}
 

@@ -58,7 +58,7 @@ def test_small_extraction_without_geometry_fails(tmp_path, old, new, message):
 
 def test_schematic_without_island_area_fails(tmp_path):
     for name in ("lna_pair.spice", "lna_stack.spice", "lna_core.spice", "lna_bias.spice",
-                 "lna_cas_bias.spice", "coil.spice", "lna_coils.spice"):
+                 "lna_cas_bias.spice", "lna_enable.spice", "coil.spice", "lna_coils.spice"):
         shutil.copy(ROOT / "ip" / name, tmp_path / name)
     (tmp_path / "bench").mkdir()
     shutil.copy(ROOT / "bench" / "package.spice", tmp_path / "bench" / "package.spice")

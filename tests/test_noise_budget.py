@@ -81,6 +81,26 @@ def test_largest_first_in_both_orders(tmp_path):
     assert rows[0][1] == pytest.approx(60.0)
 
 
+def test_enable_parts_have_groups_of_their_own(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("""* enable case
+.subckt lna_core vdd iref vb en vss
+xmpu iref en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
+.ends lna_core
+xcore vdd iref vb en 0 lna_core
+ren vdd en 1k
+rref iref 0 10meg
+.end
+""")
+    transistors, resistors = element_groups(read_netlist(deck))
+    groups = {".".join(transistor.path): group for transistor, group in transistors}
+    assert groups == {"xcore.xmpu": "power-down switches", "xcore.xmpd": "power-down switches",
+                      "xcore.xmref": "bias devices"}
+    assert resistors == {("ren",): "enable resistor of the bench", ("rref",): "reference resistor of the bench"}
+
+
 def test_missing_source_fails(tmp_path):
     partial = {name: value for name, value in SOURCES.items() if not name.startswith("onoise_rg")}
     with pytest.raises(MeasureError, match="sums to"):

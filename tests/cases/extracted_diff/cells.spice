@@ -6,7 +6,7 @@
 * islands under position names, res_high_po named by width, and the
 * coupling capacitors of a drawing between the halves and to shared nets.
 
-.subckt lna_diff_core vdd vss vss_cas vss_out vss_byp iref inp inn srcp srcn drnp drnn outp outn ctap
+.subckt lna_diff_core vdd vss vss_cas vss_out vss_byp iref inp inn srcp srcn drnp drnn outp outn ctap en
 X0 xhalfp_x1_x vgp srcp vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.2625 as=0.35 pd=2.71 ps=2.78
 X1 drnp vcas xhalfp_x1_x vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.35 as=0.2625 pd=2.78 ps=2.71
 X2 a_10_5# vgp srcp vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.2625 as=0.35 pd=2.71 ps=2.78
@@ -414,7 +414,7 @@ X403 vb vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 X404 vdd vcas vss sky130_fd_pr__res_high_po_1p41 l=18.6
 X405 vcas xcas_nlow1 vss sky130_fd_pr__res_high_po_1p41 l=18.6
 X406 xcas_nlow1 xcas_nlow2 vss sky130_fd_pr__res_high_po_1p41 l=18.6
-X407 xcas_nlow2 vss vss sky130_fd_pr__res_high_po_1p41 l=18.6
+X407 xcas_nlow2 xcas_nfoot vss sky130_fd_pr__res_high_po_1p41 l=18.6
 X408 xcas_ndec vss_cas sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 X409 xcas_ndec vss_cas sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 X410 xcas_ndec vss_cas sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
@@ -467,6 +467,18 @@ X456 vss vss_byp vss sky130_fd_pr__res_high_po_5p73 l=0.51
 X457 vss vss_byp vss sky130_fd_pr__res_high_po_5p73 l=0.51
 X458 vss vss_byp vss sky130_fd_pr__res_high_po_5p73 l=0.51
 X459 vss vss_byp vss sky130_fd_pr__res_high_po_5p73 l=0.51
+X460 iref en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+X461 vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X462 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+X463 enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X464 xcas_nfoot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+X465 vss en xcas_nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+X466 xcas_nfoot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+X467 vss en xcas_nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+X468 xcas_nfoot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+X469 vss en xcas_nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+X470 xcas_nfoot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+X471 vss en xcas_nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 C0 vgp vcas 51f
 C1 vgp vss 34f
 C2 vgp srcp 13f
