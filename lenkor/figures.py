@@ -650,3 +650,214 @@ def balance_figures(plot: Plot) -> dict[str, float]:
         "gain_imbalance_db": float(np.max(np.abs(decibels(ratio)))),
         "phase_error_deg":   float(np.max(np.degrees(np.abs(np.angle(-ratio))))),
     }
+
+
+# ---------------------------------------------------------------------------
+# Power-down
+# ---------------------------------------------------------------------------
+
+OFF_WINDOW        = (19.9e-6, 20e-6)     # s
+OFF_REFERENCE     = (9.9e-6, 10e-6)      # s
+OFF_DRIFT_SHARE   = 0.01
+WAKE_CYCLES       = 20
+WAKE_TOLERANCE_DB = 0.5
+WAKE_DRIFT_SPAN   = 50e-9                # s
+TONE_LEVEL_SHARE  = 1e-3
+RIPPLE_DELAY      = 50e-9                # s
+RIPPLE_CYCLES     = 5
+SUPPLY_STEADY     = 1e-3                 # share of VDD
+OFF_SETTLED_MV    = 10.0
+OFF_GUARD         = 2e-9                 # s, more than half of en's edge
+
+# terminals of each device of the stack's first pair: gate, source, drain, bulk
+STACK_TERMINALS = {
+    "m1": ("vg", "source", "island", "ground"),
+    "m2": ("vcas", "island", "drain", "ground"),
+}
+DIFF_STACK_TERMINALS = {
+    "m1p": ("vgp", "source_p", "island_p", "ground"),
+    "m2p": ("vcas", "island_p", "drain_p", "ground"),
+    "m1n": ("vgn", "source_n", "island_n", "ground"),
+    "m2n": ("vcas", "island_n", "drain_n", "ground"),
+}
+
+
+def window_mean(time, values, start: float, stop: float) -> float:
+    points, samples = window(time, values, start, stop)
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def off_figures(plot: Plot) -> dict[str, float]:
+    time = time_axis(plot)
+    require_span(time, OFF_REFERENCE[0], OFF_WINDOW[1], "off")
+    isup = plot.real("isup")
+    current = window_mean(time, isup, *OFF_WINDOW)
+    earlier = window_mean(time, isup, *OFF_REFERENCE)
+    drift = abs(current - earlier) / max(abs(current), abs(earlier))
+    figures = {"ioff_drift_pct": drift * 100}
+    if drift > OFF_DRIFT_SHARE:
+        raise MeasureError(f"off: supply current still moving, {earlier * 1e6:.4g} uA from "
+                           f"{OFF_REFERENCE[0] * 1e9:g} to {OFF_REFERENCE[1] * 1e9:g} ns and "
+                           f"{current * 1e6:.4g} uA from {OFF_WINDOW[0] * 1e9:g} to {OFF_WINDOW[1] * 1e9:g} ns "
+                           f"(limit {OFF_DRIFT_SHARE:.0%}), so ioff_ua is withheld", figures)
+    figures["ioff_ua"] = current * 1e6
+    return figures
+
+
+def enable_edges(time: np.ndarray, enable: np.ndarray, vdd: float) -> tuple[float, float]:
+    """Times at which en crosses half of VDD, rising once and then falling once."""
+    high = enable > vdd / 2
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if high[0] or changes.size != 2:
+        raise MeasureError(f"en must start low, rise once and fall once; it crosses half of "
+                           f"{vdd:.4g} V {changes.size} times, starting {'high' if high[0] else 'low'}")
+    edges = []
+    for index in changes:
+        fraction = (vdd / 2 - enable[index]) / (enable[index + 1] - enable[index])
+        edges.append(float(time[index] + fraction * (time[index + 1] - time[index])))
+    return edges[0], edges[1]
+
+
+def window_gains(time, out, emf, start: float, stop: float) -> tuple[np.ndarray, np.ndarray]:
+    """Start and transducer gain of each whole window of WAKE_CYCLES from start to stop,
+    up to the first window where the tone on emf has left its level."""
+    length = WAKE_CYCLES / F0
+    count = math.floor((stop - start) / length + 1e-9)
+    starts, gains = [], []
+    level = None
+    for begin in start + length * np.arange(count):
+        source = tone(time, emf, F0, begin, WAKE_CYCLES)
+        level = abs(source) if level is None else level
+        if abs(abs(source) - level) > TONE_LEVEL_SHARE * level:
+            break
+        starts.append(begin)
+        gains.append(transducer_gain_db(tone(time, out, F0, begin, WAKE_CYCLES), source))
+    return np.array(starts), np.array(gains)
+
+
+def wake_time(starts: np.ndarray, gains: np.ndarray, rise: float) -> float:
+    """Time from rise to the start of the first window after which every gain stays
+    within WAKE_TOLERANCE_DB of the last window's."""
+    outside = np.flatnonzero(np.abs(gains - gains[-1]) > WAKE_TOLERANCE_DB)
+    first = outside[-1] + 1 if outside.size else 0
+    return float(starts[first] - rise)
+
+
+def cycle_means(time, values, start: float, stop: float) -> np.ndarray:
+    """Mean over each whole tone cycle from start to stop, which holds the bias without the tone."""
+    count = math.floor((stop - start) * F0 + 1e-9)
+    grid = start + np.arange(count * SAMPLES_PER_CYCLE) / (SAMPLES_PER_CYCLE * F0)
+    return np.interp(grid, time, values).reshape(count, SAMPLES_PER_CYCLE).mean(axis=1)
+
+
+def moving_cycle_mean(time, values, start: float) -> tuple[np.ndarray, np.ndarray]:
+    """Mean over one tone cycle, sliding by a sample, from start to the end of the run."""
+    count = math.floor((time[-1] - start) * F0 * SAMPLES_PER_CYCLE + 1e-6) + 1
+    grid = start + np.arange(count) / (SAMPLES_PER_CYCLE * F0)
+    kernel = np.ones(SAMPLES_PER_CYCLE) / SAMPLES_PER_CYCLE
+    return grid[SAMPLES_PER_CYCLE - 1:], np.convolve(np.interp(grid, time, values), kernel, mode="valid")
+
+
+def terminal_stress(time, signals: dict[str, np.ndarray], devices: dict[str, tuple[str, ...]],
+                    start: float) -> tuple[float, str]:
+    """Largest voltage across any two terminals of the given devices from start, with
+    the device, the pair and the time in words."""
+    # The tone's own swing at the drain is the amplifier at work and takes the
+    # drain above VDD by its amplitude, so each terminal is averaged over one
+    # tone cycle and the figure is the mode change's stress.
+    averaged = {}
+    for name in sorted({name for terminals in devices.values() for name in terminals}):
+        grid, averaged[name] = moving_cycle_mean(time, signals[name], start)
+
+    worst = (-1.0, "")
+    for device, terminals in devices.items():
+        for first in range(len(terminals)):
+            for second in range(first + 1, len(terminals)):
+                across = np.abs(averaged[terminals[first]] - averaged[terminals[second]])
+                index = int(np.argmax(across))
+                if across[index] > worst[0]:
+                    worst = (float(across[index]), f"{device} {terminals[first]} to {terminals[second]} "
+                                                   f"at {grid[index] * 1e9:.2f} ns")
+    return worst
+
+
+def ripple_mv(time, values, start: float) -> float:
+    """Peak-to-peak over RIPPLE_CYCLES tone cycles from start, less a straight line
+    through them, so that the drain's slow return to VDD is not counted."""
+    points, samples = window(time, values, start, start + RIPPLE_CYCLES / F0)
+    line = np.polyval(np.polyfit(points - start, samples, 1), points - start)
+    return float(np.ptp(samples - line) * 1e3)
+
+
+def require_off_state(time, signals: dict[str, np.ndarray], gates: tuple[str, ...], vdd: float,
+                      rise: float, what: str) -> None:
+    """Cycle means up to OFF_GUARD before en crosses half of VDD: vcas at VDD and every
+    input gate at ground."""
+    count = math.floor((rise - OFF_GUARD) * F0 + 1e-9)
+    if count < 1:
+        raise MeasureError(f"{what}: en rises at {rise * 1e9:.4f} ns, leaving no whole tone cycle of "
+                           f"the off state before it")
+    stop = count / F0
+    errors = {"vcas": float(np.max(np.abs(cycle_means(time, signals["vcas"], 0.0, stop) - vdd)))}
+    errors.update({gate: float(np.max(np.abs(cycle_means(time, signals[gate], 0.0, stop)))) for gate in gates})
+    high = [f"{name} off by {error * 1e3:.4g} mV" for name, error in errors.items()
+            if error * 1e3 > OFF_SETTLED_MV]
+    if high:
+        raise MeasureError(f"{what}: the off state is not settled before en rises ({', '.join(high)}, "
+                           f"limit {OFF_SETTLED_MV:g} mV from VDD at vcas and from ground at the gates)")
+
+
+def wake_figures(plot: Plot, out: np.ndarray, drains: list[str], gates: tuple[str, ...],
+                 devices: dict[str, tuple[str, ...]], what: str) -> tuple[dict[str, float], str]:
+    """Wake-up time, drain ripple and stack stress of a wake bench, with the worst
+    terminal pair in words."""
+    time = time_axis(plot)
+    vsup = plot.real("vsup")
+    vdd = float(vsup[-1])
+    if vdd <= 0 or np.ptp(vsup) > SUPPLY_STEADY * vdd:
+        raise MeasureError(f"{what}: the supply must be up and steady from the start; it runs from "
+                           f"{np.min(vsup):.4g} to {np.max(vsup):.4g} V")
+    rise, fall = enable_edges(time, plot.real("enable"), vdd)
+    require_span(time, 0.0, fall + RIPPLE_DELAY + RIPPLE_CYCLES / F0, what)
+    signals = {name: plot.real(name) for terminals in devices.values() for name in terminals}
+    require_off_state(time, signals, gates, vdd, rise, what)
+
+    # stress and ripple
+    stress, worst = terminal_stress(time, signals, devices, 0.0)
+    figures = {"terminal_max_v": stress, "terminal_over_vdd": stress / vdd,
+               "drain_ripple_fall_mv": max(ripple_mv(time, plot.real(name), fall) for name in drains),
+               "drain_ripple_mv": max(ripple_mv(time, plot.real(name), fall + RIPPLE_DELAY) for name in drains)}
+
+    # The bench fades the tone out before en falls, and the gain windows end there.
+    starts, gains = window_gains(time, out, plot.real("emf"), rise, fall)
+    last = starts[-1] if starts.size else rise
+    if last - WAKE_DRIFT_SPAN < rise:
+        raise MeasureError(f"{what}: en is high for {(fall - rise) * 1e9:.4f} ns, too short for "
+                           f"{WAKE_DRIFT_SPAN * 1e9:g} ns of settled bias before the last gain window",
+                           figures)
+
+    # settled bias before the last window
+    drift_names = ("vcas", *gates)
+    for name in drift_names:
+        means = cycle_means(time, plot.real(name), last - WAKE_DRIFT_SPAN, last)
+        figures[f"{name}_drift_mv"] = float(np.ptp(means) * 1e3)
+    high = [f"{name} = {figures[f'{name}_drift_mv']:.4g}" for name in drift_names
+            if figures[f"{name}_drift_mv"] > DRIFT_LIMIT_MV]
+    if high:
+        raise MeasureError(f"{what}: bias still moving over the {WAKE_DRIFT_SPAN * 1e9:g} ns before "
+                           f"the last gain window ({', '.join(high)}, limit {DRIFT_LIMIT_MV:g} mV), "
+                           f"so wake_us is withheld", figures)
+
+    figures["gain_settled_db"] = float(gains[-1])
+    figures["wake_us"] = wake_time(starts, gains, rise) * 1e6
+    return figures, worst
+
+
+def wake_single_figures(plot: Plot) -> tuple[dict[str, float], str]:
+    return wake_figures(plot, plot.real("out"), ["drain"], ("vg",), STACK_TERMINALS, "wake")
+
+
+def wake_diff_figures(plot: Plot) -> tuple[dict[str, float], str]:
+    out = plot.real("outp") - plot.real("outn")
+    return wake_figures(plot, out, ["drain_p", "drain_n"], ("vgp", "vgn"), DIFF_STACK_TERMINALS,
+                        "wake_diff")

@@ -10,10 +10,11 @@ import os
 import sys
 from pathlib import Path
 
-from lenkor.figures import (BIAS_VOLTAGES, FOUR_PORT, balance_figures, bias_diff_figures, bias_figures,
-                            cascode_share, noise_diff_figures, noise_figures, p1db_diff_figures, p1db_figures,
-                            power_diff_figures, power_figures, sp_diff_figures, sp_figures, symmetry_figures,
-                            tran_diff_figures, tran_figures, wiring_figures)
+from lenkor.figures import (BIAS_VOLTAGES, DIFF_STACK_TERMINALS, FOUR_PORT, STACK_TERMINALS, balance_figures,
+                            bias_diff_figures, bias_figures, cascode_share, noise_diff_figures, noise_figures,
+                            off_figures, p1db_diff_figures, p1db_figures, power_diff_figures, power_figures,
+                            sp_diff_figures, sp_figures, symmetry_figures, tran_diff_figures, tran_figures,
+                            wake_diff_figures, wake_single_figures, wiring_figures)
 from lenkor.netlist import (CORE_CELL, DIFF_WIDTH_UM, cascode_devices, core_capacitances,
                             diff_cascode_devices, read_netlist)
 from lenkor.spice_output import MeasureError, read_plot
@@ -57,6 +58,25 @@ def measure_bias(folder: Path) -> dict[str, float]:
 
 def measure_p1db(folder: Path) -> dict[str, float]:
     return p1db_figures(read_plot(Path(folder) / "p1db.raw", ["time", "out", "emf"]))
+
+
+def measure_off(folder: Path) -> dict[str, float]:
+    return off_figures(read_plot(Path(folder) / "off.raw", ["time", "isup"]))
+
+
+def terminal_vectors(devices: dict[str, tuple[str, ...]]) -> list[str]:
+    return sorted({name for terminals in devices.values() for name in terminals})
+
+
+def report_worst(bench: str, compute, plot) -> dict[str, float]:
+    figures, worst = compute(plot)
+    print(f"measure {bench}: largest terminal voltage {worst}", file=sys.stderr)
+    return figures
+
+
+def measure_wake(folder: Path) -> dict[str, float]:
+    names = ["time", "enable", "vsup", "out", "emf", *terminal_vectors(STACK_TERMINALS)]
+    return report_worst("wake", wake_single_figures, read_plot(Path(folder) / "wake.raw", names))
 
 
 # ---------------------------------------------------------------------------
@@ -111,6 +131,15 @@ def measure_balance(folder: Path) -> dict[str, float]:
     return balance_figures(read_plot(Path(folder) / "balance.raw", ["frequency", "outp", "outn"]))
 
 
+def measure_off_diff(folder: Path) -> dict[str, float]:
+    return off_figures(read_plot(Path(folder) / "off_diff.raw", ["time", "isup"]))
+
+
+def measure_wake_diff(folder: Path) -> dict[str, float]:
+    names = ["time", "enable", "vsup", "outp", "outn", "emf", *terminal_vectors(DIFF_STACK_TERMINALS)]
+    return report_worst("wake_diff", wake_diff_figures, read_plot(Path(folder) / "wake_diff.raw", names))
+
+
 BENCHES = {
     "sp":         measure_sp,
     "noise":      measure_noise,
@@ -118,6 +147,8 @@ BENCHES = {
     "power":      measure_power,
     "bias":       measure_bias,
     "p1db":       measure_p1db,
+    "off":        measure_off,
+    "wake":       measure_wake,
     "sp_diff":    measure_sp_diff,
     "noise_diff": measure_noise_diff,
     "tran_diff":  measure_tran_diff,
@@ -125,6 +156,8 @@ BENCHES = {
     "bias_diff":  measure_bias_diff,
     "p1db_diff":  measure_p1db_diff,
     "balance":    measure_balance,
+    "off_diff":   measure_off_diff,
+    "wake_diff":  measure_wake_diff,
 }
 
 
