@@ -666,7 +666,7 @@ TONE_LEVEL_SHARE  = 1e-3
 RIPPLE_DELAY      = 50e-9                # s
 RIPPLE_CYCLES     = 5
 SUPPLY_STEADY     = 1e-3                 # share of VDD
-OFF_SETTLED_MV    = 10.0
+OFF_STATE_MV    = 10.0
 OFF_GUARD         = 2e-9                 # s, more than half of en's edge
 
 # terminals of each device of the stack's first pair: gate, source, drain, bulk
@@ -801,10 +801,10 @@ def require_off_state(time, signals: dict[str, np.ndarray], gates: tuple[str, ..
     errors = {"vcas": float(np.max(np.abs(cycle_means(time, signals["vcas"], 0.0, stop) - vdd)))}
     errors.update({gate: float(np.max(np.abs(cycle_means(time, signals[gate], 0.0, stop)))) for gate in gates})
     high = [f"{name} off by {error * 1e3:.4g} mV" for name, error in errors.items()
-            if error * 1e3 > OFF_SETTLED_MV]
+            if error * 1e3 > OFF_STATE_MV]
     if high:
-        raise MeasureError(f"{what}: the off state is not settled before en rises ({', '.join(high)}, "
-                           f"limit {OFF_SETTLED_MV:g} mV from VDD at vcas and from ground at the gates)")
+        raise MeasureError(f"{what}: no off state before en rises, where vcas must sit at VDD and the "
+                           f"input gates at ground within {OFF_STATE_MV:g} mV ({', '.join(high)})")
 
 
 def wake_figures(plot: Plot, out: np.ndarray, drains: list[str], gates: tuple[str, ...],

@@ -236,7 +236,7 @@ def test_supply_must_be_up_from_the_start():
 def test_unsettled_off_state_fails(name, level):
     run = wake_run()
     run[name] = np.where(run["time"] < RISE, level, run[name])
-    with pytest.raises(MeasureError, match=f"not settled before en rises \\({name} off by"):
+    with pytest.raises(MeasureError, match=f"no off state before en rises.*\\({name} off by"):
         wake_single_figures(plot_of(run))
 
 
