@@ -111,6 +111,7 @@ def sp_figures(plot: Plot) -> dict[str, float]:
     band = range_points(frequency, *BAND, "sp band")
     stability = range_points(frequency, *STABILITY_RANGE, "sp stability range")
     sweep = range_points(frequency, *SWEEP_RANGE, "sp sweep")
+    centre = nearest_point(frequency, F0, "sp")
 
     k = rollett_k(s11, s12, s21, s22)
     delta = np.abs(determinant(s11, s12, s21, s22))
@@ -119,6 +120,7 @@ def sp_figures(plot: Plot) -> dict[str, float]:
 
     return {
         "s21_min_db":      float(np.min(decibels(s21[band]))),
+        "s21_2g44_db":     float(decibels(s21[centre])),
         "s11_max_db":      float(np.max(decibels(s11[band]))),
         "k_min":           float(np.min(k[stability])),
         "delta_max":       float(np.max(delta[stability])),
@@ -162,6 +164,7 @@ def sp_diff_figures(plot: Plot) -> dict[str, float]:
     band = range_points(frequency, *BAND, "sp_diff band")
     stability = range_points(frequency, *STABILITY_RANGE, "sp_diff stability range")
     sweep = range_points(frequency, *SWEEP_RANGE, "sp_diff sweep")
+    centre = nearest_point(frequency, F0, "sp_diff")
 
     sdd11, sdd12, sdd21, sdd22 = mode_two_port(s, "dd")
     scc21 = s[:, 3, 2]
@@ -173,6 +176,7 @@ def sp_diff_figures(plot: Plot) -> dict[str, float]:
     # rounding. Every magnitude in dB is floored at -200 dB rather than failing.
     figures = {
         "sdd21_min_db":    float(np.min(floored_decibels(sdd21[band]))),
+        "sdd21_2g44_db":   float(floored_decibels(sdd21[centre])),
         "sdd11_max_db":    float(np.max(floored_decibels(sdd11[band]))),
         "sdd22_max_db":    float(np.max(floored_decibels(sdd22[band]))),
         "sdd12_max_db":    float(np.max(floored_decibels(sdd12[band]))),

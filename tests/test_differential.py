@@ -18,7 +18,7 @@ from lenkor.measure import measure_balance, measure_noise_diff, measure_sp_diff
 from lenkor.netlist import diff_cascode_devices, read_netlist
 from lenkor.spice_output import MeasureError, read_plot
 
-SP_DIFF_FIGURES = ["sdd21_min_db", "sdd11_max_db", "sdd22_max_db", "sdd12_max_db", "scc21_max_db",
+SP_DIFF_FIGURES = ["sdd21_min_db", "sdd21_2g44_db", "sdd11_max_db", "sdd22_max_db", "sdd12_max_db", "scc21_max_db",
                    "scc22_max_db", "cm_rejection_db", "sdc21_max_db", "scd21_max_db", "mode_conversion_db",
                    "k_dd_min", "delta_dd_max", "k_cc_min", "delta_cc_max",
                    "k_dd_min_40ghz", "delta_dd_max_40ghz", "k_cc_min_40ghz", "delta_cc_max_40ghz",
@@ -134,6 +134,51 @@ def test_coupled_mixed_mode_by_hand(tmp_path):
         assert figures[f"delta_dd_max{suffix}"] == pytest.approx(COUPLED_DELTA_DD, abs=1e-9)
         assert figures[f"k_cc_min{suffix}"] == pytest.approx(COUPLED_K_CC, abs=1e-9)
         assert figures[f"delta_cc_max{suffix}"] == pytest.approx(COUPLED_DELTA_CC, abs=1e-9)
+
+
+def test_coupled_sdd21_at_2g44_by_hand(tmp_path):
+    write_four_port(tmp_path, SP_GRID, COUPLED)
+    assert measure_sp_diff(tmp_path)["sdd21_2g44_db"] == pytest.approx(db(1.65), abs=1e-9)
+
+
+def halves_with_s21(frequency, s21):
+    """Identical uncoupled halves of STABLE but for S21, so that Sdd21 is s21 at each point."""
+    s11, s12, _, s22 = (np.full(frequency.size, value, dtype=complex) for value in STABLE)
+    two_port = (s11, s12, np.broadcast_to(np.asarray(s21, dtype=complex), frequency.shape), s22)
+    return uncoupled_halves(two_port, two_port)
+
+
+def test_sdd21_at_2g44_reads_its_own_grid_point(tmp_path):
+    index = int(np.argmin(np.abs(SP_GRID - 2.44e9)))
+    s21 = np.full(SP_GRID.size, 2.0)
+    s21[index], s21[index - 1], s21[index + 1] = 3.0, 5.0, 6.0
+    write_four_port(tmp_path, SP_GRID, halves_with_s21(SP_GRID, s21))
+    figures = measure_sp_diff(tmp_path)
+    assert figures["sdd21_2g44_db"] == pytest.approx(db(3.0), abs=1e-9)
+    assert figures["sdd21_min_db"] == pytest.approx(db(2.0), abs=1e-9)
+
+
+def test_sdd21_at_2g44_takes_the_nearest_point(tmp_path):
+    # inner points 0.4 MHz down, so 2.44 GHz lies 0.4 MHz from one and 9.6 MHz from the next
+    frequency = SP_GRID.copy()
+    frequency[1:-1] -= 0.4e6
+    index = int(np.argmin(np.abs(frequency - 2.44e9)))
+    s21 = np.full(frequency.size, 2.0)
+    s21[index], s21[index - 1], s21[index + 1] = 3.0, 5.0, 6.0
+    write_four_port(tmp_path, frequency, halves_with_s21(frequency, s21))
+    assert measure_sp_diff(tmp_path)["sdd21_2g44_db"] == pytest.approx(db(3.0), abs=1e-9)
+
+
+def test_sdd21_at_2g44_without_a_grid_point_fails(tmp_path):
+    # inner points 5 MHz up, so 2.44 GHz lies halfway between two of them
+    frequency = SP_GRID.copy()
+    frequency[1:-1] += 5e6
+    write_four_port(tmp_path, frequency, halves_with_s21(frequency, 2.0))
+    with pytest.raises(MeasureError, match="nearest grid point to 2.44 GHz"):
+        measure_sp_diff(tmp_path)
+    result = run_measure("sp_diff", tmp_path)
+    assert result.returncode != 0
+    assert "sdd21_2g44_db" not in parse_figures(result.stdout)
 
 
 def test_swapped_pairs_flip_only_conversion(tmp_path):

@@ -16,7 +16,7 @@ from lenkor.measure import measure_bias, measure_p1db, measure_power, measure_sp
 from lenkor.spice_output import MeasureError
 
 PERIOD     = 1 / F0
-SP_FIGURES = ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s12_max_db", "k_min_40ghz",
+SP_FIGURES = ["s21_min_db", "s21_2g44_db", "s11_max_db", "k_min", "delta_max", "s12_max_db", "k_min_40ghz",
               "delta_max_40ghz", "drain_source_ff", "gate_bus_ff"]
 WIRING     = CASES / "wiring"
 
@@ -113,6 +113,37 @@ def test_active_port(tmp_path, order, frequency, in_range):
     assert figures["k_min"] == pytest.approx(ACTIVE_OUTPUT_K if in_range else STABLE_K, abs=1e-9)
     assert figures["delta_max"] == pytest.approx(ACTIVE_OUTPUT_DELTA if in_range else STABLE_DELTA, abs=1e-9)
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(abs(order(STABLE)[2])), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [as_given, swapped])
+def test_s21_at_2g44_reads_its_own_grid_point(tmp_path, order):
+    # LOW_MARGIN's S21 of 2.5 sits at 2.44 GHz alone, the stable two-port's 2j everywhere else
+    write_sp(tmp_path, SP_GRID, *with_point(order(STABLE), order(LOW_MARGIN), 2.44e9), netlist=WIRING)
+    figures = measure_sp(tmp_path)
+    expected = order(LOW_MARGIN)[2]
+    assert figures["s21_2g44_db"] == pytest.approx(20 * math.log10(abs(expected)), abs=1e-9)
+    assert figures["s21_min_db"] == pytest.approx(min(20 * math.log10(abs(value))
+                                                      for value in (expected, order(STABLE)[2])), abs=1e-9)
+
+
+def test_s21_at_2g44_takes_the_nearest_point(tmp_path):
+    # inner points 0.4 MHz up, so 2.44 GHz lies 0.4 MHz from one and 9.6 MHz from the next
+    frequency = SP_GRID.copy()
+    frequency[1:-1] += 0.4e6
+    index = int(np.argmin(np.abs(frequency - 2.44e9)))
+    s21 = np.full(frequency.size, 2.0, dtype=complex)
+    s21[index], s21[index + 1], s21[index - 1] = 3.0, 5.0, 6.0
+    write_sp(tmp_path, frequency, 0.3, 0.1, s21, -0.4, netlist=WIRING)
+    assert measure_sp(tmp_path)["s21_2g44_db"] == pytest.approx(20 * math.log10(3.0), abs=1e-9)
+
+
+def test_s21_at_2g44_without_a_grid_point_fails(tmp_path):
+    # inner points 5 MHz up, so 2.44 GHz lies halfway between two of them
+    frequency = SP_GRID.copy()
+    frequency[1:-1] += 5e6
+    write_sp(tmp_path, frequency, *STABLE, netlist=WIRING)
+    with pytest.raises(MeasureError, match="nearest grid point to 2.44 GHz"):
+        measure_sp(tmp_path)
 
 
 def test_zero_feedback_above_10_ghz_fails(tmp_path):
