@@ -11,7 +11,7 @@ DIFF_BENCHES := sp_diff noise_diff tran_diff power_diff
 CORES        ?= $(shell nproc)
 RECORD       := $(PYTHON) -m lenkor.runner
 
-.PHONY: all check deps layout extract picture plots test signoff p1db p1db_diff crossings ground_return common_mode_return touchstone sizing
+.PHONY: all check deps layout extract views picture plots test signoff p1db p1db_diff crossings ground_return common_mode_return touchstone sizing
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -57,6 +57,10 @@ build/layout/%.gds: layout/%.tcl layout/painters.tcl layout/diffusion_labels.py
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
 	signoff extract signoff/lna_diff_core.toml lna_diff_core
+
+# xschem benches of both amplifiers against the sp benches at typical
+views: deps extract
+	$(PYTHON) -m lenkor.views -j $(CORES)
 
 # pictures of the drawn cores for the documents
 picture: layout

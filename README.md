@@ -353,7 +353,7 @@ the halves is 0.0003 of its allowance of 2% or 1 fF, in the run of section
 
 ## 5 Use
 
-The tools needed are ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under
+The tools needed are ngspice 45, Magic, Netgen, KLayout, xschem, the SKY130 PDK under
 `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and the
 sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is
 signed off.
@@ -385,6 +385,17 @@ and `make plots` draws the datasheet's plots into `doc/plots` from the last
 `signoff run` of the amplifier. `.ci/run` checks that the tools are
 installed, runs `make check` and prints its time.
 
+`xschem/` holds a symbol of each extracted core (`lna_core.sym`,
+`lna_diff_core.sym`), whose pins are the extracted `.subckt` line's ports in
+order and whose definition is the extracted netlist in `build/extracted`, and
+one schematic of each amplifier (`lna_sp.sch`, `lna_diff_sp.sch`) that places
+the core with its coils, pads, ports and the package as the sp benches do.
+Each schematic is an S-parameter bench at tt. `make views` (and the tests
+after `make extract`) netlists both with xschem in batch through
+`xschem/xschemrc`, holds the symbols' pins to the `.subckt` lines, runs the
+netlists in ngspice and holds their S21 (Sdd21) at 2.44 GHz to the figure
+that `signoff sim` prints for the sp (sp_diff) bench at tt, within 0.1 dB.
+
 Every record is run by `python3 -m lenkor.runner RECORD -j CORES`, which
 starts the record's `signoff sim` calls side by side on the cores given, keeps
 each call's log, start time and exit status beside its run folders under
@@ -399,6 +410,7 @@ in `lenkor/records.py` by its calls (configuration, benches, corners and
 |------------|-----------------------------------------------------------------|
 | ip/        | the blocks, one subcircuit a file, and the coil values          |
 | bench/     | ngspice testbenches of both amplifiers, the cores with their coils and the package |
+| xschem/    | symbols of the extracted cores, the amplifiers' S-parameter schematics and the xschemrc that finds them |
 | layout/    | both cores' Magic scripts, their shared painting procedures, the label step and the picture script |
 | lenkor/    | ngspice output and netlist reading, figures, bench scripts, the small-signal model, the cascode-node bench, the records and their runner, plots |
 | tests/     | pytest cases, their inputs and the planted faults in `tests/cases/` |
