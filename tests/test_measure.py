@@ -17,7 +17,7 @@ def test_cli_prints_figures_from_signoff_dir(tmp_path):
     result = run_measure("sp", signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s12_max_db", "k_min_40ghz",
+    assert list(figures) == ["s21_min_db", "s21_2g44_db", "s11_max_db", "k_min", "delta_max", "s12_max_db", "k_min_40ghz",
                              "delta_max_40ghz", "drain_source_ff", "gate_bus_ff"]
     assert figures["k_min"] == pytest.approx(STABLE_K, rel=1e-5)
 
