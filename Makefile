@@ -11,7 +11,7 @@ DIFF_BENCHES := sp_diff noise_diff tran_diff power_diff
 CORES        ?= $(shell nproc)
 RECORD       := $(PYTHON) -m lenkor.runner
 
-.PHONY: all check deps layout extract views picture plots test signoff p1db p1db_diff crossings ground_return common_mode_return touchstone sizing
+.PHONY: all check deps layout extract views picture plots test signoff p1db p1db_diff crossings ground_return common_mode_return touchstone sizing iip3
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -38,7 +38,8 @@ all: deps layout
 #   ground_return         package returns, every pin together and each pin alone
 #   common_mode_return    the same on the differential four-port
 #   touchstone            sp bench at each corner, .s2p files into build/touchstone
-RECORDS := p1db p1db_diff crossings sizing ground_return common_mode_return touchstone
+#   iip3                  two-tone intercept of both amplifiers at each corner
+RECORDS := p1db p1db_diff crossings sizing ground_return common_mode_return touchstone iip3
 
 $(RECORDS): deps layout
 	$(RECORD) $@ -j $(CORES)

@@ -577,6 +577,137 @@ def p1db_figures(plot: Plot) -> dict[str, float]:
 
 
 # ---------------------------------------------------------------------------
+# Two tones
+# ---------------------------------------------------------------------------
+
+TONES             = (2.43e9, 2.45e9)     # Hz
+PRODUCTS          = (2.41e9, 2.47e9)     # Hz, 2 f1 - f2 and 2 f2 - f1
+TWO_TONE_STEP     = 150e-9               # s
+TWO_TONE_WINDOW   = 100e-9               # s, common period of the tones and products
+SLOPE_TOLERANCE   = {1: 0.1, 3: 0.3}     # dB/dB about each order's slope
+MIN_FIT_POINTS    = 3
+
+# Every product up to the third order, and the fifth in band, is fitted
+# together with the tones, so none of them leaks into another's amplitude.
+FITTED = tuple(sorted({*TONES, *PRODUCTS, 2.39e9, 2.49e9, 20e6, 40e6, 4.86e9, 4.88e9, 4.90e9,
+                       7.29e9, 7.31e9, 7.33e9, 7.35e9}))
+
+
+def spectrum(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> dict[float, complex]:
+    """Complex amplitudes of the FITTED frequencies over [start, stop], fitted
+    by least squares to the simulator's own samples, with a constant."""
+    inside = (time >= start - TIME_TOLERANCE) & (time <= stop + TIME_TOLERANCE)
+    phase = 2 * np.pi * np.outer(time[inside] - start, FITTED)
+    basis = np.column_stack([np.ones(phase.shape[0]), np.cos(phase), np.sin(phase)])
+    if phase.shape[0] < 4 * basis.shape[1]:
+        raise MeasureError(f"{phase.shape[0]} samples from {start * 1e9:.4f} to {stop * 1e9:.4f} ns are too "
+                           f"few to fit {len(FITTED)} frequencies")
+    solution, _, rank, _ = np.linalg.lstsq(basis, values[inside], rcond=None)
+    if rank != basis.shape[1]:
+        raise MeasureError(f"samples from {start * 1e9:.4f} to {stop * 1e9:.4f} ns cannot separate "
+                           f"{len(FITTED)} frequencies")
+    count = len(FITTED)
+    return {frequency: complex(solution[1 + index] - 1j * solution[1 + count + index])
+            for index, frequency in enumerate(FITTED)}
+
+
+def power_dbm(amplitude: complex, resistance: float) -> float:
+    """Power of a peak amplitude into a resistance."""
+    if abs(amplitude) == 0:
+        raise MeasureError("a tone or product has zero amplitude")
+    return 10 * math.log10(abs(amplitude) ** 2 / (2 * resistance) / 1e-3)
+
+
+def two_tone_steps(time, out, emf, resistance: float, start: float = TONE_START) -> list[dict[str, float]]:
+    """Each step's available power a tone and the output power of the tones and
+    of both third-order products, in dBm."""
+    steps = math.floor((time[-1] - start) / TWO_TONE_STEP + 1e-6) if time[-1] > start else 0
+    if steps < MIN_FIT_POINTS:
+        raise MeasureError(f"iip3: run ends at {time[-1] * 1e9:.4f} ns, {steps} whole steps of "
+                           f"{TWO_TONE_STEP * 1e9:g} ns, needs at least {MIN_FIT_POINTS}")
+    require_span(time, start, start + steps * TWO_TONE_STEP, "iip3")
+
+    found = []
+    for step in range(steps):
+        stop = start + (step + 1) * TWO_TONE_STEP
+        source = spectrum(time, emf, stop - TWO_TONE_WINDOW, stop)
+        output = spectrum(time, out, stop - TWO_TONE_WINDOW, stop)
+        found.append({
+            "input_dbm":       float(np.mean([available_power_dbm(source[tone], resistance) for tone in TONES])),
+            "fundamental_dbm": float(np.mean([power_dbm(output[tone], resistance) for tone in TONES])),
+            "lower_dbm":       power_dbm(output[PRODUCTS[0]], resistance),
+            "upper_dbm":       power_dbm(output[PRODUCTS[1]], resistance),
+        })
+    return found
+
+
+def fit_points(input_dbm, fundamental_dbm, product_dbm) -> list[int]:
+    """The longest run of points where each step's fundamental rises with slope
+    1 and its product with slope 3, the lowest levels on a tie."""
+    best: list[int] = []
+    run: list[int] = []
+    for index in range(len(input_dbm) - 1):
+        rise = input_dbm[index + 1] - input_dbm[index]
+        if rise <= 0:
+            raise MeasureError("iip3: input power does not rise from step to step")
+        first = (fundamental_dbm[index + 1] - fundamental_dbm[index]) / rise
+        third = (product_dbm[index + 1] - product_dbm[index]) / rise
+        if abs(first - 1) <= SLOPE_TOLERANCE[1] and abs(third - 3) <= SLOPE_TOLERANCE[3]:
+            run = (run or [index]) + [index + 1]
+        else:
+            run = []
+        if len(run) > len(best):
+            best = list(run)
+    return best
+
+
+def intercept(input_dbm, fundamental_dbm, product_dbm, what: str) -> dict[str, float]:
+    """Input and output intercepts of lines of slope 1 and 3 fitted where the
+    points rise with those slopes."""
+    points = fit_points(input_dbm, fundamental_dbm, product_dbm)
+    if len(points) < MIN_FIT_POINTS:
+        slopes = [f"{(product_dbm[i + 1] - product_dbm[i]) / (input_dbm[i + 1] - input_dbm[i]):.2f}"
+                  for i in range(len(input_dbm) - 1)]
+        raise MeasureError(f"iip3: {what} rises with slope 3 and the tones with slope 1 at {len(points)} "
+                           f"neighbouring points, needs {MIN_FIT_POINTS} (product slopes {', '.join(slopes)})")
+    power = np.asarray(input_dbm)[points]
+    gain = float(np.mean(np.asarray(fundamental_dbm)[points] - power))
+    offset = float(np.mean(np.asarray(product_dbm)[points] - 3 * power))
+    found = (gain - offset) / 2
+    return {"iip3_dbm": found, "oip3_dbm": found + gain, "gain_db": gain,
+            "slope": float(np.polyfit(power, np.asarray(product_dbm)[points], 1)[0]),
+            "low_dbm": float(power[0]), "high_dbm": float(power[-1]), "points": float(len(points))}
+
+
+def iip3_from_steps(steps: list[dict[str, float]]) -> dict[str, float]:
+    columns = {name: [step[name] for step in steps] for name in steps[0]}
+    sides = {side: intercept(columns["input_dbm"], columns["fundamental_dbm"], columns[f"{side}_dbm"],
+                             f"the {side} product")
+             for side in ("lower", "upper")}
+    worse = min(sides.values(), key=lambda side: side["iip3_dbm"])
+    return {
+        "iip3_dbm":         worse["iip3_dbm"],
+        "oip3_dbm":         worse["oip3_dbm"],
+        "iip3_lower_dbm":   sides["lower"]["iip3_dbm"],
+        "iip3_upper_dbm":   sides["upper"]["iip3_dbm"],
+        "im3_slope_lower":  sides["lower"]["slope"],
+        "im3_slope_upper":  sides["upper"]["slope"],
+        "gain_two_tone_db": worse["gain_db"],
+        "fit_low_dbm":      worse["low_dbm"],
+        "fit_high_dbm":     worse["high_dbm"],
+        "fit_points":       worse["points"],
+    }
+
+
+def iip3_steps(plot: Plot) -> list[dict[str, float]]:
+    return two_tone_steps(time_axis(plot), plot.real("out"), plot.real("emf"), RS)
+
+
+def iip3_figures(plot: Plot) -> dict[str, float]:
+    return iip3_from_steps(iip3_steps(plot))
+
+
+# ---------------------------------------------------------------------------
 # Differential benches
 # ---------------------------------------------------------------------------
 
@@ -654,3 +785,12 @@ def balance_figures(plot: Plot) -> dict[str, float]:
         "gain_imbalance_db": float(np.max(np.abs(decibels(ratio)))),
         "phase_error_deg":   float(np.max(np.degrees(np.abs(np.angle(-ratio))))),
     }
+
+
+def iip3_diff_steps(plot: Plot) -> list[dict[str, float]]:
+    out = plot.real("outp") - plot.real("outn")
+    return two_tone_steps(time_axis(plot), out, plot.real("emf"), RS_DIFF)
+
+
+def iip3_diff_figures(plot: Plot) -> dict[str, float]:
+    return iip3_from_steps(iip3_diff_steps(plot))

@@ -11,7 +11,8 @@ import sys
 from pathlib import Path
 
 from lenkor.figures import (BIAS_VOLTAGES, FOUR_PORT, balance_figures, bias_diff_figures, bias_figures,
-                            cascode_share, noise_diff_figures, noise_figures, p1db_diff_figures, p1db_figures,
+                            cascode_share, iip3_diff_figures, iip3_figures, noise_diff_figures, noise_figures,
+                            p1db_diff_figures, p1db_figures,
                             power_diff_figures, power_figures, sp_diff_figures, sp_figures, symmetry_figures,
                             tran_diff_figures, tran_figures, wiring_figures)
 from lenkor.netlist import (CORE_CELL, DIFF_WIDTH_UM, cascode_devices, core_capacitances,
@@ -57,6 +58,10 @@ def measure_bias(folder: Path) -> dict[str, float]:
 
 def measure_p1db(folder: Path) -> dict[str, float]:
     return p1db_figures(read_plot(Path(folder) / "p1db.raw", ["time", "out", "emf"]))
+
+
+def measure_iip3(folder: Path) -> dict[str, float]:
+    return iip3_figures(read_plot(Path(folder) / "iip3.raw", ["time", "out", "emf"]))
 
 
 # ---------------------------------------------------------------------------
@@ -107,6 +112,10 @@ def measure_p1db_diff(folder: Path) -> dict[str, float]:
     return p1db_diff_figures(read_plot(Path(folder) / "p1db_diff.raw", ["time", "outp", "outn", "emf"]))
 
 
+def measure_iip3_diff(folder: Path) -> dict[str, float]:
+    return iip3_diff_figures(read_plot(Path(folder) / "iip3_diff.raw", ["time", "outp", "outn", "emf"]))
+
+
 def measure_balance(folder: Path) -> dict[str, float]:
     return balance_figures(read_plot(Path(folder) / "balance.raw", ["frequency", "outp", "outn"]))
 
@@ -118,12 +127,14 @@ BENCHES = {
     "power":      measure_power,
     "bias":       measure_bias,
     "p1db":       measure_p1db,
+    "iip3":       measure_iip3,
     "sp_diff":    measure_sp_diff,
     "noise_diff": measure_noise_diff,
     "tran_diff":  measure_tran_diff,
     "power_diff": measure_power_diff,
     "bias_diff":  measure_bias_diff,
     "p1db_diff":  measure_p1db_diff,
+    "iip3_diff":  measure_iip3_diff,
     "balance":    measure_balance,
 }
 

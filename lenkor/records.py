@@ -16,9 +16,11 @@ import numpy as np
 import skrf
 
 from lenkor import sizing
-from lenkor.figures import (BAND, COMPRESSION_DB, F0, RS, RS_DIFF, SHARE_FREQUENCY, STABILITY_RANGE, STEP_CYCLES,
-                            SWEEP_RANGE, TONE_CYCLES, TONE_START, frequency_grid, nearest_point, p1db_diff_figures,
-                            p1db_figures, p1db_steps, require_cover, stepped_gain, time_axis)
+from lenkor.figures import (BAND, COMPRESSION_DB, F0, MIN_FIT_POINTS, PRODUCTS, RS, RS_DIFF, SHARE_FREQUENCY,
+                            SLOPE_TOLERANCE, STABILITY_RANGE, STEP_CYCLES, SWEEP_RANGE, TONE_CYCLES, TONE_START, TONES,
+                            TWO_TONE_STEP, TWO_TONE_WINDOW, frequency_grid, iip3_diff_steps, iip3_from_steps,
+                            iip3_steps, nearest_point, p1db_diff_figures, p1db_figures, p1db_steps, require_cover,
+                            stepped_gain, time_axis)
 from lenkor.netlist import spice_number
 from lenkor.runner import (FIGURE, ROOT, Call, CallRun, Reading, RunError, compare_figures, complain,
                            config_corners, config_layouts, config_rows, corner_title, read_call, relative)
@@ -819,6 +821,169 @@ class P1dbDiff(Compression):
 
 
 # ---------------------------------------------------------------------------
+# Third-order intercept
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Amplifier:
+    label: str
+    config: str
+    bench: str
+    vectors: tuple[str, ...]
+    steps: Callable[[Plot], list[dict[str, float]]]
+
+
+@dataclass
+class Intercept:
+    steps: list[dict[str, float]] = field(default_factory=list)
+    figures: dict[str, float] = field(default_factory=dict)
+
+
+class Iip3(Record):
+    name         = "iip3"
+    config       = "intercept/lenkor_iip3.toml"
+    title        = "Lenkor Third-Order Intercept"
+    description  = "Two-tone input intercept of both amplifiers"
+    labels       = ("Amplifier", "Corner")
+    amplifiers   = (Amplifier("single-ended", "intercept/lenkor_iip3.toml", "iip3", ("time", "out", "emf"),
+                              iip3_steps),
+                    Amplifier("differential", "intercept/lenkor_diff_iip3.toml", "iip3_diff",
+                              ("time", "outp", "outn", "emf"), iip3_diff_steps))
+    surroundings = ("The coils, gate resistors, package, pads, source and load around each core are the bench's "
+                    "own.")
+
+    def __init__(self):
+        self.intercepts: dict[tuple[str, str], Intercept] = {}
+
+    def corners(self) -> tuple[str, ...]:
+        return tuple(corner["name"] for corner in config_corners(self.config))
+
+    def calls(self) -> list[Call]:
+        # One call a run, so that the runs share the cores evenly.
+        return [Call(f"{amplifier.bench}/{corner}", amplifier.config, (amplifier.bench,), (corner,),
+                     labels=(amplifier.label, corner))
+                for amplifier in reversed(self.amplifiers) for corner in self.corners()]
+
+    def amplifier(self, call: Call) -> Amplifier:
+        return next(amplifier for amplifier in self.amplifiers if amplifier.bench == call.benches[0])
+
+    def read(self, calls, runs):
+        results = [read_call(call, runs, Reading.of(call.config, self.notes, self.figures)) for call in calls]
+        compare_figures(results)
+        self.measure(results)
+        return results
+
+    def load_runs(self, calls, runs):
+        try:
+            layouts = {}
+            for amplifier in self.amplifiers:
+                layouts.update(config_layouts(amplifier.config))
+            return self.read(calls, runs), layouts
+        except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+            complain(self.name, str(error))
+            return None
+
+    def measure(self, results):
+        # The steps are kept when only the fit fails.
+        self.intercepts = {}
+        for result in results:
+            amplifier = self.amplifier(result.call)
+            for corner in result.call.corners:
+                found = self.intercepts.setdefault((amplifier.label, corner), Intercept())
+                run = result.bench(amplifier.bench, corner)
+                if run is None or not run.folder.is_dir():
+                    continue
+                raw = run.folder / f"{amplifier.bench}.raw"
+                try:
+                    found.steps = amplifier.steps(read_plot(raw, list(amplifier.vectors)))
+                    found.figures = iip3_from_steps(found.steps)
+                except MeasureError as error:
+                    run.failures.append(f"measurement of {relative(raw)} failed: {error}")
+
+    def worst(self, label: str) -> str | None:
+        """The corner of the lowest intercept, once every corner has one."""
+        found = {corner: self.intercepts.get((label, corner), Intercept()).figures for corner in self.corners()}
+        if not all(found.values()):
+            return None
+        return min(found, key=lambda corner: found[corner]["iip3_dbm"])
+
+    def made(self) -> str:
+        return (f"The figures below were made by ``make {self.name}``, which runs each amplifier's two-tone "
+                f"bench at every corner of the specification with the commands below.")
+
+    def opening(self, results):
+        return prose(
+            f"Two tones of equal level at {TONES[0] / 1e9:g} and {TONES[1] / 1e9:g} GHz drive each amplifier "
+            f"from its source, and the third-order products fall at {PRODUCTS[0] / 1e9:g} and "
+            f"{PRODUCTS[1] / 1e9:g} GHz, inside the band. After the power-up wait the pair steps up in level "
+            f"every {TWO_TONE_STEP * 1e9:g} ns from {TONE_START * 1e9:g} ns, in one transient run a corner. Each "
+            f"step is read over its last {TWO_TONE_WINDOW * 1e9:g} ns, which is a whole period of the tones and "
+            f"of every product, by a least-squares fit of the tones, the products up to the third order and the "
+            f"in-band fifth-order ones to the simulator's own samples. Input power is the power available "
+            f"from the source in each tone, and output power that of each tone or product in the load. Lines of "
+            f"slope 1 and 3 are fitted to the mean output of the two tones and to each product over the longest "
+            f"run of neighbouring steps in which the tones rise with slope 1 within "
+            f"{SLOPE_TOLERANCE[1]:g} dB/dB and the product with slope 3 within {SLOPE_TOLERANCE[3]:g} dB/dB, at "
+            f"least {MIN_FIT_POINTS} steps. The input intercept is where the two lines meet, and the amplifier's "
+            f"figure is the lower of the two products' intercepts.")
+
+    def body(self, results, layouts):
+        corners = {corner["name"]: corner for corner in config_corners(self.config)}
+        lines = prose("The following table gives each amplifier's intercepts at each corner. IIP3 is the lower "
+                      "of the two products' input intercepts, and OIP3 the output intercept of that product. Gain "
+                      "is the transducer gain of the fitted tone line, and Fit the input range of the steps fitted, "
+                      "in dBm a tone. A figure that was not read is marked none.")
+        body = []
+        for amplifier in self.amplifiers:
+            for corner in self.corners():
+                figures = self.intercepts.get((amplifier.label, corner), Intercept()).figures
+                if figures:
+                    body.append([amplifier.label, corner, f"{figures['iip3_dbm']:.2f}",
+                                 f"{figures['iip3_lower_dbm']:.2f}", f"{figures['iip3_upper_dbm']:.2f}",
+                                 f"{figures['oip3_dbm']:.2f}", f"{figures['gain_two_tone_db']:.2f}",
+                                 f"{figures['fit_low_dbm']:.1f} to {figures['fit_high_dbm']:.1f}",
+                                 f"{figures['im3_slope_lower']:.2f} {figures['im3_slope_upper']:.2f}"])
+                else:
+                    body.append([amplifier.label, corner] + ["none"] * 7)
+        lines += rst_table(["Amplifier", "Corner", "IIP3 (dBm)", "Lower (dBm)", "Upper (dBm)", "OIP3 (dBm)",
+                            "Gain (dB)", "Fit (dBm)", "Product slopes"], body)
+        lines += prose(" ".join(self.worst_sentences()))
+
+        steps = []
+        for amplifier in self.amplifiers:
+            shown = dict.fromkeys(name for name in (TYPICAL, self.worst(amplifier.label)) if name)
+            for corner in shown:
+                found = self.intercepts.get((amplifier.label, corner), Intercept())
+                title = corner_text(corners[corner]) if corner in corners else corner
+                steps += prose(f"The following table gives each step of the {amplifier.label} amplifier at "
+                               f"{title}, as read from the run's raw file.")
+                steps += rst_table(["Step", "Input (dBm)", "Tones (dBm)", "Lower (dBm)", "Upper (dBm)"],
+                                   [[str(number), f"{step['input_dbm']:.2f}", f"{step['fundamental_dbm']:.2f}",
+                                     f"{step['lower_dbm']:.2f}", f"{step['upper_dbm']:.2f}"]
+                                    for number, step in enumerate(found.steps, start=1)]) \
+                    if found.steps else prose("No step could be read.")
+        return [("Intercepts", lines), ("Steps", steps)]
+
+    def worst_sentences(self) -> list[str]:
+        words = []
+        for amplifier in self.amplifiers:
+            corner = self.worst(amplifier.label)
+            if corner is None:
+                words.append(f"The {amplifier.label} amplifier's worst corner is not known, since a corner gave no "
+                             "intercept.")
+                continue
+            figures = self.intercepts[amplifier.label, corner].figures
+            typical = self.intercepts.get((amplifier.label, TYPICAL), Intercept()).figures
+            words.append(f"The {amplifier.label} amplifier's intercept is lowest at {corner}, "
+                         f"{figures['iip3_dbm']:.2f} dBm" +
+                         (f", against {typical['iip3_dbm']:.2f} dBm at {TYPICAL}." if typical else "."))
+        return words
+
+    def summary(self, results):
+        return self.worst_sentences()
+
+
+# ---------------------------------------------------------------------------
 # Sizing of the differential half
 # ---------------------------------------------------------------------------
 
@@ -1101,4 +1266,4 @@ class Touchstone(Record):
 
 
 RECORDS = {record.name: record for record in (Crossings(), GroundReturn(), CommonModeReturn(), P1db(), P1dbDiff(),
-                                              Sizing(), Touchstone())}
+                                              Iip3(), Sizing(), Touchstone())}

@@ -380,6 +380,8 @@ pin, and on each pin alone at 0.5 and 1 nH, into `doc/ground_return.rst`,
 `make common_mode_return` runs the four-port at the four corners with every
 pin and each pin alone raised, into `doc/common_mode_return.rst`,
 `make sizing` runs the differential sizing sweep into `doc/sizing.rst`,
+`make iip3` runs both amplifiers' two-tone benches at the four corners and
+records their third-order intercepts in `doc/iip3.rst`,
 `make touchstone` writes one `.s2p` file a corner into `build/touchstone`,
 and `make plots` draws the datasheet's plots into `doc/plots` from the last
 `signoff run` of the amplifier. `.ci/run` checks that the tools are
@@ -417,4 +419,5 @@ in `lenkor/records.py` by its calls (configuration, benches, corners and
 | signoff/   | sign-off configurations, locked limits, open items              |
 | crossings/ | the configuration of the crossings, run outside CI              |
 | sweeps/    | the configuration of the differential sizing sweep, run outside CI |
+| intercept/ | the configurations of the two-tone benches, run outside CI      |
 | doc/       | datasheet and its plots, design review, design failures, records of the crossings, the compression sweeps, the ground returns and the sizing sweep |
