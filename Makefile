@@ -11,7 +11,7 @@ DIFF_BENCHES := sp_diff noise_diff tran_diff power_diff
 CORES        ?= $(shell nproc)
 RECORD       := $(PYTHON) -m lenkor.runner
 
-.PHONY: all check deps layout lef extract picture plots test signoff p1db p1db_diff crossings ground_return common_mode_return touchstone sizing
+.PHONY: all check deps layout lef extract views picture plots test signoff p1db p1db_diff crossings ground_return common_mode_return touchstone sizing iip3
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -38,7 +38,8 @@ all: deps layout
 #   ground_return         package returns, every pin together and each pin alone
 #   common_mode_return    the same on the differential four-port
 #   touchstone            sp bench at each corner, .s2p files into build/touchstone
-RECORDS := p1db p1db_diff crossings sizing ground_return common_mode_return touchstone
+#   iip3                  two-tone intercept of both amplifiers at each corner
+RECORDS := p1db p1db_diff crossings sizing ground_return common_mode_return touchstone iip3
 
 $(RECORDS): deps layout
 	$(RECORD) $@ -j $(CORES)
@@ -69,6 +70,10 @@ build/lef/%.lef: build/layout/%.gds ip/%.spice layout/lef.tcl lenkor/lef_pins.py
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
 	signoff extract signoff/lna_diff_core.toml lna_diff_core
+
+# xschem benches of both amplifiers against the sp benches at typical
+views: deps extract
+	$(PYTHON) -m lenkor.views -j $(CORES)
 
 # pictures of the drawn cores for the documents
 picture: layout

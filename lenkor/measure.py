@@ -11,10 +11,11 @@ import sys
 from pathlib import Path
 
 from lenkor.figures import (BIAS_VOLTAGES, DIFF_STACK_TERMINALS, FOUR_PORT, STACK_TERMINALS, balance_figures,
-                            bias_diff_figures, bias_figures, cascode_share, noise_diff_figures, noise_figures,
-                            off_figures, p1db_diff_figures, p1db_figures, power_diff_figures, power_figures,
-                            sp_diff_figures, sp_figures, symmetry_figures, tran_diff_figures, tran_figures,
-                            wake_diff_figures, wake_single_figures, wiring_figures)
+                            bias_diff_figures, bias_figures, cascode_share, iip3_diff_figures, iip3_figures,
+                            noise_diff_figures, noise_figures, off_figures, p1db_diff_figures, p1db_figures,
+                            power_diff_figures, power_figures, sp_diff_figures, sp_figures, symmetry_figures,
+                            tran_diff_figures, tran_figures, wake_diff_figures, wake_single_figures,
+                            wiring_figures)
 from lenkor.netlist import (CORE_CELL, DIFF_WIDTH_UM, cascode_devices, core_capacitances,
                             diff_cascode_devices, read_netlist)
 from lenkor.spice_output import MeasureError, read_plot
@@ -79,6 +80,10 @@ def measure_wake(folder: Path) -> dict[str, float]:
     return report_worst("wake", wake_single_figures, read_plot(Path(folder) / "wake.raw", names))
 
 
+def measure_iip3(folder: Path) -> dict[str, float]:
+    return iip3_figures(read_plot(Path(folder) / "iip3.raw", ["time", "out", "emf"]))
+
+
 # ---------------------------------------------------------------------------
 # Differential benches
 # ---------------------------------------------------------------------------
@@ -127,6 +132,10 @@ def measure_p1db_diff(folder: Path) -> dict[str, float]:
     return p1db_diff_figures(read_plot(Path(folder) / "p1db_diff.raw", ["time", "outp", "outn", "emf"]))
 
 
+def measure_iip3_diff(folder: Path) -> dict[str, float]:
+    return iip3_diff_figures(read_plot(Path(folder) / "iip3_diff.raw", ["time", "outp", "outn", "emf"]))
+
+
 def measure_balance(folder: Path) -> dict[str, float]:
     return balance_figures(read_plot(Path(folder) / "balance.raw", ["frequency", "outp", "outn"]))
 
@@ -149,12 +158,14 @@ BENCHES = {
     "p1db":       measure_p1db,
     "off":        measure_off,
     "wake":       measure_wake,
+    "iip3":       measure_iip3,
     "sp_diff":    measure_sp_diff,
     "noise_diff": measure_noise_diff,
     "tran_diff":  measure_tran_diff,
     "power_diff": measure_power_diff,
     "bias_diff":  measure_bias_diff,
     "p1db_diff":  measure_p1db_diff,
+    "iip3_diff":  measure_iip3_diff,
     "balance":    measure_balance,
     "off_diff":   measure_off_diff,
     "wake_diff":  measure_wake_diff,
