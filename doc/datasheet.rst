@@ -70,6 +70,7 @@ vss_out ground    return of the output match's shunt capacitor
 vss_byp ground    return of the supply bypass
 vss_src ground    board end of the source coil Ls
 iref    input     bias reference, a 20 uA sink to vss
+en      input     enable, 1.8 V CMOS, high for on
 rfin    input     RF input, 50 ohm, DC-blocked on chip
 rfout   output    RF output into 50 ohm, DC-blocked on chip
 rfi     core      gate side of Lg and Rg_est
@@ -559,6 +560,7 @@ vss_out         ground    return of both halves' Csh
 vss_byp         ground    return of the supply bypass
 vss_src         ground    source coils' centre, its own down-bond
 iref            input     bias reference, a 20 uA sink to vss
+en              input     enable, 1.8 V CMOS, high for on
 rfinp, rfinn    input     RF input, 100 ohm differential, DC-blocked on chip
 rfoutp, rfoutn  output    RF output into 50 ohm a side, DC-blocked on chip
 =============== ========= ===================================================

@@ -53,11 +53,12 @@ with a Q of 12).
 |--------------|-----------------------|------------------------------------------------------|
 | lna_pair     | ip/lna_pair.spice     | g1 s1 vcas d2 vss                                    |
 | lna_stack    | ip/lna_stack.spice    | g1 s1 vcas d2 vss                                    |
-| lna_bias     | ip/lna_bias.spice     | vdd iref vcas vg vss                                 |
-| lna_cas_bias | ip/lna_cas_bias.spice | vdd vcas vss vss_cas                                 |
-| lna_core     | ip/lna_core.spice     | vdd vss vss_cas vss_out vss_byp iref rfi src drn rfo |
+| lna_bias     | ip/lna_bias.spice     | vdd iref vcas vg vss en enb                          |
+| lna_cas_bias | ip/lna_cas_bias.spice | vdd vcas vss vss_cas en                              |
+| lna_enable   | ip/lna_enable.spice   | vdd en enb vss                                       |
+| lna_core     | ip/lna_core.spice     | vdd vss vss_cas vss_out vss_byp iref rfi src drn rfo en |
 | coil         | ip/coil.spice         | a b                                                  |
-| lna          | ip/lna.spice          | vdd vss vss_cas vss_out vss_byp vss_src iref rfin rfout |
+| lna          | ip/lna.spice          | vdd vss vss_cas vss_out vss_byp vss_src iref rfin rfout en |
 
 Each ground pin takes a pad and a down-bond of its own, as in the following
 table. `vss_src` is the board end of the source coil, which returns to the
@@ -73,6 +74,10 @@ board on its own.
 The reference input `iref` takes a 20 uA sink to vss. Its compliance is
 the voltage left at the pin, 0.356 V at the lowest (ss_cold, 1.62 V, -40 C)
 and 0.641 V at tt, so the sink must work with 0.3 V across it.
+
+The enable input `en` is a 1.8 V CMOS input, high for on. It drives one
+inverter inside the core and the gates of three switches, and draws no DC
+current. Section 2.x gives the power-down mode.
 
 ## 2 Results
 
@@ -246,9 +251,9 @@ each with a Q of 12).
 | Block         | File                   | Ports                                                                               |
 |---------------|------------------------|-------------------------------------------------------------------------------------|
 | lna_half_stack | ip/lna_half_stack.spice | g1 s1 vcas d2 vss                                                                |
-| lna_diff_bias | ip/lna_diff_bias.spice | vdd iref vcas vb vss                                                                |
-| lna_diff_core | ip/lna_diff_core.spice | vdd vss vss_cas vss_out vss_byp iref inp inn srcp srcn drnp drnn outp outn ctap     |
-| lna_diff      | ip/lna_diff.spice      | vdd vss vss_cas vss_out vss_byp vss_src iref rfinp rfinn rfoutp rfoutn              |
+| lna_diff_bias | ip/lna_diff_bias.spice | vdd iref vcas vb vss en enb                                                         |
+| lna_diff_core | ip/lna_diff_core.spice | vdd vss vss_cas vss_out vss_byp iref inp inn srcp srcn drnp drnn outp outn ctap en  |
+| lna_diff      | ip/lna_diff.spice      | vdd vss vss_cas vss_out vss_byp vss_src iref rfinp rfinn rfoutp rfoutn en           |
 
 The pins keep the single-ended core's reasons. `vss_out` takes both halves'
 Csh, `ctap` is the drain coils' centre tap, and `vss_src` is the source
