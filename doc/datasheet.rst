@@ -482,6 +482,8 @@ G2 bar pads run on to the vg bus     layout/painters.tcl      lna_core.toml     
 Centre tap decoupled to vss_byp      ip/lna_diff_core.spice   lenkor_diff.toml   row cm_rejection
 Half n's vg lead painted unmirrored  layout/lna_diff_core.tcl lna_diff_core.toml check lvs
 Half n's strips left untrimmed       layout/lna_diff_core.tcl lenkor_diff.toml   row ab_capacitance
+iref pull-up left out                ip/lna_bias.spice        lenkor.toml        row off_current
+                                     layout/lna_core.tcl
 ==================================== ======================== ================== ===================
 
 The second fault moves the model. With Rg_est at one finger's 163 ohm, the
@@ -802,3 +804,166 @@ The picture below is drawn by ``make picture``.
 
 .. image:: lna_diff_core_layout.png
    :alt: Drawn differential core
+
+13 Power-down
+-------------
+
+13.1 Circuit
+~~~~~~~~~~~~
+
+Both versions are switched by one pin, ``en``, a 1.8 V CMOS input, high for
+on. One inverter of two kit transistors in the core (``lna_enable``, a
+pfet_01v8 of 2/0.15 um and an nfet_01v8 of 1/0.15 um) makes its complement
+``enb`` for the one switch that needs it, so ``en`` draws no DC current.
+With ``en`` low, three switches open every DC path from VDD:
+
+====== ============================ ========================= ===============================================
+Switch Device                       Gate                      Off state and size
+====== ============================ ========================= ===============================================
+XMpu   pfet_01v8, 2/0.15 um         en                        pulls the mirror's gate node ``iref`` to VDD,
+                                                              so no sink or leakage at ``iref`` is copied;
+                                                              under 50 mV across it at 20 uA
+XMpd   nfet_01v8, 1/0.15 um         enb                       holds vb, and vg through the feed, at vss; it
+                                                              only discharges vb's capacitor
+XMfoot nfet_01v8, 40/0.15 um, nf=8  en                        opens the foot of the cascode divider; about
+                                                              30 ohm at ss_hot, under 1% of a divider unit
+====== ============================ ========================= ===============================================
+
+XMpu and XMpd sit in ``lna_bias`` and ``lna_diff_bias``, and XMfoot in
+``lna_cas_bias``, which both versions share. In the off state vcas rises to
+VDD through the divider's upper units, M2 stays on with its gate and drain
+at VDD, and each island of the stack sits near VDD less a threshold
+(design review, DR45). The switches and the inverter are drawn in both
+cores, ``en`` is labelled on metal2, and both cores
+are clean in DRC and LVS. Every bench other than ``off`` and ``wake``
+drives ``en`` high through 1 kohm.
+
+13.2 Off current and wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``off`` bench (``off_diff``) holds ``en`` low from power-up with the
+reference sink off and the bench's 10 Mohm left at ``iref``, runs a 20 us
+transient, and gives the mean supply current over its last 100 ns. The run
+is longer than 1 us so that a node held only by the 10 Mohm has stopped
+moving. The mean over 0.9 to 1 us is 2.8 to 8.4% above the figure at 20 us
+in the runs below (0.170 to 0.207 uA), and the row
+``off_current_settled`` holds the change from the mean over 9.9 to 10 us to
+the figure to 1%. The ``wake`` bench (``wake_diff``) starts in the settled
+off state with the supply up, raises ``en`` and the 20 uA sink at 20 ns,
+drives a -40 dBm tone at 2.44 GHz, and gives the time from ``en`` rising
+until the tone's transducer gain, taken over 20 tone cycles, stays within
+0.5 dB of its settled value. ``en`` falls at 620 ns.
+
+The following table comes from ``signoff sim signoff/lenkor.toml off wake``
+and ``signoff sim signoff/lenkor_diff.toml off_diff wake_diff`` at the four
+corners, on the extracted cores of commit 223367d, run once. Figures of the
+rows are on the extraction.
+
+=================================== ========= ======= ======= ======= ======= ============== ====
+Figure                              Version   tt      ss_hot  ss_cold ff_cold Limit          Unit
+=================================== ========= ======= ======= ======= ======= ============== ====
+Off current                         single    0.181   0.167   0.163   0.199   1 (own)        uA
+Off current                         diff      0.181   0.169   0.163   0.199   1 (own)        uA
+Off current change, 10 to 20 us     single    0.17    0.08    0.18    0.11    1 (own)        %
+Off current change, 10 to 20 us     diff      0.26    0.11    0.26    0.17    1 (own)        %
+Wake-up                             single    0.295   0.344   0.352   0.246   1 (own)        us
+Wake-up                             diff      0.295   0.352   0.352   0.238   1 (own)        us
+Settled gain of the tone            single    14.60   13.73   14.78   15.30                  dB
+Settled gain of the tone            diff      16.75   15.01   16.17   18.29                  dB
+Largest terminal voltage over VDD   single    1.00011 1.00011 1.00014 1.00011 1 (own)
+Largest terminal voltage over VDD   diff      1.00025 1.00025 1.00034 1.00022 1 (own)
+Drain ripple 50 ns after en falls   single    0.771   0.583   0.692   0.926                  mV
+Drain ripple 50 ns after en falls   diff      3.69    1.44    2.40    8.33                   mV
+=================================== ========= ======= ======= ======= ======= ============== ====
+
+The off current is almost all the bench's 10 Mohm at ``iref`` through the
+pull-up (design review, DR46), 0.18 to 0.20 uA at 1.62 to 1.98 V.
+
+The largest terminal voltage is taken across every pair of terminals of
+the stack's devices while ``en`` switches, each terminal averaged over one
+tone cycle, and divided by the corner's VDD. It misses its row by 0.2 to
+0.5 mV in both versions, at M2's vcas as ``en`` rises, and stands in
+``signoff/pending`` with its best figures, 1.00014 and 1.00034 at ss_cold.
+In the off state M2's gate and drain sit at exactly the chip's supply, so
+the row has no margin, and the edge of ``en`` lifts vcas through the open
+foot of the divider. The three attempts to hold it are in the design
+failures, section 38.
+
+13.3 Planted fault
+~~~~~~~~~~~~~~~~~~
+
+``iref_pull_up_left_out.patch`` takes XMpu out of ``lna_bias`` and out of
+the drawing, so LVS still matches. With ``en`` low the mirror then copies
+the current drawn from ``iref`` by the 10 Mohm into the replica. In ``signoff run signoff/lenkor.toml --only faults`` on
+commit 223367d with the settling row of section 13.2, the ``off`` bench on
+the patched copy read 1.81 uA at tt, 1.74 uA at ss_hot, 1.21 uA at ss_cold
+and 1.93 uA at ff_cold, so ``off_current`` fails at every corner. At
+ss_cold the current still moved by 5.6% from 10 to 20 us, which
+``off_current_settled`` also fails.
+
+The first cut of the off bench withheld its figure when the current still
+moved by more than 1%, so the fault left ``off_current`` without a value at
+ss_cold, and the sign-off counts a row without a value as not caught. The
+change is now a row of its own, ``off_current_settled``, and the figure is
+always given.
+
+14 Third-order intercept
+------------------------
+
+``make iip3`` drives each amplifier with two tones of equal level at 2.43 and
+2.45 GHz, steps their level by 5 dB every 150 ns from -40 dBm a tone in one
+transient run a corner, and reads the tones and the third-order products at
+2.41 and 2.47 GHz by a least-squares fit over the last 100 ns of each step.
+Lines of slope 1 and 3 are fitted to the tones and to each product over the
+steps where their slopes are 1 and 3, and the input intercept is where they
+meet; the figure is the lower of the two products' intercepts. The
+following figures come from ``make iip3`` on the extracted cores of commit
+223367d at the four corners, run once outside CI; ``doc/iip3.rst`` records
+every step, fit and run.
+
+============ ======= ========== ========== ========= ==============
+Amplifier    Corner  IIP3 (dBm) OIP3 (dBm) Gain (dB) Fit (dBm)
+============ ======= ========== ========== ========= ==============
+single-ended tt      -0.46      14.00      14.46     -35 to -20
+single-ended ss_hot  -2.56      11.02      13.57     -35 to -20
+single-ended ss_cold -2.77      11.85      14.62     -35 to -20
+single-ended ff_cold -0.62      14.52      15.14     -40 to -20
+differential tt      -1.06      15.96      17.02     -40 to -20
+differential ss_hot  -1.63      13.69      15.32     -35 to -20
+differential ss_cold -2.24      14.21      16.46     -35 to -20
+differential ff_cold -2.08      16.37      18.45     -40 to -20
+============ ======= ========== ========== ========= ==============
+
+Both intercepts are lowest at ss_cold: -2.77 dBm single-ended (against
+-0.46 dBm at tt) and -2.24 dBm differential (against -1.06 dBm at tt). The
+specification sets no bar on the intercept, so no row holds it. Every run
+completed and every fit had at least four steps.
+
+15 Views
+--------
+
+``make layout`` (or ``make lef``) writes a LEF abstract of each drawn core
+into ``build/lef``, by ``layout/lef.tcl`` in Magic from the core's GDS: the
+ports on their metal as pins and the rest as obstruction. Each abstract has
+exactly the ports of its ``.subckt`` line as pins, 11 for ``lna_core`` and
+16 for ``lna_diff_core``, which ``lenkor/lef_pins.py`` checks as it is
+written; Magic would otherwise make the internal label ``xbias/vb`` a pin
+(design review, DR47). Each abstract is given in its cell's ``lef`` key in
+``signoff/lna_core.toml`` and ``signoff/lna_diff_core.toml``, whose lef
+check passes.
+
+``xschem/`` holds a symbol of each core, ``lna_core.sym`` and
+``lna_diff_core.sym``, whose pins are the ports of the extracted
+``.subckt`` line in order and whose definition is the extracted netlist in
+``build/extracted``, since a symbol of the hand-written core would not
+agree with the extracted benches (design review, DR43). ``lna_sp.sch`` and
+``lna_diff_sp.sch`` place each core with its coils, gate resistors, pads,
+ports and the package, as the ``sp`` and ``sp_diff`` benches do, as
+S-parameter benches at tt. ``make views`` netlists both with xschem in
+batch, holds each symbol's pins to the extracted ``.subckt`` line, runs the
+netlists in ngspice and compares S21 (Sdd21) at 2.44 GHz with the figure
+that ``signoff sim`` prints for ``sp`` (``sp_diff``) at tt. On commit
+223367d (``make views``, run once) the schematics and ``signoff sim``
+agreed to 0.0001 dB: S21 14.5532 dB and Sdd21 17.1442 dB, against a
+tolerance of 0.1 dB. ``tests/test_views.py`` runs the same check after
+``make extract``.

@@ -790,3 +790,74 @@ Fix
    The line runs at y -49.0 to -48.7 um, more than 8 um from the input
    block. The extraction then has no ``en`` to ``inp`` capacitance, and
    ``sp_diff`` at tt met every row with an A against B ratio of 0.00027.
+
+38 Cascode gate a fraction of a millivolt over VDD as en rises
+--------------------------------------------------------------
+
+The ``wake`` bench on the extracted core read a largest terminal voltage of
+1.8002 V at tt, 1.00011 of VDD, against the row ``mode_change_stress`` of at
+most VDD: M2's vcas to ground, 0.2 mV over VDD at 20.49 ns, as ``en``
+crosses. The same bench gave 1.00014 at ss_cold, and ``wake_diff`` gave
+1.00025 at tt (1.8005 V) and 1.00034 at ss_cold, each at M2p's vcas. Every corner
+misses, both versions (``signoff sim`` of ``off wake`` and ``off_diff
+wake_diff`` at the four corners, run once on commit 223367d).
+
+Cause
+   In the off state the divider's foot is open and vcas rises to VDD, and
+   M2's drain sits at VDD through Ld, so M2's gate and drain stand at exactly
+   the chip's supply against its grounded bulk (design review, DR45), and the
+   row has no margin at all. As ``en`` rises its edge couples into the open
+   foot node through the foot switch's gate to drain capacitance and the
+   extraction's 1.03 fF from ``en`` to it, and lifts that node to 1.94 V
+   (1.88 V over one tone cycle) for a moment. Its charge reaches vcas
+   through the lower divider units and lifts vcas 0.21 mV over VDD. ``en``
+   also couples 5.2 fF to the core's vdd, and the divider's current step
+   rings the bond and the bypass, which moves the chip's own vdd by 0.02 to
+   0.06 mV.
+
+Attempts
+   Each was run on a scratch copy of the ``wake`` deck at tt on the
+   extraction, with ideal elements added beside the core, its run cut to
+   45 ns with the stack's terminals saved, and the figure read by the
+   bench's own one-cycle means.
+
+   1. 1 pF from the foot node to vss, to take the edge's charge: 1.80006 V
+      (1.00003), now at M2's drain at 20.35 ns.
+   2. The same and ``en`` slowed by 30 kohm of source resistance: 1.80004 V
+      (1.00002), M2's drain at 23.50 ns, from the supply's ring. ``en``
+      slowed alone, without the capacitor, read 1.80045 V, worse, because
+      the slow edge holds the foot node up for longer.
+   3. ``en`` slowed by 300 kohm with 200 fF at the foot node: 1.80033 V
+      (1.00018), vcas at 27.11 ns, and M2's drain 1.800001 V.
+
+Result
+   None of the three reaches VDD. With vcas and the drain at the supply in
+   the off state, the chip's own supply moves by tens of microvolts at any
+   edge of ``en``, which is more than a row of zero margin allows, so the
+   drawn design is left as it is. The row stands in ``signoff/pending``
+   with its best figures, 1.00014 (single-ended) and 1.00034
+   (differential), both at ss_cold, where the largest excess over VDD is
+   about 0.5 mV (1.6205 V against 1.62 V, differential).
+
+39 Power-down fault left without a figure
+-----------------------------------------
+
+The first ``signoff run signoff/lenkor.toml --only faults`` with the planted
+fault ``iref_pull_up_left_out.patch`` failed that fault: "no item of
+spec:off_current went from pass to fail". On the patched copy the ``off``
+bench read 1.81, 1.74 and 1.93 uA at tt, ss_hot and ff_cold, but at
+ss_cold it gave no figure: the current still moved from 1.139 uA over 9.9
+to 10 us to 1.206 uA over 19.9 to 20 us.
+
+Cause
+   The off measure withheld its figure when the current moved by more than
+   1% between those windows, and the sign-off counts a row without a value
+   as an error, not as a caught fault. Without the pull-up the mirror's
+   gate is held only by the 10 Mohm, and at ss_cold it is still settling
+   at 20 us.
+
+Fix
+   The measure always gives the off current and its change, and the change
+   has a row of its own, ``off_current_settled``, at most 1%, in both
+   versions. A current still moving still fails the sign-off, and the
+   fault is caught by ``off_current`` at every corner, 1.21 to 1.93 uA.

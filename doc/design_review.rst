@@ -19,8 +19,7 @@ DR33 to DR40 came from a fifth round, which ran the differential version one
 ground pin at a time and read the plan to draw its core. DR41 to DR47 came
 from a sixth round, which ran both extracted cores to 60 GHz with 0.5 and
 1 nH on the ground pins and read the plan for the single-ended fix, the
-power-down mode and the views. DR43 to DR47 concern the power-down mode and
-the views, which are not built yet, and are listed as planned. Every finding is
+power-down mode and the views. Every finding is
 listed below with its failing case, its severity, the fix now in the design
 and the test or run that covers it. Tests are the pytest cases under
 ``tests/``. Runs are benches of ``signoff run signoff/lenkor.toml``, and
@@ -466,34 +465,54 @@ signoff/lna_diff_core.toml``.
      - An xschem symbol of the hand-written core cannot agree with the
        extracted bench (S21 0.38 dB and S11 4 dB apart at 2.44 GHz).
      - Serious
-     - Planned: the symbol binds to the extracted netlist and the check
-       runs after extraction. Not built yet.
-     - None yet.
+     - The symbols ``xschem/lna_core.sym`` and ``xschem/lna_diff_core.sym``
+       bind to the extracted netlists in ``build/extracted``, and their check
+       runs after extraction: xschem netlists each amplifier's schematic,
+       the symbol's pins are held to the extracted ``.subckt`` line, and
+       S21 (Sdd21) at 2.44 GHz from ngspice is held to the ``sp``
+       (``sp_diff``) figure at tt within 0.1 dB.
+     - Tests ``test_views.py`` (``test_view_agrees_with_sp_bench`` and the
+       pin and netlist cases) and ``make views``; both agreed to 0.0001 dB
+       on commit 223367d.
    * - DR44
      - A power-down fault that moves the vb switch to vg's side of the
        feed changes neither the off current nor the wake-up.
      - Serious
-     - Planned: the fault is the vb switch gated by ``en`` instead of its
-       complement, or the ``iref`` pull-up left out. Not built yet.
-     - None yet.
+     - The planted fault is the ``iref`` pull-up left out, in the schematic
+       and in the drawing, so LVS still matches and only the off current
+       shows it.
+     - Fault ``iref_pull_up_left_out.patch`` of ``signoff/lenkor.toml``,
+       caught by row ``off_current`` (1.21 to 1.93 uA against 1 uA).
    * - DR45
      - In the off state vcas rises to VDD, so M2 stays on and each island
        sits near VDD less a threshold.
      - Minor
-     - Planned: the mode-change check is written for that state. Not built
-       yet.
-     - None yet.
+     - The ``wake`` benches start in that state, check that vcas is at VDD
+       and the input gates at ground before ``en`` rises, and give the
+       largest voltage across two terminals of the stack's devices over
+       one-cycle means. The row misses by 0.2 to 0.5 mV, since the off state
+       holds M2's gate and drain at exactly VDD; it stands in
+       ``signoff/pending`` after three attempts (design failures, section
+       38).
+     - Runs ``wake`` and ``wake_diff``, row ``mode_change_stress``
+       (pending); tests ``test_power_down.py`` (off-state and terminal
+       cases).
    * - DR46
      - The bench's 10 Mohm at ``iref`` draws 0.18 to 0.20 uA through the
        pull-up, a fifth of the 1 uA off-current budget.
      - Minor
-     - Planned: the off bench keeps it, where it also shows a missing
-       pull-up. Not built yet.
-     - None yet.
+     - The ``off`` benches keep it, where it also shows a missing pull-up,
+       and the off current reads 0.163 to 0.199 uA over the corners in both
+       versions.
+     - Runs ``off`` and ``off_diff``, rows ``off_current`` and
+       ``off_current_settled``; tests ``test_power_down.py`` (off cases).
    * - DR47
      - A LEF written from the GDS makes the internal label ``xbias/vb`` an
        eleventh pin.
      - Minor
-     - Planned: the LEF step makes exactly the subcircuit's ports pins and
-       checks them against the ``.subckt`` line. Not built yet.
-     - None yet.
+     - ``layout/lef.tcl`` writes each abstract from the GDS and
+       ``lenkor/lef_pins.py`` fails it unless its pins are exactly the ports
+       of the core's ``.subckt`` line, in order; ``make lef`` removes a
+       failed abstract.
+     - Check lef of ``signoff/lna_core.toml`` and
+       ``signoff/lna_diff_core.toml``; tests ``test_lef_pins.py``.

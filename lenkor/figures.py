@@ -793,7 +793,6 @@ def balance_figures(plot: Plot) -> dict[str, float]:
 
 OFF_WINDOW        = (19.9e-6, 20e-6)     # s
 OFF_REFERENCE     = (9.9e-6, 10e-6)      # s
-OFF_DRIFT_SHARE   = 0.01
 WAKE_CYCLES       = 20
 WAKE_TOLERANCE_DB = 0.5
 WAKE_DRIFT_SPAN   = 50e-9                # s
@@ -823,20 +822,16 @@ def window_mean(time, values, start: float, stop: float) -> float:
 
 
 def off_figures(plot: Plot) -> dict[str, float]:
+    """Mean supply current over OFF_WINDOW, and its change from OFF_REFERENCE in percent.
+    The change is a row of its own, so that a current still moving at the end of the run
+    fails sign-off and still shows how far over its limit it is."""
     time = time_axis(plot)
     require_span(time, OFF_REFERENCE[0], OFF_WINDOW[1], "off")
     isup = plot.real("isup")
     current = window_mean(time, isup, *OFF_WINDOW)
     earlier = window_mean(time, isup, *OFF_REFERENCE)
     drift = abs(current - earlier) / max(abs(current), abs(earlier))
-    figures = {"ioff_drift_pct": drift * 100}
-    if drift > OFF_DRIFT_SHARE:
-        raise MeasureError(f"off: supply current still moving, {earlier * 1e6:.4g} uA from "
-                           f"{OFF_REFERENCE[0] * 1e9:g} to {OFF_REFERENCE[1] * 1e9:g} ns and "
-                           f"{current * 1e6:.4g} uA from {OFF_WINDOW[0] * 1e9:g} to {OFF_WINDOW[1] * 1e9:g} ns "
-                           f"(limit {OFF_DRIFT_SHARE:.0%}), so ioff_ua is withheld", figures)
-    figures["ioff_ua"] = current * 1e6
-    return figures
+    return {"ioff_drift_pct": drift * 100, "ioff_ua": current * 1e6}
 
 
 def enable_edges(time: np.ndarray, enable: np.ndarray, vdd: float) -> tuple[float, float]:

@@ -187,11 +187,17 @@ def document(name: str, description: str, title: str, body: list[str]) -> str:
 
 
 def simulated_sentence(runs, layouts: dict[str, str]) -> str:
-    """What every run simulated, or where the table of the runs' cells is."""
-    netlists = {run.cells.text(layouts) for run in runs if run.cells}
-    if len(netlists) == 1 and all(run.cells for run in runs):
-        return f"Every run simulated {netlists.pop()}, as its cells.spice gives it."
-    return "The runs did not all simulate a known and common netlist, as section 1 shows."
+    """What every run simulated, or where the table of the runs' cells is. A record
+    of two amplifiers has two benches, and each is judged on its own runs."""
+    netlists: dict[str, set[str]] = {}
+    for run in runs:
+        netlists.setdefault(run.bench, set()).add(run.cells.text(layouts) if run.cells else "")
+    if not netlists or any(len(found) != 1 or "" in found for found in netlists.values()):
+        return "The runs of a bench did not all simulate one known netlist, as section 1 shows."
+    common = set.union(*netlists.values())
+    if len(common) == 1:
+        return f"Every run simulated {common.pop()}, as its cells.spice gives it."
+    return "The runs of each bench simulated one netlist, as section 1 gives it."
 
 
 def run_name(result: CallRun, corner: str) -> str:

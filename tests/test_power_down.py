@@ -60,15 +60,14 @@ def test_off_run_too_short():
         off_figures(plot_of(off_run(end=19.9e-6)))
 
 
-def test_off_current_still_moving_is_withheld(tmp_path):
+def test_off_current_still_moving_gives_its_drift(tmp_path):
     # a mirror copying from a node that drifts: 0.2 uA at 10 us, 1.2 uA at 20 us
     write_raw(tmp_path / "off.raw", off_run(late_ua=1.0), "Transient Analysis")
     result = run_measure("off", tmp_path)
     figures = parse_figures(result.stdout)
-    assert result.returncode != 0
-    assert "ioff_ua" not in figures
+    assert result.returncode == 0
+    assert figures["ioff_ua"] == pytest.approx(1.2, abs=0.003)
     assert figures["ioff_drift_pct"] == pytest.approx(500 / 6, abs=1.0)
-    assert "ioff_ua is withheld" in result.stderr
 
 
 def test_off_needs_its_current(tmp_path):

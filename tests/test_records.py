@@ -500,3 +500,27 @@ def test_garbled_raw_fails_the_corner(tmp_path, capsys):
     remove_tree(bench_folder(runs, TOUCHSTONE.calls()[1], "sp"))
     assert TOUCHSTONE.write(TOUCHSTONE.calls(), runs) == 1
     assert "no Touchstone file for tt, ss_hot" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# What the runs simulated
+# ---------------------------------------------------------------------------
+
+def simulated(bench, cell):
+    from types import SimpleNamespace
+    from lenkor.runner import Cells
+    cells = Cells({cell: "extracted by Magic"}, "0" * 64) if cell else None
+    return SimpleNamespace(bench=bench, cells=cells)
+
+
+def test_two_amplifiers_each_on_one_netlist():
+    from lenkor.records import simulated_sentence
+    runs = [simulated("iip3", "lna_core"), simulated("iip3", "lna_core"), simulated("iip3_diff", "lna_diff_core")]
+    assert simulated_sentence(runs, {}) == "The runs of each bench simulated one netlist, as section 1 gives it."
+
+
+@pytest.mark.parametrize("other", ["lna_diff_core", None])
+def test_bench_on_two_netlists_or_an_unknown_one(other):
+    from lenkor.records import simulated_sentence
+    runs = [simulated("iip3", "lna_core"), simulated("iip3", other), simulated("iip3_diff", "lna_diff_core")]
+    assert "did not all simulate one known netlist" in simulated_sentence(runs, {})

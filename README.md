@@ -77,7 +77,7 @@ and 0.641 V at tt, so the sink must work with 0.3 V across it.
 
 The enable input `en` is a 1.8 V CMOS input, high for on. It drives one
 inverter inside the core and the gates of three switches, and draws no DC
-current. Section 2.x gives the power-down mode.
+current. Section 5 gives the power-down mode.
 
 ## 2 Results
 
@@ -119,6 +119,9 @@ load resistors noiseless, that comes from the 128 cascode fingers.
 | Transducer gain, -40 dBm tone     | tran         | extracted | 14.56          | 13.74 (ss_hot)   | 12               | dB   |
 | Supply power, 20 mismatch samples | power        | extracted | 9.90 to 11.41  | tt only          | 12               | mW   |
 | Input P1dB, 2.44 GHz              | p1db         | extracted | -9.44          | tt only          | -22 (stretch)    | dBm  |
+| Off current, en low               | off          | extracted | 0.181          | 0.199 (ff_cold)  | 1 (own)          | uA   |
+| Wake-up, en rising                | wake         | extracted | 0.295          | 0.352 (ss_cold)  | 1 (own)          | us   |
+| Terminal voltage over VDD, en switching | wake   | extracted | 1.00011        | 1.00014 (ss_cold) | 1 (own), pending |      |
 | Model noise figure, 2.44 GHz      | model        | model     | 1.67           | 2.25 (ss_hot)    | 4.0 (own)        | dB   |
 | Model against transistors, 2.44 GHz | model      | model, extracted | 0.0046  | 0.0084 (ss_hot)  | 0.3              | dB   |
 | M1 drain-source voltage           | bias         | extracted | 0.495          | 0.309 (ss_cold)  | 0.25 (own)       | V    |
@@ -296,6 +299,9 @@ source at 290 K, the image of 50 ohm through a lossless balun.
 | Gain between the outputs, 20 samples | balance   | extracted | 0.023 at most  | tt only          | 0.3 (own)      | dB   |
 | Phase from 180 degrees, 20 samples  | balance    | extracted | 0.058 at most  | tt only          | 3 (own)        | deg  |
 | Input P1dB, 2.44 GHz                | p1db_diff  | extracted | -11.44         | tt only          | -22 (stretch)  | dBm  |
+| Off current, en low                 | off_diff   | extracted | 0.181          | 0.199 (ff_cold)  | 1 (own)        | uA   |
+| Wake-up, en rising                  | wake_diff  | extracted | 0.295          | 0.352 (ss_hot)   | 1 (own)        | us   |
+| Terminal voltage over VDD, en switching | wake_diff | extracted | 1.00025     | 1.00034 (ss_cold) | 1 (own), pending |    |
 | M1 drain-source voltage, lower half | bias_diff  | extracted | 0.515          | 0.327 (ss_cold)  | 0.25 (own)     | V    |
 | Voltage left at iref                | bias_diff  | extracted | 0.641          | 0.356 (ss_cold)  | 0.3 (own)      | V    |
 | Model against transistors, NF       | model_diff | model     | 0.0018         | 0.0026 (ss_hot)  | 0.3            | dB   |
@@ -356,7 +362,79 @@ the halves is 0.0003 of its allowance of 2% or 1 fF, in the run of section
 
 ![Drawn differential core](doc/lna_diff_core_layout.png)
 
-## 5 Use
+## 5 Power-down mode
+
+Both versions have one enable pin, `en`, high for on. One inverter of two
+kit transistors in the core (`lna_enable`) makes its complement, and three
+switches open every DC path from VDD when `en` is low:
+
+| Switch | Block        | Device                   | Off state                                    | Size and reason                                     |
+|--------|--------------|--------------------------|----------------------------------------------|-----------------------------------------------------|
+| XMpu   | lna_bias, lna_diff_bias | pfet_01v8 2/0.15 um, gate on en | pulls the mirror's gate node `iref` to VDD, so no sink or leakage at `iref` is copied | drops under 50 mV with 20 uA through it |
+| XMpd   | lna_bias, lna_diff_bias | nfet_01v8 1/0.15 um, gate on enb | holds vb, and vg through the feed, at vss | only discharges vb's capacitor, so the smallest device |
+| XMfoot | lna_cas_bias | nfet_01v8 40/0.15 um, 8 fingers, gate on en | opens the foot of the cascode divider | about 30 ohm at ss_hot, under 1% of a divider unit |
+
+In the off state vcas rises to VDD, M2 stays on with its gate and drain at
+VDD, and each island sits near VDD less a threshold (design review, DR45).
+Every bench but `off` and `wake` drives `en` high through 1 kohm. The
+switches and the inverter are drawn in both cores, and `en` is labelled on
+metal2; both cores are clean in DRC and LVS, and the benches run their
+extractions.
+
+The `off` bench (`off_diff` for the differential version) holds `en` low
+from power-up, with the reference sink off and the bench's 10 Mohm at
+`iref` left in, and takes the mean of the supply current over the last
+100 ns of a 20 us transient. It runs 20 us, not 1 us, so that a node held
+only by the 10 Mohm, such as `iref` without its pull-up, has stopped moving:
+the mean from 0.9 to 1 us is 2.8 to 8.4% above the figure at 20 us (0.170
+to 0.207 uA over the four corners and both versions), and the row
+`off_current_settled` holds the change from the mean over 9.9 to 10 us to
+that over 19.9 to 20 us to 1% (0.26% at most in the run below). The `wake` bench (`wake_diff`) starts from the off
+state with the supply up, raises `en` and the 20 uA sink at 20 ns with a
+-40 dBm tone at 2.44 GHz, and gives the time from `en` rising until the
+tone's transducer gain stays within 0.5 dB of its settled value. It also
+gives the largest voltage across any two terminals of the stack's devices
+while `en` switches, over the corner's VDD, with each terminal averaged over
+one tone cycle, and the drain's ripple 50 ns after `en` falls.
+
+The following table comes from `signoff sim signoff/lenkor.toml off wake`
+and `signoff sim signoff/lenkor_diff.toml off_diff wake_diff` at the four
+corners on the extracted cores of commit 223367d, run once.
+
+| Corner  | Off current, single-ended (uA) | Off current, differential (uA) | Wake-up, single-ended (us) | Wake-up, differential (us) | Terminal over VDD, single-ended | Terminal over VDD, differential |
+|---------|-------|-------|-------|-------|---------|---------|
+| tt      | 0.181 | 0.181 | 0.295 | 0.295 | 1.00011 | 1.00025 |
+| ss_hot  | 0.167 | 0.169 | 0.344 | 0.352 | 1.00011 | 1.00025 |
+| ss_cold | 0.163 | 0.163 | 0.352 | 0.352 | 1.00014 | 1.00034 |
+| ff_cold | 0.199 | 0.199 | 0.246 | 0.238 | 1.00011 | 1.00022 |
+| Row     | at most 1 (own) | at most 1 (own) | at most 1 (own) | at most 1 (own) | at most 1 (own) | at most 1 (own) |
+
+The off current is almost all the bench's 10 Mohm at `iref` through the
+pull-up (design review, DR46). The terminal row misses by 0.2 to 0.5 mV in both versions and stands in
+`signoff/pending` with its best figures: in the off state M2's gate and
+drain sit at exactly the chip's supply, so the row has no margin, and the
+edge of `en` lifts vcas a fraction of a millivolt through the open
+divider's foot. Three attempts to hold it (a capacitor at the foot, a
+slower `en`, both) are in `doc/design_failures.rst`, section 38. The
+planted fault `iref_pull_up_left_out.patch` takes XMpu out of both the
+schematic and the drawing, so LVS still matches; with `en` low the mirror
+then copies the current drawn from `iref` by the 10 Mohm into the replica,
+and the `off_current` row catches it (section 2).
+
+## 6 Third-order intercept
+
+`make iip3` runs each amplifier's two-tone bench on its extracted core at
+the four corners, tones at 2.43 and 2.45 GHz stepped in level, products at
+2.41 and 2.47 GHz, and fits lines of slope 1 and 3 (`doc/iip3.rst`). The
+following figures come from its run on commit 223367d, outside CI. The
+specification sets no bar on the intercept.
+
+| Amplifier    | IIP3 at tt (dBm) | Lowest IIP3 (dBm) | OIP3 at tt (dBm) |
+|--------------|------------------|-------------------|------------------|
+| single-ended | -0.46            | -2.77 (ss_cold)   | 14.00            |
+| differential | -1.06            | -2.24 (ss_cold)   | 15.96            |
+
+## 7 Use
 
 The tools needed are ngspice 45, Magic, Netgen, KLayout, xschem, the SKY130 PDK under
 `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and the
@@ -413,7 +491,7 @@ from the calls already run, `--list` prints the calls). A record is defined
 in `lenkor/records.py` by its calls (configuration, benches, corners and
 `--at` settings) and its table's columns.
 
-## 6 Layout of the project
+## 8 Layout of the project
 
 | Folder     | Contents                                                        |
 |------------|-----------------------------------------------------------------|
@@ -427,4 +505,4 @@ in `lenkor/records.py` by its calls (configuration, benches, corners and
 | crossings/ | the configuration of the crossings, run outside CI              |
 | sweeps/    | the configuration of the differential sizing sweep, run outside CI |
 | intercept/ | the configurations of the two-tone benches, run outside CI      |
-| doc/       | datasheet and its plots, design review, design failures, records of the crossings, the compression sweeps, the ground returns and the sizing sweep |
+| doc/       | datasheet and its plots, design review, design failures, records of the crossings, the compression sweeps, the ground returns, the sizing sweep and the intercepts |
