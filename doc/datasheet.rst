@@ -178,27 +178,27 @@ Noise figure, band maximum       noise        extracted 1.682   2.263   1.358   
 Noise figure at tt (own)         noise        extracted 1.682                           1.80             dB
 Noise figure at 2.44 GHz         noise        extracted 1.677   2.258   1.356   1.221                    dB
 Cascode noise share, 2.48 GHz    noise        extracted 4.33    5.54    4.19    3.59    10               %
-S21, band minimum                sp           extracted 14.49   13.72   14.78   15.11   12               dB
-S11, band maximum                sp           extracted -14.60  -15.12  -17.79  -13.65  -8 (-10 stretch) dB
-S12, band maximum                sp           extracted -29.87  -29.48  -29.88  -30.37                   dB
-Rollett K, 0.1 to 10 GHz, least  sp           extracted 2.027   2.189   2.091   1.837   above 1
+S21, band minimum                sp           extracted 14.49   13.71   14.77   15.11   12               dB
+S11, band maximum                sp           extracted -14.58  -15.09  -17.74  -13.63  -8 (-10 stretch) dB
+S12, band maximum                sp           extracted -29.88  -29.50  -29.91  -30.37                   dB
+Rollett K, 0.1 to 10 GHz, least  sp           extracted 2.029   2.191   2.093   1.840   above 1
 abs(Delta), 0.1 to 10 GHz, most  sp           extracted 0.9945  0.9949  0.9946  0.9940  below 1
-Rollett K, 0.1 to 40 GHz, least  sp           extracted 1.700   1.767   1.763   1.630   above 1 (own)
+Rollett K, 0.1 to 40 GHz, least  sp           extracted 1.700   1.768   1.763   1.629   above 1 (own)
 abs(Delta), 0.1 to 40 GHz, most  sp           extracted 0.9945  0.9949  0.9946  0.9940  below 1 (own)
 K to 40 GHz, vss at 0.5 nH       sp           extracted 1.649   1.725   1.713   1.574   above 1 (own)
-S11, vss at 0.5 nH               sp           extracted -12.98  -13.44  -15.38  -12.09  -8 (own)         dB
-S21, vss at 0.5 nH               sp           extracted 14.65   13.86   14.95   15.28   12 (own)         dB
-K to 40 GHz, vss_byp at 0.5 nH   sp           extracted 1.602   1.670   1.660   1.534   above 1 (own)
-S11, vss_byp at 0.5 nH           sp           extracted -13.94  -14.68  -17.12  -12.84  -8 (own)         dB
-S21, vss_byp at 0.5 nH           sp           extracted 15.05   14.16   15.16   15.76   12 (own)         dB
-K to 40 GHz, every pin 0.5 nH    sp           extracted 1.105   1.106   1.111   1.105   above 1 (own)
-S11, every pin at 0.5 nH         sp           extracted -11.93  -12.82  -14.53  -10.70  -8 (own)         dB
-S21, every pin at 0.5 nH         sp           extracted 15.19   14.24   15.26   15.97   12 (own)         dB
+S11, vss at 0.5 nH               sp           extracted -12.93  -13.39  -15.32  -12.06  -8 (own)         dB
+S21, vss at 0.5 nH               sp           extracted 14.64   13.85   14.94   15.28   12 (own)         dB
+K to 40 GHz, vss_byp at 0.5 nH   sp           extracted 1.602   1.669   1.660   1.533   above 1 (own)
+S11, vss_byp at 0.5 nH           sp           extracted -13.92  -14.66  -17.10  -12.83  -8 (own)         dB
+S21, vss_byp at 0.5 nH           sp           extracted 15.03   14.14   15.15   15.75   12 (own)         dB
+K to 40 GHz, every pin 0.5 nH    sp           extracted 1.106   1.106   1.111   1.106   above 1 (own)
+S11, every pin at 0.5 nH         sp           extracted -11.88  -12.77  -14.46  -10.67  -8 (own)         dB
+S21, every pin at 0.5 nH         sp           extracted 15.18   14.22   15.24   15.96   12 (own)         dB
 Drain to source wiring           sp           extracted 22.17   22.17   22.17   22.17   25 (own)         fF
 Gate bus to AC grounds           sp           extracted 85.05   85.05   85.05   85.05   100 (own)        fF
-Gain of a -40 dBm tone           tran         extracted 14.56   13.74   14.79   15.22   12               dB
-M1 drain-source voltage          bias         extracted 0.495   0.360   0.309   0.641   0.25 (own)       V
-Replica drain-source voltage     bias         extracted 0.449   0.329   0.282   0.572                    V
+Gain of a -40 dBm tone           tran         extracted 14.56   13.73   14.79   15.22   12               dB
+M1 drain-source voltage          bias         extracted 0.496   0.360   0.310   0.641   0.25 (own)       V
+Replica drain-source voltage     bias         extracted 0.449   0.329   0.283   0.573                    V
 Voltage left at iref             bias         extracted 0.641   0.556   0.356   0.743   0.3 (own)        V
 Cascode node per pair            cascode_node extracted 3.67    4.02    4.10    3.36    2.7 to 4.5 (own) fF
 Cascode node per pair            cascode_node schematic 3.57    3.94    4.01    3.24                     fF
@@ -278,14 +278,14 @@ it moves the stack's current. The spread is given below.
 ======================== ====== ====
 Figure                   Value  Unit
 ======================== ====== ====
-Least of 20 samples      9.899  mW
-Mean                     10.37  mW
-Greatest of 20 samples   11.41  mW
-Standard deviation       0.365  mW
+Least of 20 samples      9.743  mW
+Mean                     10.39  mW
+Greatest of 20 samples   11.10  mW
+Standard deviation       0.335  mW
 Specification, every one 12     mW
 ======================== ====== ====
 
-The standard deviation is 3.5% of the mean, as the architecture's budget
+The standard deviation (of the sample) is 3.2% of the mean, as the architecture's budget
 expected.
 
 7 Compression
@@ -346,13 +346,13 @@ printed as ``nf_model_offset_db``.
 ================================ ======== ======== ======== ======== ========= ====
 Figure                           tt       ss_hot   ss_cold  ff_cold  Limit     Unit
 ================================ ======== ======== ======== ======== ========= ====
-Model noise figure, 2.44 GHz     1.673    2.250    1.350    1.219    4.0 (own) dB
+Model noise figure, 2.44 GHz     1.673    2.250    1.351    1.219    4.0 (own) dB
 Transistors' noise figure        1.677    2.258    1.356    1.221              dB
-Absolute difference              0.0046   0.0084   0.0056   0.0021   0.3       dB
-Signed difference                -0.0046  -0.0084  -0.0056  -0.0021            dB
+Absolute difference              0.0045   0.0083   0.0056   0.0020   0.3       dB
+Signed difference                -0.0045  -0.0083  -0.0056  -0.0020            dB
 Model K, least, 0.1 to 10 GHz    2.001    2.167    2.068    1.806
 Model abs(Delta), most           0.9943   0.9947   0.9943   0.9938
-Cascode-node capacitance         456      501      506      417                fF
+Cascode-node capacitance         456      501      505      417                fF
 Stack gm at 2.44 GHz             61.2     51.7     64.9     72.6               mS
 Gamma of an M1 finger            1.49     1.72     1.49     1.19
 Flicker part of M1's drain noise 9.0      4.9      10.3     18.7               %
@@ -388,7 +388,7 @@ The core is drawn by ``layout/lna_core.tcl`` in Magic. The stack and replica
 are painted directly, with uncontacted islands, and the resistors, MIM
 capacitors and PMOS mirror come from Magic's device generators for the kit.
 It is clean in the kit's KLayout DRC deck and in Magic's full rules, and LVS
-matches 322 devices and 10 ports
+matches 327 devices and 11 ports
 (``signoff run signoff/lna_core.toml --only drc,lvs``). Its size is given below.
 
 ============== ======== ====
@@ -503,20 +503,21 @@ the row still fails at two corners.
 11 Runs
 -------
 
-The figures of sections 4, 6, 7 and 8 come from one CI run, ``bash
-.ci/run`` on a clean clone of commit cb23722 (1152 s), which runs ``signoff
-run`` on ``signoff/lenkor.toml``, ``signoff/lna_core.toml``,
-``signoff/lenkor_diff.toml`` and ``signoff/lna_diff_core.toml`` and ended
-with SIGNOFF PASS in each. The figures of section 12 come from ``signoff
-run`` on ``signoff/lenkor_diff.toml`` and ``signoff/lna_diff_core.toml`` on
-commit 7f8c5c4, and the CI run of commit cb23722 gave the same values for
-every differential row. The plots were drawn by ``make plots``
-(``lenkor/plots.py``) from the ``signoff/lenkor.toml`` run of the
-clean-clone CI run of commit 0ef6a1d, whose values are the same.
+The figures of sections 4, 6, 7, 8, 9, 12.2 and 12.5 come from one CI run,
+``bash .ci/run`` on a clean clone of commit 3aaad55 (1242 s, empty HOME),
+which runs ``signoff run`` on ``signoff/lenkor.toml``,
+``signoff/lna_core.toml``, ``signoff/lenkor_diff.toml`` and
+``signoff/lna_diff_core.toml``. Both cores' configurations ended with
+SIGNOFF PASS, and both amplifiers' with SIGNOFF OPEN: each misses only the
+row ``mode_change_stress``, which stands in ``signoff/pending`` with its
+best figure (section 13.2). The plots were drawn by ``make plots``
+(``lenkor/plots.py``) from that run's ``signoff/lenkor.toml`` folder.
 Section 5 comes from ``make crossings``, section 7's record from ``make
 p1db``, the ground-return tables of section 3 from ``make ground_return``,
-and section 12's records from ``make sizing``, ``make common_mode_return``
-and ``make p1db_diff``, all run outside CI.
+section 12's records from ``make sizing``, ``make common_mode_return`` and
+``make p1db_diff``, and section 14 from ``make iip3``, all run outside CI.
+Section 13 comes from the same CI run, and section 15 from ``make views``
+on commit 223367d, whose drawing is that of 3aaad55.
 
 12 Differential version
 -----------------------
@@ -580,7 +581,7 @@ about 1 dB more gain than 112 pairs at the same current.
 Every figure below is simulated on the extracted layout of
 ``lna_diff_core`` (section 12.5, capacitance only), inside the package of
 section 3 with ``vss_src`` on a down-bond of its own. The figures come from
-``signoff run signoff/lenkor_diff.toml`` on commit 7f8c5c4 (section 11).
+the CI run of commit 3aaad55 (section 11).
 The benches' balun is two E sources of plus and minus 0.5 of the EMF, each
 through 50 ohm (noiseless in the noise bench), so the noise figure is
 referred to a 100 ohm differential source at 290 K and the tone of -40 dBm
@@ -597,24 +598,24 @@ Sdd21, band minimum                 sp_diff    16.79   15.07   16.22   18.31   1
 Sdd11, band maximum                 sp_diff    -16.36  -17.81  -16.85  -14.98  -8 (-10 stretch) dB
 Sdd22, band maximum                 sp_diff    -7.13   -4.89   -5.07   -11.00                   dB
 Sdd12, band maximum                 sp_diff    -32.70  -33.67  -34.10  -32.13                   dB
-Scc21, band maximum                 sp_diff    4.29    2.84    3.99    5.87                     dB
+Scc21, band maximum                 sp_diff    4.28    2.83    3.98    5.86                     dB
 Scc22, band maximum                 sp_diff    -2.40   -2.37   -2.38   -2.53                    dB
-Sdd21 over Scc21, band minimum      sp_diff    12.67   12.36   12.36   12.62   10 (own)         dB
+Sdd21 over Scc21, band minimum      sp_diff    12.68   12.37   12.37   12.62   10 (own)         dB
 Sdc21, band maximum                 sp_diff    -106.7  -108.0  -107.1  -105.7                   dB
 Scd21, band maximum                 sp_diff    -120.5  -121.7  -121.0  -119.0                   dB
-Sdd21 over Sdc21 and Scd21, least   sp_diff    123.9   123.7   124.0   124.3   40 (own)         dB
+Sdd21 over Sdc21 and Scd21, least   sp_diff    124.0   123.7   124.0   124.3   40 (own)         dB
 Kdd, 0.1 to 10 GHz, least           sp_diff    2.589   2.989   2.798   2.280   above 1
 abs(Delta_dd), 0.1 to 10 GHz, most  sp_diff    0.9944  0.9949  0.9946  0.9937  below 1
 Kdd, 0.1 to 40 GHz, least           sp_diff    2.589   2.989   2.798   2.280   above 1 (own)
 abs(Delta_dd), 0.1 to 40 GHz, most  sp_diff    0.9991  0.9993  0.9992  0.9990  below 1 (own)
-Kcc, 0.1 to 10 GHz, least           sp_diff    3.001   2.900   2.772   2.856   above 1
+Kcc, 0.1 to 10 GHz, least           sp_diff    3.001   2.900   2.772   2.848   above 1
 abs(Delta_cc), 0.1 to 40 GHz, most  sp_diff    0.9904  0.9890  0.9889  0.9912  below 1 (own)
-Kcc, 0.1 to 40 GHz, least           sp_diff    1.562   1.587   1.591   1.534   above 1 (own)
+Kcc, 0.1 to 40 GHz, least           sp_diff    1.561   1.587   1.591   1.533   above 1 (own)
 Gain of a -40 dBm tone              tran_diff  17.10   15.43   16.58   18.55   12               dB
 H2 of the differential output       tran_diff  -132.6  -115.3  -117.2  -149.6                   dBc
 H2 of one output                    tran_diff  -59.6   -61.0   -61.6   -57.4                    dBc
-M1 drain-source voltage, lower half bias_diff  0.515   0.384   0.327   0.657   0.25 (own)       V
-Replica drain-source voltage        bias_diff  0.478   0.364   0.309   0.597                    V
+M1 drain-source voltage, lower half bias_diff  0.516   0.385   0.327   0.657   0.25 (own)       V
+Replica drain-source voltage        bias_diff  0.479   0.364   0.310   0.597                    V
 Voltage left at iref                bias_diff  0.641   0.556   0.356   0.743   0.3 (own)        V
 Model against transistors, NF       model_diff 0.0018  0.0026  0.0020  0.0011  0.3              dB
 =================================== ========== ======= ======= ======= ======= ================ ====
@@ -635,9 +636,9 @@ is the greatest over the band in each sample.
 ============================================ ======= ======= ======= ====== ========= ====
 Figure                                       Least   Mean    Most    Sigma  Limit     Unit
 ============================================ ======= ======= ======= ====== ========= ====
-Supply power                                 8.720   9.457   10.241  0.381  12        mW
-Gain between the outputs                     0.0002  0.0111  0.0233  0.0072 0.3 (own) dB
-Phase between the outputs, from 180 degrees  0.004   0.030   0.058   0.014  3 (own)   deg
+Supply power                                 8.716   9.474   10.410  0.453  12        mW
+Gain between the outputs                     0.0003  0.0110  0.0430  0.0097 0.3 (own) dB
+Phase between the outputs, from 180 degrees  0.001   0.028   0.112   0.029  3 (own)   deg
 ============================================ ======= ======= ======= ====== ========= ====
 
 The input 1 dB compression point at 2.44 GHz and tt is -11.44 dBm of power
@@ -751,8 +752,8 @@ measures 71,497 um2 by signoff's area figure.
 
 The core is clean in the kit's DRC deck and LVS matches. ``signoff run
 signoff/lna_diff_core.toml`` ends with SIGNOFF PASS, its noise figure row
-reading 1.49 to 2.68 dB over the four corners on the extraction (run on
-commit 7f8c5c4, section 11).
+reading 1.49 to 2.68 dB over the four corners on the extraction (CI run
+of commit 3aaad55, section 11).
 
 The following table gives the extracted wiring capacitance between the
 nets of half p and their images in half n, read by
@@ -854,10 +855,9 @@ drives a -40 dBm tone at 2.44 GHz, and gives the time from ``en`` rising
 until the tone's transducer gain, taken over 20 tone cycles, stays within
 0.5 dB of its settled value. ``en`` falls at 620 ns.
 
-The following table comes from ``signoff sim signoff/lenkor.toml off wake``
-and ``signoff sim signoff/lenkor_diff.toml off_diff wake_diff`` at the four
-corners, on the extracted cores of commit 223367d, run once. Figures of the
-rows are on the extraction.
+The following table comes from the ``off``, ``wake``, ``off_diff`` and
+``wake_diff`` benches of the CI run of commit 3aaad55 (section 11), on the
+extracted cores.
 
 =================================== ========= ======= ======= ======= ======= ============== ====
 Figure                              Version   tt      ss_hot  ss_cold ff_cold Limit          Unit
@@ -870,8 +870,8 @@ Wake-up                             single    0.295   0.344   0.352   0.246   1 
 Wake-up                             diff      0.295   0.352   0.352   0.238   1 (own)        us
 Settled gain of the tone            single    14.60   13.73   14.78   15.30                  dB
 Settled gain of the tone            diff      16.75   15.01   16.17   18.29                  dB
-Largest terminal voltage over VDD   single    1.00011 1.00011 1.00014 1.00011 1 (own)
-Largest terminal voltage over VDD   diff      1.00025 1.00025 1.00034 1.00022 1 (own)
+Largest terminal voltage over VDD   single    1.00011 1.00010 1.00014 1.00011 1 (own)
+Largest terminal voltage over VDD   diff      1.00025 1.00026 1.00034 1.00022 1 (own)
 Drain ripple 50 ns after en falls   single    0.771   0.583   0.692   0.926                  mV
 Drain ripple 50 ns after en falls   diff      3.69    1.44    2.40    8.33                   mV
 =================================== ========= ======= ======= ======= ======= ============== ====
@@ -894,8 +894,7 @@ failures, section 38.
 
 ``iref_pull_up_left_out.patch`` takes XMpu out of ``lna_bias`` and out of
 the drawing, so LVS still matches. With ``en`` low the mirror then copies
-the current drawn from ``iref`` by the 10 Mohm into the replica. In ``signoff run signoff/lenkor.toml --only faults`` on
-commit 223367d with the settling row of section 13.2, the ``off`` bench on
+the current drawn from ``iref`` by the 10 Mohm into the replica. In the faults check of the CI run of commit 3aaad55, the ``off`` bench on
 the patched copy read 1.81 uA at tt, 1.74 uA at ss_hot, 1.21 uA at ss_cold
 and 1.93 uA at ff_cold, so ``off_current`` fails at every corner. At
 ss_cold the current still moved by 5.6% from 10 to 20 us, which

@@ -82,11 +82,13 @@ current. Section 5 gives the power-down mode.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone of
-commit cb23722 (1152 s on 8 cores), which runs `signoff run` on
-`signoff/lenkor.toml`, `signoff/lna_core.toml`, `signoff/lenkor_diff.toml` and
-`signoff/lna_diff_core.toml` and ended with SIGNOFF PASS in all four. The
-clean-clone run of commit 0ef6a1d, which has the same design, gave the same
-values for every row. Every
+commit 3aaad55 (1242 s on 8 cores, with an empty HOME), which runs `signoff
+run` on `signoff/lenkor.toml`, `signoff/lna_core.toml`,
+`signoff/lenkor_diff.toml` and `signoff/lna_diff_core.toml`. The two cores'
+configurations ended with SIGNOFF PASS. The two amplifiers' ended with
+SIGNOFF OPEN, because each misses one row of its own, `mode_change_stress`,
+which stands in `signoff/pending` with its best figure (section 5); every
+other row is met. Every
 bench includes `bench/package.spice`: VDD through 1 nH and 0.2 ohm, each
 ground pin through 0.2 nH and 0.05 ohm, and the ports, pads and source coil
 on the board. Every figure marked extracted is simulated on the extracted
@@ -102,29 +104,29 @@ load resistors noiseless, that comes from the 128 cascode fingers.
 | Noise figure, band maximum        | noise        | extracted | 1.68           | 2.26 (ss_hot)    | 3.0 tt, 4.0      | dB   |
 | Noise figure at tt, band maximum  | noise        | extracted | 1.68           | tt only          | 1.80 (own)       | dB   |
 | Cascode noise share, 2.48 GHz     | noise        | extracted | 4.33           | 5.54 (ss_hot)    | 10               | %    |
-| S21, band minimum                 | sp           | extracted | 14.49          | 13.72 (ss_hot)   | 12               | dB   |
-| S11, band maximum                 | sp           | extracted | -14.60         | -13.65 (ff_cold) | -8 (-10)         | dB   |
-| S12, band maximum                 | sp           | extracted | -29.87         | -29.48 (ss_hot)  |                  | dB   |
+| S21, band minimum                 | sp           | extracted | 14.49          | 13.71 (ss_hot)   | 12               | dB   |
+| S11, band maximum                 | sp           | extracted | -14.58         | -13.63 (ff_cold) | -8 (-10)         | dB   |
+| S12, band maximum                 | sp           | extracted | -29.88         | -29.50 (ss_hot)  |                  | dB   |
 | Rollett K, 0.1 to 10 GHz          | sp           | extracted | 2.03           | 1.84 (ff_cold)   | above 1          |      |
 | abs(Delta), 0.1 to 10 GHz         | sp           | extracted | 0.995          | 0.995 (ss_hot)   | below 1          |      |
 | Rollett K, 0.1 to 40 GHz          | sp           | extracted | 1.70           | 1.63 (ff_cold)   | above 1 (own)    |      |
 | abs(Delta), 0.1 to 40 GHz         | sp           | extracted | 0.995          | 0.995 (ss_hot)   | below 1 (own)    |      |
 | K to 40 GHz, 0.5 nH on vss alone  | sp           | extracted | 1.65           | 1.57 (ff_cold)   | above 1 (own)    |      |
 | K to 40 GHz, 0.5 nH on vss_byp alone | sp        | extracted | 1.60           | 1.53 (ff_cold)   | above 1 (own)    |      |
-| K to 40 GHz, 0.5 nH on every pin  | sp           | extracted | 1.105          | 1.105 (ff_cold)  | above 1 (own)    |      |
-| S11, 0.5 nH on every pin          | sp           | extracted | -11.93         | -10.70 (ff_cold) | -8 (own)         | dB   |
-| S21, 0.5 nH on every pin          | sp           | extracted | 15.19          | 14.24 (ss_hot)   | 12 (own)         | dB   |
+| K to 40 GHz, 0.5 nH on every pin  | sp           | extracted | 1.106          | 1.106 (ff_cold)  | above 1 (own)    |      |
+| S11, 0.5 nH on every pin          | sp           | extracted | -11.88         | -10.67 (ff_cold) | -8 (own)         | dB   |
+| S21, 0.5 nH on every pin          | sp           | extracted | 15.18          | 14.22 (ss_hot)   | 12 (own)         | dB   |
 | Drain-source coupling             | sp           | extracted | 22.17          | same at every corner | 25 (own)     | fF   |
 | Gate bus to AC grounds            | sp           | extracted | 85.05          | same at every corner | 100 (own)    | fF   |
-| Transducer gain, -40 dBm tone     | tran         | extracted | 14.56          | 13.74 (ss_hot)   | 12               | dB   |
-| Supply power, 20 mismatch samples | power        | extracted | 9.90 to 11.41  | tt only          | 12               | mW   |
+| Transducer gain, -40 dBm tone     | tran         | extracted | 14.56          | 13.73 (ss_hot)   | 12               | dB   |
+| Supply power, 20 mismatch samples | power        | extracted | 9.74 to 11.10  | tt only          | 12               | mW   |
 | Input P1dB, 2.44 GHz              | p1db         | extracted | -9.44          | tt only          | -22 (stretch)    | dBm  |
 | Off current, en low               | off          | extracted | 0.181          | 0.199 (ff_cold)  | 1 (own)          | uA   |
 | Wake-up, en rising                | wake         | extracted | 0.295          | 0.352 (ss_cold)  | 1 (own)          | us   |
 | Terminal voltage over VDD, en switching | wake   | extracted | 1.00011        | 1.00014 (ss_cold) | 1 (own), pending |      |
 | Model noise figure, 2.44 GHz      | model        | model     | 1.67           | 2.25 (ss_hot)    | 4.0 (own)        | dB   |
-| Model against transistors, 2.44 GHz | model      | model, extracted | 0.0046  | 0.0084 (ss_hot)  | 0.3              | dB   |
-| M1 drain-source voltage           | bias         | extracted | 0.495          | 0.309 (ss_cold)  | 0.25 (own)       | V    |
+| Model against transistors, 2.44 GHz | model      | model, extracted | 0.0045  | 0.0083 (ss_hot)  | 0.3              | dB   |
+| M1 drain-source voltage           | bias         | extracted | 0.496          | 0.310 (ss_cold)  | 0.25 (own)       | V    |
 | Voltage left at iref              | bias         | extracted | 0.641          | 0.356 (ss_cold)  | 0.3 (own)        | V    |
 | Cascode node per pair             | cascode_node | extracted | 3.67           | 4.10 (ss_cold)   | 2.7 to 4.5 (own) | fF   |
 | Cascode node per pair             | cascode_node | schematic | 3.57           | 4.01 (ss_cold)   |                  | fF   |
@@ -133,11 +135,12 @@ Rows marked own are the project's, from the design review, and the model's
 noise figure is held to the specification's 4.0 dB by a row of its own. The
 model row compares the small-signal model (`lenkor/model.py`, bench `model`)
 with the transistors' `.noise` of the same extracted netlist at 2.44 GHz, as
-an absolute difference. `signoff/lenkor.toml` meets every row and catches
-its three planted circuit faults, and `signoff/lna_core.toml` is clean in DRC
-(the kit's KLayout deck and Magic's full rules), matches in LVS, meets its
-noise row on the extraction and catches the planted layout fault.
-`signoff/pending` is empty.
+an absolute difference. `signoff/lenkor.toml` meets every row but
+`mode_change_stress` and catches its four planted circuit faults, and
+`signoff/lna_core.toml` is clean in DRC (the kit's KLayout deck and Magic's
+full rules), matches in LVS, meets its noise row on the extraction, passes
+its LEF check and catches the planted layout fault. `signoff/pending` holds
+the `mode_change_stress` row of each amplifier and nothing else.
 
 The rows at 0.5 nH run the `sp` bench with one parameter of
 `bench/package.spice` raised (`return_vss`, `return_byp` or `ground_return`)
@@ -189,16 +192,20 @@ run folder), with the noise figure that the amplifier would have at
 | Source                          | Share of output noise (%) | Noise figure without it (dB) |
 |---------------------------------|---------------------------|------------------------------|
 | Lg coil loss                    | 42.89                     | 1.035                        |
-| input devices                   | 34.43                     | 1.170                        |
+| input devices                   | 34.42                     | 1.170                        |
 | gate resistance estimate        | 5.64                      | 1.598                        |
-| bypass damping                  | 5.02                      | 1.607                        |
-| cascode devices                 | 4.12                      | 1.620                        |
+| bypass damping                  | 5.01                      | 1.607                        |
+| cascode devices                 | 4.13                      | 1.620                        |
 | gate feed                       | 3.70                      | 1.626                        |
 | Ld coil loss                    | 1.75                      | 1.653                        |
 | Ls coil loss                    | 1.56                      | 1.656                        |
-| substrate link                  | 0.49                      | 1.671                        |
+| substrate link                  | 0.48                      | 1.671                        |
 | cascode damping                 | 0.18                      | 1.675                        |
-| bias devices, package, divider  | 0.22                      | 1.676                        |
+| bias devices                    | 0.11                      | 1.676                        |
+| package                         | 0.09                      | 1.676                        |
+| cascode divider and other core resistors | 0.02             | 1.677                        |
+| the bench's enable and reference resistors | 0.01           | 1.677                        |
+| power-down switches             | 0.00                      | 1.677                        |
 
 The noise figure at 2.44 GHz is 1.677 dB in this run. The cascode damping,
 about 0.2 dB in the earlier drawing (design review, DR41, with the damping
@@ -268,9 +275,7 @@ of that sweep with 1 dB more gain than 112 pairs.
 
 The core `lna_diff_core` is drawn (section 4), and every differential bench
 simulates its extraction, capacitance only, inside the package. The figures
-below come from `signoff run signoff/lenkor_diff.toml` on commit 7f8c5c4,
-and the clean-clone CI run of commit cb23722 (section 2) gave the same
-values for every row.
+below come from the clean-clone CI run of commit 3aaad55 (section 2).
 The balun of the benches is two E sources of plus and minus 0.5, each
 through 50 ohm, so the noise figure is referred to a 100 ohm differential
 source at 290 K, the image of 50 ohm through a lossless balun.
@@ -290,24 +295,25 @@ source at 290 K, the image of 50 ohm through a lossless balun.
 | Kcc to 40 GHz, 0.5 nH on vss alone  | sp_diff    | extracted | 1.51           | 1.47 (ff_cold)   | above 1 (own)  |      |
 | Kcc to 40 GHz, 0.5 nH on every pin  | sp_diff    | extracted | 1.10           | 1.09 (ff_cold)   | above 1 (own)  |      |
 | abs(Delta_cc), 0.1 to 40 GHz        | sp_diff    | extracted | 0.9904         | 0.9912 (ff_cold) | below 1 (own)  |      |
-| Sdd21 over Scc21, band minimum      | sp_diff    | extracted | 12.67          | 12.36 (ss_cold)  | 10 (own)       | dB   |
-| Sdd21 over Sdc21 and Scd21          | sp_diff    | extracted | 123.9          | 123.7 (ss_hot)   | 40 (own)       | dB   |
+| Sdd21 over Scc21, band minimum      | sp_diff    | extracted | 12.68          | 12.37 (ss_cold)  | 10 (own)       | dB   |
+| Sdd21 over Sdc21 and Scd21          | sp_diff    | extracted | 124.0          | 123.7 (ss_hot)   | 40 (own)       | dB   |
 | Drain-source coupling, larger half  | sp_diff    | extracted | 16.73          | same at every corner | 25 (own)   | fF   |
 | A against B capacitance, worst pair over its allowance | sp_diff | extracted | 0.00027 | same at every corner | 1 (own) |  |
 | Transducer gain, -40 dBm tone       | tran_diff  | extracted | 17.10          | 15.43 (ss_hot)   | 12             | dB   |
-| Supply power, 20 mismatch samples   | power_diff | extracted | 8.72 to 10.24  | tt only          | 12             | mW   |
-| Gain between the outputs, 20 samples | balance   | extracted | 0.023 at most  | tt only          | 0.3 (own)      | dB   |
-| Phase from 180 degrees, 20 samples  | balance    | extracted | 0.058 at most  | tt only          | 3 (own)        | deg  |
+| Supply power, 20 mismatch samples   | power_diff | extracted | 8.72 to 10.41  | tt only          | 12             | mW   |
+| Gain between the outputs, 20 samples | balance   | extracted | 0.043 at most  | tt only          | 0.3 (own)      | dB   |
+| Phase from 180 degrees, 20 samples  | balance    | extracted | 0.112 at most  | tt only          | 3 (own)        | deg  |
 | Input P1dB, 2.44 GHz                | p1db_diff  | extracted | -11.44         | tt only          | -22 (stretch)  | dBm  |
 | Off current, en low                 | off_diff   | extracted | 0.181          | 0.199 (ff_cold)  | 1 (own)        | uA   |
 | Wake-up, en rising                  | wake_diff  | extracted | 0.295          | 0.352 (ss_hot)   | 1 (own)        | us   |
 | Terminal voltage over VDD, en switching | wake_diff | extracted | 1.00025     | 1.00034 (ss_cold) | 1 (own), pending |    |
-| M1 drain-source voltage, lower half | bias_diff  | extracted | 0.515          | 0.327 (ss_cold)  | 0.25 (own)     | V    |
+| M1 drain-source voltage, lower half | bias_diff  | extracted | 0.516          | 0.327 (ss_cold)  | 0.25 (own)     | V    |
 | Voltage left at iref                | bias_diff  | extracted | 0.641          | 0.356 (ss_cold)  | 0.3 (own)      | V    |
 | Model against transistors, NF       | model_diff | model     | 0.0018         | 0.0026 (ss_hot)  | 0.3            | dB   |
 
-`signoff/lenkor_diff.toml` and `signoff/lna_diff_core.toml` end with
-SIGNOFF PASS, and `signoff/pending` is empty. The model's differential half
+`signoff/lna_diff_core.toml` ends with SIGNOFF PASS, and
+`signoff/lenkor_diff.toml` with SIGNOFF OPEN, whose one missed row,
+`mode_change_stress`, stands in `signoff/pending` (section 5). The model's differential half
 circuit (`lenkor/model_diff.py`) folds the run's netlist into half p with
 every shared net on ground, and its noise figure is within 0.003 dB of the
 extracted transistors' at every corner. Three planted faults guard the
@@ -344,7 +350,7 @@ vcas at 31.7 fF (68.2 fF before). The extraction couples drn to src by
 22.2 fF (33.9 fF before). The substrate link lies under the `vss_byp` bar,
 and the hold capacitor sits on top of Cdec's column. The core measures
 323.5 by 162.5 um (52,569 um2 by signoff's area figure), most of it MIM
-capacitance, and LVS matches 322 devices and 10 ports.
+capacitance, and LVS matches 327 devices and 11 ports.
 
 ![Drawn core](doc/lna_core_layout.png)
 
@@ -397,14 +403,14 @@ gives the largest voltage across any two terminals of the stack's devices
 while `en` switches, over the corner's VDD, with each terminal averaged over
 one tone cycle, and the drain's ripple 50 ns after `en` falls.
 
-The following table comes from `signoff sim signoff/lenkor.toml off wake`
-and `signoff sim signoff/lenkor_diff.toml off_diff wake_diff` at the four
-corners on the extracted cores of commit 223367d, run once.
+The following table comes from the `off`, `wake`, `off_diff` and
+`wake_diff` benches of the clean-clone CI run of commit 3aaad55 (section 2),
+on the extracted cores.
 
 | Corner  | Off current, single-ended (uA) | Off current, differential (uA) | Wake-up, single-ended (us) | Wake-up, differential (us) | Terminal over VDD, single-ended | Terminal over VDD, differential |
 |---------|-------|-------|-------|-------|---------|---------|
 | tt      | 0.181 | 0.181 | 0.295 | 0.295 | 1.00011 | 1.00025 |
-| ss_hot  | 0.167 | 0.169 | 0.344 | 0.352 | 1.00011 | 1.00025 |
+| ss_hot  | 0.167 | 0.169 | 0.344 | 0.352 | 1.00010 | 1.00026 |
 | ss_cold | 0.163 | 0.163 | 0.352 | 0.352 | 1.00014 | 1.00034 |
 | ff_cold | 0.199 | 0.199 | 0.246 | 0.238 | 1.00011 | 1.00022 |
 | Row     | at most 1 (own) | at most 1 (own) | at most 1 (own) | at most 1 (own) | at most 1 (own) | at most 1 (own) |
