@@ -936,7 +936,8 @@ differential ff_cold -2.08      16.37      18.45     -40 to -20
 Both intercepts are lowest at ss_cold: -2.77 dBm single-ended (against
 -0.46 dBm at tt) and -2.24 dBm differential (against -1.06 dBm at tt). The
 specification sets no bar on the intercept, so no row holds it. Every run
-completed and every fit had at least four steps.
+completed and every fit had at least four steps. ``make iip3`` run again on
+a fresh clone of commit 3aaad55 (16 min on 8 cores) gave the same figures.
 
 15 Views
 --------

@@ -432,8 +432,9 @@ and the `off_current` row catches it (section 2).
 `make iip3` runs each amplifier's two-tone bench on its extracted core at
 the four corners, tones at 2.43 and 2.45 GHz stepped in level, products at
 2.41 and 2.47 GHz, and fits lines of slope 1 and 3 (`doc/iip3.rst`). The
-following figures come from its run on commit 223367d, outside CI. The
-specification sets no bar on the intercept.
+following figures come from its run on commit 223367d, outside CI, and a
+second run on a fresh clone of commit 3aaad55 (16 min on 8 cores) gave the
+same figures. The specification sets no bar on the intercept.
 
 | Amplifier    | IIP3 at tt (dBm) | Lowest IIP3 (dBm) | OIP3 at tt (dBm) |
 |--------------|------------------|-------------------|------------------|
