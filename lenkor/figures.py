@@ -439,25 +439,31 @@ def available_power_dbm(emf: complex, resistance: float = RS) -> float:
     return 10 * math.log10(abs(emf) ** 2 / (8 * resistance) / 1e-3)
 
 
-def harmonics(time: np.ndarray, values: np.ndarray, start: float, cycles: int) -> np.ndarray:
-    """Complex amplitudes of harmonics 1 to HARMONIC_COUNT of F0 over whole cycles from start."""
+def fitted_tones(time: np.ndarray, values: np.ndarray, start: float, stop: float, frequencies,
+                 needed: int, what: str) -> np.ndarray:
+    """Complex amplitudes of the frequencies over [start, stop], fitted together with a
+    constant by least squares, from at least `needed` samples."""
     # Fitted to the simulator's own samples rather than to interpolated ones, because linear
     # interpolation alone puts a second harmonic near -140 dBc on a clean sine.
-    stop = start + cycles / F0
     inside = (time >= start - TIME_TOLERANCE) & (time <= stop + TIME_TOLERANCE)
-    phase = 2 * np.pi * F0 * (time[inside] - start)
-    columns = [np.ones(phase.size)]
-    for order in range(1, HARMONIC_COUNT + 1):
-        columns += [np.cos(order * phase), np.sin(order * phase)]
-    basis = np.column_stack(columns)
-    if phase.size < basis.shape[1] * cycles:
-        raise MeasureError(f"{phase.size} samples over {cycles} cycles are too few to fit "
-                           f"{HARMONIC_COUNT} harmonics, which needs {basis.shape[1]} a cycle")
+    phase = 2 * np.pi * np.outer(time[inside] - start, frequencies)
+    basis = np.column_stack([np.ones(phase.shape[0]), np.cos(phase), np.sin(phase)])
+    if phase.shape[0] < needed:
+        raise MeasureError(f"{phase.shape[0]} samples from {start * 1e9:.4f} to {stop * 1e9:.4f} ns are too "
+                           f"few to fit {what}, which needs {needed}")
 
     solution, _, rank, _ = np.linalg.lstsq(basis, values[inside], rcond=None)
     if rank != basis.shape[1]:
-        raise MeasureError(f"samples over {cycles} cycles cannot separate {HARMONIC_COUNT} harmonics")
-    return solution[1::2] - 1j * solution[2::2]
+        raise MeasureError(f"samples from {start * 1e9:.4f} to {stop * 1e9:.4f} ns cannot separate {what}")
+    count = len(frequencies)
+    return solution[1:1 + count] - 1j * solution[1 + count:]
+
+
+def harmonics(time: np.ndarray, values: np.ndarray, start: float, cycles: int) -> np.ndarray:
+    """Complex amplitudes of harmonics 1 to HARMONIC_COUNT of F0 over whole cycles from start."""
+    orders = np.arange(1, HARMONIC_COUNT + 1)
+    return fitted_tones(time, values, start, start + cycles / F0, F0 * orders,
+                        (2 * HARMONIC_COUNT + 1) * cycles, f"{HARMONIC_COUNT} harmonics")
 
 
 def harmonic_dbc(time: np.ndarray, values: np.ndarray, start: float, what: str) -> float:
@@ -594,21 +600,10 @@ FITTED = tuple(sorted({*TONES, *PRODUCTS, 2.39e9, 2.49e9, 20e6, 40e6, 4.86e9, 4.
 
 
 def spectrum(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> dict[float, complex]:
-    """Complex amplitudes of the FITTED frequencies over [start, stop], fitted
-    by least squares to the simulator's own samples, with a constant."""
-    inside = (time >= start - TIME_TOLERANCE) & (time <= stop + TIME_TOLERANCE)
-    phase = 2 * np.pi * np.outer(time[inside] - start, FITTED)
-    basis = np.column_stack([np.ones(phase.shape[0]), np.cos(phase), np.sin(phase)])
-    if phase.shape[0] < 4 * basis.shape[1]:
-        raise MeasureError(f"{phase.shape[0]} samples from {start * 1e9:.4f} to {stop * 1e9:.4f} ns are too "
-                           f"few to fit {len(FITTED)} frequencies")
-    solution, _, rank, _ = np.linalg.lstsq(basis, values[inside], rcond=None)
-    if rank != basis.shape[1]:
-        raise MeasureError(f"samples from {start * 1e9:.4f} to {stop * 1e9:.4f} ns cannot separate "
-                           f"{len(FITTED)} frequencies")
-    count = len(FITTED)
-    return {frequency: complex(solution[1 + index] - 1j * solution[1 + count + index])
-            for index, frequency in enumerate(FITTED)}
+    """Complex amplitudes of the FITTED frequencies over [start, stop]."""
+    amplitudes = fitted_tones(time, values, start, stop, FITTED, 4 * (2 * len(FITTED) + 1),
+                              f"{len(FITTED)} frequencies")
+    return {frequency: complex(amplitude) for frequency, amplitude in zip(FITTED, amplitudes)}
 
 
 def power_dbm(amplitude: complex, resistance: float) -> float:
@@ -707,6 +702,15 @@ def iip3_figures(plot: Plot) -> dict[str, float]:
     return iip3_from_steps(iip3_steps(plot))
 
 
+def iip3_diff_steps(plot: Plot) -> list[dict[str, float]]:
+    out = plot.real("outp") - plot.real("outn")
+    return two_tone_steps(time_axis(plot), out, plot.real("emf"), RS_DIFF)
+
+
+def iip3_diff_figures(plot: Plot) -> dict[str, float]:
+    return iip3_from_steps(iip3_diff_steps(plot))
+
+
 # ---------------------------------------------------------------------------
 # Differential benches
 # ---------------------------------------------------------------------------
@@ -800,7 +804,7 @@ TONE_LEVEL_SHARE  = 1e-3
 RIPPLE_DELAY      = 50e-9                # s
 RIPPLE_CYCLES     = 5
 SUPPLY_STEADY     = 1e-3                 # share of VDD
-OFF_STATE_MV    = 10.0
+OFF_STATE_MV      = 10.0
 OFF_GUARD         = 2e-9                 # s, more than half of en's edge
 
 # terminals of each device of the stack's first pair: gate, source, drain, bulk
@@ -814,6 +818,10 @@ DIFF_STACK_TERMINALS = {
     "m1n": ("vgn", "source_n", "island_n", "ground"),
     "m2n": ("vcas", "island_n", "drain_n", "ground"),
 }
+
+
+def terminal_vectors(devices: dict[str, tuple[str, ...]]) -> list[str]:
+    return sorted({name for terminals in devices.values() for name in terminals})
 
 
 def window_mean(time, values, start: float, stop: float) -> float:
@@ -896,7 +904,7 @@ def terminal_stress(time, signals: dict[str, np.ndarray], devices: dict[str, tup
     # drain above VDD by its amplitude, so each terminal is averaged over one
     # tone cycle and the figure is the mode change's stress.
     averaged = {}
-    for name in sorted({name for terminals in devices.values() for name in terminals}):
+    for name in terminal_vectors(devices):
         grid, averaged[name] = moving_cycle_mean(time, signals[name], start)
 
     worst = (-1.0, "")
@@ -949,7 +957,7 @@ def wake_figures(plot: Plot, out: np.ndarray, drains: list[str], gates: tuple[st
                            f"{np.min(vsup):.4g} to {np.max(vsup):.4g} V")
     rise, fall = enable_edges(time, plot.real("enable"), vdd)
     require_span(time, 0.0, fall + RIPPLE_DELAY + RIPPLE_CYCLES / F0, what)
-    signals = {name: plot.real(name) for terminals in devices.values() for name in terminals}
+    signals = {name: plot.real(name) for name in terminal_vectors(devices)}
     require_off_state(time, signals, gates, vdd, rise, what)
 
     # stress and ripple
@@ -991,12 +999,3 @@ def wake_diff_figures(plot: Plot) -> tuple[dict[str, float], str]:
     out = plot.real("outp") - plot.real("outn")
     return wake_figures(plot, out, ["drain_p", "drain_n"], ("vgp", "vgn"), DIFF_STACK_TERMINALS,
                         "wake_diff")
-
-
-def iip3_diff_steps(plot: Plot) -> list[dict[str, float]]:
-    out = plot.real("outp") - plot.real("outn")
-    return two_tone_steps(time_axis(plot), out, plot.real("emf"), RS_DIFF)
-
-
-def iip3_diff_figures(plot: Plot) -> dict[str, float]:
-    return iip3_from_steps(iip3_diff_steps(plot))

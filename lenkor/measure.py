@@ -14,8 +14,8 @@ from lenkor.figures import (BIAS_VOLTAGES, DIFF_STACK_TERMINALS, FOUR_PORT, STAC
                             bias_diff_figures, bias_figures, cascode_share, iip3_diff_figures, iip3_figures,
                             noise_diff_figures, noise_figures, off_figures, p1db_diff_figures, p1db_figures,
                             power_diff_figures, power_figures, sp_diff_figures, sp_figures, symmetry_figures,
-                            tran_diff_figures, tran_figures, wake_diff_figures, wake_single_figures,
-                            wiring_figures)
+                            terminal_vectors, tran_diff_figures, tran_figures, wake_diff_figures,
+                            wake_single_figures, wiring_figures)
 from lenkor.netlist import (CORE_CELL, DIFF_WIDTH_UM, cascode_devices, core_capacitances,
                             diff_cascode_devices, read_netlist)
 from lenkor.spice_output import MeasureError, read_plot
@@ -63,10 +63,6 @@ def measure_p1db(folder: Path) -> dict[str, float]:
 
 def measure_off(folder: Path) -> dict[str, float]:
     return off_figures(read_plot(Path(folder) / "off.raw", ["time", "isup"]))
-
-
-def terminal_vectors(devices: dict[str, tuple[str, ...]]) -> list[str]:
-    return sorted({name for terminals in devices.values() for name in terminals})
 
 
 def report_worst(bench: str, compute, plot) -> dict[str, float]:

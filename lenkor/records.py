@@ -102,12 +102,13 @@ class Record:
     def calls(self) -> list[Call]:
         raise NotImplementedError
 
-    def reading(self) -> Reading:
-        return Reading.of(self.config, self.notes, self.figures)
+    def reading(self, config: str | None = None) -> Reading:
+        return Reading.of(config or self.config, self.notes, self.figures)
 
     def read(self, calls: list[Call], runs: Path) -> list[CallRun]:
-        reading = self.reading()
-        results = [read_call(call, runs, reading) for call in calls]
+        # Each call is read against its own configuration, since a record may run two.
+        readings = {config: self.reading(config) for config in dict.fromkeys(call.config for call in calls)}
+        results = [read_call(call, runs, readings[call.config]) for call in calls]
         compare_figures(results)
         self.measure(results)
         return results
@@ -149,7 +150,10 @@ class Record:
         """The calls' results and the configuration's layouts, or None once the
         reason is printed."""
         try:
-            return self.read(calls, runs), config_layouts(self.config)
+            layouts = {}
+            for config in dict.fromkeys([self.config, *(call.config for call in calls)]):
+                layouts.update(config_layouts(config))
+            return self.read(calls, runs), layouts
         except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
             complain(self.name, str(error))
             return None
@@ -872,22 +876,6 @@ class Iip3(Record):
 
     def amplifier(self, call: Call) -> Amplifier:
         return next(amplifier for amplifier in self.amplifiers if amplifier.bench == call.benches[0])
-
-    def read(self, calls, runs):
-        results = [read_call(call, runs, Reading.of(call.config, self.notes, self.figures)) for call in calls]
-        compare_figures(results)
-        self.measure(results)
-        return results
-
-    def load_runs(self, calls, runs):
-        try:
-            layouts = {}
-            for amplifier in self.amplifiers:
-                layouts.update(config_layouts(amplifier.config))
-            return self.read(calls, runs), layouts
-        except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
-            complain(self.name, str(error))
-            return None
 
     def measure(self, results):
         # The steps are kept when only the fit fails.

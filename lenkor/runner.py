@@ -365,6 +365,18 @@ def _check_deck(call: Call, run: BenchRun, reading: Reading) -> None:
             run.failures.append(f"{relative(deck)}: {error}")
 
 
+def read_post(path: Path) -> tuple[dict[str, str], list[str]]:
+    """A post script's figures as printed, and its other lines."""
+    figures, others = {}, []
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = match[2]
+        elif line.strip():
+            others.append(line.strip())
+    return figures, others
+
+
 def read_bench(call: Call, out: Path, bench: str, corner: str, reading: Reading) -> BenchRun:
     """A bench's figures and netlist from its run folder, or what stopped it."""
     run = BenchRun(bench, corner, Path(out) / "spec" / bench / call.folder(corner))
@@ -396,12 +408,9 @@ def read_bench(call: Call, out: Path, bench: str, corner: str, reading: Reading)
     if not post.is_file():
         run.failures.append(f"{relative(post)} is missing, so the post script never ran")
         return run
-    for line in post.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            run.figures[match[1]] = match[2]
-        elif line.strip() and not any(line.strip().startswith(note) for note in reading.notes):
-            run.failures.append(f"{relative(post)} reads '{line.strip()}'")
+    run.figures, others = read_post(post)
+    run.failures += [f"{relative(post)} reads '{line}'" for line in others
+                     if not any(line.startswith(note) for note in reading.notes)]
     if not run.figures:
         run.failures.append(f"{relative(post)} holds no figure")
 

@@ -16,7 +16,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lenkor.figures import FOUR_PORT, sp_diff_figures, sp_figures
-from lenkor.runner import FIGURE, ROOT, RunError, relative, run_cells
+from lenkor.netlist import read_netlist
+from lenkor.runner import ROOT, RunError, read_post, relative, run_cells
 from lenkor.spice_output import MeasureError, Plot, read_plot
 
 TOLERANCE_DB   = 0.1
@@ -81,20 +82,15 @@ def subckt_ports(path: Path, cell: str) -> list[str]:
     path = Path(path)
     if not path.is_file():
         raise ViewError(f"{relative(path)} is missing, run make extract")
-    lines = path.read_text(errors="replace").splitlines()
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = words[2:]
-            for following in lines[number + 1:]:
-                if not following.startswith("+"):
-                    break
-                ports += following[1:].split()
-            ports = [port for port in ports if "=" not in port]
-            if not ports:
-                raise ViewError(f"{relative(path)}: .subckt {cell} has no port")
-            return ports
-    raise ViewError(f"{relative(path)} has no .subckt {cell}")
+    try:
+        found = read_netlist(path).subcircuits.get(cell.lower())
+    except MeasureError as error:
+        raise ViewError(f"{relative(path)}: {error}") from None
+    if found is None:
+        raise ViewError(f"{relative(path)} has no .subckt {cell}")
+    if not found.ports:
+        raise ViewError(f"{relative(path)}: .subckt {cell} has no port")
+    return found.ports
 
 
 def check_pins(symbol: list[str], ports: list[str], what: str) -> None:
@@ -230,13 +226,7 @@ def reference(view: View, out: Path) -> tuple[float, list[str]]:
     post = folder / "post.log"
     if not post.is_file():
         raise ViewError(f"{relative(post)} is missing, so the post script never ran")
-    figures, complaints = {}, []
-    for line in post.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = match[2]
-        elif line.strip():
-            complaints.append(line.strip())
+    figures, complaints = read_post(post)
     if view.figure not in figures:
         raise ViewError(f"{relative(post)} gives no {view.figure}")
     try:
