@@ -823,11 +823,13 @@ Switch Device                       Gate                      Off state and size
 ====== ============================ ========================= ===============================================
 XMpu   pfet_01v8, 2/0.15 um         en                        pulls the mirror's gate node ``iref`` to VDD,
                                                               so no sink or leakage at ``iref`` is copied;
-                                                              under 50 mV across it at 20 uA
+                                                              under 50 mV across it at 20 uA (hand
+                                                              estimate)
 XMpd   nfet_01v8, 1/0.15 um         enb                       holds vb, and vg through the feed, at vss; it
                                                               only discharges vb's capacitor
 XMfoot nfet_01v8, 40/0.15 um, nf=8  en                        opens the foot of the cascode divider; about
-                                                              30 ohm at ss_hot, under 1% of a divider unit
+                                                              30 ohm at ss_hot by hand estimate, under 1%
+                                                              of a divider unit
 ====== ============================ ========================= ===============================================
 
 XMpu and XMpd sit in ``lna_bias`` and ``lna_diff_bias``, and XMfoot in
@@ -846,8 +848,8 @@ The ``off`` bench (``off_diff``) holds ``en`` low from power-up with the
 reference sink off and the bench's 10 Mohm left at ``iref``, runs a 20 us
 transient, and gives the mean supply current over its last 100 ns. The run
 is longer than 1 us so that a node held only by the 10 Mohm has stopped
-moving. The mean over 0.9 to 1 us is 2.8 to 8.4% above the figure at 20 us
-in the runs below (0.170 to 0.207 uA), and the row
+moving. The mean over 0.9 to 1 us is 2.8 to 8.3% above the figure at 20 us
+in the runs below (0.170 to 0.207 uA, extracted), and the row
 ``off_current_settled`` holds the change from the mean over 9.9 to 10 us to
 the figure to 1%. The ``wake`` bench (``wake_diff``) starts in the settled
 off state with the supply up, raises ``en`` and the 20 uA sink at 20 ns,

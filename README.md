@@ -376,9 +376,9 @@ switches open every DC path from VDD when `en` is low:
 
 | Switch | Block        | Device                   | Off state                                    | Size and reason                                     |
 |--------|--------------|--------------------------|----------------------------------------------|-----------------------------------------------------|
-| XMpu   | lna_bias, lna_diff_bias | pfet_01v8 2/0.15 um, gate on en | pulls the mirror's gate node `iref` to VDD, so no sink or leakage at `iref` is copied | drops under 50 mV with 20 uA through it |
+| XMpu   | lna_bias, lna_diff_bias | pfet_01v8 2/0.15 um, gate on en | pulls the mirror's gate node `iref` to VDD, so no sink or leakage at `iref` is copied | under 50 mV with 20 uA through it, a hand estimate |
 | XMpd   | lna_bias, lna_diff_bias | nfet_01v8 1/0.15 um, gate on enb | holds vb, and vg through the feed, at vss | only discharges vb's capacitor, so the smallest device |
-| XMfoot | lna_cas_bias | nfet_01v8 40/0.15 um, 8 fingers, gate on en | opens the foot of the cascode divider | about 30 ohm at ss_hot, under 1% of a divider unit |
+| XMfoot | lna_cas_bias | nfet_01v8 40/0.15 um, 8 fingers, gate on en | opens the foot of the cascode divider | about 30 ohm at ss_hot by hand estimate, under 1% of a divider unit |
 
 In the off state vcas rises to VDD, M2 stays on with its gate and drain at
 VDD, and each island sits near VDD less a threshold (design review, DR45).
@@ -392,8 +392,9 @@ from power-up, with the reference sink off and the bench's 10 Mohm at
 `iref` left in, and takes the mean of the supply current over the last
 100 ns of a 20 us transient. It runs 20 us, not 1 us, so that a node held
 only by the 10 Mohm, such as `iref` without its pull-up, has stopped moving:
-the mean from 0.9 to 1 us is 2.8 to 8.4% above the figure at 20 us (0.170
-to 0.207 uA over the four corners and both versions), and the row
+in the CI run's `off` and `off_diff` runs on the extraction, the mean from
+0.9 to 1 us is 2.8 to 8.3% above the figure at 20 us (0.170 to 0.207 uA over
+the four corners and both versions), and the row
 `off_current_settled` holds the change from the mean over 9.9 to 10 us to
 that over 19.9 to 20 us to 1% (0.26% at most in the run below). The `wake` bench (`wake_diff`) starts from the off
 state with the supply up, raises `en` and the 20 uA sink at 20 ns with a
