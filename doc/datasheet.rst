@@ -511,7 +511,10 @@ which runs ``signoff run`` on ``signoff/lenkor.toml``,
 SIGNOFF PASS, and both amplifiers' with SIGNOFF OPEN: each misses only the
 row ``mode_change_stress``, which stands in ``signoff/pending`` with its
 best figure (section 13.2). The plots were drawn by ``make plots``
-(``lenkor/plots.py``) from that run's ``signoff/lenkor.toml`` folder.
+(``lenkor/plots.py``) from that run's ``signoff/lenkor.toml`` folder. The
+clean-clone CI run of commit 1bda514 (1527 s), with the same design and
+measures that share their tone fit and readers, ended the same way and
+gave the same value for every figure of both amplifiers.
 Section 5 comes from ``make crossings``, section 7's record from ``make
 p1db``, the ground-return tables of section 3 from ``make ground_return``,
 section 12's records from ``make sizing``, ``make common_mode_return`` and

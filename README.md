@@ -88,7 +88,10 @@ run` on `signoff/lenkor.toml`, `signoff/lna_core.toml`,
 configurations ended with SIGNOFF PASS. The two amplifiers' ended with
 SIGNOFF OPEN, because each misses one row of its own, `mode_change_stress`,
 which stands in `signoff/pending` with its best figure (section 5); every
-other row is met. Every
+other row is met. The clean-clone run of commit 1bda514 (1527 s), whose
+measures share their tone fit and readers but whose design is the same,
+ended the same way and gave the same value for every figure of both
+amplifiers. Every
 bench includes `bench/package.spice`: VDD through 1 nH and 0.2 ohm, each
 ground pin through 0.2 nH and 0.05 ohm, and the ports, pads and source coil
 on the board. Every figure marked extracted is simulated on the extracted
