@@ -69,7 +69,8 @@ vss_cas ground    return of the cascode gate's decoupling
 vss_out ground    return of the output match's shunt capacitor
 vss_byp ground    return of the supply bypass
 vss_src ground    board end of the source coil Ls
-iref    input     bias reference, a 20 uA sink to vss
+iref    input     bias reference, a 20 uA sink to vss, switched off
+                  with ``en``
 en      input     enable, 1.8 V CMOS, high for on
 rfin    input     RF input, 50 ohm, DC-blocked on chip
 rfout   output    RF output into 50 ohm, DC-blocked on chip
@@ -565,7 +566,8 @@ vss_cas         ground    return of the cascode gate's decoupling
 vss_out         ground    return of both halves' Csh
 vss_byp         ground    return of the supply bypass
 vss_src         ground    source coils' centre, its own down-bond
-iref            input     bias reference, a 20 uA sink to vss
+iref            input     bias reference, a 20 uA sink to vss, switched off
+                          with ``en``
 en              input     enable, 1.8 V CMOS, high for on
 rfinp, rfinn    input     RF input, 100 ohm differential, DC-blocked on chip
 rfoutp, rfoutn  output    RF output into 50 ohm a side, DC-blocked on chip
@@ -819,7 +821,8 @@ Both versions are switched by one pin, ``en``, a 1.8 V CMOS input, high for
 on. One inverter of two kit transistors in the core (``lna_enable``, a
 pfet_01v8 of 2/0.15 um and an nfet_01v8 of 1/0.15 um) makes its complement
 ``enb`` for the one switch that needs it, so ``en`` draws no DC current.
-With ``en`` low, three switches open every DC path from VDD:
+With ``en`` low and the reference sink off, three switches open every DC
+path of the amplifier from VDD:
 
 ====== ============================ ========================= ===============================================
 Switch Device                       Gate                      Off state and size
@@ -843,6 +846,11 @@ at VDD, and each island of the stack sits near VDD less a threshold
 cores, ``en`` is labelled on metal2, and both cores
 are clean in DRC and LVS. Every bench other than ``off`` and ``wake``
 drives ``en`` high through 1 kohm.
+
+A sink left on at ``iref`` while ``en`` is low is not copied into the stack,
+but XMpu carries its whole current from VDD, so the off current then fails
+its 1 uA row. The reference sink is therefore switched off with ``en``
+(design review, DR48).
 
 13.2 Off current and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -881,8 +889,10 @@ Drain ripple 50 ns after en falls   single    0.771   0.583   0.692   0.926     
 Drain ripple 50 ns after en falls   diff      3.69    1.44    2.40    8.33                   mV
 =================================== ========= ======= ======= ======= ======= ============== ====
 
-The off current is almost all the bench's 10 Mohm at ``iref`` through the
-pull-up (design review, DR46), 0.18 to 0.20 uA at 1.62 to 1.98 V.
+The off figures hold with the reference sink switched off with ``en``, as
+in the ``off`` benches. The off current is then almost all the bench's
+10 Mohm at ``iref`` through the pull-up (design review, DR46), 0.18 to
+0.20 uA at 1.62 to 1.98 V.
 
 The largest terminal voltage is taken across every pair of terminals of
 the stack's devices while ``en`` switches, each terminal averaged over one

@@ -516,3 +516,9 @@ signoff/lna_diff_core.toml``.
        failed abstract.
      - Check lef of ``signoff/lna_core.toml`` and
        ``signoff/lna_diff_core.toml``; tests ``test_lef_pins.py``.
+   * - DR48
+     - A reference sink left on with ``en`` low draws its current from VDD
+       through XMpu, failing the off-current row.
+     - Minor
+     - README and datasheet: switch the sink off with ``en``.
+     - Documents only; no bench runs it.

@@ -71,7 +71,8 @@ board on its own.
 | vss_out | output match shunt capacitor Csh                   | carries the output current                       |
 | vss_byp | supply bypass and its damping                      | carries the tank's current                       |
 
-The reference input `iref` takes a 20 uA sink to vss. Its compliance is
+The reference input `iref` takes a 20 uA sink to vss, switched off with
+`en` (section 5). Its compliance is
 the voltage left at the pin, 0.356 V at the lowest (ss_cold, 1.62 V, -40 C)
 and 0.641 V at tt, so the sink must work with 0.3 V across it.
 
@@ -374,14 +375,20 @@ the halves is 0.0003 of its allowance of 2% or 1 fF, in the run of section
 ## 5 Power-down mode
 
 Both versions have one enable pin, `en`, high for on. One inverter of two
-kit transistors in the core (`lna_enable`) makes its complement, and three
-switches open every DC path from VDD when `en` is low:
+kit transistors in the core (`lna_enable`) makes its complement. With `en`
+low and the reference sink off, three switches open every DC path of the
+amplifier from VDD:
 
 | Switch | Block        | Device                   | Off state                                    | Size and reason                                     |
 |--------|--------------|--------------------------|----------------------------------------------|-----------------------------------------------------|
 | XMpu   | lna_bias, lna_diff_bias | pfet_01v8 2/0.15 um, gate on en | pulls the mirror's gate node `iref` to VDD, so no sink or leakage at `iref` is copied | under 50 mV with 20 uA through it, a hand estimate |
 | XMpd   | lna_bias, lna_diff_bias | nfet_01v8 1/0.15 um, gate on enb | holds vb, and vg through the feed, at vss | only discharges vb's capacitor, so the smallest device |
 | XMfoot | lna_cas_bias | nfet_01v8 40/0.15 um, 8 fingers, gate on en | opens the foot of the cascode divider | about 30 ohm at ss_hot by hand estimate, under 1% of a divider unit |
+
+A sink left on at `iref` while `en` is low is not copied into the stack, but
+it draws its whole current from VDD through XMpu, so the off current then
+fails its 1 uA row. The reference sink is therefore switched off with `en`
+(design review, DR48).
 
 In the off state vcas rises to VDD, M2 stays on with its gate and drain at
 VDD, and each island sits near VDD less a threshold (design review, DR45).
@@ -419,8 +426,10 @@ on the extracted cores.
 | ff_cold | 0.199 | 0.199 | 0.246 | 0.238 | 1.00011 | 1.00022 |
 | Row     | at most 1 (own) | at most 1 (own) | at most 1 (own) | at most 1 (own) | at most 1 (own) | at most 1 (own) |
 
-The off current is almost all the bench's 10 Mohm at `iref` through the
-pull-up (design review, DR46). The terminal row misses by 0.2 to 0.5 mV in both versions and stands in
+The off figures hold with the reference sink switched off with `en`, as in
+the `off` benches. The off current is then almost all the bench's 10 Mohm
+at `iref` through the pull-up (design review, DR46). The terminal row
+misses by 0.2 to 0.5 mV in both versions and stands in
 `signoff/pending` with its best figures: in the off state M2's gate and
 drain sit at exactly the chip's supply, so the row has no margin, and the
 edge of `en` lifts vcas a fraction of a millivolt through the open
